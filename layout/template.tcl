@@ -1,0 +1,272 @@
+# Magic procedures for lull_sc cells on the sky130_fd_sc_hd row.
+# Kit-derived numbers come from template_numbers.tcl, which lullcarry.template writes.
+
+source [file join [file dirname [info script]] template_numbers.tcl]
+
+# DESIGN RULES USED BY THE PROCEDURES (um)
+set rule(poly_l) 0.15         ;# gate length of every device
+set rule(endcap) 0.13         ;# poly past diffusion
+set rule(licon) 0.17
+set rule(licon_gate) 0.055    ;# diffusion contact to gate
+set rule(diff_licon) 0.04     ;# diffusion around a contact, along the strip
+set rule(diff_licon_end) 0.06 ;# diffusion around a contact, across the strip
+set rule(poly_licon) 0.05
+set rule(poly_licon_end) 0.08
+set rule(li_licon_end) 0.08
+set rule(m1_mcon) 0.03
+set rule(m1_mcon_end) 0.06
+set rule(poly_space) 0.21
+set rule(lvtn_gate) 0.18      ;# lvtn grown from an lvt gate by Magic
+
+# Every gate keeps at least the kit's distance of its hvt pFET gates from a
+# side edge. Magic checks lvtn.9, lvtn.3a, lvtn.3b and hvtp.4 between devices,
+# across the abutment, and this keeps all four for any kit neighbour.
+set rule(gate_edge) $tpl(hvt_gate_edge)
+
+# Diffusion keeps the kit's distance from the side edges, so that two cells
+# abutted in any flip keep diff/tap.3.
+set rule(diff_edge) $tpl(diff_edge)
+
+# UNITS
+proc um {value} {
+    return "[format %.3f $value]um"
+}
+
+proc internal {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# CELL FRAME
+proc lull_frame {name sites} {
+    global tpl cell
+    set width [expr {$sites * $tpl(site)}]
+    set cell(name) $name
+    set cell(width) $width
+
+    drc off
+    snap internal
+    cellname rename (UNNAMED) $name
+    load $name
+
+    # rails and their li1 beneath
+    rect metal1 0 $tpl(vgnd_m1_bottom) $width $tpl(vgnd_m1_top)
+    rect metal1 0 $tpl(vpwr_m1_bottom) $width $tpl(vpwr_m1_top)
+    rect locali 0 $tpl(vgnd_li_bottom) $width $tpl(vgnd_li_top)
+    rect locali 0 $tpl(vpwr_li_bottom) $width $tpl(vpwr_li_top)
+    for {set site 0} {$site < $sites} {incr site} {
+        set x [expr {$site * $tpl(site) + ($tpl(site) - 0.17) / 2.0}]
+        rect mcon $x $tpl(vgnd_li_bottom) [expr {$x + 0.17}] $tpl(vgnd_li_top)
+        rect mcon $x $tpl(vpwr_li_bottom) [expr {$x + 0.17}] $tpl(vpwr_li_top)
+    }
+
+    # wells
+    rect nwell [expr {-$tpl(nwell_overhang)}] $tpl(nwell_bottom) \
+        [expr {$width + $tpl(nwell_overhang)}] $tpl(nwell_top)
+    rect pwell 0 $tpl(vgnd_li_bottom) $width [expr {$tpl(nwell_bottom) - 0.35}]
+
+    # implants edge to edge, as in the kit's cells
+    set cell(hints) [list \
+        MASKHINTS_NSDM "0 [internal $tpl(nsdm_edge_bottom)] [internal $width] [internal $tpl(nsdm_edge_top)]" \
+        MASKHINTS_PSDM "0 [internal $tpl(psdm_edge_bottom)] [internal $width] [internal $tpl(psdm_edge_top)]" \
+        MASKHINTS_LVTN "0 0 [internal $width] [internal [lull_lvtn_top]]"]
+
+    # supply ports
+    set x [expr {($tpl(site) - 0.17) / 2.0}]
+    lull_port VPWR metal1 $x $tpl(vpwr_li_bottom) [expr {$x + 0.17}] $tpl(vpwr_li_top) inout power 1
+    lull_port VGND metal1 $x $tpl(vgnd_li_bottom) [expr {$x + 0.17}] $tpl(vgnd_li_top) inout ground 2
+    lull_port VPB nwell $x $tpl(vpwr_li_bottom) [expr {$x + 0.17}] $tpl(vpwr_li_top) inout power 3
+    lull_port VNB pwell $x $tpl(vgnd_li_bottom) [expr {$x + 0.17}] $tpl(vgnd_li_top) inout ground 4
+
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y"
+    property FIXED_BBOX "0 0 [internal $width] [internal $tpl(height)]"
+}
+
+proc lull_port {name layer x1 y1 x2 y2 direction use index} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port $name make $index
+    port $name class $direction
+    port $name use $use
+    if {$use eq "power" || $use eq "ground"} {
+        if {$layer eq "metal1"} {port $name shape abutment}
+    }
+}
+
+# lvtn is drawn as one band from the VGND edge, edge to edge in x. Magic's own
+# lvtn (gate grown by 0.18 um) would stop 0.055 um short of the cell's bottom
+# edge, and a cell in a flipped row below would then sit 0.11 um away, under
+# lvtn.2. Bands that end on cell edges touch or lie a whole site apart.
+proc lull_lvtn_top {} {
+    global tpl rule
+    return [expr {$tpl(ndev_top) + $rule(lvtn_gate)}]
+}
+
+# Port numbers in the order of the schematic's .subckt line
+proc lull_port_order {names} {
+    box values 0 0 0 0
+    set index 1
+    foreach name $names {
+        port $name index $index
+        incr index
+    }
+}
+
+# DEVICE BANDS
+# n devices sit on the bottom of the kit's n band, p devices on the top of its p band
+proc lull_nband {width} {
+    global tpl
+    return [list $tpl(ndev_bottom) [expr {$tpl(ndev_bottom) + $width}]]
+}
+
+proc lull_pband {width} {
+    global tpl
+    return [list [expr {$tpl(pdev_top) - $width}] $tpl(pdev_top)]
+}
+
+# Columns of one diffusion line from the left edge: c is a contacted source or
+# drain, u:WIDTH a shared one without contact, g a gate. Returns the left edge
+# of every column, and the right end of the diffusion last.
+proc lull_columns {pattern} {
+    global rule
+    set x $rule(diff_edge)
+    set edges {}
+    set previous ""
+    foreach token $pattern {
+        lassign [split $token :] kind width
+        switch $kind {
+            c {
+                if {$previous eq "g"} {
+                    set x [expr {$x + $rule(licon_gate)}]
+                } else {
+                    set x [expr {$x + $rule(diff_licon)}]
+                }
+                lappend edges $x
+                set x [expr {$x + $rule(licon)}]
+            }
+            u {
+                if {$width eq ""} {set width $rule(poly_space)}
+                lappend edges $x
+                set x [expr {$x + $width}]
+            }
+            g {
+                if {$previous eq "c"} {set x [expr {$x + $rule(licon_gate)}]}
+                if {$previous eq ""} {error "a line of diffusion must start with a contact"}
+                lappend edges $x
+                set x [expr {$x + $rule(poly_l)}]
+            }
+            default {error "unknown column $token"}
+        }
+        set previous $kind
+    }
+    if {$previous ne "c"} {error "a line of diffusion must end with a contact"}
+    lappend edges [expr {$x + $rule(diff_licon)}]
+    return $edges
+}
+
+# Diffusion strip from x1 to x2 in a band
+proc lull_diff {type x1 x2 band} {
+    lassign $band y1 y2
+    rect $type $x1 $y1 $x2 $y2
+}
+
+# Gate column with its left edge at x, across both bands
+proc lull_gate {x nband ntype pband ptype} {
+    global rule
+    set x2 [expr {$x + $rule(poly_l)}]
+    lassign $nband ny1 ny2
+    lassign $pband py1 py2
+    rect poly $x [expr {$ny1 - $rule(endcap)}] $x2 [expr {$py2 + $rule(endcap)}]
+    rect $ntype $x $ny1 $x2 $ny2
+    rect $ptype $x $py1 $x2 $py2
+}
+
+# Source or drain contact column from y1 to y2, left edge at x, with li1 past both ends
+proc lull_sd {type x y1 y2} {
+    global rule
+    set x2 [expr {$x + $rule(licon)}]
+    rect $type $x $y1 $x2 $y2
+    rect locali $x [expr {$y1 - $rule(li_licon_end)}] $x2 [expr {$y2 + $rule(li_licon_end)}]
+}
+
+# Poly contact, cut centred at (xc, yc), with poly and li1 pads long in x or y
+proc lull_polycont {xc yc {along y}} {
+    global rule
+    set half [expr {$rule(licon) / 2.0}]
+    if {$along eq "x"} {
+        set px $rule(poly_licon_end); set py $rule(poly_licon)
+        set lx $rule(li_licon_end); set ly 0
+    } else {
+        set px $rule(poly_licon); set py $rule(poly_licon_end)
+        set lx 0; set ly $rule(li_licon_end)
+    }
+    rect poly [expr {$xc - $half - $px}] [expr {$yc - $half - $py}] [expr {$xc + $half + $px}] [expr {$yc + $half + $py}]
+    rect pc [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+    rect locali [expr {$xc - $half - $lx}] [expr {$yc - $half - $ly}] [expr {$xc + $half + $lx}] [expr {$yc + $half + $ly}]
+}
+
+# li1 to metal1 via, cut centred at (xc, yc), metal1 pad long in x or y
+proc lull_via {xc yc {along x}} {
+    global rule
+    set half [expr {$rule(licon) / 2.0}]
+    rect mcon [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+    if {$along eq "x"} {
+        set ex $rule(m1_mcon_end)
+        set ey $rule(m1_mcon)
+    } else {
+        set ex $rule(m1_mcon)
+        set ey $rule(m1_mcon_end)
+    }
+    rect metal1 [expr {$xc - $half - $ex}] [expr {$yc - $half - $ey}] [expr {$xc + $half + $ex}] [expr {$yc + $half + $ey}]
+}
+
+# Signal pin on li1
+proc lull_pin {name x1 y1 x2 y2 direction index} {
+    lull_port $name locali $x1 $y1 $x2 $y2 $direction signal $index
+}
+
+# FINISH
+# Magic 8.3.629 saves a MASKHINTS property set by the property command with no
+# value, and drops it on the next load. The hints are therefore written into
+# the saved .mag and the cell is read back, so the GDS and every later reader
+# of the .mag see the same implants. The timestamp is fixed for the same reason
+# that the committed .mag must equal a rebuilt one.
+proc lull_finish {folder} {
+    global cell
+    file mkdir $folder
+    cd $folder
+    set path $cell(name).mag
+    select top cell
+    save $cell(name)
+
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle] "\n"] "\n"]
+    close $handle
+    set text {}
+    foreach line $lines {
+        if {[string match "timestamp *" $line]} {
+            set line "timestamp 0"
+        }
+        if {[string match "string MASKHINTS_*" $line]} {
+            continue
+        }
+        if {$line eq "<< end >>"} {
+            foreach {key value} $cell(hints) {
+                lappend text "string $key $value"
+            }
+        }
+        lappend text $line
+    }
+    set handle [open $path w]
+    puts $handle [join $text "\n"]
+    close $handle
+
+    flush $cell(name)
+    load $cell(name)
+}

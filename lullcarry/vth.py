@@ -1,0 +1,654 @@
+import argparse
+import glob
+import math
+import os
+import re
+import string
+import subprocess
+import sys
+import tempfile
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+BENCH = REPOSITORY / "benches" / "vth"
+COMMAND = "python3 -m lullcarry.vth"
+MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+KIT_PREFIX = "sky130_fd_pr__"
+POLARITY = {"nfet_01v8_lvt": "n", "pfet_01v8": "p", "pfet_01v8_lvt": "p"}
+
+DRAIN_VOLTAGE = 0.05  # |VDS| in V
+CURRENT_PER_SQUARE = 100e-9  # A per W/L
+SWEEP_STEP_LIMIT = 0.002
+BRACKET = (0.1, 1.5)  # |VGS| in V
+BISECTION_STEPS = 20
+AGREEMENT = 0.005  # V, sweep against bisection
+SENTINEL = "@@vth-batch-done"
+
+# A word from this list anywhere in ngspice's output fails the run.
+# The model library loads without any of them at tt.
+SPICE_TROUBLE = re.compile(
+    r"\b(error|fatal|warning|failed|abort\w*|interrupted|unknown|no such|not found|"
+    r"singular|iteration limit|too small)\b",
+    re.IGNORECASE,
+)
+
+
+class VthError(Exception):
+    pass
+
+
+@dataclass(frozen=True, order=True)
+class Size:
+    device: str
+    width: float  # um
+    length: float  # um
+    fingers: int = 1
+
+    @property
+    def model(self):
+        return KIT_PREFIX + self.device
+
+    @property
+    def polarity(self):
+        return POLARITY[self.device]
+
+    @property
+    def target(self):
+        return CURRENT_PER_SQUARE * self.width / self.length
+
+    @property
+    def label(self):
+        text = f"{self.device}_w{_compact(self.width)}_l{_compact(self.length)}"
+        if self.fingers != 1:
+            text += f"_nf{self.fingers}"
+        return text
+
+    def describe(self):
+        text = f"{self.device} W={_decimal(self.width)} L={_decimal(self.length)}"
+        if self.fingers != 1:
+            text += f" nf={self.fingers}"
+        return text
+
+
+def _decimal(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def _compact(value):
+    return _decimal(value).replace(".", "p")
+
+
+REFERENCES = (
+    Size("nfet_01v8_lvt", 1.0, 0.15),
+    Size("pfet_01v8", 1.0, 0.15),
+    Size("pfet_01v8_lvt", 1.0, 0.35),
+)
+
+
+@dataclass
+class Result:
+    sweep: float
+    bisection: float
+    max_gm: float | None  # reference sizes only
+
+
+# CURRENT AND CROSSING
+
+def conduction(polarity, source_current):
+    """Drain current in the conducting sense from the current through the drain source.
+
+    ngspice reports the branch current of a voltage source flowing into its
+    positive node, so an nfet with its drain at +VDS shows a negative value
+    and a pfet with its drain at -VDS a positive one.
+    """
+    if polarity == "n":
+        return -np.asarray(source_current, dtype=float)
+    if polarity == "p":
+        return np.asarray(source_current, dtype=float)
+    raise VthError(f"unknown polarity {polarity!r}")
+
+
+def crossing(gate, current, target):
+    """Gate voltage at which the current first reaches the target, log-interpolated."""
+    gate = np.asarray(gate, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if gate.ndim != 1 or gate.shape != current.shape or gate.size < 2:
+        raise VthError("sweep table is not two columns of equal length")
+    if np.any(np.diff(gate) <= 0):
+        raise VthError("sweep gate voltages do not rise")
+    if current[0] >= target:
+        raise VthError(
+            f"current {current[0]:.4g} A at the sweep start {gate[0]:.4f} V already "
+            f"reaches {target:.4g} A, so the crossing lies below the sweep range")
+    above = np.nonzero(current >= target)[0]
+    if above.size == 0:
+        raise VthError(
+            f"current stays below {target:.4g} A up to the sweep end {gate[-1]:.4f} V "
+            f"(last {current[-1]:.4g} A), so the crossing lies above the sweep range")
+    index = above[0]
+    if np.any(current[: index + 1] <= 0):
+        raise VthError("drain current has the wrong sign below the crossing")
+
+    # Subthreshold current is exponential in the gate voltage, so interpolate log(I).
+    low, high = math.log(current[index - 1]), math.log(current[index])
+    fraction = (math.log(target) - low) / (high - low)
+    return float(gate[index - 1] + fraction * (gate[index] - gate[index - 1]))
+
+
+def max_gm_threshold(gate, current, drain_voltage=DRAIN_VOLTAGE):
+    """Linear-extrapolation threshold at the point of maximum transconductance.
+
+    The tangent at maximum gm meets zero current at VGSi, and the threshold is
+    VGSi - VDS/2 (the usual correction for a linear-region extraction).
+    """
+    gate = np.asarray(gate, dtype=float)
+    current = np.asarray(current, dtype=float)
+    gm = np.gradient(current, gate)
+    index = int(np.argmax(gm))
+    if index == 0 or index == gate.size - 1:
+        raise VthError(f"transconductance peaks at the sweep edge {gate[index]:.4f} V")
+    if gm[index] <= 0:
+        raise VthError("transconductance is not positive anywhere in the sweep")
+    return float(gate[index] - current[index] / gm[index] - drain_voltage / 2)
+
+
+def bisect(evaluate, targets, bracket=BRACKET, steps=BISECTION_STEPS):
+    """Gate voltage at which each current reaches its target, by bisection.
+
+    evaluate takes one gate voltage per device and returns one conduction
+    current per device, so every device is stepped in the same batch.
+    """
+    count = len(targets)
+    low = [float(bracket[0])] * count
+    high = [float(bracket[1])] * count
+    if not bracket[0] < bracket[1]:
+        raise VthError(f"bisection bracket {bracket} is empty")
+
+    at_low = evaluate(low)
+    at_high = evaluate(high)
+    for index, target in enumerate(targets):
+        if not 0 < at_low[index] < target <= at_high[index]:
+            raise VthError(
+                f"bisection bracket {bracket[0]}..{bracket[1]} V does not contain the "
+                f"crossing of instance x_{index}: {at_low[index]:.4g} A and "
+                f"{at_high[index]:.4g} A against {target:.4g} A")
+
+    for _ in range(steps):
+        middle = [(a + b) / 2 for a, b in zip(low, high)]
+        currents = evaluate(middle)
+        for index, target in enumerate(targets):
+            if currents[index] <= 0:
+                raise VthError(f"drain current of instance x_{index} has the wrong sign")
+            if currents[index] >= target:
+                high[index] = middle[index]
+            else:
+                low[index] = middle[index]
+    return [(a + b) / 2 for a, b in zip(low, high)]
+
+
+def check_agreement(results, limit=AGREEMENT):
+    failures = [
+        f"{size.describe()}: sweep {result.sweep:.4f} V, bisection {result.bisection:.4f} V"
+        for size, result in sorted(results.items())
+        if not abs(result.sweep - result.bisection) <= limit
+    ]
+    if failures:
+        raise VthError(f"sweep and bisection differ by more than {limit * 1000:g} mV: "
+                       + "; ".join(failures))
+
+
+def least_margin(margins):
+    """The size with the least margin, first in size order on a tie."""
+    if not margins:
+        raise VthError("no drawn sizes to pick the least margin from")
+    return min(sorted(margins.items()), key=lambda item: item[1])
+
+
+# NETLISTS
+
+ALLOWED_DOT_COMMANDS = {".subckt", ".ends", ".end", ".global", ".param", ".option", ".options"}
+
+
+def _logical_lines(path):
+    lines = []
+    for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = raw.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise VthError(f"{path}:{number}: continuation line with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:].strip())
+            continue
+        lines.append((number, text))
+    return lines
+
+
+def _tokens(text):
+    # CDL puts annotations after a token that starts with $.
+    tokens = []
+    for token in text.split():
+        if token.startswith("$"):
+            break
+        tokens.append(token)
+    return tokens
+
+
+def _number(text, where, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise VthError(f"{where}: {name}={text} is not a plain number in um") from None
+    if not math.isfinite(value) or value <= 0:
+        raise VthError(f"{where}: {name}={text} is not a positive number")
+    if abs(value - round(value, 4)) > 1e-9:
+        raise VthError(f"{where}: {name}={text} is finer than 0.1 nm")
+    return round(value, 4)
+
+
+def _count(text, where, name):
+    if not re.fullmatch(r"[1-9][0-9]*", text):
+        raise VthError(f"{where}: {name}={text} is not a positive whole number")
+    return int(text)
+
+
+def read_netlists(patterns):
+    """Distinct device sizes drawn in the netlists, each with the instances that use it."""
+    paths = []
+    for pattern in patterns:
+        matched = sorted(glob.glob(pattern))
+        if not matched:
+            raise VthError(f"netlist pattern {pattern} matches no file")
+        paths.extend(matched)
+
+    parsed = {}
+    subcircuits = set()
+    for path in paths:
+        try:
+            parsed[path] = _logical_lines(path)
+        except OSError as error:
+            raise VthError(f"cannot read netlist {path}: {error}") from None
+        for _, text in parsed[path]:
+            tokens = _tokens(text)
+            if tokens and tokens[0].lower() == ".subckt":
+                if len(tokens) < 2:
+                    raise VthError(f"{path}: .subckt without a name")
+                subcircuits.add(tokens[1].lower())
+
+    sizes = {}
+    for path in paths:
+        cell = "(top)"
+        devices = 0
+        for number, text in parsed[path]:
+            where = f"{path}:{number}"
+            tokens = _tokens(text)
+            if not tokens:
+                raise VthError(f"{where}: unreadable line")
+            head = tokens[0].lower()
+            if head.startswith("."):
+                if head not in ALLOWED_DOT_COMMANDS:
+                    raise VthError(f"{where}: unsupported control line {tokens[0]}")
+                if head == ".subckt":
+                    cell = tokens[1]
+                elif head == ".ends":
+                    cell = "(top)"
+                continue
+            if head[0] not in "xm":
+                raise VthError(f"{where}: unsupported element {tokens[0]}")
+
+            positional = []
+            parameters = {}
+            for token in tokens[1:]:
+                if "=" in token:
+                    key, _, value = token.partition("=")
+                    if not key or not value:
+                        raise VthError(f"{where}: unreadable parameter {token}")
+                    parameters[key.lower()] = value
+                elif parameters:
+                    raise VthError(f"{where}: {token} follows the parameters")
+                else:
+                    positional.append(token)
+            if not positional:
+                raise VthError(f"{where}: instance without a model or cell name")
+            model = positional[-1].lower()
+            nodes = positional[:-1]
+            if model in subcircuits and not parameters:
+                continue
+
+            device = model[len(KIT_PREFIX):] if model.startswith(KIT_PREFIX) else model
+            if device not in POLARITY:
+                allowed = ", ".join(KIT_PREFIX + name for name in POLARITY)
+                raise VthError(f"{where}: model {positional[-1]} is not one of {allowed}")
+            if len(nodes) != 4:
+                raise VthError(f"{where}: device has {len(nodes)} terminals instead of 4")
+            if "w" not in parameters or "l" not in parameters:
+                raise VthError(f"{where}: device without W and L")
+            width = _number(parameters["w"], where, "W")
+            length = _number(parameters["l"], where, "L")
+            fingers = _count(parameters.get("nf", "1"), where, "nf")
+            for key in ("m", "mult"):
+                if key in parameters:
+                    _count(parameters[key], where, key)
+
+            size = Size(device, width, length, fingers)
+            sizes.setdefault(size, []).append(f"{cell}/{tokens[0]}")
+            devices += 1
+        if devices == 0:
+            raise VthError(f"netlist {path} contains no devices")
+    return sizes
+
+
+# DECKS
+
+def _model_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise VthError("PDK_ROOT is not set")
+    library = Path(root) / MODEL_LIBRARY
+    if not library.is_file():
+        raise VthError(f"model library {library} not found")
+    return root
+
+
+def _device_lines(sizes, own_gate):
+    lines = []
+    for index, size in enumerate(sizes):
+        sign = 1 if size.polarity == "n" else -1
+        if own_gate:
+            gate = f"g_{index}"
+        else:
+            gate = "gate" if size.polarity == "n" else "gate_p"
+        lines.append(f"* {size.describe()}")
+        if own_gate:
+            lines.append(f"vg_{index} {gate} 0 0")
+        lines.append(f"vd_{index} d_{index} 0 {sign * DRAIN_VOLTAGE:g}")
+        lines.append(
+            f"x_{index} d_{index} {gate} 0 0 {size.model} "
+            f"w={_decimal(size.width)} l={_decimal(size.length)} nf={size.fingers}")
+    return "\n".join(lines)
+
+
+def _vectors(sizes):
+    return [f"i(vd_{index})" for index in range(len(sizes))]
+
+
+def write_deck(template, path, sizes, own_gate, **extra):
+    text = (BENCH / template).read_text()
+    deck = string.Template(text).substitute(
+        COMMAND=COMMAND,
+        PDK_ROOT=_model_root(),
+        DEVICES=_device_lines(sizes, own_gate),
+        **extra,
+    )
+    Path(path).write_text(deck)
+
+
+# NGSPICE OUTPUT
+
+def check_spice_output(text, what):
+    for line in text.splitlines():
+        if SPICE_TROUBLE.search(line):
+            raise VthError(f"ngspice {what}: {line.strip()}")
+
+
+def read_sweep(path, names):
+    """Gate scale and one current column per name from a wrdata file."""
+    try:
+        rows = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise VthError(f"sweep output missing: {error}") from None
+    if not rows:
+        raise VthError(f"sweep output {path} is empty")
+    header = rows[0].split()
+    if header != ["v-sweep", *names]:
+        raise VthError(f"sweep output {path} has columns {header}, expected v-sweep and {names}")
+    table = []
+    for number, row in enumerate(rows[1:], start=2):
+        fields = row.split()
+        if len(fields) != len(header):
+            raise VthError(f"{path}:{number}: {len(fields)} columns instead of {len(header)}")
+        try:
+            table.append([float(field) for field in fields])
+        except ValueError:
+            raise VthError(f"{path}:{number}: unreadable number in {row.strip()!r}") from None
+    if len(table) < 3:
+        raise VthError(f"sweep output {path} has {len(table)} points")
+    table = np.array(table)
+    gate = table[:, 0]
+    steps = np.diff(gate)
+    if np.any(steps <= 0) or steps.max() > SWEEP_STEP_LIMIT + 1e-9:
+        raise VthError(f"sweep steps run from {steps.min():.4g} to {steps.max():.4g} V, "
+                       f"limit {SWEEP_STEP_LIMIT} V")
+    return gate, {name: table[:, column + 1] for column, name in enumerate(names)}
+
+
+PRINT_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def parse_print(text, names):
+    """Values of the named vectors from ngspice print output of an operating point."""
+    values = {}
+    for line in text.splitlines():
+        match = PRINT_LINE.match(line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        if name in values:
+            raise VthError(f"ngspice printed {name} twice")
+        try:
+            values[name] = float(match.group(2))
+        except ValueError:
+            raise VthError(f"ngspice printed an unreadable value: {line.strip()!r}") from None
+        if not math.isfinite(values[name]):
+            raise VthError(f"ngspice printed a value that is not finite: {line.strip()!r}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise VthError(f"measure missing from ngspice output: {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+# NGSPICE RUNS
+
+def _spice_environment():
+    return dict(os.environ, OMP_NUM_THREADS="1")
+
+
+def _start_spice(arguments, run_dir, **streams):
+    try:
+        return subprocess.Popen(["ngspice", *arguments], cwd=run_dir,
+                                env=_spice_environment(), **streams)
+    except FileNotFoundError:
+        raise VthError("ngspice not found on PATH") from None
+
+
+class SpicePipe:
+    """ngspice in pipe mode, fed one batch of commands at a time."""
+
+    def __init__(self, deck, run_dir, log):
+        self.log = log
+        self.process = _start_spice(["-p", str(deck)], run_dir, stdin=subprocess.PIPE,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                    text=True)
+        check_spice_output(self.run(["set numdgt=10"]), "while loading the bisection deck")
+
+    def run(self, commands):
+        self.process.stdin.write("\n".join([*commands, f"echo {SENTINEL}"]) + "\n")
+        self.process.stdin.flush()
+        captured = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if SENTINEL in line and "->" not in line:
+                captured.append(line.split(SENTINEL)[0])
+                return "".join(captured)
+            captured.append(line)
+        raise VthError("ngspice ended in the middle of the bisection")
+
+    def close(self, check=True):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        code = self.process.wait()
+        if check:
+            check_spice_output(rest, "at the end of the bisection")
+            if code != 0:
+                raise VthError(f"ngspice bisection exited with code {code}")
+
+
+def _run_bisection(sizes, run_dir):
+    deck = run_dir / "bisect.spice"
+    write_deck("bisect.spice", deck, sizes, own_gate=True)
+    names = _vectors(sizes)
+    signs = [1 if size.polarity == "n" else -1 for size in sizes]
+
+    with open(run_dir / "bisect.log", "w") as log:
+        spice = SpicePipe(deck.name, run_dir, log)
+        try:
+            def evaluate(gates):
+                commands = [f"alter vg_{index} dc = {sign * gate:.9f}"
+                            for index, (sign, gate) in enumerate(zip(signs, gates))]
+                output = spice.run([*commands, "op", "print " + " ".join(names)])
+                check_spice_output(output, "during the bisection")
+                raw = parse_print(output, names)
+                return [float(conduction(size.polarity, value))
+                        for size, value in zip(sizes, raw)]
+
+            thresholds = bisect(evaluate, [size.target for size in sizes])
+        except BaseException:
+            spice.close(check=False)
+            raise
+        spice.close()
+    return thresholds
+
+
+def measure(sizes, run_dir):
+    """Sweep, bisection and maximum-gm thresholds of every size, one ngspice process per deck."""
+    sizes = list(sizes)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    names = _vectors(sizes)
+
+    deck = run_dir / "sweep.spice"
+    write_deck("sweep.spice", deck, sizes, own_gate=False,
+               OUTPUT="sweep.dat", VECTORS=" ".join(names))
+    with open(run_dir / "sweep.log", "w") as log:
+        sweep = _start_spice(["-b", deck.name], run_dir, stdout=log,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        try:
+            bisection = _run_bisection(sizes, run_dir)
+        finally:
+            code = sweep.wait()
+    check_spice_output((run_dir / "sweep.log").read_text(), "in the sweep")
+    if code != 0:
+        raise VthError(f"ngspice sweep exited with code {code}")
+
+    gate, columns = read_sweep(run_dir / "sweep.dat", names)
+    results = {}
+    for size, name, bisected in zip(sizes, names, bisection):
+        current = conduction(size.polarity, columns[name])
+        try:
+            swept = crossing(gate, current, size.target)
+            gm = max_gm_threshold(gate, current) if size in REFERENCES else None
+        except VthError as error:
+            raise VthError(f"{size.describe()}: {error}") from None
+        results[size] = Result(swept, bisected, gm)
+    return results
+
+
+# REPORT
+
+def figures(results, drawn, supply):
+    """Reported figures as (name, value, format) in print order."""
+    lines = []
+    for size in REFERENCES:
+        result = results[size]
+        lines.append((f"vth_{size.device}_ref", result.sweep, ".4f"))
+        lines.append((f"vth_{size.device}_ref_bisect", result.bisection, ".4f"))
+        lines.append((f"vth_maxgm_{size.device}_ref", result.max_gm, ".4f"))
+
+    margins = {}
+    for size in sorted(drawn):
+        result = results[size]
+        margins[size] = (result.sweep - supply) * 1000
+        lines.append((f"vth_{size.label}", result.sweep, ".4f"))
+        lines.append((f"vth_{size.label}_bisect", result.bisection, ".4f"))
+        lines.append((f"margin_{size.label}_mv", margins[size], ".1f"))
+
+    least, margin = least_margin(margins)
+    difference = max(abs(result.sweep - result.bisection) for result in results.values())
+    lines.append(("supply", supply, "g"))
+    lines.append(("vth_min_drawn", results[least].sweep, ".4f"))
+    lines.append(("margin_min_mv", margin, ".1f"))
+    lines.append(("sweep_bisect_diff_max_mv", difference * 1000, ".2f"))
+    return lines, least
+
+
+def _table(results, drawn, supply):
+    rows = [f"{'device':<15}{'W um':>7}{'L um':>7}{'nf':>4}{'sweep V':>10}{'bisect V':>10}"
+            f"{'diff mV':>9}{'max-gm V':>10}{'margin mV':>11}  use"]
+    for size in sorted(results):
+        result = results[size]
+        use = []
+        if size in REFERENCES:
+            use.append("reference")
+        if size in drawn:
+            use.append(f"drawn x{len(drawn[size])}")
+        margin = f"{(result.sweep - supply) * 1000:.1f}" if size in drawn else "-"
+        max_gm = f"{result.max_gm:.4f}" if size in REFERENCES else "-"
+        rows.append(
+            f"{size.device:<15}{_decimal(size.width):>7}{_decimal(size.length):>7}"
+            f"{size.fingers:>4}{result.sweep:>10.4f}{result.bisection:>10.4f}"
+            f"{(result.sweep - result.bisection) * 1000:>9.2f}{max_gm:>10}{margin:>11}"
+            f"  {', '.join(use)}")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog=COMMAND,
+        description="Constant-current threshold (100 nA x W/L at |VDS| = 50 mV, tt, 25 C) "
+                    "of the reference devices and of every size drawn in the cells.")
+    parser.add_argument("--netlists", nargs="+", default=["views/cdl/*.cdl"],
+                        help="CDL or SPICE netlists of the cells (glob patterns)")
+    parser.add_argument("--supply", type=float, default=0.55, help="supply in V")
+    parser.add_argument("--workdir", default=str(REPOSITORY / "build" / "vth"),
+                        help="parent folder of the run folder")
+    arguments = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        drawn = read_netlists(arguments.netlists)
+        sizes = sorted(set(REFERENCES) | set(drawn))
+        workdir = Path(arguments.workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        run_dir = Path(tempfile.mkdtemp(prefix="run-", dir=workdir))
+        results = measure(sizes, run_dir)
+        check_agreement(results)
+        lines, least = figures(results, drawn, arguments.supply)
+    except VthError as error:
+        print(f"vth: FAIL: {error}", file=sys.stderr)
+        return 1
+
+    print(f"run folder: {run_dir}")
+    print("threshold where |ID| reaches 100 nA x W/L at |VDS| 50 mV, tt, 25 C "
+          "(max-gm is the linear-extrapolation threshold, a different point)")
+    for row in _table(results, drawn, arguments.supply):
+        print(row)
+    print(f"least margin: {(results[least].sweep - arguments.supply) * 1000:.1f} mV "
+          f"at {least.describe()} ({', '.join(drawn[least])})")
+    print(f"elapsed: {time.monotonic() - started:.1f} s")
+    for name, value, form in lines:
+        print(f"{name} = {value:{form}}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

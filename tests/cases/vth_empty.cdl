@@ -1,0 +1,3 @@
+* A cell without devices
+.SUBCKT lulltest_empty A Y
+.ENDS
