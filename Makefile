@@ -50,12 +50,17 @@ test:
 	$(PYTHON) -m pytest -q
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/pending, $$(grep -c . signoff/pending) rows:"; cat signoff/pending
 
 signoff: library
 	signoff run signoff/lull_sc.toml
 
-check: test pending signoff
+# The tests first, then sign-off on what was just built. Each step's time is
+# printed, so growth is seen before the CI limit is reached.
+check:
+	@start=$$(date +%s); $(MAKE) --no-print-directory test; echo "unit tests took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory library; echo "schematics and layouts took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run signoff/lull_sc.toml; echo "signoff run lull_sc took $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

@@ -298,6 +298,11 @@ def read_netlists(patterns):
                 elif head == ".ends":
                     cell = "(top)"
                 continue
+            if head[0] in "cr":
+                # parasitics of an extracted netlist
+                if len(tokens) < 4:
+                    raise VthError(f"{where}: unreadable element {tokens[0]}")
+                continue
             if head[0] not in "xm":
                 raise VthError(f"{where}: unsupported element {tokens[0]}")
 

@@ -254,7 +254,16 @@ def test_netlist_sizes():
     }
 
 
+def test_extracted_netlist_sizes():
+    sizes = vth.read_netlists([str(CASES / "vth_extracted.spice")])
+    assert sizes == {
+        SMALL_NFET: ["lulltest_inv/X0"],
+        Size("pfet_01v8", 1.0, 0.15): ["lulltest_inv/X1"],
+    }
+
+
 @pytest.mark.parametrize("name, message", [
+    ("vth_bad_parasitic.spice", "unreadable element"),
     ("vth_garbled.cdl", "terminals"),
     ("vth_units.cdl", "plain number"),
     ("vth_nokit.cdl", "nokit__nfet is not one of"),

@@ -1,0 +1,54 @@
+# lull_sc
+
+lull_sc is a subthreshold standard-cell library for SKY130. Its cells run at VPWR = 0.55 V, sit on the 2.72 um rows of sky130_fd_sc_hd and abut its cells, so that a block can take its carry path from lull_sc and everything else (registers, taps, fill, clock tree) from the kit. The first user is the 16-bit event accumulator of a low-supply sensor front end, whose carry chain misses timing with the kit's cells at that supply.
+
+Every cell has an xschem schematic, which is the source for LVS, and a layout drawn by a Magic Tcl script on a template read from the kit's own hd layouts. Everything else is Python, in the package `lullcarry`.
+
+## Cells
+
+| cell | function | width (sites) | state |
+|---|---|---|---|
+| lull_sc__majinv_1 | COUT_N = !(A&B \| CIN&(A\|B)), mirror circuit | 7 | drawn; DRC, abutment, LVS, extraction, LEF and originality pass |
+
+The cells, views and checks that are not built yet are listed in signoff/pending, which CI prints on every run.
+
+## Setting up
+
+On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the kits:
+
+    make            # builds the library: CDL from the schematics, .mag, GDS and LEF from the layout scripts
+    make check      # runs the unit tests, then `signoff run` on what was just built
+
+`make views` copies the rebuilt views over the committed ones in views/. The sign-off compares the two on every run, so a changed cell must be committed with its views.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, models, spec rows, faults) |
+| Magic, Netgen | layout, extraction and LVS, through signoff |
+| xschem | schematics and their CDL netlists |
+| ngspice | benches and, later, characterisation |
+| KLayout (Python module) | reading the kit's GDS for the template |
+| Python 3.11, pytest | the package `lullcarry` and its tests |
+
+The kit is sky130A in `$PDK_ROOT`. Device models come from `libs.tech/combined/sky130.lib.spice`.
+
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. While signoff/pending holds a row, a run ends in `SIGNOFF OPEN` at best, and no release is cut.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| cells/CELL/ | schematic, symbol and Magic layout script of one cell |
+| layout/ | the Magic template procedures, the numbers read from the kit, and the view writer |
+| views/ | committed views: cdl, mag, lef (lib and verilog come with characterisation) |
+| lullcarry/ | Python: template reader, schematic netlister, threshold bench driver |
+| benches/ | ngspice decks of the benches |
+| signoff/ | configurations, the locked limits and the pending list |
+| doc/ | engineering notes |
+| tests/ | pytest; tests/cases for inputs we write, tests/faults for planted patches |
+
+## CI
+
+`.ci/run` installs the Python package with its test extras in build/venv, checks that the tools are on PATH, prints signoff/pending and runs `make check`. It needs no files from HOME. Each step prints its time, and the times are listed at the end.
