@@ -1,0 +1,94 @@
+Design review
+=============
+
+The library's plan was reviewed before any design work by reviewers who were given only the customer's requirements and the plan. They worked concrete cases through it and reported faults that they could show. Every finding below changed the plan, and no requirement was eased. Later findings, from the project's own runs and from a second reading of the plan, are entered in the same table.
+
+Severity is high where the design would fail sign-off or compute wrong results, and medium where a check would miss a fault or a figure would be wrong.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The two-bit group-carry function is not self-dual (f(1,0,0,0,0) and f(0,1,1,1,1) are both 1). As a mirror gate both networks conduct on 10 of the 32 vectors, and at (0,1,0,1,1) the output sits mid-rail. The logic check would fail with no fault planted.
+     - high
+     - lull_sc__gcarry2inv_1 is a plain complementary gate with a series-parallel dual pull-up. The complemented mapping (K1, !G1, K0, !G0, !CIN) is kept, because G never exceeds P.
+     - Not yet built (central cells issue): logic at both corners on all 32 vectors, and a unit test of the alternating-polarity chain over every operand pair.
+   * - DR-2
+     - In a true-polarity group the carry cell gives !C1, while the upper bit's sum stage needs C1 with !C2 or the complement of all four. With all inputs at 0 the bit-1 sum is 1, and 16 of the 32 vectors are wrong. DRC and LVS of the block would not see it.
+     - high
+     - One inverter per group on the carry inside the group, off the group-to-group path, and each bit's sum polarity stated.
+     - Not yet built (routed block issue): the routed netlist against the RTL in Icarus, and a Yosys proof of the mapped adder.
+   * - DR-3
+     - The flow's synthesis script turns ``$alu`` into a Kogge-Stone ``$lcu`` and runs ABC before it applies ADDER_MAP_FILE, so an adder map there places no lull_sc carry cell.
+     - high
+     - The ``$alu`` map goes in through SYNTH_OPERATIONS_ARGS as ``-extra-map``.
+     - Not yet built (routed block issue): a synthesis test that counts 8 carry, 16 sum and 8 group-carry cells.
+   * - DR-4
+     - Table grids scaled from our inverter's FO4 delay do not reach the kit's cells. At ss, 0 C and 0.50 V the kit's registers drive our first carry stage with 67 to 78 us slews, and OpenSTA would read the block comparison off the table's end without a warning.
+     - high
+     - Each library's grid is scaled from its own FO4. Our input-slew axis reaches the slowest kit driver at full load, and the block timing report fails on any arc read outside its table.
+     - Not yet built (characterisation and routed block issues).
+   * - DR-5
+     - At 0.50 V the kit's dfrtp_1 had 6 % to 8 % of supply headroom at ss and 0 C, and sf is its slowest corner.
+     - high
+     - Supply 0.55 V. The supply must also be 15 % above the register's floor at ss, sf and fs at 0 C.
+     - Not yet built (characterisation issue): benches/register_floor as a spec row, and the supply note.
+   * - DR-6
+     - One ngspice process per point costs 4.5 to 7 s of model loading each, which puts characterisation far over the CI budget, most of all on 2 cores.
+     - high
+     - Every point of an arc at a corner in one process, a core-minute budget with a 2-core column, and the kit cells' Liberty committed and remade only when its cell set changes.
+     - Not yet built (characterisation and kit-cell issues). CI already logs each step's time.
+   * - DR-7
+     - The kit-only block takes the same RTL, which instantiates the Schmitt cells by name, so its synthesis stops on a missing module.
+     - medium
+     - The event front end is its own module, with a kit variant chosen by a define.
+     - Not yet built (routed block issue): the kit-only block's flow run in CI.
+   * - DR-8
+     - The planted degree fault cannot be caught when the layout check compares only break counts, because the miscounted carry network still gives 0 breaks.
+     - medium
+     - The layout check also holds the planner to its own graph: the degree sum, the parity of the odd vertices and the trail bound.
+     - Not yet built (diffusion planner): the fault entry for the degree patch.
+   * - DR-9
+     - Constant-current and maximum-gm thresholds mark different points. On pfet_01v8_lvt they differ by over 100 mV, so a 60 mV agreement between them cannot hold.
+     - medium
+     - The cross-check is the same constant-current definition reached by bisection, within 5 mV. Maximum-gm is reported beside it as a different method.
+     - ``python3 -m lullcarry.vth``: sweep and bisection agree within 0.01 mV on every device, and maximum-gm lies 118 mV above the constant-current value on pfet_01v8_lvt. Unit tests in tests/test_vth.py hold the agreement limit from both sides and check both methods against hand values.
+   * - DR-10
+     - A 5 by 5 grid of the kit's inv_1 at ss and 0 C is 8.6 % off between grid points, and signoff tests kit tables between points.
+     - medium
+     - Kit tables are 7 by 7, ours 6 by 6.
+     - Not yet built (kit-cell issue): signoff arcs on the kit configuration.
+   * - DR-11
+     - Magic writes lvtn as the lvt device grown by 0.18 um. A gate 0.18 to 0.37 um from a side edge leaves two of our cells abutted with lvtn closer than lvtn.2 allows.
+     - medium
+     - Every gate keeps at least the kit's 0.395 um from the side edges, and our own cells join the abutment study in both flips.
+     - signoff abutment on lull_sc__majinv_1 with itself and with inv_1, nand2_1 and dfrtp_1 in every flip, in KLayout's deck and Magic's rules. The template takes the 0.395 um from the kit's layouts (doc/template.rst).
+   * - DR-12
+     - A planner that orders distinct gate nets cannot express the carry gate's single line, in which two nets each drive two devices.
+     - medium
+     - The planner searches sequences of poly columns, with repeats allowed.
+     - Not yet built (diffusion planner): the carry-gate unit case.
+   * - DR-13
+     - In Liberty the Schmitt cells look like a plain inverter and nand2, so the resizer could swap or size them.
+     - medium
+     - Schmitt instances are dont_touch and in DONT_USE.
+     - Not yet built (routed block issue): a netlist test that the routed block keeps every Schmitt instance.
+   * - DR-14
+     - The threshold bench measured nfet_01v8_lvt at L = 0.15 um only. Its threshold falls with length and width (0.618 V at W = 0.42 um, 0.602 V at W = 2 um, 0.533 V at L = 0.25 um), so a cell drawn with a longer or wider device could sit in moderate inversion at 0.55 V while the bench passed.
+     - high
+     - The threshold is measured at every W and L in each cell's extracted netlist, and a spec row requires at least 50 mV above the supply. Cells draw nfet_01v8_lvt at L = 0.15 um.
+     - Spec row vth_margin_majinv_1 (67.8 mV), and the fault long_gate, which draws every gate 0.25 um long and is caught at -17.1 mV.
+   * - DR-15
+     - Rows are flipped and share rails, so a cell meets its own mirror image across the VGND edge. With n channels 0.235 um above that edge, Magic's grown lvtn stops 0.055 um short of it on both sides, 0.11 um apart, under lvtn.2. The plan's abutment study looked only along the row. Found by signoff abutment on the first layout.
+     - medium
+     - Every cell draws lvtn as one band from the VGND edge to 1.065 um, edge to edge in x. Bands end on cell edges, which lie on the 0.46 um site grid, so two bands touch or lie a site apart.
+     - signoff abutment, which places each cell above and below itself and a sample of the kit's cells.
