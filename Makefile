@@ -25,6 +25,7 @@ build/cdl/%.cdl: cells/$$*/$$*.sch cells/$$*/$$*.sym lullcarry/schematic.py
 # One Magic run draws the cell and writes its .mag, GDS and LEF together.
 build/mag/%.mag: cells/$$*/$$*.tcl layout/template.tcl layout/template_numbers.tcl layout/write_views.tcl
 	mkdir -p build/mag build/gds build/lef build/magic/$*
+	rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef
 	cd build/magic/$* && CELL=$* MAG_DIR=../../mag GDS_DIR=../../gds LEF_DIR=../../lef \
 		$(MAGIC) $(CURDIR)/layout/write_views.tcl > magic.log 2>&1 \
 		|| (tail -30 magic.log; exit 1)

@@ -17,16 +17,28 @@ set rule(m1_mcon) 0.03
 set rule(m1_mcon_end) 0.06
 set rule(poly_space) 0.21
 set rule(lvtn_gate) 0.18      ;# lvtn grown from an lvt gate by Magic
-
-# Every gate keeps at least the kit's distance of its hvt pFET gates from a
-# side edge. Magic checks lvtn.9, lvtn.3a, lvtn.3b and hvtp.4 between devices,
-# across the abutment, and this keeps all four for any kit neighbour.
-set rule(gate_edge) $tpl(hvt_gate_edge)
+set rule(implant_width) 0.38  ;# lvtn.1a, lvtn.2, hvtp.1, hvtp.2
+set rule(lvtn_hvtp) 0.38      ;# lvtn.9
+set rule(hvtp_pfet) 0.18      ;# hvtp.4
+set rule(nwell_pdiff) 0.18
 
 # Diffusion keeps the kit's distance from the side edges, so that two cells
 # abutted in any flip keep diff/tap.3.
 set rule(diff_edge) $tpl(diff_edge)
 
+# IMPLANT PLAN
+# Every kit cell draws hvtp from edge to edge up to the VPWR edge, and no lvtn.
+# A cell of ours without hvtp there would leave kit hvtp in neighbouring rows
+# touching at a corner only (hvtp.1, hvtp.2), so ours draw an hvtp band of the
+# minimum width along the VPWR edge, and the p devices keep hvtp.4 below it.
+set rule(hvtp_bottom) [expr {$tpl(height) - $rule(implant_width)}]
+set rule(pdev_top) [expr {$rule(hvtp_bottom) - $rule(hvtp_pfet)}]
+set rule(pdev_bottom) [expr {$tpl(nwell_bottom) + $rule(nwell_pdiff)}]
+
+# Magic grows lvtn 0.18 um around each lvt gate. The n devices start high
+# enough that the lvtn of a cell in the flipped row below lies lvtn.2 away, so
+# lvtn never reaches a cell edge and never meets another cell's lvtn.
+set rule(ndev_bottom) [expr {$rule(implant_width) / 2.0 + $rule(lvtn_gate)}]
 # UNITS
 proc um {value} {
     return "[format %.3f $value]um"
@@ -43,7 +55,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 # CELL FRAME
 proc lull_frame {name sites} {
-    global tpl cell
+    global tpl rule cell
     set width [expr {$sites * $tpl(site)}]
     set cell(name) $name
     set cell(width) $width
@@ -73,7 +85,7 @@ proc lull_frame {name sites} {
     set cell(hints) [list \
         MASKHINTS_NSDM "0 [internal $tpl(nsdm_edge_bottom)] [internal $width] [internal $tpl(nsdm_edge_top)]" \
         MASKHINTS_PSDM "0 [internal $tpl(psdm_edge_bottom)] [internal $width] [internal $tpl(psdm_edge_top)]" \
-        MASKHINTS_LVTN "0 0 [internal $width] [internal [lull_lvtn_top]]"]
+        MASKHINTS_HVTP "0 [internal $rule(hvtp_bottom)] [internal $width] [internal $tpl(height)]"]
 
     # supply ports
     set x [expr {($tpl(site) - 0.17) / 2.0}]
@@ -99,15 +111,6 @@ proc lull_port {name layer x1 y1 x2 y2 direction use index} {
     }
 }
 
-# lvtn is drawn as one band from the VGND edge, edge to edge in x. Magic's own
-# lvtn (gate grown by 0.18 um) would stop 0.055 um short of the cell's bottom
-# edge, and a cell in a flipped row below would then sit 0.11 um away, under
-# lvtn.2. Bands that end on cell edges touch or lie a whole site apart.
-proc lull_lvtn_top {} {
-    global tpl rule
-    return [expr {$tpl(ndev_top) + $rule(lvtn_gate)}]
-}
-
 # Port numbers in the order of the schematic's .subckt line
 proc lull_port_order {names} {
     box values 0 0 0 0
@@ -119,21 +122,43 @@ proc lull_port_order {names} {
 }
 
 # DEVICE BANDS
-# n devices sit on the bottom of the kit's n band, p devices on the top of its p band
+# n devices from the lowest lvtn-safe height, p devices up to the hvtp band
 proc lull_nband {width} {
-    global tpl
-    return [list $tpl(ndev_bottom) [expr {$tpl(ndev_bottom) + $width}]]
+    global rule
+    return [list $rule(ndev_bottom) [expr {$rule(ndev_bottom) + $width}]]
 }
 
 proc lull_pband {width} {
-    global tpl
-    return [list [expr {$tpl(pdev_top) - $width}] $tpl(pdev_top)]
+    global rule
+    set bottom [expr {$rule(pdev_top) - $width}]
+    if {$bottom < $rule(pdev_bottom) - 1e-6} {
+        error "a p device $width um wide does not fit under the hvtp band"
+    }
+    return [list $bottom $rule(pdev_top)]
+}
+
+# Least distance of a gate from a side edge for an n band. Every gate keeps the
+# kit's distance of its hvt pFET gates, which keeps Magic's device rules
+# (lvtn.3a, lvtn.3b, lvtn.9, hvtp.4) against any kit neighbour. The lvtn grown
+# from the outer gates must also keep lvtn.9 from the kit's hvtp, which starts
+# at the side edge, and neither tool checks that on the drawn layers.
+proc lull_gate_edge {nband} {
+    global tpl rule
+    set lvtn_top [expr {[lindex $nband 1] + $rule(lvtn_gate)}]
+    set rise [expr {$tpl(hvtp_edge_bottom) - $lvtn_top}]
+    set edge $tpl(hvt_gate_edge)
+    if {$rise < $rule(lvtn_hvtp)} {
+        set reach [expr {sqrt($rule(lvtn_hvtp) ** 2 - max($rise, 0) ** 2)}]
+        set edge [expr {max($edge, $rule(lvtn_gate) + $reach)}]
+    }
+    return [expr {ceil($edge / 0.005 - 1e-6) * 0.005}]
 }
 
 # Columns of one diffusion line from the left edge: c is a contacted source or
-# drain, u:WIDTH a shared one without contact, g a gate. Returns the left edge
-# of every column, and the right end of the diffusion last.
-proc lull_columns {pattern} {
+# drain, u:WIDTH a shared one without contact, g a gate. The first gate keeps
+# gate_edge from the side edge. Returns the left edge of every column, and the
+# right end of the diffusion last.
+proc lull_columns {pattern gate_edge} {
     global rule
     set x $rule(diff_edge)
     set edges {}
@@ -156,8 +181,9 @@ proc lull_columns {pattern} {
                 set x [expr {$x + $width}]
             }
             g {
-                if {$previous eq "c"} {set x [expr {$x + $rule(licon_gate)}]}
                 if {$previous eq ""} {error "a line of diffusion must start with a contact"}
+                if {$previous eq "c"} {set x [expr {$x + $rule(licon_gate)}]}
+                if {[llength $edges] == 1} {set x [expr {max($x, $gate_edge)}]}
                 lappend edges $x
                 set x [expr {$x + $rule(poly_l)}]
             }
@@ -168,6 +194,15 @@ proc lull_columns {pattern} {
     if {$previous ne "c"} {error "a line of diffusion must end with a contact"}
     lappend edges [expr {$x + $rule(diff_licon)}]
     return $edges
+}
+
+# The last gate must keep gate_edge from the right edge too
+proc lull_check_right {last_gate gate_edge} {
+    global rule cell
+    set space [expr {$cell(width) - $last_gate - $rule(poly_l)}]
+    if {$space < $gate_edge - 1e-6} {
+        error "last gate of $cell(name) lies $space um from the right edge, under $gate_edge um"
+    }
 }
 
 # Diffusion strip from x1 to x2 in a band

@@ -5,34 +5,43 @@
 lull_frame lull_sc__majinv_1 7
 
 set nband [lull_nband 0.42]
-set pband [lull_pband 1.0]
+set pband [lull_pband 0.675]
 lassign $nband nlo nhi
 lassign $pband plo phi
+set gate_edge [lull_gate_edge $nband]
 
 # COLUMNS
 # n: VGND B n2 A VGND A n1 B COUT_N CIN n2, and the same with VPWR and p2 above
-lassign [lull_columns {c g c g c g u:0.395 g c g c}] \
-    vdd0 gate_b1 inner0 gate_a1 vdd1 gate_a2 shared gate_b2 out gate_cin inner1 diff_end
-set diff_start $rule(diff_edge)
+lassign [lull_columns {c g c g c g u:0.395 g c g c} $gate_edge] \
+    rail0 gate_b1 inner0 gate_a1 rail1 gate_a2 shared gate_b2 out gate_cin inner1 diff_end
+lull_check_right $gate_cin $gate_edge
 
 foreach x [list $gate_b1 $gate_a1 $gate_a2 $gate_b2 $gate_cin] {
     lull_gate $x $nband nmoslvt $pband pmos
 }
-lull_diff ndiff $diff_start $diff_end $nband
-lull_diff pdiff $diff_start $diff_end $pband
+lull_diff ndiff $rule(diff_edge) $diff_end $nband
+lull_diff pdiff $rule(diff_edge) $diff_end $pband
 
 # CONTACTS
-set ncut {0.335 0.555}
-set pcut {1.68 2.385}
-foreach x [list $vdd0 $inner0 $vdd1 $out $inner1] {
+# The p contacts left of the second B gate stay short, to leave the bottom of
+# the p band to the B strap.
+set ncut [list [expr {$nlo + 0.06}] [expr {$nhi - 0.06}]]
+set pcut_full [list [expr {$plo + 0.06}] [expr {$phi - 0.06}]]
+set pcut_short [list 1.785 [expr {$phi - 0.06}]]
+foreach x [list $rail0 $inner0 $rail1 $out $inner1] {
     lull_sd ndc $x {*}$ncut
-    lull_sd pdc $x {*}$pcut
+}
+foreach x [list $rail0 $inner0 $rail1] {
+    lull_sd pdc $x {*}$pcut_short
+}
+foreach x [list $out $inner1] {
+    lull_sd pdc $x {*}$pcut_full
 }
 
 # SUPPLIES
-foreach x [list $vdd0 $vdd1] {
+foreach x [list $rail0 $rail1] {
     rect locali $x $tpl(vgnd_li_top) [expr {$x + 0.17}] [expr {[lindex $ncut 0] - 0.08}]
-    rect locali $x [expr {[lindex $pcut 1] + 0.08}] [expr {$x + 0.17}] $tpl(vpwr_li_bottom)
+    rect locali $x [expr {[lindex $pcut_short 1] + 0.08}] [expr {$x + 0.17}] $tpl(vpwr_li_bottom)
 }
 
 # INNER NODES n2 AND p2 ON METAL1
@@ -40,35 +49,41 @@ foreach x [list $vdd0 $vdd1] {
 # li1 cannot join them.
 foreach x [list $inner0 $inner1] {
     lull_via [expr {$x + 0.085}] 0.495 x
-    lull_via [expr {$x + 0.085}] 2.085 x
+    lull_via [expr {$x + 0.085}] 1.985 x
 }
 rect metal1 [expr {$inner0 - 0.06}] 0.38 [expr {$inner1 + 0.23}] 0.61
-rect metal1 [expr {$inner0 - 0.06}] 1.97 [expr {$inner1 + 0.23}] 2.20
+rect metal1 [expr {$inner0 - 0.06}] 1.87 [expr {$inner1 + 0.23}] 2.10
 
 # OUTPUT
-rect locali $out 0.255 [expr {$out + 0.17}] 2.465
+rect locali $out [expr {[lindex $ncut 0] - 0.08}] [expr {$out + 0.17}] [expr {[lindex $pcut_full 1] + 0.08}]
 
 # INPUTS
-# The A gates are bridged in poly under one contact. The B contacts sit on the
-# gates' outer sides and are joined in li1 above the A contact.
-set bridge_x1 $gate_a1
+# Every poly contact sits at one height, between licon.14 from the n band and
+# licon.9 from the psdm edge. The A gates are bridged in poly under one
+# contact, and the B contacts are joined by a strap over the bottom of the p band.
+set contact_y 1.11
 set bridge_x2 [expr {$gate_a2 + 0.15}]
-set a_x [expr {($bridge_x1 + $bridge_x2) / 2.0}]
-rect poly $bridge_x1 0.81 $bridge_x2 1.14
-lull_polycont $a_x 0.96 x
+# The A contact sits 5 nm left of the bridge's centre to keep npc.2 from the
+# second B contact.
+set a_x [expr {($gate_a1 + $bridge_x2) / 2.0 - 0.005}]
+rect poly $gate_a1 [expr {$contact_y - 0.135}] $bridge_x2 [expr {$contact_y + 0.135}]
+lull_polycont $a_x $contact_y x
 
-set b1_x [expr {$gate_b1 + 0.075}]
+set b1_x [expr {$gate_a1 - 0.21 - 0.165}]
 set b2_x [expr {$bridge_x2 + 0.21 + 0.135}]
-lull_polycont $b1_x 1.165
-lull_polycont $b2_x 1.165
-rect locali [expr {$b1_x - 0.085}] 1.22 [expr {$b2_x + 0.085}] 1.39
+lull_polycont $b1_x $contact_y x
+lull_polycont $b2_x $contact_y y
+set strap {1.365 1.535}
+rect locali [expr {$b1_x - 0.085}] $contact_y [expr {$b1_x + 0.085}] [lindex $strap 1]
+rect locali [expr {$b2_x - 0.085}] $contact_y [expr {$b2_x + 0.085}] [lindex $strap 1]
+rect locali [expr {$b1_x - 0.085}] [lindex $strap 0] [expr {$b2_x + 0.085}] [lindex $strap 1]
 
-set cin_x [expr {$out + 0.17 + 0.17 + 0.085 + 0.02}]
-lull_polycont $cin_x 1.05
+set cin_x [expr {$out + 0.17 + 0.17 + 0.165}]
+lull_polycont $cin_x $contact_y x
 
 # PINS
-lull_pin A [expr {$a_x - 0.165}] 0.875 [expr {$a_x + 0.165}] 1.045 input 5
-lull_pin B [expr {$b1_x - 0.085}] 1.22 [expr {$b2_x + 0.085}] 1.39 input 6
-lull_pin CIN [expr {$cin_x - 0.085}] 0.885 [expr {$cin_x + 0.085}] 1.215 input 7
-lull_pin COUT_N $out 0.80 [expr {$out + 0.17}] 1.40 output 8
+lull_pin A [expr {$a_x - 0.165}] [expr {$contact_y - 0.085}] [expr {$a_x + 0.165}] [expr {$contact_y + 0.085}] input 5
+lull_pin B [expr {$b1_x - 0.085}] [lindex $strap 0] [expr {$b2_x + 0.085}] [lindex $strap 1] input 6
+lull_pin CIN [expr {$cin_x - 0.165}] [expr {$contact_y - 0.085}] [expr {$cin_x + 0.165}] [expr {$contact_y + 0.085}] input 7
+lull_pin COUT_N $out 0.95 [expr {$out + 0.17}] 1.40 output 8
 lull_port_order {A B CIN VGND VNB VPB VPWR COUT_N}
