@@ -9,7 +9,7 @@ BUILT_MAG := $(CELLS:%=build/mag/%.mag)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 BUILT_GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all library views template check test signoff pending clean
+.PHONY: all library views template check test implants signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -53,6 +53,10 @@ test:
 pending:
 	@echo "signoff/pending, $$(grep -c . signoff/pending) rows:"; cat signoff/pending
 
+# Implant rules against kit neighbours that the kit's decks do not check
+implants: library
+	$(PYTHON) -m lullcarry.implants --strict $(BUILT_GDS)
+
 signoff: library
 	signoff run signoff/lull_sc.toml
 
@@ -61,6 +65,7 @@ signoff: library
 check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; echo "unit tests took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory library; echo "schematics and layouts took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory implants; echo "implant placement check took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/lull_sc.toml; echo "signoff run lull_sc took $$(( $$(date +%s) - start )) s"
 
 clean:
