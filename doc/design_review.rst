@@ -85,10 +85,25 @@ Findings
    * - DR-14
      - The threshold bench measured nfet_01v8_lvt at L = 0.15 um only. Its threshold falls with length and width (0.618 V at W = 0.42 um, 0.602 V at W = 2 um, 0.533 V at L = 0.25 um), so a cell drawn with a longer or wider device could sit in moderate inversion at 0.55 V while the bench passed.
      - high
-     - The threshold is measured at every W and L in each cell's extracted netlist, and a spec row requires at least 50 mV above the supply. Cells draw nfet_01v8_lvt at L = 0.15 um.
-     - Spec row vth_margin_majinv_1 (67.8 mV), and the fault long_gate, which draws every gate 0.25 um long and is caught at -17.1 mV.
+     - The threshold is measured at every W and L in each cell's extracted netlist, and a spec row requires at least 50 mV above the supply. Cells draw nfet_01v8_lvt at L = 0.15 um and W up to 1 um.
+     - Spec row vth_margin_majinv_1 (63.4 mV at W = 0.63 um), and the fault long_gate, which draws every gate 0.25 um long and is caught at -1.9 mV.
    * - DR-15
-     - Rows are flipped and share rails, so a cell meets its own mirror image across the VGND edge. With n channels 0.235 um above that edge, Magic's grown lvtn stops 0.055 um short of it on both sides, 0.11 um apart, under lvtn.2. The plan's abutment study looked only along the row. Found by signoff abutment on the first layout.
+     - Rows are flipped and share rails, so a cell meets its own mirror image across the VGND edge. With n channels 0.235 um above that edge, Magic's grown lvtn stops 0.055 um short of it on both sides, 0.11 um apart, under lvtn.2. The plan's abutment study looked only along the row. Found by signoff abutment on the first layout. A first fix drew lvtn as a band from the VGND edge, and a placement of two of our cells corner to corner across VGND then left the bands touching at a point (lvtn.1a, lvtn.2).
      - medium
-     - Every cell draws lvtn as one band from the VGND edge to 1.065 um, edge to edge in x. Bands end on cell edges, which lie on the 0.46 um site grid, so two bands touch or lie a site apart.
-     - signoff abutment, which places each cell above and below itself and a sample of the kit's cells.
+     - n channels start 0.37 um above the VGND edge, so Magic's lvtn keeps 0.19 um from it and never reaches a cell edge.
+     - signoff abutment, and the own placement check ``python3 -m lullcarry.implants`` (corner placements across VGND), in ``make check``.
+   * - DR-16
+     - Every kit cell, taps and fill included, draws hvtp from edge to edge up to the VPWR edge, and our pfet_01v8 cells draw none. Where two of our cells meet corner to corner across VPWR, the kit hvtp of the two other quadrants touches at a point (hvtp.1, hvtp.2). The sign-off's abutment check places no such corner.
+     - high
+     - Our cells draw a 0.38 um hvtp band along the VPWR edge, edge to edge, and the p channels stop 0.18 um below it (hvtp.4).
+     - The own placement check in ``make check``, and the fault no_hvtp_band, which removes the band and is caught by it. A tool row in signoff/pending records that the sign-off does not check these placements.
+   * - DR-17
+     - lvtn.9 (lvtn to hvtp, 0.38 um) is checked by neither the kit's KLayout deck nor Magic on the drawn layers. The lvtn of an outer gate 0.395 um from the side edge came within 0.185 um (with the lvtn band) or 0.356 um (with 0.42 um n channels) of a kit neighbour's hvtp, and both tools passed it.
+     - medium
+     - The outer gates keep lvtn.9 from the kit's hvtp at the side edge, computed from the n band by ``lull_gate_edge`` (0.555 um for 0.63 um n channels).
+     - The own placement check, with a unit case of lvtn.9 at 0.356 um taken from this layout.
+   * - DR-18
+     - The plan's exploratory inverter (p 1.0 um, n 0.42 um) keeps only 25 mV of static noise margin at fs and 85 C, where the p device carries 52 times the n device's on-current.
+     - medium
+     - The device study's sizing rule gives the p and n devices of each stack position widths in the ratio 0.42 to 0.63 um, which keeps at least 55 mV at every corner and temperature. The n band is then taller than the kit's, and ``lull_diff_edge`` and the raised nwell keep diff/tap.9 and the nsdm spacing at the side edges.
+     - ``python3 -m lullcarry.devicestudy`` (doc/device_choice.rst), and signoff drc and abutment on lull_sc__majinv_1.

@@ -21,6 +21,10 @@ set rule(implant_width) 0.38  ;# lvtn.1a, lvtn.2, hvtp.1, hvtp.2
 set rule(lvtn_hvtp) 0.38      ;# lvtn.9
 set rule(hvtp_pfet) 0.18      ;# hvtp.4
 set rule(nwell_pdiff) 0.18
+set rule(implant_diff) 0.125  ;# nsdm and psdm around diffusion (n/psd.5a)
+set rule(poly_licon_psdm) 0.11 ;# licon.9
+set rule(poly_licon_diff) 0.19 ;# licon.14
+set rule(ndiff_nwell) 0.34    ;# diff/tap.9
 
 # Diffusion keeps the kit's distance from the side edges, so that two cells
 # abutted in any flip keep diff/tap.3.
@@ -76,16 +80,15 @@ proc lull_frame {name sites} {
         rect mcon $x $tpl(vpwr_li_bottom) [expr {$x + 0.17}] $tpl(vpwr_li_top)
     }
 
-    # wells
-    rect nwell [expr {-$tpl(nwell_overhang)}] $tpl(nwell_bottom) \
-        [expr {$width + $tpl(nwell_overhang)}] $tpl(nwell_top)
-    rect pwell 0 $tpl(vgnd_li_bottom) $width [expr {$tpl(nwell_bottom) - 0.35}]
+    # wells; lull_nband raises the nwell above tall n devices
+    lull_nwell $tpl(nwell_bottom)
+    rect pwell 0 $tpl(vgnd_li_bottom) $width $tpl(nsdm_edge_top)
 
-    # implants edge to edge, as in the kit's cells
-    set cell(hints) [list \
-        MASKHINTS_NSDM "0 [internal $tpl(nsdm_edge_bottom)] [internal $width] [internal $tpl(nsdm_edge_top)]" \
-        MASKHINTS_PSDM "0 [internal $tpl(psdm_edge_bottom)] [internal $width] [internal $tpl(psdm_edge_top)]" \
-        MASKHINTS_HVTP "0 [internal $rule(hvtp_bottom)] [internal $width] [internal $tpl(height)]"]
+    # implants edge to edge; lull_nband and lull_pband move the inner edges
+    # of nsdm and psdm to their devices
+    set cell(nsdm_top) $tpl(nsdm_edge_top)
+    set cell(psdm_bottom) $tpl(psdm_edge_bottom)
+    lull_hints
 
     # supply ports
     set x [expr {($tpl(site) - 0.17) / 2.0}]
@@ -122,19 +125,79 @@ proc lull_port_order {names} {
 }
 
 # DEVICE BANDS
-# n devices from the lowest lvtn-safe height, p devices up to the hvtp band
+# n devices from the lowest lvtn-safe height, p devices up to the hvtp band.
+# nsdm runs edge to edge as in the kit's cells, and Magic grows the rest
+# around the diffusion. psdm runs edge to edge down to the p devices' own
+# implant edge, which keeps licon.9 for the poly contacts below it.
 proc lull_nband {width} {
-    global rule
-    return [list $rule(ndev_bottom) [expr {$rule(ndev_bottom) + $width}]]
+    global tpl rule cell
+    set top [expr {$rule(ndev_bottom) + $width}]
+    set nwell_bottom [expr {$top + $rule(ndiff_nwell)}]
+    if {$nwell_bottom > $tpl(nwell_bottom)} {lull_nwell $nwell_bottom}
+    rect pwell 0 $tpl(vgnd_li_bottom) $cell(width) [expr {max($tpl(nsdm_edge_top), $top + $rule(implant_diff))}]
+    return [list $rule(ndev_bottom) $top]
+}
+
+proc lull_nwell {bottom} {
+    global tpl cell
+    box values [um [expr {-$tpl(nwell_overhang)}]] 0 [um [expr {$cell(width) + $tpl(nwell_overhang)}]] [um $tpl(height)]
+    erase nwell
+    rect nwell [expr {-$tpl(nwell_overhang)}] $bottom \
+        [expr {$cell(width) + $tpl(nwell_overhang)}] $tpl(nwell_top)
+}
+
+# Least distance of diffusion from a side edge for an n band. An n band taller
+# than the kit's must keep diff/tap.9 from a kit neighbour's nwell, which
+# reaches past the edge, and its nsdm must keep nsdm spacing from a neighbour's
+# nsdm that starts one nsdm spacing above the kit's nsdm edge (a tap's n tap).
+proc lull_diff_edge {nband} {
+    global tpl rule
+    set top [lindex $nband 1]
+    set edge $rule(diff_edge)
+    set rise [expr {$tpl(nwell_bottom) - $top}]
+    if {$rise < $rule(ndiff_nwell)} {
+        set reach [expr {sqrt($rule(ndiff_nwell) ** 2 - max($rise, 0) ** 2)}]
+        set edge [expr {max($edge, $tpl(nwell_overhang) + $reach)}]
+    }
+    set implant_top [expr {$top + $rule(implant_diff)}]
+    set neighbour [expr {$tpl(nsdm_edge_top) + $rule(implant_width)}]
+    set rise [expr {$neighbour - $implant_top}]
+    if {$implant_top > $tpl(nsdm_edge_top) && $rise < $rule(implant_width)} {
+        set reach [expr {sqrt($rule(implant_width) ** 2 - max($rise, 0) ** 2)}]
+        set edge [expr {max($edge, $rule(implant_diff) + $reach)}]
+    }
+    return [expr {ceil($edge / 0.005 - 1e-6) * 0.005}]
 }
 
 proc lull_pband {width} {
-    global rule
+    global tpl rule cell
     set bottom [expr {$rule(pdev_top) - $width}]
     if {$bottom < $rule(pdev_bottom) - 1e-6} {
         error "a p device $width um wide does not fit under the hvtp band"
     }
+    set cell(psdm_bottom) [expr {$bottom - $rule(implant_diff)}]
+    lull_hints
     return [list $bottom $rule(pdev_top)]
+}
+
+proc lull_hints {} {
+    global tpl rule cell
+    set width [internal $cell(width)]
+    set cell(hints) [list \
+        MASKHINTS_NSDM "0 [internal $tpl(nsdm_edge_bottom)] $width [internal $cell(nsdm_top)]" \
+        MASKHINTS_PSDM "0 [internal $cell(psdm_bottom)] $width [internal $tpl(psdm_edge_top)]" \
+        MASKHINTS_HVTP "0 [internal $rule(hvtp_bottom)] $width [internal $tpl(height)]"]
+}
+
+# Range of poly contact centres between the bands: licon.14 from the n
+# diffusion, and licon.9 from psdm, which lies below the p diffusion
+proc lull_contact_window {nband} {
+    global rule cell
+    set half [expr {$rule(licon) / 2.0}]
+    set low [expr {[lindex $nband 1] + $rule(poly_licon_diff) + $half}]
+    set high [expr {$cell(psdm_bottom) - $rule(poly_licon_psdm) - $half}]
+    if {$high < $low - 1e-6} {error "no room for poly contacts between the bands"}
+    return [list $low $high]
 }
 
 # Least distance of a gate from a side edge for an n band. Every gate keeps the
@@ -154,13 +217,13 @@ proc lull_gate_edge {nband} {
     return [expr {ceil($edge / 0.005 - 1e-6) * 0.005}]
 }
 
-# Columns of one diffusion line from the left edge: c is a contacted source or
+# Columns of one diffusion line from diff_edge: c is a contacted source or
 # drain, u:WIDTH a shared one without contact, g a gate. The first gate keeps
 # gate_edge from the side edge. Returns the left edge of every column, and the
 # right end of the diffusion last.
-proc lull_columns {pattern gate_edge} {
+proc lull_columns {pattern gate_edge diff_edge} {
     global rule
-    set x $rule(diff_edge)
+    set x $diff_edge
     set edges {}
     set previous ""
     foreach token $pattern {
@@ -196,12 +259,16 @@ proc lull_columns {pattern gate_edge} {
     return $edges
 }
 
-# The last gate must keep gate_edge from the right edge too
-proc lull_check_right {last_gate gate_edge} {
+# The last gate and the diffusion's end keep the same distances from the right edge
+proc lull_check_right {last_gate gate_edge diff_end diff_edge} {
     global rule cell
     set space [expr {$cell(width) - $last_gate - $rule(poly_l)}]
     if {$space < $gate_edge - 1e-6} {
         error "last gate of $cell(name) lies $space um from the right edge, under $gate_edge um"
+    }
+    set space [expr {$cell(width) - $diff_end}]
+    if {$space < $diff_edge - 1e-6} {
+        error "diffusion of $cell(name) ends $space um from the right edge, under $diff_edge um"
     }
 }
 

@@ -278,12 +278,16 @@ def figures(results):
 
 # REPORT
 
-def report(results):
-    lines = []
+def report(results, every=False):
+    lines = [f"{len(results)} placements checked"]
     for name, found in results:
         counts = [f"{rule} {len(found[rule])}" for rule in RULES if found[rule]]
         total = sum(len(violations) for violations in found.values())
-        lines.append(f"{name}: {total} violations" + (f" ({', '.join(counts)})" if counts else ""))
+        if not total:
+            if every:
+                lines.append(f"{name}: 0 violations")
+            continue
+        lines.append(f"{name}: {total} violations ({', '.join(counts)})")
         for rule in RULES:
             for x, y, distance in found[rule]:
                 lines.append(f"  {rule} in {name} at ({x:.3f}, {y:.3f}) um: "
@@ -306,6 +310,7 @@ def main(argv=None):
     parser.add_argument("--kit-own", action="append", default=[], metavar="CELL",
                         help="a kit cell placed where our cells go, to check the check on the kit")
     parser.add_argument("--strict", action="store_true", help="exit 1 on any violation")
+    parser.add_argument("--every", action="store_true", help="list clean placements too")
     arguments = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -323,7 +328,7 @@ def main(argv=None):
         print(f"implants: error: {error}", file=sys.stderr)
         return 1
 
-    for line in report(results):
+    for line in report(results, arguments.every):
         print(line)
     print(f"elapsed: {time.monotonic() - started:.1f} s")
     lines = figures(results)

@@ -253,7 +253,7 @@ def test_hand_checked_lvtn_9(tmp_path, kit_gds, capsys):
 
 
 def test_kit_cells_alone_are_clean(kit_gds, capsys):
-    assert implants.main(["--kit", kit_gds, "--kit-own", KIT_INV, "--strict"]) == 0
+    assert implants.main(["--kit", kit_gds, "--kit-own", KIT_INV, "--strict", "--every"]) == 0
     text = capsys.readouterr().out
     lines = text.splitlines()
     assert f"beside {KIT_INV}:N sky130_fd_sc_hd__nand2_1:N: 0 violations" in lines

@@ -8,7 +8,9 @@ Every cell has an xschem schematic, which is the source for LVS, and a layout dr
 
 | cell | function | width (sites) | state |
 |---|---|---|---|
-| lull_sc__majinv_1 | COUT_N = !(A&B \| CIN&(A\|B)), mirror circuit | 7 | drawn; DRC, abutment, LVS, extraction, LEF and originality pass |
+| lull_sc__majinv_1 | COUT_N = !(A&B \| CIN&(A\|B)), mirror circuit | 8 | drawn; DRC, abutment, LVS, extraction, LEF and originality pass |
+
+Every n device is nfet_01v8_lvt and every p device pfet_01v8, both 0.15 um long, with p and n widths in the ratio 0.42 to 0.63 um (doc/device_choice.rst). The row template and its own rules are described in doc/template.rst and doc/layout.rst.
 
 The cells, views and checks that are not built yet are listed in signoff/pending, which CI prints on every run.
 
@@ -17,9 +19,15 @@ The cells, views and checks that are not built yet are listed in signoff/pending
 On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the kits:
 
     make            # builds the library: CDL from the schematics, .mag, GDS and LEF from the layout scripts
-    make check      # runs the unit tests, then `signoff run` on what was just built
+    make check      # runs the unit tests, the implant placement check, then `signoff run` on what was just built
 
 `make views` copies the rebuilt views over the committed ones in views/. The sign-off compares the two on every run, so a changed cell must be committed with its views.
+
+The studies are run by hand when their inputs change, and their notes are committed:
+
+    python3 -m lullcarry.template       # doc/template.rst and layout/template_numbers.tcl, from the kit's GDS (seconds)
+    python3 -m lullcarry.devicestudy    # doc/device_choice.rst (about 2 minutes on 3 cores)
+    python3 -m lullcarry.vth            # thresholds of the reference devices and of every size in views/cdl (7 s)
 
 ## Tools
 
@@ -43,7 +51,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 | cells/CELL/ | schematic, symbol and Magic layout script of one cell |
 | layout/ | the Magic template procedures, the numbers read from the kit, and the view writer |
 | views/ | committed views: cdl, mag, lef (lib and verilog come with characterisation) |
-| lullcarry/ | Python: template reader, schematic netlister, threshold bench driver |
+| lullcarry/ | Python: template reader, schematic netlister, threshold bench, device study, implant placement check |
 | benches/ | ngspice decks of the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | engineering notes |
