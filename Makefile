@@ -3,6 +3,11 @@ CELLS := lull_sc__majinv_1
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
+JOBS ?= $(shell nproc)
+
+# Runs a step and prints its time, passing its exit status on, so growth is
+# seen before the CI limit is reached.
+timed = start=$$(date +%s); $(2); status=$$?; echo "$(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 
 BUILT_CDL := $(CELLS:%=build/cdl/%.cdl)
 BUILT_MAG := $(CELLS:%=build/mag/%.mag)
@@ -60,13 +65,12 @@ implants: library
 signoff: library
 	signoff run signoff/lull_sc.toml
 
-# The tests first, then sign-off on what was just built. Each step's time is
-# printed, so growth is seen before the CI limit is reached.
+# The tests first, then sign-off on what was just built
 check:
-	@start=$$(date +%s); $(MAKE) --no-print-directory test; echo "unit tests took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory library; echo "schematics and layouts took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory implants; echo "implant placement check took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); signoff run signoff/lull_sc.toml; echo "signoff run lull_sc took $$(( $$(date +%s) - start )) s"
+	@$(call timed,unit tests,$(MAKE) --no-print-directory test)
+	@$(call timed,schematics and layouts,$(MAKE) --no-print-directory -j$(JOBS) library)
+	@$(call timed,implant placement check,$(MAKE) --no-print-directory implants)
+	@$(call timed,signoff run lull_sc,signoff run signoff/lull_sc.toml)
 
 clean:
 	rm -rf build

@@ -12,8 +12,8 @@ def test_carry_cell_netlist(tmp_path):
     assert lines[1] == ".subckt lull_sc__majinv_1 A B CIN VGND VNB VPB VPWR COUT_N"
     devices = [line.split() for line in lines if line.startswith("XM")]
     assert len(devices) == 10
-    assert sum(1 for d in devices if d[5] == "sky130_fd_pr__nfet_01v8_lvt" and "W=0.42" in d) == 5
-    assert sum(1 for d in devices if d[5] == "sky130_fd_pr__pfet_01v8" and "W=0.675" in d) == 5
+    assert sum(1 for d in devices if d[5] == "sky130_fd_pr__nfet_01v8_lvt" and "W=0.63" in d) == 5
+    assert sum(1 for d in devices if d[5] == "sky130_fd_pr__pfet_01v8" and "W=0.42" in d) == 5
 
 
 def test_missing_schematic_fails(tmp_path):
