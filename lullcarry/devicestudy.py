@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lullcarry import kit
+
 REPOSITORY = Path(__file__).resolve().parent.parent
 BENCH = REPOSITORY / "benches" / "device_choice"
 COMMAND = "python3 -m lullcarry.devicestudy"
@@ -104,13 +106,7 @@ def render(template, values):
 
 
 def model_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise StudyError(f"no model library at {library}")
-    return root
+    return kit.model_root(StudyError)
 
 
 def run_ngspice(deck, folder, point):

@@ -5,6 +5,8 @@ import time
 
 import klayout.db as db
 
+from lullcarry import kit
+
 COMMAND = "python3 -m lullcarry.implants"
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_PREFIX = "sky130_fd_sc_hd__"
@@ -97,14 +99,7 @@ class Cell:
 
 
 def read_layout(path):
-    if not os.path.isfile(path):
-        raise ImplantError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise ImplantError(f"{path}: cannot read GDS ({error})") from None
-    return layout
+    return kit.read_gds(path, ImplantError)
 
 
 def load_own(path):

@@ -5,6 +5,8 @@ import sys
 
 import klayout.db as db
 
+from lullcarry import kit
+
 COMMAND = "python3 -m lullcarry.template"
 PREFIX = "sky130_fd_sc_hd__"
 GRID = 0.005
@@ -358,14 +360,7 @@ def reduce_cells(measured, dbu):
 # INPUT AND OUTPUT
 
 def load(path):
-    if not os.path.isfile(path):
-        raise TemplateError(f"GDS {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise TemplateError(f"GDS {path} cannot be read: {error}") from None
-    return layout
+    return kit.read_gds(path, TemplateError)
 
 
 def measure(path):

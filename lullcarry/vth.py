@@ -13,10 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
+from lullcarry import kit
+
 REPOSITORY = Path(__file__).resolve().parents[1]
 BENCH = REPOSITORY / "benches" / "vth"
 COMMAND = "python3 -m lullcarry.vth"
-MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 KIT_PREFIX = "sky130_fd_pr__"
 POLARITY = {"nfet_01v8_lvt": "n", "pfet_01v8": "p", "pfet_01v8_lvt": "p"}
@@ -351,13 +352,7 @@ def read_netlists(patterns):
 # DECKS
 
 def _model_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise VthError("PDK_ROOT is not set")
-    library = Path(root) / MODEL_LIBRARY
-    if not library.is_file():
-        raise VthError(f"model library {library} not found")
-    return root
+    return kit.model_root(VthError)
 
 
 def _device_lines(sizes, own_gate):

@@ -18,7 +18,7 @@ def piecewise(corners):
     return GRID, np.interp(GRID, xs, ys)
 
 
-# TRANSFER CURVE BY HAND
+# SYNTHETIC TRANSFER CURVE
 
 def test_margins_match_hand_calculation():
     # Slopes -0.25, -4.5 and -0.2: the unity-gain points are the two kinks.
@@ -80,7 +80,7 @@ def test_curve_missing_a_rail_reports_no_margin():
     assert "nml" not in result
 
 
-# WAVEFORMS BY HAND
+# SYNTHETIC WAVEFORMS
 
 def edge_case():
     time = np.linspace(0, 100e-9, 10001)

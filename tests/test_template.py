@@ -215,17 +215,17 @@ def test_snap_to_grid():
 # FAILURES
 
 def test_missing_gds(tmp_path, capsys):
-    with pytest.raises(TemplateError, match="does not exist"):
+    with pytest.raises(TemplateError, match="no such GDS file"):
         template.measure(str(tmp_path / "none.gds"))
     assert template.main(["--gds", str(tmp_path / "none.gds"), "--doc", str(tmp_path / "d"), "--tcl", str(tmp_path / "t")]) == 1
-    assert "does not exist" in capsys.readouterr().err
+    assert "no such GDS file" in capsys.readouterr().err
     assert not (tmp_path / "t").exists()
 
 
 def test_unreadable_gds(tmp_path):
     path = tmp_path / "text.gds"
     path.write_text("not a stream file\n")
-    with pytest.raises(TemplateError, match="cannot be read"):
+    with pytest.raises(TemplateError, match="cannot read GDS"):
         template.measure(str(path))
 
 

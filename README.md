@@ -23,7 +23,7 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the k
 
 `make views` copies the rebuilt views over the committed ones in views/. The sign-off compares the two on every run, so a changed cell must be committed with its views.
 
-The studies are run by hand when their inputs change, and their notes are committed:
+The studies are not part of CI. They are rerun when their inputs change, and their notes are committed:
 
     python3 -m lullcarry.template       # doc/template.rst and layout/template_numbers.tcl, from the kit's GDS (seconds)
     python3 -m lullcarry.devicestudy    # doc/device_choice.rst (about 2 minutes on 3 cores)
@@ -60,3 +60,16 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 ## CI
 
 `.ci/run` installs the Python package with its test extras in build/venv, checks that the tools are on PATH, prints signoff/pending and runs `make check`. It needs no files from HOME. Each step prints its time, and the times are listed at the end.
+
+Step times of `.ci/run` on a clean clone of commit 789ad5e with an empty HOME, on this 8-core machine and with the run held to 2 cores by `taskset -c 0,1`:
+
+| step | 8 cores | 2 cores |
+|---|---|---|
+| install | 14 s | 16 s |
+| unit tests | 42 s | 44 s |
+| schematics and layouts | 1 s | 1 s |
+| implant placement check | 2 s | 2 s |
+| signoff run lull_sc | 21 s | 40 s |
+| whole run | 80 s | 103 s |
+
+The plan's budget is 91 core-minutes and 60 minutes of wall time on either machine. Characterisation and the routed blocks are not in CI yet.
