@@ -43,6 +43,7 @@ set rule(pdev_bottom) [expr {$tpl(nwell_bottom) + $rule(nwell_pdiff)}]
 # enough that the lvtn of a cell in the flipped row below lies lvtn.2 away, so
 # lvtn never reaches a cell edge and never meets another cell's lvtn.
 set rule(ndev_bottom) [expr {$rule(implant_width) / 2.0 + $rule(lvtn_gate)}]
+
 # UNITS
 proc um {value} {
     return "[format %.3f $value]um"
@@ -84,9 +85,7 @@ proc lull_frame {name sites} {
     lull_nwell $tpl(nwell_bottom)
     rect pwell 0 $tpl(vgnd_li_bottom) $width $tpl(nsdm_edge_top)
 
-    # implants edge to edge; lull_nband and lull_pband move the inner edges
-    # of nsdm and psdm to their devices
-    set cell(nsdm_top) $tpl(nsdm_edge_top)
+    # implants edge to edge; lull_pband moves psdm down to the p devices
     set cell(psdm_bottom) $tpl(psdm_edge_bottom)
     lull_hints
 
@@ -184,7 +183,7 @@ proc lull_hints {} {
     global tpl rule cell
     set width [internal $cell(width)]
     set cell(hints) [list \
-        MASKHINTS_NSDM "0 [internal $tpl(nsdm_edge_bottom)] $width [internal $cell(nsdm_top)]" \
+        MASKHINTS_NSDM "0 [internal $tpl(nsdm_edge_bottom)] $width [internal $tpl(nsdm_edge_top)]" \
         MASKHINTS_PSDM "0 [internal $cell(psdm_bottom)] $width [internal $tpl(psdm_edge_top)]" \
         MASKHINTS_HVTP "0 [internal $rule(hvtp_bottom)] $width [internal $tpl(height)]"]
 }
@@ -337,8 +336,8 @@ proc lull_pin {name x1 y1 x2 y2 direction index} {
 # Magic 8.3.629 saves a MASKHINTS property set by the property command with no
 # value, and drops it on the next load. The hints are therefore written into
 # the saved .mag and the cell is read back, so the GDS and every later reader
-# of the .mag see the same implants. The timestamp is fixed for the same reason
-# that the committed .mag must equal a rebuilt one.
+# of the .mag see the same implants. The timestamp is fixed at 0 so that a
+# rebuilt .mag equals the committed one.
 proc lull_finish {folder} {
     global cell
     file mkdir $folder
