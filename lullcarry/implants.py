@@ -8,7 +8,6 @@ import klayout.db as db
 from lullcarry import kit
 
 COMMAND = "python3 -m lullcarry.implants"
-KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 NEIGHBOURS = [KIT_PREFIX + name for name in
               ("inv_1", "nand2_1", "dfrtp_1", "tapvpwrvgnd_1", "fill_1", "decap_3")]
@@ -19,15 +18,8 @@ SITE = 460  # dbu
 ROW = 2720  # dbu
 OFFSETS = range(4)  # sites, for rows stacked directly above and below
 
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "poly": (66, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "hvtp": (78, 44),
-    "lvtn": (125, 44),
-}
+LAYERS = {name: kit.GDS_LAYERS[name] for name in
+          ("nwell", "diff", "poly", "nsdm", "psdm", "hvtp", "lvtn")}
 
 # The kit writes prBoundary as 236/0, Magic writes it as 235/4, and the kit's
 # fill and tap cells carry only areaid.sc (81/4).
@@ -298,7 +290,7 @@ def main(argv=None):
                     "lvtn.3b), and implant width and space, on our cells placed beside, "
                     "corner to corner and stacked with kit cells on flipped rows.")
     parser.add_argument("gds", nargs="*", help="GDS of our cells, one top cell each")
-    parser.add_argument("--kit", default=os.path.join(root, KIT_GDS) if root else None,
+    parser.add_argument("--kit", default=os.path.join(root, kit.HD_GDS) if root else None,
                         help="kit GDS (default from PDK_ROOT)")
     parser.add_argument("--kit-cells", nargs="+", default=NEIGHBOURS, help="kit neighbour cells")
     parser.add_argument("--fill", default=FILL, help="kit cell that fills the gaps in a row")

@@ -4,6 +4,29 @@ from pathlib import Path
 import klayout.db as db
 
 MODEL_LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+HD_GDS = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+
+# GDS layer and datatype
+GDS_LAYERS = {
+    "prBoundary": (236, 0),
+    "areaid.sc": (81, 4),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "li1.pin": (67, 16),
+    "li1.label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.pin": (68, 16),
+    "met1.label": (68, 5),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvtp": (78, 44),
+    "npc": (95, 20),
+    "lvtn": (125, 44),
+}
 
 
 def model_root(error):

@@ -23,26 +23,7 @@ CELLS = {
 }
 LOGIC = [name for name, role in CELLS.items() if role == "logic"]
 
-LAYERS = {
-    "prBoundary": (236, 0),
-    "areaid.sc": (81, 4),
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "li1.pin": (67, 16),
-    "li1.label": (67, 5),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "met1.pin": (68, 16),
-    "met1.label": (68, 5),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "hvtp": (78, 44),
-    "npc": (95, 20),
-    "lvtn": (125, 44),
-}
+LAYERS = kit.GDS_LAYERS
 
 REQUIRED = {
     "all": ["areaid.sc", "met1", "met1.label", "li1", "nwell", "nsdm", "psdm", "hvtp"],
@@ -432,7 +413,7 @@ def write_doc(path, gds, rows, remarks):
 
 def main(argv=None):
     root = os.environ.get("PDK_ROOT")
-    kit_gds = os.path.join(root, "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds") if root else None
+    kit_gds = os.path.join(root, kit.HD_GDS) if root else None
     parser = argparse.ArgumentParser(prog=COMMAND, description="Measure the row template on the hd GDS.")
     parser.add_argument("--gds", default=kit_gds)
     parser.add_argument("--doc", default="doc/template.rst")

@@ -4,7 +4,7 @@ import re
 import klayout.db as db
 import pytest
 
-from lullcarry import implants
+from lullcarry import implants, kit
 from lullcarry.implants import FILL, LAYERS, NEIGHBOURS, ImplantError
 
 KIT_INV = "sky130_fd_sc_hd__inv_1"
@@ -50,7 +50,7 @@ def kit_gds():
     root = os.environ.get("PDK_ROOT")
     if not root:
         pytest.fail("PDK_ROOT is not set")
-    path = os.path.join(root, implants.KIT_GDS)
+    path = os.path.join(root, kit.HD_GDS)
     if not os.path.isfile(path):
         pytest.fail(f"{path} is missing")
     return path
