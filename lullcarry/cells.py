@@ -10,6 +10,9 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 # Output functions in Liberty syntax, one entry a cell
 FUNCTIONS = {
     "lull_sc__majinv_1": {"COUT_N": "!((A&B) | (CIN&(A|B)))"},
+    "lull_sc__suminv_1": {"SUM_N": "!((A&B&CIN) | ((A|B|CIN)&COUT_N))"},
+    "lull_sc__gcarry2inv_1": {"COUT_N": "!(G1 | (P1&(G0 | (P0&CIN))))"},
+    "lull_sc__schinv_1": {"Y": "!A"},
 }
 
 
