@@ -1,0 +1,465 @@
+import argparse
+import math
+import os
+import string
+import sys
+import tempfile
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from lullcarry import cells as catalogue
+from lullcarry import characterise, kit, operating, spice
+from lullcarry.spice import SpiceError
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+BENCH = REPOSITORY / "benches" / "minvdd"
+COMMAND = "python3 -m lullcarry.minvdd"
+MAX_WORKERS = 2
+
+RAIL_BAND = 0.1  # of the supply, about the rail that the function gives
+SUPPLY_CHECK = 1e-6  # V, supply node against the value set
+
+# SEARCH
+BRACKET_LOW = 0.05  # V, must fail
+BISECTION_STEPS = 10
+SWEEP_STEP = 0.025  # V
+
+# PRINTED CORNERS
+# The slow corner gives the lower temperature, and HOT is the top of the
+# library's temperature range.
+HOT = 85  # C
+PROCESSES = ("ss", "sf", "fs")
+
+# The ss section of the kit's models trips a BSIM4 parameter check on load.
+MODEL_CHECKS = (spice.ETA0_NEGATIVE,)
+
+
+class MinvddError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Condition:
+    process: str
+    temp: float  # C
+    corner: str | None = None  # the signed-off corner's name; None for a printed corner
+    header: str | None = None  # signoff's models and temperature, in place of the kit's library
+
+    @property
+    def label(self):
+        return f"{self.process} {self.temp:g} C"
+
+    @property
+    def figure(self):
+        return "minvdd" if self.corner else f"minvdd_{self.process}_{self.temp:g}c"
+
+    @property
+    def folder(self):
+        return self.corner or f"{self.process}_{self.temp:g}c"
+
+
+@dataclass(frozen=True)
+class Point:
+    supply: float  # V
+    passed: bool
+    output: str  # the output farthest from its rail
+    vector: tuple  # its input levels, as (pin, level) pairs
+    level: float  # V
+    error: float  # distance from the rail, as a fraction of the supply
+
+    def describe(self):
+        return (f"{self.output} at {catalogue.when(self.vector)} sits {self.level:.4f} V, "
+                f"{self.error * 100:.1f} % of the supply from its rail")
+
+
+@dataclass
+class Floor:
+    condition: Condition
+    floor: Point  # lowest passing supply of the bisection
+    below: Point  # highest failing supply of the bisection
+    sweep: dict  # supply -> passed
+    sweep_fail: float
+    sweep_pass: float
+    seconds: float
+
+
+# VERDICT AT ONE SUPPLY
+
+def expectations(cell):
+    """(vector index, vector, output, logic level) for every output of every input vector."""
+    found = []
+    for index, vector in enumerate(cell.vectors()):
+        for output in cell.outputs:
+            found.append((index, tuple(vector.items()), output, cell.evaluate(output, vector)))
+    return found
+
+
+def judge(expected, supply, levels):
+    """Pass when every output lies within the rail band of its rail.
+
+    levels maps (vector index, output) to the DC level. The point keeps the
+    output farthest from its rail, the first in vector and output order on a tie.
+    """
+    if not supply > 0:
+        raise MinvddError(f"supply {supply} V is not positive")
+    if not expected:
+        raise MinvddError("no vectors to judge")
+    worst = None
+    for index, vector, output, logic in expected:
+        if (index, output) not in levels:
+            raise MinvddError(f"no level of {output} at {catalogue.when(vector)}")
+        level = levels[(index, output)]
+        if not math.isfinite(level):
+            raise MinvddError(f"{output} at {catalogue.when(vector)} is not a number")
+        error = abs(level - logic * supply) / supply
+        if worst is None or error > worst[3]:
+            worst = (output, vector, level, error)
+    output, vector, level, error = worst
+    return Point(supply, error <= RAIL_BAND, output, vector, level, error)
+
+
+# BISECTION AND SWEEP
+
+def bisect(passes, low, high, steps=BISECTION_STEPS):
+    """Final failing and passing supplies of a bisection with a fixed count of steps."""
+    if not 0 < low < high:
+        raise MinvddError(f"bisection bracket {low:.4f}..{high:.4f} V is empty")
+    if not passes(high):
+        raise MinvddError(f"the cell fails at the top of the bracket, {high:.4f} V")
+    if passes(low):
+        raise MinvddError(f"the cell passes at the bottom of the bracket, {low:.4f} V, "
+                          "so its floor lies below the bracket")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def sweep_grid(low, high, step=SWEEP_STEP):
+    """Supplies from low to high in whole steps, with high always the last."""
+    if not (step > 0 and low < high):
+        raise MinvddError(f"sweep {low:.4f}..{high:.4f} V in steps of {step} V is empty")
+    count = int(math.floor((high - low) / step + 1e-9))
+    grid = [round(low + index * step, 9) for index in range(count + 1)]
+    if high - grid[-1] > 1e-9:
+        grid.append(high)
+    if len(grid) < 3:
+        raise MinvddError(f"sweep {low:.4f}..{high:.4f} V has only {len(grid)} points")
+    return grid
+
+
+def sweep_edge(results):
+    """Lowest passing supply of a sweep and the point below it.
+
+    Every point above the lowest pass must pass too.
+    """
+    ordered = sorted(results.items())
+    passing = [supply for supply, passed in ordered if passed]
+    if not passing:
+        raise MinvddError("every point of the sweep fails")
+    lowest = passing[0]
+    above = [supply for supply, passed in ordered if supply > lowest and not passed]
+    if above:
+        raise MinvddError(
+            f"the sweep is not monotonic: it passes at {lowest:.3f} V and fails above, at "
+            + ", ".join(f"{supply:.3f}" for supply in above) + " V")
+    failing = [supply for supply, passed in ordered if supply < lowest]
+    if not failing:
+        raise MinvddError(f"the sweep passes at its lowest point, {lowest:.3f} V")
+    return failing[-1], lowest
+
+
+def check_bracketed(below, floor, sweep_fail, sweep_pass):
+    # A sweep point can fall between the last two supplies of the bisection,
+    # so the sweep's first pass is held above the bisection's last failure,
+    # not above its floor.
+    if not (sweep_fail < floor and below < sweep_pass):
+        raise MinvddError(
+            f"the sweep's edge {sweep_fail:.4f}..{sweep_pass:.4f} V does not bracket the "
+            f"bisection's {below:.4f}..{floor:.4f} V")
+
+
+def search(evaluate, supply, low=BRACKET_LOW, steps=BISECTION_STEPS, step=SWEEP_STEP):
+    """Bisection and sweep of one corner; a supply already run is not run again."""
+    points = {}
+
+    def run(voltage):
+        key = round(voltage, 9)
+        if key not in points:
+            points[key] = evaluate(voltage)
+        return points[key]
+
+    below, floor = bisect(lambda voltage: run(voltage).passed, low, supply, steps)
+    sweep = {voltage: run(voltage).passed for voltage in sweep_grid(low, supply, step)}
+    sweep_fail, sweep_pass = sweep_edge(sweep)
+    check_bracketed(below, floor, sweep_fail, sweep_pass)
+    return run(floor), run(below), sweep, sweep_fail, sweep_pass
+
+
+def worst_corner(floors):
+    """The corner with the highest floor, the first in print order on a tie."""
+    if not floors:
+        raise MinvddError("no floors to pick the worst from")
+    worst = floors[0]
+    for floor in floors[1:]:
+        if floor.floor.supply > worst.floor.supply:
+            worst = floor
+    return worst
+
+
+# DECK
+
+def output_node(index, output):
+    return f"out{index}_{output.lower()}"
+
+
+def model_lines(condition):
+    if condition.header:
+        path = Path(condition.header)
+        if not path.is_file():
+            raise MinvddError(f"no header {path}")
+        lines = [f".include {path.resolve()}"]
+    else:
+        root = kit.model_root(MinvddError)
+        lines = [f".lib {Path(root) / kit.MODEL_LIBRARY} {condition.process}", f".temp {condition.temp:g}"]
+    return lines + [f".option {characterise.SPICE_OPTIONS}"]
+
+
+def instance_lines(cell):
+    lines = []
+    for index, vector in enumerate(cell.vectors()):
+        nodes = {name: ("vpwr" if level else "0") for name, level in vector.items()}
+        nodes.update(VPWR="vpwr", VPB="vpwr", VGND="0", VNB="0")
+        for output in cell.outputs:
+            nodes[output] = output_node(index, output)
+        lines.append(f"x{index} {' '.join(nodes[port] for port in cell.ports)} {cell.name}")
+    return lines
+
+
+def write_deck(path, cell, netlist, condition, supply):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MinvddError(f"no netlist {netlist}")
+    deck = string.Template((BENCH / "cell.spice").read_text()).substitute(
+        COMMAND=COMMAND, CELL=cell.name, CORNER=condition.corner or condition.label,
+        MODELS="\n".join(model_lines(condition)), NETLIST=netlist.resolve(),
+        SUPPLY=f"{supply:g}", INSTANCES="\n".join(instance_lines(cell)))
+    Path(path).write_text(deck)
+
+
+# NGSPICE
+
+class Bench:
+    """One ngspice process in pipe mode for every supply of one cell at one corner."""
+
+    def __init__(self, cell, netlist, condition, supply, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        write_deck(folder / "cell.spice", cell, netlist, condition, supply)
+        self.where = f"{cell.name} at {condition.corner or condition.label}"
+        self.expected = expectations(cell)
+        self.names = ["v(vpwr)", *[f"v({output_node(index, output)})"
+                                   for index, _, output, _ in self.expected]]
+        try:
+            self.pipe = spice.Pipe("cell.spice", folder, passed=MODEL_CHECKS)
+        except SpiceError as error:
+            raise MinvddError(f"{self.where}: {error}") from None
+
+    def point(self, supply):
+        try:
+            output = self.pipe.run([f"alter vvpwr dc = {supply:.6f}", "op",
+                                    "print " + " ".join(self.names), "destroy all"])
+            spice.check_output(output, f"at {supply:.4f} V", passed=MODEL_CHECKS)
+            values = spice.read_values(output, self.names)
+        except SpiceError as error:
+            raise MinvddError(f"{self.where}: {error}") from None
+        if abs(values["v(vpwr)"] - supply) > SUPPLY_CHECK:
+            raise MinvddError(f"{self.where}: the supply node sits at {values['v(vpwr)']:.6f} V, "
+                              f"not {supply:.6f} V")
+        levels = {(index, output): values[f"v({output_node(index, output)})"]
+                  for index, _, output, _ in self.expected}
+        return judge(self.expected, supply, levels)
+
+    def close(self, check=True):
+        try:
+            self.pipe.close(check)
+        except SpiceError as error:
+            raise MinvddError(f"{self.where}: {error}") from None
+
+
+def run_condition(cell, netlist, condition, supply, folder):
+    started = time.monotonic()
+    bench = Bench(cell, netlist, condition, supply, folder)
+    try:
+        floor, below, sweep, sweep_fail, sweep_pass = search(bench.point, supply)
+    except BaseException:
+        bench.close(check=False)
+        raise
+    bench.close()
+    return Floor(condition, floor, below, sweep, sweep_fail, sweep_pass, time.monotonic() - started)
+
+
+def run_cells(cells, conditions, supply, workdir, jobs=MAX_WORKERS):
+    """Floors of every (cell, netlist) pair at every condition, by cell name in condition order."""
+    if not 1 <= jobs <= MAX_WORKERS:
+        raise MinvddError(f"jobs must be between 1 and {MAX_WORKERS}")
+    tasks = {}
+    for cell, netlist in cells:
+        for index, condition in enumerate(conditions):
+            folder = Path(workdir) / cell.name / condition.folder
+            tasks[(cell.name, index)] = (run_condition, (cell, netlist, condition, supply, folder))
+    results, failures = spice.run_tasks(tasks, jobs, MinvddError)
+    if failures:
+        raise MinvddError("; ".join(message for _, message in failures))
+    return {cell.name: [results[(cell.name, index)] for index in range(len(conditions))]
+            for cell, _ in cells}
+
+
+# CORNERS
+
+def slow_corner(limits):
+    slow = [corner for corner in operating.corners(limits) if corner.process == "ss"]
+    if len(slow) != 1:
+        raise MinvddError(f"{limits}: {len(slow)} corners of process ss, expected one")
+    return slow[0]
+
+
+def conditions(limits, corner=None, header=None):
+    """The signed-off corner first and, when it is the slow corner, the printed corners after it."""
+    slow = slow_corner(limits)
+    signed = operating.corner(corner, limits) if corner else slow
+    first = Condition(signed.process, signed.temp, signed.name, header)
+    if signed.name != slow.name:
+        return [first]
+    if not slow.temp < HOT:
+        raise MinvddError(f"the slow corner's temperature {slow.temp:g} C is not below {HOT} C")
+    others = [Condition(process, slow.temp) for process in PROCESSES if process != slow.process]
+    others += [Condition(process, HOT) for process in PROCESSES]
+    return [first, *others]
+
+
+# REPORT
+
+def figures(floors):
+    """Printed figures as (name, value) of one cell, the signed-off corner first."""
+    signed = floors[0]
+    lines = [("minvdd_v", signed.floor.supply), ("minvdd_below_v", signed.below.supply),
+             ("minvdd_sweep_fail_v", signed.sweep_fail), ("minvdd_sweep_pass_v", signed.sweep_pass)]
+    lines += [(f"{floor.condition.figure}_v", floor.floor.supply) for floor in floors[1:]]
+    if len(floors) > 1:
+        lines.append(("minvdd_worst_v", worst_corner(floors).floor.supply))
+    return lines
+
+
+def _rst_table(caption, headers, rows):
+    widths = [max(len(cell) for cell in column) for column in zip(headers, *rows)]
+    rule = "   " + "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "   " + "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [f".. table:: {caption}", "", rule, line(headers), rule, *[line(row) for row in rows], rule]
+
+
+def table(results, supply, command):
+    """Floors of every cell at every printed corner, and the signed-off corner's search, in reStructuredText."""
+    first = next(iter(results.values()))
+    labels = [floor.condition.label for floor in first]
+    floors_rows, search_rows = [], []
+    for name, floors in results.items():
+        if [floor.condition.label for floor in floors] != labels:
+            raise MinvddError(f"{name} was run at other corners")
+        worst = worst_corner(floors)
+        floors_rows.append([name, *[f"{floor.floor.supply:.4f}" for floor in floors], worst.condition.label,
+                            f"{worst.below.output} at {catalogue.when(worst.below.vector)}"])
+        signed = floors[0]
+        search_rows.append([name, f"{signed.floor.supply:.4f}", f"{signed.below.supply:.4f}",
+                            f"fails {signed.sweep_fail:.3f}, passes {signed.sweep_pass:.3f}",
+                            f"{signed.below.output} at {catalogue.when(signed.below.vector)}",
+                            f"{signed.seconds:.1f}"])
+    out = [f".. generated by {command}", ""]
+    out += _rst_table(f"Minimum functional supply (V) at {supply:g} V, made by ``{COMMAND}``",
+                      ["cell", *labels, "worst corner", "set by, at the worst corner"], floors_rows)
+    out += [""]
+    out += _rst_table(f"Search at {first[0].condition.corner}, made by ``{COMMAND}``",
+                      ["cell", "floor (V)", "last failure (V)", "sweep (V)", "set by", "ngspice (s)"],
+                      search_rows)
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog=COMMAND,
+        description="Lowest supply at which every output of a cell settles within "
+                    f"{RAIL_BAND * 100:g} % of its rail for every input vector.")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--netlist", help="extracted netlist of the one cell given "
+                        "(default build/extracted/CELL.spice)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="signed-off corner (default $SIGNOFF_CORNER, else the slow corner)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="models and temperature of that corner (default $SIGNOFF_HEADER, "
+                             "else the kit's library)")
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", str(REPOSITORY / "build" / "minvdd")),
+                        help="parent folder of the run folder")
+    parser.add_argument("--limits", default=str(operating.LIMITS), help="the locked limits file")
+    parser.add_argument("--jobs", type=int, default=MAX_WORKERS, help="ngspice processes at a time")
+    parser.add_argument("--table", help="write the floor table for the supply note to this file")
+    arguments = parser.parse_args(argv)
+    command = " ".join([COMMAND, *(sys.argv[1:] if argv is None else argv)])
+
+    started = time.monotonic()
+    before = os.times()
+    try:
+        if arguments.netlist and len(arguments.cells) != 1:
+            raise MinvddError("--netlist takes one cell")
+        supply = operating.supply(arguments.limits)
+        runs = conditions(arguments.limits, arguments.corner, arguments.header)
+        if arguments.table and len(runs) == 1:
+            raise MinvddError("the table needs the slow corner, which prints every corner")
+        cells = []
+        for name in arguments.cells:
+            netlist = Path(arguments.netlist or REPOSITORY / "build" / "extracted" / f"{name}.spice")
+            cells.append((catalogue.describe(name, netlist), netlist))
+        workdir = Path(arguments.workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        run_dir = Path(tempfile.mkdtemp(prefix="run-", dir=workdir))
+        results = run_cells(cells, runs, supply, run_dir, arguments.jobs)
+        text = table(results, supply, command) if arguments.table else None
+        printed = {name: figures(floors) for name, floors in results.items()}
+    except (MinvddError, catalogue.CellError, operating.OperatingError) as error:
+        print(f"minvdd: FAIL: {error}", file=sys.stderr)
+        return 1
+
+    after = os.times()
+    print(f"run folder: {run_dir}")
+    print(f"every output within {RAIL_BAND * 100:g} % of its rail at every input vector, DC operating "
+          f"points; bisection {BRACKET_LOW:g}..{supply:g} V in {BISECTION_STEPS} steps, sweep in "
+          f"{SWEEP_STEP * 1000:g} mV steps")
+    for name, floors in results.items():
+        for floor in floors:
+            where = floor.condition.corner or floor.condition.label
+            print(f"{name} {where}: floor {floor.floor.supply:.4f} V; at {floor.below.supply:.4f} V "
+                  f"{floor.below.describe()}; sweep fails at {floor.sweep_fail:.3f} V and passes from "
+                  f"{floor.sweep_pass:.3f} V; {floor.seconds:.1f} s")
+        if len(floors) > 1:
+            worst = worst_corner(floors)
+            print(f"{name} worst corner: {worst.condition.label}, {worst.floor.supply:.4f} V")
+    processes = (after.children_user - before.children_user
+                 + after.children_system - before.children_system)
+    print(f"elapsed {time.monotonic() - started:.1f} s, ngspice {processes:.1f} core-seconds")
+    if len(results) == 1:
+        for name, value in next(iter(printed.values())):
+            print(f"{name} = {value:.4f}")
+
+    if arguments.table:
+        Path(arguments.table).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
