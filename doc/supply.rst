@@ -74,3 +74,20 @@ The bench is the [[bench]] register_floor of signoff/kit_hd.toml, and the spec r
 The bench fails when ngspice reports an error or a warning other than the BSIM4 parameter check that the ss models print on loading (Eta0 negative), when a waveform is missing, garbled or coarser than its step limit, when the bracket or the coarse sweep does not hold, and when the register fails at the locked supply.
 
 The block-level row, which adds one carry group of our cells and the sum stages to the register, is not built yet and stands in signoff/pending.
+
+Minimum supply of the cells
+---------------------------
+
+A cell is functional at a supply when, for every input vector with each input at VGND or at that supply, every output settles within 10 % of the supply from the rail that the cell's function gives (Architecture of the lull_sc library, Cells). The settled level is the DC operating point of the vector. Our cells are static CMOS, and a Schmitt cell with its input at a rail has one stable state, so the operating point is the level that the output settles to.
+
+``python3 -m lullcarry.minvdd`` places one instance of the extracted cell for each input vector in one deck, and each supply is one operating point of all of them. The floor is found by 10 steps of bisection between 0.05 V, which must fail, and the locked supply, which must pass, so it is at most 0.5 mV above the edge. The reported floor is the lowest supply that passed, and the bench names the output and vector farthest from their rail at the last supply that failed. A sweep in 25 mV steps over the same range must pass at every point from its lowest pass up. Its lowest pass and the point below it must bracket the bisection, which means that the point below lies under the floor and the lowest pass lies above the bisection's last failure. The second bound is taken from the last failure because a point of the sweep can fall between the last two points of the bisection.
+
+The run fails on any ngspice error or warning other than the ss models' Eta0 check, on a level that is missing or unreadable, when the supply node is not at the value set, when either end of the bracket gives the wrong verdict, when the sweep is not monotonic and when it does not bracket the bisection. Each corner runs in its own ngspice process, with the kit's combined models and gmin = 1e-15 S as in characterisation, and at most two processes run at a time.
+
+The judged figure is the floor at ss and 0 C, the slow corner of the locked limits file. Beside it the bench prints the floors at sf and fs at 0 C, and at ss, sf and fs at 85 C, the top of the temperature range. It sets those five corners itself from the sections of sky130.lib.spice.
+
+.. include:: minvdd.inc
+
+The worst corner is fs at 85 C, where lull_sc__majinv_1 needs 0.4602 V. The kit's fs parameters raise the nfet_01v8_lvt threshold by 27 mV and lower the magnitude of the pfet_01v8 threshold by 37 mV, and the floor at fs is set by the low output with A and B high, where two n devices in series pull COUT_N down against the off p network. The floor at fs rises from 0.3928 V at 0 C to 0.4602 V at 85 C. At the slow corner the floor is 0.1413 V, well within the row's 0.40 V and the stretch row's 0.25 V, while at fs and 85 C the supply is only 19.5 % above the floor.
+
+Under sign-off the bench is the [[bench]] minvdd_majinv_1 of signoff/lull_sc.toml, run on the netlist and the model header that sign-off passes. The rows minvdd_majinv_1 (at most 0.40 V) and minvdd_stretch_majinv_1 (at most 0.25 V, printed only) judge minvdd_v at ss_000C_0v55 alone. ``signoff sim signoff/lull_sc.toml minvdd_majinv_1 --corner ss_000C_0v55`` gave the same 0.1413 V through sign-off's header as the table above, and at tt_025C_0v55, where the bench prints only that corner's floor, it gave 0.1892 V. A corner at ss, sf or fs took 9 s to 11 s of one core, nearly all of it in loading the models, for 29 operating points. A corner at tt took about 1 s, so each cell costs about one core-minute of sign-off.
