@@ -90,4 +90,4 @@ The judged figure is the floor at ss and 0 C, the slow corner of the locked limi
 
 The worst corner is fs at 85 C, where lull_sc__majinv_1 needs 0.4602 V. The kit's fs parameters raise the nfet_01v8_lvt threshold by 27 mV and lower the magnitude of the pfet_01v8 threshold by 37 mV, and the floor at fs is set by the low output with A and B high, where two n devices in series pull COUT_N down against the off p network. The floor at fs rises from 0.3928 V at 0 C to 0.4602 V at 85 C. At the slow corner the floor is 0.1413 V, well within the row's 0.40 V and the stretch row's 0.25 V, while at fs and 85 C the supply is only 19.5 % above the floor.
 
-Under sign-off the bench is the [[bench]] minvdd_majinv_1 of signoff/lull_sc.toml, run on the netlist and the model header that sign-off passes. The rows minvdd_majinv_1 (at most 0.40 V) and minvdd_stretch_majinv_1 (at most 0.25 V, printed only) judge minvdd_v at ss_000C_0v55 alone. ``signoff sim signoff/lull_sc.toml minvdd_majinv_1 --corner ss_000C_0v55`` gave the same 0.1413 V through sign-off's header as the table above, and at tt_025C_0v55, where the bench prints only that corner's floor, it gave 0.1892 V. A corner at ss, sf or fs took 9 s to 11 s of one core, nearly all of it in loading the models, for 29 operating points. A corner at tt took about 1 s, so each cell costs about one core-minute of sign-off.
+Under sign-off the bench is the [[bench]] minvdd_majinv_1 of signoff/lull_sc.toml, run on the netlist and the model header that sign-off passes. The rows minvdd_majinv_1 (at most 0.40 V) and minvdd_stretch_majinv_1 (at most 0.25 V, printed only) judge minvdd_v at ss_000C_0v55 alone, so sign-off runs the bench at that corner only. ``signoff run signoff/lull_sc.toml --only spec`` gave the same 0.1413 V through sign-off's header as the table above. Each corner at ss, sf or fs took 9 s to 11 s of one core, nearly all of it in loading the models, for 29 operating points, so each cell costs about one core-minute of sign-off (31 s on 2 cores). Run at another corner with ``--corner``, the bench prints that corner's floor alone, and ``signoff sim signoff/lull_sc.toml minvdd_majinv_1 --corner tt_025C_0v55`` gave 0.1892 V at tt and 25 C in about 1 s.
