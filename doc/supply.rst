@@ -82,7 +82,7 @@ A cell is functional at a supply when, for every input vector with each input at
 
 ``python3 -m lullcarry.minvdd`` places one instance of the extracted cell for each input vector in one deck, and each supply is one operating point of all of them. The floor is found by 10 steps of bisection between 0.05 V, which must fail, and the locked supply, which must pass, so it is at most 0.5 mV above the edge. The reported floor is the lowest supply that passed, and the bench names the output and vector farthest from their rail at the last supply that failed. A sweep in 25 mV steps over the same range must pass at every point from its lowest pass up. Its lowest pass and the point below it must bracket the bisection, which means that the point below lies under the floor and the lowest pass lies above the bisection's last failure. The second bound is taken from the last failure because a point of the sweep can fall between the last two points of the bisection.
 
-The run fails on any ngspice error or warning other than the ss models' Eta0 check, on a level that is missing or unreadable, when the supply node is not at the value set, when either end of the bracket gives the wrong verdict, when the sweep is not monotonic and when it does not bracket the bisection. Each corner runs in its own ngspice process, with the kit's combined models and gmin = 1e-15 S as in characterisation, and at most two processes run at a time.
+The run fails on any ngspice error or warning, on a level that is missing or unreadable, when the supply node is not at the value set, when either end of the bracket gives the wrong verdict, when the sweep is not monotonic and when it does not bracket the bisection. Each corner runs in its own ngspice process, with the kit's combined models and gmin = 1e-15 S as in characterisation, and at most two processes run at a time.
 
 The judged figure is the floor at ss and 0 C, the slow corner of the locked limits file. Beside it the bench prints the floors at sf and fs at 0 C, and at ss, sf and fs at 85 C, the top of the temperature range. It sets those five corners itself from the sections of sky130.lib.spice.
 

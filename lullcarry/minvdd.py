@@ -31,9 +31,6 @@ SWEEP_STEP = 0.025  # V
 HOT = 85  # C
 PROCESSES = ("ss", "sf", "fs")
 
-# The ss section of the kit's models trips a BSIM4 parameter check on load.
-MODEL_CHECKS = (spice.ETA0_NEGATIVE,)
-
 
 class MinvddError(Exception):
     pass
@@ -265,7 +262,7 @@ class Bench:
         self.names = ["v(vpwr)", *[f"v({output_node(index, output)})"
                                    for index, _, output, _ in self.expected]]
         try:
-            self.pipe = spice.Pipe("cell.spice", folder, passed=MODEL_CHECKS)
+            self.pipe = spice.Pipe("cell.spice", folder)
         except SpiceError as error:
             raise MinvddError(f"{self.where}: {error}") from None
 
@@ -273,7 +270,7 @@ class Bench:
         try:
             output = self.pipe.run([f"alter vvpwr dc = {supply:.9f}", "op",
                                     "print " + " ".join(self.names), "destroy all"])
-            spice.check_output(output, f"at {supply:.4f} V", passed=MODEL_CHECKS)
+            spice.check_output(output, f"at {supply:.4f} V")
             values = spice.read_values(output, self.names)
         except SpiceError as error:
             raise MinvddError(f"{self.where}: {error}") from None
