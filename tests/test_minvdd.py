@@ -103,9 +103,10 @@ def test_worst_vector_in_both_orders(first, second, worst):
 
 
 def test_tie_goes_to_the_first_vector():
+    # Binary fractions, so that both distances are exactly equal.
     cell = carry()
-    levels = levels_of(cell, SUPPLY, {(1, "COUT_N"): SUPPLY - 0.02, (6, "COUT_N"): 0.02})
-    assert mv.judge(mv.expectations(cell), SUPPLY, levels).vector == mv.expectations(cell)[1][1]
+    levels = levels_of(cell, 0.5, {(1, "COUT_N"): 0.5 - 0.125, (6, "COUT_N"): 0.125})
+    assert mv.judge(mv.expectations(cell), 0.5, levels).vector == mv.expectations(cell)[1][1]
 
 
 def test_missing_level_fails():
