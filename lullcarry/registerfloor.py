@@ -132,10 +132,13 @@ def coarse_edge(results):
     return max(failing), min(passing)
 
 
-def check_bracketed(floor, coarse_fail, coarse_pass):
-    if not coarse_fail < floor <= coarse_pass:
+def check_bracketed(below, floor, coarse_fail, coarse_pass):
+    # A coarse point can fall between the last two supplies of the bisection,
+    # so the coarse pass is held above the bisection's last failure, not above
+    # its floor.
+    if not (coarse_fail < floor and below < coarse_pass):
         raise FloorError(
-            f"bisection floor {floor:.4f} V lies outside the coarse sweep's bracket "
+            f"bisection edge {below:.4f}..{floor:.4f} V lies outside the coarse sweep's bracket "
             f"{coarse_fail:.4f}..{coarse_pass:.4f} V")
 
 
@@ -407,7 +410,7 @@ def search(evaluate, supply, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTO
     below, floor = bisect(lambda voltage: run(voltage).passed, BRACKET_LOW, supply)
     coarse = {voltage: run(voltage).passed for voltage in coarse_grid(BRACKET_LOW, supply)}
     coarse_fail, coarse_pass = coarse_edge(coarse)
-    check_bracketed(floor, coarse_fail, coarse_pass)
+    check_bracketed(below, floor, coarse_fail, coarse_pass)
     return period, run(supply), run(floor), below, coarse, coarse_fail, coarse_pass
 
 

@@ -256,14 +256,19 @@ def test_coarse_sweep_brackets_the_bisection():
     low, high = rf.bisect(passes, 0.30, 0.55)
     coarse = {supply: passes(supply) for supply in rf.coarse_grid(0.30, 0.55)}
     assert rf.coarse_edge(coarse) == (0.45, 0.50)
-    rf.check_bracketed(high, 0.45, 0.50)
+    rf.check_bracketed(low, high, 0.45, 0.50)
+
+
+def test_coarse_pass_between_the_last_two_bisection_points_holds():
+    # The edge lies between 0.4498 and 0.4502, and a coarse point at 0.45 passes.
+    rf.check_bracketed(0.4498, 0.4502, 0.40, 0.45)
 
 
 def test_floor_outside_the_coarse_bracket_fails():
     with pytest.raises(FloorError, match="outside the coarse sweep"):
-        rf.check_bracketed(0.4504, 0.40, 0.45)
+        rf.check_bracketed(0.4502, 0.4506, 0.40, 0.45)
     with pytest.raises(FloorError, match="outside the coarse sweep"):
-        rf.check_bracketed(0.45, 0.45, 0.50)
+        rf.check_bracketed(0.4496, 0.45, 0.45, 0.50)
 
 
 @pytest.mark.parametrize("results, message", [
