@@ -82,7 +82,35 @@ The deck's separation and enclosure checks pass over shapes that overlap, and it
 
 The implant widths (hvtp.1, lvtn.1a, nsdm.1, psdm.1) are left to the deck, which runs the same width check at 0.38 um. A corner touch is reported by both, by the deck as a width and by ``python3 -m lullcarry.implants`` as a notch. A unit test runs the copy of the deck on cases just past each rule, and fails if the deck stops reporting a case left to it or starts reporting one that ``python3 -m lullcarry.implants`` keeps.
 
-On the library as built, ``make implants`` reports no marker and no violation over 948 placements. With tests/faults/no_hvtp_band.patch applied it reports 96 hvtp.1 markers from the deck and 48 hvtp.2 notches from ``python3 -m lullcarry.implants``, at the shared VPWR corner of the same 48 placements. The sign-off's fault entry no_hvtp_band applies the same patch on every full run and requires ``make implants`` to print 'implant rule violations'. ``make check`` runs ``make implants``, which stands in for the sign-off on these rules (signoff/pending).
+Placements that are the same layout after a mirror, a half turn and a shift give the same markers, mirrored and shifted, because every rule of the front-end group and every own rule measures Euclidean or projected distances, areas and overlaps. ``python3 -m lullcarry.implants`` therefore checks one placement of each such set, the first by name, and adds placements until every cell has been checked in every orientation in which it is placed. Two placements are the same layout when their cells, orientations and offsets give identical shapes on every layer that the front-end group reads. Metal 1 and above are left out of the comparison, because the group reads them only together with capm or vpp, and they are compared as well when a cell draws either. A cell with a shape that is not Manhattan is compared under shifts only, because the deck sorts a 45 degree edge and its mirror image into different angle classes. A unit test checks the compared layers against the copy of the deck.
+
+Placements are compared whole, and never only within a radius of their junctions. The widest front-end rule on our layers is nwell.2a at 1.27 um, so a junction's markers depend on the layout up to 2 x 1.27 + 0.24 um away (the met1 rail and nwell overhang the outline by up to 0.24 um), which is deeper than a row is tall. The deck also selects whole polygons (nwell without a gate in lvtn.4b, the minimum areas, licon.12 and licon.18), and these reach as far as a polygon does. Within such a radius, the corners of two different cells differ in their diffusion, so a radius would merge hardly more placements than the whole layout does. The thinned set keeps every corner of two of our cells, and the unit tests check that it flags the same rules as the full set on planted violations, with the deck and with the own rules.
+
+The counts and times below come from ``make implants`` on the library as built, and for four cells from lull_sc__majinv_1 together with three stand-ins (lull_sc__majinv_1 widened by one, two and three sites), which were placed with the same command's functions in a scratch folder. The deck ran on 2 threads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - cells
+     - placements, full
+     - placements, thinned
+     - deck, full
+     - deck, thinned
+   * - 1 (lull_sc__majinv_1)
+     - 948
+     - 613
+     - 40 s
+     - 35 s
+   * - 4 (with three stand-ins)
+     - 5376
+     - 3218
+     - 203 s
+     - 140 s
+
+The full set grows as 132 n\ :sup:`2` + 816 n placements for n cells of ours. The thinned set grew by 739, 871 and 995 placements from one to four cells, which extrapolates to about 13,700 placements at 11 cells and 9 to 10 minutes of deck time, against 24,948 placements in the full set. Most of the thinned set are corners of two of our cells, which no sound thinning can drop, because each shows its own pair of cell corners to the kit cells in the other two quadrants.
+
+On the library as built, ``make implants`` reports no marker and no violation over 613 placements. With tests/faults/no_hvtp_band.patch applied it reports FAULTDECK hvtp.1 markers from the deck and FAULTOWN hvtp.2 notches from ``python3 -m lullcarry.implants``, at the shared VPWR corner of the same FAULTPL placements. The sign-off's fault entry no_hvtp_band applies the same patch on every full run and requires ``make implants`` to print 'implant rule violations'. ``make check`` runs ``make implants``, which stands in for the sign-off on these rules (signoff/pending).
 
 Drawing
 -------

@@ -93,10 +93,33 @@ class Cell:
         self.layers = {}
         for layer, spec in LAYERS.items():
             self.layers[layer] = region(spec).moved(-self.corner)
+
+        # every drawn layer, for the comparison of placements in thin()
+        self.drawn = {}
+        for index in layout.layer_indexes():
+            shapes = db.Region(cell.begin_shapes_rec(index)).transformed(scale).merged().moved(-self.corner)
+            if not shapes.is_empty():
+                info = layout.get_info(index)
+                self.drawn[(info.layer, info.datatype)] = shapes
+        self.manhattan = all(shapes.non_rectilinear().is_empty() for shapes in self.drawn.values())
+        self.drawings = {}
         for layer in REQUIRED[origin]:
             if self.layers[layer].is_empty():
                 raise ImplantError(f"{source}: cell {self.name} has no {layer} "
                                    f"({LAYERS[layer][0]}/{LAYERS[layer][1]})")
+
+
+    def drawing(self, rotation, metals=False):
+        """The compared layers turned by a rotation code (0 to 7), with the turned outline's corner at the origin, as text."""
+        if (rotation, metals) not in self.drawings:
+            turn = db.Trans(rotation % 4, rotation >= 4, 0, 0)
+            outline = db.Box(0, 0, self.width, ROW).transformed(turn)
+            shift = db.Vector(-outline.left, -outline.bottom)
+            self.drawings[(rotation, metals)] = "\n".join(
+                f"{layer}/{datatype} " + " ".join(sorted(str(polygon) for polygon in
+                                                         shapes.transformed(turn).moved(shift).each()))
+                for (layer, datatype), shapes in sorted(self.drawn.items()) if compared((layer, datatype), metals))
+        return self.drawings[(rotation, metals)]
 
 
 def read_layout(path):
@@ -209,6 +232,85 @@ def placements(own, neighbours, fill):
     return list(built.items())
 
 
+# THINNING
+# Placements that are the same layout after a mirror, a half turn and a shift
+# give the same markers, mirrored and shifted, because every rule of the deck's
+# front-end group and of the own rules measures Euclidean or projected
+# distances, areas and overlaps. One of each such set is checked, the first by
+# name. Placements are compared whole and never within a radius of their
+# junctions: nwell.2a (1.27 um) needs the layout 2 x 1.27 + 0.24 um deep from a
+# junction, deeper than a row is tall, and the deck's selections of whole
+# polygons (lvtn.4b on nwell without a gate, the minimum areas, licon.12 and
+# licon.18) reach as far as a polygon does.
+#
+# The comparison takes every layer that the front-end group reads, except metal
+# 1 and above: the group reads those only together with capm or vpp, so they
+# are compared too when a cell draws either.
+FRONT_END_LAYERS = {
+    (11, 44), (18, 20), (19, 44), (22, 20), (61, 20), (64, 13), (64, 18), (64, 20), (65, 13), (65, 20),
+    (65, 44), (66, 13), (66, 20), (66, 44), (74, 21), (74, 22), (75, 20), (76, 20), (76, 44), (79, 20),
+    (80, 20), (82, 20), (82, 24), (82, 44), (84, 44), (86, 20), (92, 44), (93, 44), (94, 20), (95, 20),
+    (78, 44), (124, 20), (124, 21), (125, 20), (125, 44),
+}
+FRONT_END_FAMILIES = {67, 81}  # li and mcon (but 67/5), every areaid
+METAL_GATES = {(82, 64), (89, 44), (97, 44)}  # vpp, capm, cap2m
+
+
+def compared(spec, metals=False):
+    layer, datatype = spec
+    if metals or spec in FRONT_END_LAYERS:
+        return True
+    return layer in FRONT_END_FAMILIES and spec != (67, 5)
+
+
+SYMMETRIES = [db.Trans(rotation, mirror, 0, 0) for rotation, mirror in ((0, False), (0, True), (2, False), (2, True))]
+
+
+def signature(instances, symmetries, drawings, metals=False):
+    """The least key of the placement over the symmetries; drawings numbers the cell drawings met so far."""
+    keys = []
+    for symmetry in symmetries:
+        parts = []
+        for cell, x, row, flip in instances:
+            move = symmetry * transform(cell, x, row, flip)
+            box = db.Box(0, 0, cell.width, ROW).transformed(move)
+            number = drawings.setdefault(cell.drawing(move.rot, metals), len(drawings))
+            parts.append((number, box.left, box.bottom))
+        left = min(x for _, x, _ in parts)
+        bottom = min(y for _, _, y in parts)
+        keys.append(tuple(sorted((number, x - left, y - bottom) for number, x, y in parts)))
+    return min(keys)
+
+
+def thin(named):
+    """The placements to check, in their given order, and every cell in every orientation at least once."""
+    cells = {cell.name: cell for _, instances in named for cell, _, _, _ in instances}
+
+    # The deck sorts edges by angle in (-90, 90] degrees, so a 45 degree edge and
+    # its mirror image fall in different classes; such layouts are only shifted.
+    symmetries = SYMMETRIES if all(cell.manhattan for cell in cells.values()) else SYMMETRIES[:1]
+
+    metals = any(spec in cell.drawn for cell in cells.values() for spec in METAL_GATES)
+    drawings = {}
+    first = {}
+    for name, instances in sorted(named, key=lambda placement: placement[0]):
+        first.setdefault(signature(instances, symmetries, drawings, metals), name)
+    kept = set(first.values())
+
+    # every orientation of every cell
+    def shown(instances):
+        return {label(cell, row, flip) for cell, _, row, flip in instances}
+    seen = set()
+    for name, instances in named:
+        if name in kept:
+            seen |= shown(instances)
+    for name, instances in sorted(named, key=lambda placement: placement[0]):
+        if not shown(instances) <= seen:
+            kept.add(name)
+            seen |= shown(instances)
+    return [(name, instances) for name, instances in named if name in kept]
+
+
 # OWN RULES
 
 def markers(pairs=None, overlap=None):
@@ -258,8 +360,10 @@ def check(merged):
 
 
 def run(own, neighbours, fill):
-    named = placements(own, neighbours, fill)
-    return named, [(name, check(layers(instances))) for name, instances in named]
+    """The thinned placements, their own-rule violations and the count before thinning."""
+    every = placements(own, neighbours, fill)
+    named = thin(every)
+    return named, [(name, check(layers(instances))) for name, instances in named], len(every)
 
 
 # PLACEMENT GDS
@@ -399,13 +503,15 @@ def figure_name(rule):
     return "implant_" + rule.replace(".", "_")
 
 
-def figures(results, deck_markers=None):
+def figures(results, deck_markers=None, unthinned=None):
     """Counts of each own rule, of the deck's markers where the deck ran, and their sum."""
     totals = {rule: 0 for rule in RULES}
     for _, found in results:
         for rule, violations in found.items():
             totals[rule] += len(violations)
     lines = [("implant_placements", len(results))]
+    if unthinned is not None:
+        lines.append(("implant_placements_unthinned", unthinned))
     lines += [(figure_name(rule), count) for rule, count in totals.items()]
     if deck_markers is not None:
         lines.append(("implant_deck_markers", deck_markers))
@@ -413,8 +519,10 @@ def figures(results, deck_markers=None):
     return lines
 
 
-def report(results, every=False):
+def report(results, every=False, unthinned=None):
     lines = [f"{len(results)} placements checked"]
+    if unthinned is not None:
+        lines[0] += f", one of each set of the {unthinned} that are the same layout up to a mirror, a half turn and a shift"
     for name, found in results:
         counts = [f"{rule} {len(found[rule])}" for rule in RULES if found[rule]]
         total = sum(len(violations) for violations in found.values())
@@ -466,7 +574,7 @@ def main(argv=None):
         own += load_kit(arguments.kit, arguments.kit_own)
         neighbours = load_kit(arguments.kit, arguments.kit_cells)
         fill = load_kit(arguments.kit, [arguments.fill])[0]
-        named, results = run(own, neighbours, fill)
+        named, results, unthinned = run(own, neighbours, fill)
         deck_lines = None
         if arguments.deck:
             os.makedirs(arguments.workdir, exist_ok=True)
@@ -478,7 +586,7 @@ def main(argv=None):
         print(f"implants: error: {error}", file=sys.stderr)
         return 1
 
-    for line in report(results, arguments.every):
+    for line in report(results, arguments.every, unthinned):
         print(line)
     if deck_lines is None:
         print("kit deck: not run (--own-only)")
@@ -487,7 +595,7 @@ def main(argv=None):
         for line in deck_lines:
             print(line)
     print(f"elapsed: {time.monotonic() - started:.1f} s")
-    lines = figures(results, None if deck_lines is None else len(deck_lines))
+    lines = figures(results, None if deck_lines is None else len(deck_lines), unthinned)
     for name, value in lines:
         print(f"{name} = {value}")
     total = dict(lines)["implant_violations"]

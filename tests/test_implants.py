@@ -1,4 +1,5 @@
 import os
+import random
 import re
 import subprocess
 from pathlib import Path
@@ -223,6 +224,142 @@ def test_lvtn_corner_touch_across_vgnd(tmp_path, fill):
     assert total(result) == 1
 
 
+# THINNING
+
+def same(first, second):
+    drawings = {}
+    return (implants.signature(first[1], implants.SYMMETRIES, drawings)
+            == implants.signature(second[1], implants.SYMMETRIES, drawings))
+
+
+def test_mirror_images_are_merged(tmp_path, kit_gds):
+    cell = own_cell(tmp_path)
+    inv = implants.load_kit(kit_gds, [KIT_INV])[0]
+    pair = [("beside a", [(cell, 0, 0, False), (inv, cell.width, 0, False)]),
+            ("beside b", [(inv, 0, 0, True), (cell, inv.width, 0, True)])]
+    assert same(*pair)
+
+    # a third placement shows both cells flipped, so the second is not needed for that
+    third = ("beside c", [(cell, 0, 0, True), (inv, cell.width, 0, True)])
+    assert implants.thin(pair + [third]) == [pair[0], third]
+    assert implants.thin([third] + pair[::-1]) == [third, pair[0]]
+
+
+def test_half_turn_across_vpwr_is_merged(tmp_path, fill):
+    # corner_vpwr_left with A below and B above is corner_vpwr_right with B
+    # below and A above, turned upside down
+    first = own_cell(tmp_path, name="first")
+    second = own_cell(tmp_path, name="second", lvtn=[(0.4, 0, 2.0, 0.6)])
+    named = dict(implants.placements([first, second], [fill], fill))
+    left = f"corner_vpwr_left first:N second:FS with {FILL}"
+    right = f"corner_vpwr_right second:N first:FS with {FILL}"
+    assert same((left, named[left]), (right, named[right]))
+    assert not same((left, named[left]), (left, named[f"corner_vpwr_left second:N first:FS with {FILL}"]))
+
+
+def test_symmetric_kit_cell_is_merged_in_both_flips(tmp_path, kit_gds, fill):
+    cell = own_cell(tmp_path)
+    pair = [("beside fill N", [(fill, 0, 0, False), (cell, fill.width, 0, False)]),
+            ("beside fill FN", [(fill, 0, 0, True), (cell, fill.width, 0, False)])]
+    assert same(*pair)
+    inv = implants.load_kit(kit_gds, [KIT_INV])[0]
+    assert not same(*[(name, [(inv, 0, 0, flip), (cell, inv.width, 0, False)]) for name, flip in (("N", False), ("FN", True))])
+
+
+def test_placements_differing_far_from_the_junction_are_kept(tmp_path, fill):
+    # the extra lvtn lies 2.5 um from the junction with fill on the left; a
+    # selection of whole polygons in the deck could still tell the two apart
+    near = own_cell(tmp_path, name="near")
+    far = own_cell(tmp_path, name="far", lvtn=BASE["lvtn"] + [(2.5, 0, 3.0, 0.6)])
+    pair = [("beside near", [(fill, 0, 0, False), (near, fill.width, 0, False)]),
+            ("beside far", [(fill, 0, 0, False), (far, fill.width, 0, False)])]
+    assert implants.thin(pair) == pair
+
+
+def test_placements_differing_at_the_junction_are_kept(tmp_path, fill):
+    plain = own_cell(tmp_path, name="plain")
+    edged = own_cell(tmp_path, name="edged", nsdm=[(0, -0.19, WIDTH, 1.015), (-0.1, 0.2, 0, 0.8)])
+    pair = [("beside plain", [(fill, 0, 0, False), (plain, fill.width, 0, False)]),
+            ("beside edged", [(fill, 0, 0, False), (edged, fill.width, 0, False)])]
+    assert implants.thin(pair) == pair
+
+
+def test_shifted_copy_is_merged(tmp_path, fill):
+    cell = own_cell(tmp_path)
+    pair = [("near", [(fill, 0, 0, False), (cell, fill.width, 0, False)]),
+            ("far", [(fill, 2 * implants.SITE, 0, False), (cell, 3 * implants.SITE, 0, False)])]
+    assert [name for name, _ in implants.thin(pair)] == ["far"]
+
+
+def test_choice_is_the_same_in_any_order(tmp_path, kit_gds, fill):
+    cells = [own_cell(tmp_path, name="first"), own_cell(tmp_path, name="second", lvtn=[(0.4, 0, 2.0, 0.6)])]
+    named = implants.placements(cells, implants.load_kit(kit_gds, [KIT_INV, FILL]), fill)
+    kept = {name for name, _ in implants.thin(named)}
+    assert len(kept) < len(named)
+    shuffled = list(named)
+    random.Random(7).shuffle(shuffled)
+    for order in (named[::-1], shuffled):
+        thinned = implants.thin(order)
+        assert {name for name, _ in thinned} == kept
+        assert [name for name, _ in thinned] == [name for name, _ in order if name in kept]
+
+
+def test_every_cell_in_every_orientation_is_kept(tmp_path, kit_gds, fill):
+    cell = own_cell(tmp_path)
+    named = implants.placements([cell], implants.load_kit(kit_gds, NEIGHBOURS), fill)
+
+    def shown(placements):
+        return {implants.label(cell, row, flip) for _, instances in placements for cell, _, row, flip in instances}
+    assert shown(implants.thin(named)) == shown(named)
+    assert {"lull_test:N", "lull_test:FN", "lull_test:FS", "lull_test:S"} <= shown(named)
+
+
+def test_non_manhattan_cell_is_only_shifted(tmp_path, kit_gds):
+    # the deck sorts a 45 degree edge and its mirror image apart
+    path = write_cell(tmp_path / "slant.gds", "slant", BASE)
+    layout = db.Layout()
+    layout.read(path)
+    layout.top_cell().shapes(layout.layer(*LAYERS["poly"])).insert(
+        db.Polygon([db.Point(2500, 1600), db.Point(2800, 1600), db.Point(2800, 1900)]))
+    layout.write(path)
+    cell = implants.load_own(path)
+    assert not cell.manhattan
+    inv = implants.load_kit(kit_gds, [KIT_INV])[0]
+    pair = [("beside a", [(cell, 0, 0, False), (inv, cell.width, 0, False)]),
+            ("beside b", [(inv, 0, 0, True), (cell, inv.width, 0, True)])]
+    assert implants.thin(pair) == pair
+
+
+def test_compared_layers():
+    # li pins are read by the deck's li wildcard, met1 only with capm or vpp
+    assert implants.compared((67, 16)) and implants.compared((81, 4)) and implants.compared((64, 20))
+    assert not implants.compared((67, 5)) and not implants.compared((68, 20)) and not implants.compared((64, 16))
+    assert implants.compared((68, 20), metals=True)
+
+
+def test_thinned_set_finds_what_the_full_set_finds(tmp_path, kit_gds, fill):
+    # Planted: no hvtp in the cell, so kit hvtp touches at a corner only where
+    # two of our cells meet corner to corner across VPWR, and lvtn at the left
+    # edge, which meets kit cells only on that side.
+    plain = own_cell(tmp_path, name="plain", hvtp=[(0, 2.42, WIDTH, 2.72)])
+    planted = own_cell(tmp_path, name="planted", lvtn=BASE["lvtn"] + [(0, 1.6, 0.3, 2.4)])
+    named = implants.placements([plain, planted], implants.load_kit(kit_gds, [KIT_INV, FILL]), fill)
+    thinned = implants.thin(named)
+    assert len(thinned) < len(named)
+
+    results = {name: found(instances) for name, instances in named}
+    counts = {name: {rule: len(violations) for rule, violations in result.items()} for name, result in results.items()}
+    flagged = {name for name, result in results.items() if result["hvtp.2"]}
+    assert flagged and all(name.startswith("corner_vpwr") and "planted" in name for name in flagged)
+    assert {name for name, _ in thinned} & flagged
+
+    # every placement shows the same counts as the one kept for it
+    drawings = {}
+    kept = {implants.signature(instances, implants.SYMMETRIES, drawings): name for name, instances in thinned}
+    for name, instances in named:
+        assert counts[name] == counts[kept[implants.signature(instances, implants.SYMMETRIES, drawings)]], name
+
+
 # COUNTS AND FIGURES
 
 def test_closest_pair_of_a_marker_in_both_orders():
@@ -257,11 +394,17 @@ def test_figures_add_placements_in_both_orders(tmp_path, fill):
 
 def test_hand_checked_lvtn_3b(tmp_path, kit_gds, capsys):
     # gate edge at x 1.65 and lvtn edge at 1.88 over the drain, 0.23 apart; the
-    # marker sits halfway, at 1.765 + 1.38 for the inv_1 on the left
+    # marker sits halfway, at 1.765 + 1.38 for the inv_1 on the left, and at
+    # 3.22 - 1.765 in the mirror image that is checked for that placement
     path = write_cell(tmp_path / "hand.gds", "hand", dict(BASE, lvtn=BASE["lvtn"] + [(1.88, 1.6, 2.8, 2.4)]))
+    inv = implants.load_kit(kit_gds, [KIT_INV])[0]
+    cell = implants.load_own(path)
+    result = found([(inv, 0, 0, False), (cell, inv.width, 0, False)])
+    assert result["lvtn.3b"] == [(3.145, 2.0, 0.23)]
+
     assert implants.main([path, "--kit", kit_gds, "--kit-cells", KIT_INV, "--own-only"]) == 0
     text = capsys.readouterr().out
-    line = (f"lvtn.3b in beside {KIT_INV}:N hand:N at (3.145, 2.000) um: 0.230 um, rule 0.235 um, "
+    line = (f"lvtn.3b in beside hand:FN {KIT_INV}:FN at (1.455, 2.000) um: 0.230 um, rule 0.235 um, "
             "lvtn over the source or drain of a pfet")
     assert "  " + line in text.splitlines()
     assert "kit deck: not run (--own-only)" in text
@@ -282,7 +425,10 @@ def test_kit_cells_alone_are_clean(kit_gds, capsys):
     # 5 other neighbours x 2 orders x 4 flips + 4 with itself, corners
     # 2 rails x 2 sides x 6 cells x 6 quadrant cells x 4 flips, stacked
     # 2 rails x 6 cells x 4 offsets x 4 flips
-    assert figures["implant_placements"] == 44 + 576 + 192
+    assert figures["implant_placements_unthinned"] == 44 + 576 + 192
+    cells = implants.load_kit(kit_gds, NEIGHBOURS)
+    fill = implants.load_kit(kit_gds, [FILL])[0]
+    assert figures["implant_placements"] == len(implants.thin(implants.placements(cells[:1], cells, fill))) < 812
     assert figures["implant_violations"] == 0
     assert all(figures[implants.figure_name(rule)] == 0 for rule in implants.RULES)
 
@@ -322,18 +468,19 @@ def run_with_deck(tmp_path, kit_gds, deck, capsys):
 def test_deck_without_markers_passes(tmp_path, kit_gds, capsys):
     status, captured = run_with_deck(tmp_path, kit_gds, "clean.drc", capsys)
     assert status == 0
-    assert "108 placements checked" in captured.out
+    assert "40 placements checked, one of each set of the 108 that are the same layout" in captured.out
     assert figures_of(captured.out)["implant_deck_markers"] == 0
     assert figures_of(captured.out)["implant_violations"] == 0
 
 
 def test_deck_markers_fail_and_are_named(tmp_path, kit_gds, capsys):
-    # the cell's lvtn box (1.2, 0, 2.0, 0.6) right of fill_1 is centred at
-    # (0.46 + 1.6, 0.3), and the kit's fill and our hvtp band draw no lvtn
+    # the cell's lvtn box (1.2, 0, 2.0, 0.6) is centred at x 1.6, and at
+    # 3.22 - 1.6 in the mirror image that is checked for beside fill_1:N
+    # lull_test:N; the kit's fill and our hvtp band draw no lvtn
     status, captured = run_with_deck(tmp_path, kit_gds, "lvtn_marked.drc", capsys)
     assert status == 1
     lines = captured.out.splitlines()
-    assert f"  lvtn.1 in beside {FILL}:N lull_test:N at (2.060, 0.300) um" in lines
+    assert f"  lvtn.1 in beside lull_test:FN {FILL}:FN at (1.620, 0.300) um" in lines
     figures = figures_of(captured.out)
     assert figures["implant_deck_markers"] > 0
     assert figures["implant_violations"] == figures["implant_deck_markers"]
@@ -501,6 +648,50 @@ def test_kit_deck_on_the_rules_cases(tmp_path, fill, feol_deck):
     assert wrong == []
 
 
+def test_compared_layers_cover_the_deck(feol_deck):
+    text = open(feol_deck).read().replace("&amp;", "&")
+    wildcards = dict(re.findall(r'^(\w+_wildcard) = "(\d+)/', text, re.M))
+    layers = {}
+    for name, source in re.findall(r"^(\w+) = (?:input|polygons)\(([^)]*)\)", text, re.M):
+        if source in wildcards:
+            layers[name] = (int(wildcards[source]), 20)
+        elif re.fullmatch(r"\d+, \d+", source):
+            layers[name] = tuple(int(number) for number in source.split(", "))
+    front_end = "\n".join(re.findall(r"^if FEOL\n(.*?)^end #FEOL", text, re.M | re.S))
+    assert "hvtp.width" in front_end and len(layers) > 40
+
+    used = {name for name in layers if re.search(rf"\b{name}\b", front_end)}
+    assert not [name for name in used if not implants.compared(layers[name])
+                and layers[name][0] not in range(68, 73) and layers[name] not in implants.METAL_GATES]
+    metals = [name for name in used if layers[name][0] in range(68, 73)]
+    assert "m1" in metals
+    for line in front_end.splitlines():
+        if any(re.search(rf"\b{name}\b", line) for name in metals) and not line.lstrip().startswith("#"):
+            assert re.search(r"\b(capm|vpp)\b", line), line
+    assert {layers["vpp"], layers["capm"], layers["cap2m"]} == implants.METAL_GATES
+
+
+def test_kit_deck_on_the_full_and_the_thinned_set(tmp_path, fill, feol_deck):
+    # the hvtp corner touch across VPWR of test_hvtp_corner_touch_across_vpwr
+    cell = own_cell(tmp_path)
+    every = implants.placements([cell], [fill], fill)
+    thinned = implants.thin(every)
+    assert len(thinned) < len(every)
+    reported = {}
+    for label, named in (("full", every), ("thinned", thinned)):
+        work = tmp_path / label
+        work.mkdir()
+        offsets = implants.write_gds(named, work / "placements.gds")
+        markers = implants.read_report(implants.run_deck(feol_deck, work / "placements.gds", str(work)))
+        reported[label] = {(rule, implants.placement_of(box, named, offsets)[0].split()[0])
+                           for rule, cell_name, box in markers}
+    assert ("hvtp.1", "corner_vpwr_left") in reported["full"] or ("hvtp.1", "corner_vpwr_right") in reported["full"]
+    assert {rule for rule, _ in reported["full"]} == {rule for rule, _ in reported["thinned"]}
+    for label in reported:
+        shapes = {shape for rule, shape in reported[label] if rule == "hvtp.1"}
+        assert shapes and shapes <= {"corner_vpwr_left", "corner_vpwr_right"}, label
+
+
 # INPUTS THAT MUST FAIL
 
 def expect_error(argv, capsys, message):
@@ -518,6 +709,14 @@ def test_garbled_gds(tmp_path, kit_gds, capsys):
     path = tmp_path / "garbled.gds"
     path.write_text("this is not a stream file\n")
     expect_error([str(path), "--kit", kit_gds, "--own-only"], capsys, "cannot read GDS")
+
+
+def test_garbled_gds_among_good_ones(tmp_path, kit_gds, capsys):
+    good = write_cell(tmp_path / "good.gds", "good", BASE)
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(Path(good).read_bytes()[:200])
+    expect_error([good, str(path), "--kit", kit_gds, "--deck", str(CASES / "clean.drc"),
+                  "--workdir", str(tmp_path / "work")], capsys, "cannot read GDS")
 
 
 def test_two_top_cells(tmp_path, kit_gds, capsys):
