@@ -86,7 +86,7 @@ Placements that are the same layout after a mirror, a half turn and a shift give
 
 Placements are compared whole, and never only within a radius of their junctions. The widest front-end rule on our layers is nwell.2a at 1.27 um, so a junction's markers depend on the layout up to 2 x 1.27 + 0.24 um away (the met1 rail and nwell overhang the outline by up to 0.24 um), which is deeper than a row is tall. The deck also selects whole polygons (nwell without a gate in lvtn.4b, the minimum areas, licon.12 and licon.18), and these reach as far as a polygon does. Within such a radius, the corners of two different cells differ in their diffusion, so a radius would merge hardly more placements than the whole layout does. The thinned set keeps every corner of two of our cells, and the unit tests check that it flags the same rules as the full set on planted violations, with the deck and with the own rules.
 
-The counts and times below come from ``make implants`` on the library as built, and for four cells from lull_sc__majinv_1 together with three stand-ins (lull_sc__majinv_1 widened by one, two and three sites), which were placed with the same command's functions in a scratch folder. The deck ran on 2 threads.
+The counts and times below come from ``make implants`` on the library as built, and for four cells from lull_sc__majinv_1 together with three stand-ins (lull_sc__majinv_1 widened by one, two and three sites), built in a scratch folder with the klayout module. The thinned figures come from that command and its figure implant_placements_unthinned, and the full set's deck times from the same copy of the deck run on the unthinned placements written by lullcarry.implants.write_gds. The deck ran on 2 threads.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The counts and times below come from ``make implants`` on the library as built, 
 
 The full set grows as 132 n\ :sup:`2` + 816 n placements for n cells of ours. The thinned set grew by 739, 871 and 995 placements from one to four cells, which extrapolates to about 13,700 placements at 11 cells and 9 to 10 minutes of deck time, against 24,948 placements in the full set. Most of the thinned set are corners of two of our cells, which no sound thinning can drop, because each shows its own pair of cell corners to the kit cells in the other two quadrants.
 
-On the library as built, ``make implants`` reports no marker and no violation over 613 placements. With tests/faults/no_hvtp_band.patch applied it reports FAULTDECK hvtp.1 markers from the deck and FAULTOWN hvtp.2 notches from ``python3 -m lullcarry.implants``, at the shared VPWR corner of the same FAULTPL placements. The sign-off's fault entry no_hvtp_band applies the same patch on every full run and requires ``make implants`` to print 'implant rule violations'. ``make check`` runs ``make implants``, which stands in for the sign-off on these rules (signoff/pending).
+On the library as built, ``make implants`` reports no marker and no violation over 613 placements. With tests/faults/no_hvtp_band.patch applied it reports 44 hvtp.1 markers from the deck and 22 hvtp.2 notches from ``python3 -m lullcarry.implants``, at the shared VPWR corner of the same 22 placements. The sign-off's fault entry no_hvtp_band applies the same patch on every full run and requires ``make implants`` to print 'implant rule violations'. ``make check`` runs ``make implants``, which stands in for the sign-off on these rules (signoff/pending).
 
 Drawing
 -------
