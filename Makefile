@@ -1,4 +1,4 @@
-CELLS := lull_sc__majinv_1
+CELLS := lull_sc__majinv_1 lull_sc__suminv_1
 
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
