@@ -21,7 +21,7 @@ Findings
      - The two-bit group-carry function is not self-dual (f(1,0,0,0,0) and f(0,1,1,1,1) are both 1). As a mirror gate both networks conduct on 10 of the 32 vectors, and at (0,1,0,1,1) the output sits mid-rail. The logic check would fail with no fault planted.
      - high
      - lull_sc__gcarry2inv_1 is a plain complementary gate with a series-parallel dual pull-up. The complemented mapping (K1, !G1, K0, !G0, !CIN) is kept, because G never exceeds P.
-     - Not yet built (central cells issue): logic at both corners on all 32 vectors, and a unit test of the alternating-polarity chain over every operand pair.
+     - signoff logic on lull_sc__gcarry2inv_1 at tt_025C_0v55 and ss_000C_0v55, whose walk visits all 32 vectors. Unit tests in tests/test_carry_chain.py: test_alternating_chain_adds_every_operand_pair drives a true group and a complemented group of the cells' Verilog models through every pair of 4-bit operands and both carries in, and test_complemented_group_carry_is_the_true_carry works the complemented mapping on all 32 operand cases. The fault gcarry2_swap_g1_p1 (G1 and P1 exchanged in the layout) is caught by lvs and by logic.
    * - DR-2
      - In a true-polarity group the carry cell gives !C1, while the upper bit's sum stage needs C1 with !C2 or the complement of all four. With all inputs at 0 the bit-1 sum is 1, and 16 of the 32 vectors are wrong. DRC and LVS of the block would not see it.
      - high
@@ -71,7 +71,7 @@ Findings
      - Magic writes lvtn as the lvt device grown by 0.18 um. A gate 0.18 to 0.37 um from a side edge leaves two of our cells abutted with lvtn closer than lvtn.2 allows.
      - medium
      - Every gate keeps at least the kit's 0.395 um from the side edges, and our own cells join the abutment study in both flips.
-     - signoff abutment on lull_sc__majinv_1 with itself and with inv_1, nand2_1 and dfrtp_1 in every flip, in KLayout's deck and Magic's rules. The template takes the 0.395 um from the kit's layouts (doc/template.rst).
+     - signoff abutment on every pair of lull_sc__majinv_1, lull_sc__suminv_1, lull_sc__gcarry2inv_1 and lull_sc__schinv_1, and on each with inv_1, nand2_1 and dfrtp_1, in every flip, in KLayout's deck and Magic's rules. ``make implants`` places each of our cells beside, above, below and corner to corner with each other and with kit cells. The template takes the 0.395 um from the kit's layouts (doc/template.rst), and ``lull_gate_edge`` holds every gate of every cell to it.
    * - DR-12
      - A planner that orders distinct gate nets cannot express the carry gate's single line, in which two nets each drive two devices.
      - medium
