@@ -1,0 +1,1 @@
+* header for the behavioural cells: no device models
