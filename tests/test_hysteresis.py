@@ -297,8 +297,11 @@ def test_ideal_inverter_against_the_hand_fold(tmp_path, capsys):
     assert printed["vt_plus_mv"] == pytest.approx(rising * 1000, abs=0.5)
     assert printed["vt_minus_mv"] == pytest.approx(falling * 1000, abs=0.5)
     assert printed["hysteresis_mv"] == pytest.approx((rising - falling) * 1000, abs=1.0)
+    assert printed["ramp_vt_plus_a_mv"] == pytest.approx(rising * 1000, abs=1.0)
+    assert printed["ramp_vt_minus_a_mv"] == pytest.approx(falling * 1000, abs=1.0)
     assert printed["crosscheck_error_mv"] <= 2.0
     assert printed["crosscheck_bound_mv"] == 2.0
+    assert printed["level_error_max_mv"] < 0.01
 
 
 @needs_ngspice

@@ -12,7 +12,7 @@ T {Sizing: the stacks MN1, MN2 (nfet_01v8_lvt W 0.63) and MP1, MP2 (pfet_01v8 W 
 two-deep devices, so the p to n ratio is the device study's 0.67. The feedback devices MN3 and MP3 are the
 narrowest the models bin (W 0.42). They lift the inner nodes n1 and p1 towards the opposite rail while Y holds,
 and the schematic gives 88 to 138 mV of hysteresis over ss, sf, fs, tt, ff at 0, 25 and 85 C with both static
-levels within 0.3 mV of a rail. A wider feedback device gains hysteresis that no spec row needs. L 0.15 throughout.} -200 -510 0 0 0.25 0.25 {}
+levels within 0.2 mV of a rail. A wider feedback device gains hysteresis that no spec row needs. L 0.15 throughout.} -200 -510 0 0 0.25 0.25 {}
 C {ipin.sym} -160 -380 0 0 {name=p1 lab=A}
 C {iopin.sym} -140 -280 0 0 {name=p2 lab=VGND}
 C {iopin.sym} -140 -250 0 0 {name=p3 lab=VNB}
