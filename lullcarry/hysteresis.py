@@ -3,6 +3,7 @@ import math
 import os
 import string
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -74,9 +75,9 @@ def arcs(cell):
 
 
 def labels(found):
+    """Short names of the arcs: the pin, with the state and output only where they vary."""
     single_output = len({arc.output for arc in found}) == 1
-    single_state = all(len([other for other in found if (other.pin, other.output) == (arc.pin, arc.output)]) == 1
-                       for arc in found)
+    single_state = max(Counter((arc.pin, arc.output) for arc in found).values()) == 1
     named = [arc.label(single_output, single_state) for arc in found]
     if len(set(named)) != len(named):
         raise HysteresisError(f"arc labels repeat: {named}")
@@ -216,8 +217,12 @@ def simulate(template, table, cell, corner, netlist, header, found, folder, scal
     """Thresholds of every arc from one deck run, each under its label."""
     vectors = write_deck(template, folder / template.removesuffix(".in"), cell, corner, netlist, header, found)
     (folder / table).unlink(missing_ok=True)
+
+    # The deck's control block runs as ngspice loads it, and the pipe checks
+    # everything that ngspice prints.
     with spice.Pipe(template.removesuffix(".in"), folder, template.removesuffix(".sp.in") + ".log"):
         pass
+
     data = read(folder / table, ["v(in)", *vectors], scale)
     results = {}
     for label, arc, column in zip(labels(found), found, range(2, data.shape[1])):
