@@ -90,7 +90,9 @@ Transient cross-check
 
 At the corner with tt models, benches/hysteresis/ramp.sp.in ramps the input from 0 V to the supply in 1 s and back in 1 s, with a time step of 1/1100 of the ramp. The crossings are read in the same way. Every threshold must lie within 2 mV of the DC value, and crosscheck_error_mv reports the largest distance.
 
-The bound is one input step of each analysis (0.5 mV each), since both find the jump only between two points, and 1 mV for the output lagging the ramp. Close to the end of a branch the loop gain of the cell is near one and the output leaves slowly, so the lag shrinks more slowly than the ramp rate. With ramps of 100 ms (the command of the table below, with the ramp set to 0.1 s) the extracted cell missed by 0.35 mV at tt_025C_0v55 but by 3.7 mV at ss and 0 C, and by 0.69 mV there with 1 s, so the ramp takes 1 s. A run costs the same at any ramp length, because the number of steps is fixed. At every point of the table below the ramp lies within 0.69 mV of the sweep. A VT+ and VT- swapped would miss by the hysteresis itself, and a hysteresis wrong by a factor of 2 by at least a quarter of it, both far beyond 2 mV.
+The ramp uses Gear integration. The time step is about a million times the time constant of the output node, and with the default trapezoidal rule the schematic's output rang from point to point, up to 5 mV above the supply and in spikes down to 0 V, which the crossing count failed with seven crossings on the falling input.
+
+The bound is one input step of each analysis (0.5 mV each), since both find the jump only between two points, and 1 mV for the output lagging the ramp. Close to the end of a branch the loop gain of the cell is near one and the output leaves slowly, so the lag shrinks more slowly than the ramp rate. With ramps of 100 ms (the command of the table below, with the ramp set to 0.1 s and trapezoidal integration) the extracted cell missed by 0.35 mV at tt_025C_0v55 but by 3.7 mV at ss and 0 C, so the ramp takes 1 s. A run costs the same at any ramp length, because the number of steps is fixed. At every point of the table below the ramp now lies within 0.75 mV of the sweep, and within 0.35 mV on the schematic. A VT+ and VT- swapped would miss by the hysteresis itself, and a hysteresis wrong by a factor of 2 by at least a quarter of it, both far beyond 2 mV.
 
 Results
 -------
@@ -125,7 +127,7 @@ and are written into the spec rows of signoff/lull_sc.toml. The rows hold VT+, V
    * - tt_025C_0v55
      - ramp against sweep
      - none
-     - 0.24
+     - 0.248
      - at most 2
    * - ss_000C_0v55
      - VT+
@@ -166,61 +168,61 @@ which runs the ramp at each point, with the kit's model library.
      - 229.76
      - 126.48
      - 0.001
-     - 0.21
+     - 0.16
    * - tt_025C_0v55
      - 358.74
      - 237.76
      - 120.97
      - 0.004
-     - 0.24
+     - 0.25
    * - tt_085C_0v55
      - 363.23
      - 256.27
      - 106.97
      - 0.044
-     - 0.15
+     - 0.18
    * - ss_000C_0v55
      - 351.24
      - 224.26
      - 126.98
      - 0.000
-     - 0.69
+     - 0.75
    * - ss_025C_0v55
      - 355.24
      - 233.26
      - 121.98
      - 0.001
-     - 0.23
+     - 0.14
    * - ss_085C_0v55
      - 362.74
      - 253.76
      - 108.97
      - 0.015
-     - 0.10
+     - 0.14
    * - ff_000C_0v55
      - 353.74
      - 231.26
      - 122.48
      - 0.004
-     - 0.13
+     - 0.15
    * - ff_025C_0v55
      - 354.74
      - 238.26
      - 116.47
      - 0.013
-     - 0.25
+     - 0.16
    * - ff_085C_0v55
      - 356.73
      - 254.77
      - 101.96
      - 0.111
-     - 0.08
+     - 0.10
    * - sf_000C_0v55
      - 281.74
      - 144.26
      - 137.48
      - 0.000
-     - 0.15
+     - 0.25
    * - sf_025C_0v55
      - 286.24
      - 152.76
@@ -232,13 +234,13 @@ which runs the ramp at each point, with the kit's model library.
      - 172.27
      - 122.97
      - 0.009
-     - 0.14
+     - 0.16
    * - fs_000C_0v55
      - 425.24
      - 315.76
      - 109.48
      - 0.008
-     - 0.21
+     - 0.13
    * - fs_025C_0v55
      - 426.23
      - 323.26
@@ -250,6 +252,6 @@ which runs the ramp at each point, with the kit's model library.
      - 340.76
      - 87.96
      - 0.187
-     - 0.10
+     - 0.14
 
 The level error covers both static levels of the cell, so every input vector settles within 0.19 mV of its rail at every point.

@@ -19,7 +19,7 @@ COMMAND = "python3 -m lullcarry.hysteresis"
 
 # The cross-check bound adds one input step of each analysis, since both find
 # the jump only between two points, and 1 mV for the output lagging the 1 s
-# ramp (at most 0.69 mV measured, at ss and 0 C).
+# ramp (at most 0.75 mV measured, at ss and 0 C).
 STEP_LIMIT = 0.0005  # V of input between points, DC sweep and ramp alike
 LAG_ALLOWANCE = 0.001  # V
 CROSSCHECK_BOUND = 2 * STEP_LIMIT + LAG_ALLOWANCE
