@@ -92,7 +92,7 @@ signoff simulates delays and slews again at grid points and bends, and compares 
      - one operating point with an instance of the cell for every input vector, each with its own supply ammeters
      - within 1 %
    * - rise and fall capacitance of every pin
-     - AC capacitance at 1 Hz along a slow sweep of the pin, integrated over the supply and averaged over the side states
+     - charge into the pin over a ramp of 1000 table delays up to the supply and, after 20 delays, back down, each edge averaged over the side states and held to its own capacitance. AC capacitance along a DC sweep was used first, and it missed the charge that a Schmitt cell's output couples back into its input when it jumps (17.8 % low on lull_sc__schinv_1)
      - within 5 %
    * - rise_power and fall_power of every arc at index 1 of each axis
      - one transient of a rising and a falling input edge for every side state, each integrated over a fixed window of 20 table delays

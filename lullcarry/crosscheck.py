@@ -13,8 +13,8 @@ from lullcarry.spice import SpiceError
 
 COMMAND = "python3 -m lullcarry.crosscheck"
 POINT = (1, 1)  # index_1 (input slew) and index_2 (load) of the energy check
-CAPACITANCE_STEPS = 55  # intervals of the quasi-static input sweep
-AC_FREQUENCY = 1.0  # Hz, far below every output pole, so the output follows the input
+RAMP_DELAYS = 1000  # length of the slow input ramp, in the table's delay at the point
+RAMP_STEPS = 4000  # time steps of the slow rising and falling swing
 WINDOW_DELAYS = 20  # an edge's window, in the table's delay at the point, after the ramp
 
 
@@ -144,22 +144,32 @@ def simulate_leakage(cell, corner, netlist, header, folder):
             for index, vector in enumerate(vectors)}
 
 
-def quasi_static_charge(pipe, cell, pin, state, vdd):
-    """Charge into the pin over a slow full swing, from AC capacitance along the DC path."""
-    commands = [f"alter vin_{name.lower()} dc = {vdd if level else 0:g}" for name, level in state]
-    commands.append(f"alter @vin_{pin.lower()}[acmag] = 1")
-    pipe.run(commands)
-    levels = np.linspace(0, vdd, CAPACITANCE_STEPS + 1)
-    capacitance = []
-    for level in levels:
-        output = pipe.run([f"alter vin_{pin.lower()} dc = {level:.6g}",
-                           f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-                           f"let c = -imag(i(vin_{pin.lower()})) / (2 * pi * {AC_FREQUENCY:g})",
-                           "print c", "destroy all"])
-        spice.check_output(output, f"{pin} AC at {level:.4g} V")
-        capacitance.append(spice.read_values(output, ["c"])["c"])
-    pipe.run([f"alter @vin_{pin.lower()}[acmag] = 0", f"alter vin_{pin.lower()} dc = 0"])
-    return float(np.trapezoid(capacitance, levels))
+def quasi_static_charge(pipe, cell, pin, state, vdd, delay):
+    """Charge into the pin over a slow rising and then falling full swing, as (rise, fall).
+
+    A transient is used rather than AC capacitance along a DC sweep, because a
+    Schmitt cell's output jumps at its threshold and the charge that the jump
+    couples back into the input has no capacitance at any DC point.
+    """
+    ramp = RAMP_DELAYS * delay
+    settle = WINDOW_DELAYS * delay
+    lead = ramp / 100
+    top = lead + ramp + settle
+    end = 2 * top
+    commands = [f"alter @vin_{name.lower()}[pwl] = [ 0 {vdd if level else 0:g} 1 {vdd if level else 0:g} ]"
+                for name, level in state]
+    commands.append(f"alter @vin_{pin.lower()}[pwl] = [ 0 0 {lead:.6g} 0 {lead + ramp:.6g} {vdd:g} "
+                    f"{top + lead:.6g} {vdd:g} {top + lead + ramp:.6g} 0 ]")
+    step = end / RAMP_STEPS
+    commands += [f"tran {step:.6g} {end:.6g} 0 {step:.6g}",
+                 f"meas tran qrise integ i(vin_{pin.lower()}) from=0 to={top:.9g}",
+                 f"meas tran qfall integ i(vin_{pin.lower()}) from={top:.9g} to={end:.9g}",
+                 "destroy all"]
+    output = pipe.run(commands)
+    spice.check_output(output, f"{pin} slow swing")
+    values = spice.read_values(output, ["qrise", "qfall"])
+    # The source's branch current is negative while it charges the pin.
+    return -values["qrise"], values["qfall"]
 
 
 def edge_energies(pipe, cell, arc, state, corner, slew, load, window, leakage):
@@ -254,15 +264,18 @@ def run(name, netlist, library_path, corner, header, folder):
         figures.append((f"leakage_{bits}_pw", simulated[catalogue.when(tuple(vector.items()))] * 1e12))
 
     (folder / "sweep.sp").write_text(cell_deck(cell, corner, netlist, header, "quasi-static input charge",
-                                               "dc 0 ac 0", 1e-18))
+                                               "pwl(0 0 1 0)", 1e-18))
     capacitance_errors = {}
     with spice.Pipe("sweep.sp", folder, "sweep.log") as pipe:
         for pin in cell.inputs:
-            states = sorted({state for arc in cell.arcs() if arc.pin == pin for state in arc.states})
-            charges = [quasi_static_charge(pipe, cell, pin, state, corner.vdd) for state in states]
-            quasi = float(np.mean(charges)) / corner.vdd
-            figures.append((f"capacitance_{pin}_ff", quasi * 1e15))
-            for edge in ("rise", "fall"):
+            arcs = [arc for arc in cell.arcs() if arc.pin == pin]
+            delay = max(table["delay"][(pin, arc.output, edge)] for arc in arcs for edge in ("rise", "fall"))
+            states = sorted({state for arc in arcs for state in arc.states})
+            charges = np.array([quasi_static_charge(pipe, cell, pin, state, corner.vdd, delay)
+                                for state in states])
+            for index, edge in enumerate(("rise", "fall")):
+                quasi = float(np.mean(charges[:, index])) / corner.vdd
+                figures.append((f"capacitance_{pin}_{edge}_ff", quasi * 1e15))
                 capacitance_errors[f"{pin}_{edge}"] = percent(table["capacitance"][pin][edge] - quasi, quasi)
 
     (folder / "edges.sp").write_text(cell_deck(cell, corner, netlist, header, "energy of each edge",

@@ -91,11 +91,36 @@ def test_leakage_deck_ties_each_vector():
 
 
 def test_quasi_static_charge_of_a_constant_capacitance():
-    pipe = FakePipe("c = 2e-15\n")
-    charge = crosscheck.quasi_static_charge(pipe, carry(), "A", (("B", 0), ("CIN", 1)), 0.55)
-    assert charge == pytest.approx(2e-15 * 0.55)
-    levels = [batch[0] for batch in pipe.batches if batch[0].startswith("alter vin_a dc")]
-    assert len(levels) == crosscheck.CAPACITANCE_STEPS + 1
+    pipe = FakePipe("qrise = -1.1e-15\nqfall = 1.0e-15\n")
+    rise, fall = crosscheck.quasi_static_charge(pipe, carry(), "A", (("B", 0), ("CIN", 1)), 0.55, 1e-9)
+    assert (rise, fall) == (pytest.approx(1.1e-15), pytest.approx(1.0e-15))
+    commands = pipe.batches[0]
+    assert "alter @vin_b[pwl] = [ 0 0 1 0 ]" in commands
+    assert "alter @vin_cin[pwl] = [ 0 0.55 1 0.55 ]" in commands
+    # A ramp 1000 delays long after a lead of 10 delays, 20 delays to settle, and the same down
+    ramp = next(command for command in commands if command.startswith("alter @vin_a[pwl]"))
+    assert ramp == "alter @vin_a[pwl] = [ 0 0 1e-08 0 1.01e-06 0.55 1.04e-06 0.55 2.04e-06 0 ]"
+    tran = next(command for command in commands if command.startswith("tran "))
+    assert tran.split()[2] == "2.06e-06"
+
+
+def test_quasi_static_charge_of_a_capacitor_in_ngspice(tmp_path):
+    # A made-up cell that is only 3 fF from A to ground and 1 fF from A to the
+    # output, which its inverter drives: the charge over a full swing is
+    # (3 fF + 2 * 1 fF) * 0.55 V each way.
+    netlist = tmp_path / "capacitor.spice"
+    netlist.write_text(".subckt lull_sc__schinv_1 A VGND VNB VPB VPWR Y\n"
+                       "c1 A VGND 3f\nc2 A Y 1f\n"
+                       "b1 Y VGND v = {0.55} - {0.55} / (1 + exp(-(v(A) - 0.275) / 0.005))\n"
+                       ".ends\n")
+    cell = cells.describe("lull_sc__schinv_1", netlist)
+    deck = crosscheck.cell_deck(cell, CORNER, netlist, None, "test", "pwl(0 0 1 0)", 1e-18)
+    deck = "\n".join(line for line in deck.splitlines() if not line.startswith((".lib", ".option")))
+    (tmp_path / "deck.sp").write_text(deck + "\n")
+    with crosscheck.spice.Pipe("deck.sp", tmp_path, "deck.log") as pipe:
+        rise, fall = crosscheck.quasi_static_charge(pipe, cell, "A", (), CORNER.vdd, 1e-9)
+    assert rise == pytest.approx(5e-15 * CORNER.vdd, rel=0.01)
+    assert fall == pytest.approx(5e-15 * CORNER.vdd, rel=0.01)
 
 
 def test_edge_energies_against_hand_values():
