@@ -40,7 +40,7 @@ We say the register captures and holds at a supply when, in one transient run at
 
 The clock period is 400 times, and every input edge half, the register's clock-to-Q at the locked supply. That delay is measured first, in a run at the locked supply whose period starts at 10 us and grows four times per try, up to 8 tries, until the register passes. Each transient has exactly 4000 steps, so the time step is at most 0.4 of that delay. Clock-to-Q is taken from the clock's 50 % point to Q's 50 % point.
 
-The floor is found by 7 steps of bisection between 0.30 V, which must fail, and the locked supply, which must pass. The reported floor is the lowest supply that passed, so it is at most 2 mV above the edge. A coarse sweep in 50 mV steps over the same range must fail at every point below some step and pass at every point from it up, and the bisection floor must lie above its highest failure and at or below its lowest pass. The run fails otherwise. The bracket ends are shared by both searches, and no other point of the sweep lies on the bisection's path. Each corner runs in its own ngspice process and run folder, with the supply, period and edges set by alterparam and reset, and the corners run on at most two processes at a time.
+The floor is found by 7 steps of bisection between 0.30 V, which must fail, and the locked supply, which must pass. The reported floor is the lowest supply that passed, so it is at most 2 mV above the edge. A coarse sweep in 50 mV steps over the same range must fail at every point below some step and pass at every point from it up, and the bisection floor must lie above its highest failure, and the bisection's last failure below its lowest pass. The run fails otherwise. The bracket ends are shared by both searches, and no other point of the sweep lies on the bisection's path. Each corner runs in its own ngspice process and run folder, with the supply, period and edges set by alterparam and reset, and the corners run on at most two processes at a time.
 
 .. include:: register_floors.inc
 
@@ -82,12 +82,12 @@ A cell is functional at a supply when, for every input vector with each input at
 
 ``python3 -m lullcarry.minvdd`` places one instance of the extracted cell for each input vector in one deck, and each supply is one operating point of all of them. The floor is found by 10 steps of bisection between 0.05 V, which must fail, and the locked supply, which must pass, so it is at most 0.5 mV above the edge. The reported floor is the lowest supply that passed, and the bench names the output and vector farthest from their rail at the last supply that failed. A sweep in 25 mV steps over the same range must pass at every point from its lowest pass up. Its lowest pass and the point below it must bracket the bisection, which means that the point below lies under the floor and the lowest pass lies above the bisection's last failure. The second bound is taken from the last failure because a point of the sweep can fall between the last two points of the bisection.
 
-The run fails on any ngspice error or warning, on a level that is missing or unreadable, when the supply node is not at the value set, when either end of the bracket gives the wrong verdict, when the sweep is not monotonic and when it does not bracket the bisection. Each corner runs in its own ngspice process, with the kit's combined models and gmin = 1e-15 S as in characterisation, and at most two processes run at a time.
+The run fails on any ngspice error or warning, on a level that is missing or unreadable, when the supply node is not at the value set, when either end of the bracket gives the wrong verdict, when the sweep is not monotonic and when it does not bracket the bisection. Each corner runs in its own ngspice process, with the kit's combined models and gmin = 1e-15 S as in characterisation, and two processes run at a time unless ``--jobs`` says otherwise.
 
 The judged figure is the floor at ss and 0 C, the slow corner of the locked limits file. Beside it the bench prints the floors at sf and fs at 0 C, and at ss, sf and fs at 85 C, the top of the temperature range. It sets those five corners itself from the sections of sky130.lib.spice.
 
 .. include:: minvdd.inc
 
-The worst corner is fs at 85 C, where lull_sc__majinv_1 needs 0.4602 V. The kit's fs parameters raise the nfet_01v8_lvt threshold by 27 mV and lower the magnitude of the pfet_01v8 threshold by 37 mV, and the floor at fs is set by the low output with A and B high, where two n devices in series pull COUT_N down against the off p network. The floor at fs rises from 0.3928 V at 0 C to 0.4602 V at 85 C. At the slow corner the floor is 0.1413 V, well within the row's 0.40 V and the stretch row's 0.25 V, while at fs and 85 C the supply is only 19.5 % above the floor.
+The worst corner is fs at 85 C for every cell. The kit's fs parameters raise the nfet_01v8_lvt threshold by 27 mV and lower the magnitude of the pfet_01v8 threshold by 37 mV, so the floor at fs is set by a low output that a stack of n devices pulls down against an off p network. The three-deep stacks need the most: lull_sc__suminv_1 needs 0.4934 V with A, B and CIN high, and lull_sc__gcarry2inv_1 0.4895 V through P1, P0 and CIN. At fs and 85 C the supply is therefore only 11.5 % above the highest floor, against 19.5 % for lull_sc__majinv_1. At the slow corner every floor lies between 0.0666 and 0.1633 V, well within the row's 0.40 V and the stretch row's 0.25 V. No row judges fs, because the specification names the slow corner for this figure.
 
-Under sign-off the bench is the [[bench]] minvdd_majinv_1 of signoff/lull_sc.toml, run on the netlist and the model header that sign-off passes. The rows minvdd_majinv_1 (at most 0.40 V) and minvdd_stretch_majinv_1 (at most 0.25 V, printed only) judge minvdd_v at ss_000C_0v55 alone, so sign-off runs the bench at that corner only. ``signoff run signoff/lull_sc.toml --only spec`` gave the same 0.1413 V through sign-off's header as the table above. Each corner at ss, sf or fs took 9 s to 11 s of one core, nearly all of it in loading the models, for 29 operating points, so each cell costs about one core-minute of sign-off (31 s on 2 cores). Run at another corner with ``--corner``, the bench prints that corner's floor alone, and ``signoff sim signoff/lull_sc.toml minvdd_majinv_1 --corner tt_025C_0v55`` gave 0.1892 V at tt and 25 C in about 1 s.
+Under sign-off the bench is the [[bench]] minvdd_CELL of signoff/lull_sc.toml for each cell, run on the netlist and the model header that sign-off passes. The rows minvdd_CELL (at most 0.40 V) and minvdd_stretch_CELL (at most 0.25 V, printed only) judge minvdd_v at ss_000C_0v55 alone, so sign-off runs the bench at that corner only. ``signoff run signoff/lull_sc.toml --only spec`` gave the same 0.1413 V through sign-off's header as the table above. Each corner at ss, sf or fs took 9 s to 11 s of one core, nearly all of it in loading the models, for 29 operating points, so each cell costs about one core-minute of sign-off (31 s on 2 cores). Run at another corner with ``--corner``, the bench prints that corner's floor alone, and ``signoff sim signoff/lull_sc.toml minvdd_majinv_1 --corner tt_025C_0v55`` gave 0.1892 V at tt and 25 C in about 1 s.

@@ -15,7 +15,7 @@ from lullcarry.spice import SpiceError
 REPOSITORY = Path(__file__).resolve().parents[1]
 BENCH = REPOSITORY / "benches" / "minvdd"
 COMMAND = "python3 -m lullcarry.minvdd"
-MAX_WORKERS = 2
+JOBS = 2  # ngspice processes at a time, unless told
 
 RAIL_BAND = 0.1  # of the supply, about the rail that the function gives
 SUPPLY_CHECK = 1e-8  # V, supply node against the value set
@@ -300,10 +300,10 @@ def run_condition(cell, netlist, condition, supply, folder):
     return Floor(condition, floor, below, sweep, sweep_fail, sweep_pass, time.monotonic() - started)
 
 
-def run_cells(cells, conditions, supply, workdir, jobs=MAX_WORKERS):
+def run_cells(cells, conditions, supply, workdir, jobs=JOBS):
     """Floors of every (cell, netlist) pair at every condition, by cell name in condition order."""
-    if not 1 <= jobs <= MAX_WORKERS:
-        raise MinvddError(f"jobs must be between 1 and {MAX_WORKERS}")
+    if jobs < 1:
+        raise MinvddError("jobs must be at least 1")
     tasks = {}
     for cell, netlist in cells:
         for index, condition in enumerate(conditions):
@@ -403,7 +403,7 @@ def main(argv=None):
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", str(REPOSITORY / "build" / "minvdd")),
                         help="parent folder of the run folder")
     parser.add_argument("--limits", default=str(operating.LIMITS), help="the locked limits file")
-    parser.add_argument("--jobs", type=int, default=MAX_WORKERS, help="ngspice processes at a time")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice processes at a time")
     parser.add_argument("--table", help="write the floor table for the supply note to this file")
     arguments = parser.parse_args(argv)
     command = " ".join([COMMAND, *(sys.argv[1:] if argv is None else argv)])

@@ -9,6 +9,9 @@ Every cell has an xschem schematic, which is the source for LVS, and a layout dr
 | cell | function | width (sites) | state |
 |---|---|---|---|
 | lull_sc__majinv_1 | COUT_N = !(A&B \| CIN&(A\|B)), mirror circuit | 8 | every view; every check of `signoff run` passes but routed |
+| lull_sc__suminv_1 | SUM_N = !(A&B&CIN \| (A\|B\|CIN)&COUT_N), mirror circuit; COUT_N is an input | 10 | every view |
+| lull_sc__gcarry2inv_1 | COUT_N = !(G1 \| P1&(G0 \| P0&CIN)), complementary gate with a series-parallel pull-up | 8 | every view |
+| lull_sc__schinv_1 | Y = !A with hysteresis, six-transistor Schmitt inverter | 7 | every view |
 
 Every n device is nfet_01v8_lvt and every p device pfet_01v8, both 0.15 um long, with p and n widths in the ratio 0.42 to 0.63 um (doc/device_choice.rst). The row template and its own rules are described in doc/template.rst and doc/layout.rst.
 
@@ -46,6 +49,7 @@ The device study, the threshold bench and the register floor read the supply fro
 | ngspice | benches and characterisation |
 | KLayout | the front-end group of the kit's sky130A.lydrc on the implant placements, in `make implants` |
 | KLayout (Python module) | reading and writing GDS for the template and the implant check |
+| Icarus Verilog | the unit test of the alternating-polarity carry chain through the cells' Verilog models |
 | Python 3.11, pytest | the package `lullcarry` and its tests |
 | liberty-parser | reading and writing Liberty |
 
