@@ -117,3 +117,8 @@ Findings
      - medium
      - A transient stops only once the input ramp has ended and the output lies within 1 % of the supply of its final level.
      - Spec rows capacitance_crosscheck_majinv_1 (within 5 %) and energy_crosscheck_majinv_1 (within 10 % of the cycle's energy) at both corners, from ``python3 -m lullcarry.crosscheck``.
+   * - DR-22
+     - The capacitance cross-check integrated AC capacitance along a DC sweep of the pin. A Schmitt cell's output jumps at its threshold, and the charge that the jump couples back into the input appears at no DC point. The Liberty capacitance of lull_sc__schinv_1 came out 17.0 % to 17.8 % above the sweep, while a slow transient ramp agrees with it within 4.3 %.
+     - medium
+     - The second method is the charge into the pin over a ramp of 1000 table delays up to the supply and back down, each edge held to its own Liberty capacitance. On lull_sc__majinv_1 it gives 1.6 % and 2.0 % at tt and ss, against 2.8 % from the sweep.
+     - Spec rows capacitance_crosscheck_CELL (within 5 %) at both corners; unit test test_quasi_static_charge_of_a_capacitor_in_ngspice holds the method to a hand value of 5 fF.

@@ -332,6 +332,15 @@ proc lull_pin {name x1 y1 x2 y2 direction index} {
     lull_port $name locali $x1 $y1 $x2 $y2 $direction signal $index
 }
 
+# Input pin on the li1 pad of a poly contact long in x (across) or in y (along)
+proc lull_pin_across {name xc yc index} {
+    lull_pin $name [expr {$xc - 0.165}] [expr {$yc - 0.085}] [expr {$xc + 0.165}] [expr {$yc + 0.085}] input $index
+}
+
+proc lull_pin_along {name xc yc index} {
+    lull_pin $name [expr {$xc - 0.085}] [expr {$yc - 0.165}] [expr {$xc + 0.085}] [expr {$yc + 0.165}] input $index
+}
+
 # FINISH
 # Magic 8.3.629 saves a MASKHINTS property set by the property command with no
 # value, and drops it on the next load. The hints are therefore written into

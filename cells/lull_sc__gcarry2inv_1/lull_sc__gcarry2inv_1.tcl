@@ -3,15 +3,6 @@
 # no break. The order is an Euler trail of both networks, so each band has
 # one node in two places: pd1 in the n band, pu1 and pu2 in the p band.
 
-# PIN PROCEDURES
-# Pins on the li1 of a poly contact long in x (across) or in y (along)
-proc lull_pin_across {name xc yc index} {
-    lull_pin $name [expr {$xc - 0.165}] [expr {$yc - 0.085}] [expr {$xc + 0.165}] [expr {$yc + 0.085}] input $index
-}
-proc lull_pin_along {name xc yc index} {
-    lull_pin $name [expr {$xc - 0.085}] [expr {$yc - 0.165}] [expr {$xc + 0.085}] [expr {$yc + 0.165}] input $index
-}
-
 lull_frame lull_sc__gcarry2inv_1 8
 
 set nband [lull_nband 0.63]
