@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +12,6 @@ CASES = Path(__file__).parent / "cases" / "hysteresis"
 SUPPLY = 0.55
 TYPICAL = "tt_025C_0v55"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 INVERTER = Arc("A", "Y", (), 1, 0)
 
@@ -33,7 +31,7 @@ def ideal_output(inputs, rising_threshold, falling_threshold, supply=SUPPLY):
 
 
 def fold(c, w, g):
-    """Thresholds of the ideal Schmitt inverter in tests/cases/hysteresis, worked by hand.
+    """Thresholds of the ideal Schmitt inverter in tests/cases/hysteresis, worked out from its equations.
 
     With u = A - c - w*(Y/V - 1/2) and Y = V/2*(1 - tanh(g*u)), the input on a
     branch is A = c + u - (w/2)*tanh(g*u). The branch ends where dA/du = 0,
@@ -276,13 +274,11 @@ def test_missing_header_fails(tmp_path, capsys):
 
 # NGSPICE ON BEHAVIOURAL CELLS
 
-@needs_ngspice
 def test_garbled_netlist_fails_in_ngspice(tmp_path, capsys):
     assert hysteresis.main(main_arguments(CASES / "garbled.spice", tmp_path)) == 1
     assert "ngspice" in capsys.readouterr().err
 
 
-@needs_ngspice
 def test_ideal_inverter_against_the_hand_fold(tmp_path, capsys):
     assert operating.corner(TYPICAL).vdd == SUPPLY
     assert hysteresis.main(main_arguments(CASES / "ideal_schinv.spice", tmp_path)) == 0
@@ -304,7 +300,6 @@ def test_ideal_inverter_against_the_hand_fold(tmp_path, capsys):
     assert printed["level_error_max_mv"] < 0.01
 
 
-@needs_ngspice
 def test_ideal_nand_reports_the_least_pin(tmp_path):
     cell = catalogue.Cell("made_up_schnand2", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"),
                           ("A", "B"), ("Y",), {"Y": "!(A&B)"})
