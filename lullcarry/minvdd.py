@@ -9,7 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lullcarry import cells as catalogue
-from lullcarry import characterise, kit, operating, spice
+from lullcarry import characterise, floorsearch, kit, operating, spice
+from lullcarry.floorsearch import SearchError
 from lullcarry.spice import SpiceError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -32,7 +33,7 @@ HOT = 85  # C
 PROCESSES = ("ss", "sf", "fs")
 
 
-class MinvddError(Exception):
+class MinvddError(SearchError):
     pass
 
 
@@ -116,86 +117,7 @@ def judge(expected, supply, levels):
     return Point(supply, error <= RAIL_BAND, output, vector, level, error)
 
 
-# BISECTION AND SWEEP
-
-def bisect(passes, low, high, steps=BISECTION_STEPS):
-    """Final failing and passing supplies of a bisection with a fixed count of steps."""
-    if not 0 < low < high:
-        raise MinvddError(f"bisection bracket {low:.4f}..{high:.4f} V is empty")
-    if not passes(high):
-        raise MinvddError(f"the cell fails at the top of the bracket, {high:.4f} V")
-    if passes(low):
-        raise MinvddError(f"the cell passes at the bottom of the bracket, {low:.4f} V, "
-                          "so its floor lies below the bracket")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return low, high
-
-
-def sweep_grid(low, high, step=SWEEP_STEP):
-    """Supplies from low to high in whole steps, with high always the last."""
-    if not (step > 0 and low < high):
-        raise MinvddError(f"sweep {low:.4f}..{high:.4f} V in steps of {step} V is empty")
-    count = int(math.floor((high - low) / step + 1e-9))
-    grid = [round(low + index * step, 9) for index in range(count + 1)]
-    if high - grid[-1] > 1e-9:
-        grid.append(high)
-    if len(grid) < 3:
-        raise MinvddError(f"sweep {low:.4f}..{high:.4f} V has only {len(grid)} points")
-    return grid
-
-
-def sweep_edge(results):
-    """Lowest passing supply of a sweep and the point below it.
-
-    Every point above the lowest pass must pass too.
-    """
-    ordered = sorted(results.items())
-    passing = [supply for supply, passed in ordered if passed]
-    if not passing:
-        raise MinvddError("every point of the sweep fails")
-    lowest = passing[0]
-    above = [supply for supply, passed in ordered if supply > lowest and not passed]
-    if above:
-        raise MinvddError(
-            f"the sweep is not monotonic: it passes at {lowest:.3f} V and fails above, at "
-            + ", ".join(f"{supply:.3f}" for supply in above) + " V")
-    failing = [supply for supply, passed in ordered if supply < lowest]
-    if not failing:
-        raise MinvddError(f"the sweep passes at its lowest point, {lowest:.3f} V")
-    return failing[-1], lowest
-
-
-def check_bracketed(below, floor, sweep_fail, sweep_pass):
-    # A sweep point can fall between the last two supplies of the bisection,
-    # so the sweep's first pass is held above the bisection's last failure,
-    # not above its floor.
-    if not (sweep_fail < floor and below < sweep_pass):
-        raise MinvddError(
-            f"the sweep's edge {sweep_fail:.4f}..{sweep_pass:.4f} V does not bracket the "
-            f"bisection's {below:.4f}..{floor:.4f} V")
-
-
-def search(evaluate, supply, low=BRACKET_LOW, steps=BISECTION_STEPS, step=SWEEP_STEP):
-    """Bisection and sweep of one corner; a supply already run is not run again."""
-    points = {}
-
-    def run(voltage):
-        key = round(voltage, 9)
-        if key not in points:
-            points[key] = evaluate(voltage)
-        return points[key]
-
-    below, floor = bisect(lambda voltage: run(voltage).passed, low, supply, steps)
-    sweep = {voltage: run(voltage).passed for voltage in sweep_grid(low, supply, step)}
-    sweep_fail, sweep_pass = sweep_edge(sweep)
-    check_bracketed(below, floor, sweep_fail, sweep_pass)
-    return run(floor), run(below), sweep, sweep_fail, sweep_pass
-
+# WORST CORNER
 
 def worst_corner(floors):
     """The corner with the highest floor, the first in print order on a tie."""
@@ -273,10 +195,9 @@ class Bench:
             spice.check_output(output, f"at {supply:.4f} V")
             values = spice.read_values(output, self.names)
         except SpiceError as error:
-            raise MinvddError(f"{self.where}: {error}") from None
+            raise MinvddError(str(error)) from None
         if abs(values["v(vpwr)"] - supply) > SUPPLY_CHECK:
-            raise MinvddError(f"{self.where}: the supply node sits at {values['v(vpwr)']:.9f} V, "
-                              f"not {supply:.9f} V")
+            raise MinvddError(f"the supply node sits at {values['v(vpwr)']:.9f} V, not {supply:.9f} V")
         levels = {(index, output): values[f"v({output_node(index, output)})"]
                   for index, _, output, _ in self.expected}
         return judge(self.expected, supply, levels)
@@ -292,12 +213,16 @@ def run_condition(cell, netlist, condition, supply, folder):
     started = time.monotonic()
     bench = Bench(cell, netlist, condition, supply, folder)
     try:
-        floor, below, sweep, sweep_fail, sweep_pass = search(bench.point, supply)
+        found = floorsearch.search(bench.point, BRACKET_LOW, supply, BISECTION_STEPS, SWEEP_STEP)
+    except SearchError as error:
+        bench.close(check=False)
+        raise MinvddError(f"{bench.where}: {error}") from None
     except BaseException:
         bench.close(check=False)
         raise
     bench.close()
-    return Floor(condition, floor, below, sweep, sweep_fail, sweep_pass, time.monotonic() - started)
+    return Floor(condition, found.floor, found.below, found.sweep, found.sweep_fail, found.sweep_pass,
+                 time.monotonic() - started)
 
 
 def run_cells(cells, conditions, supply, workdir, jobs=JOBS):

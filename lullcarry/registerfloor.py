@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lullcarry import kit, operating, spice
+from lullcarry import floorsearch, kit, operating, spice
+from lullcarry.floorsearch import SearchError
 from lullcarry.spice import SpiceError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -56,7 +57,7 @@ SUPPLY_STEP = 0.05  # V
 SIGNALS = ("v(clk)", "v(d)", "v(reset_b)", "v(q)")
 
 
-class FloorError(Exception):
+class FloorError(SearchError):
     pass
 
 
@@ -84,62 +85,6 @@ class Corner:
     coarse_fail: float
     coarse_pass: float
     seconds: float
-
-
-# BISECTION AND COARSE SWEEP
-
-def bisect(passes, low, high, steps=BISECTION_STEPS):
-    """Final (failing, passing) supplies of a bisection with a fixed count of steps."""
-    if not low < high:
-        raise FloorError(f"bisection bracket {low:.4f}..{high:.4f} V is empty")
-    if not passes(high):
-        raise FloorError(f"bracket top {high:.4f} V fails, so the floor lies above the bracket")
-    if passes(low):
-        raise FloorError(f"bracket bottom {low:.4f} V passes, so the floor lies below the bracket")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return low, high
-
-
-def coarse_grid(low, high, step=COARSE_STEP):
-    """Supplies from low to high in whole steps, with high always the last."""
-    count = int(math.floor((high - low) / step + 1e-9))
-    grid = [round(low + index * step, 9) for index in range(count + 1)]
-    if high - grid[-1] > 1e-9:
-        grid.append(high)
-    if len(grid) < 3:
-        raise FloorError(f"coarse sweep {low:.4f}..{high:.4f} V has only {len(grid)} points")
-    return grid
-
-
-def coarse_edge(results):
-    """Highest failing and lowest passing supply of a sweep in which every failure lies below every pass."""
-    ordered = sorted(results.items())
-    failing = [supply for supply, passed in ordered if not passed]
-    passing = [supply for supply, passed in ordered if passed]
-    if not failing:
-        raise FloorError("every point of the coarse sweep passes")
-    if not passing:
-        raise FloorError("every point of the coarse sweep fails")
-    if max(failing) > min(passing):
-        raise FloorError(
-            "the coarse sweep is not monotone: "
-            + ", ".join(f"{supply:.3f} V {'pass' if passed else 'fail'}" for supply, passed in ordered))
-    return max(failing), min(passing)
-
-
-def check_bracketed(below, floor, coarse_fail, coarse_pass):
-    # A coarse point can fall between the last two supplies of the bisection,
-    # so the coarse pass is held above the bisection's last failure, not above
-    # its floor.
-    if not (coarse_fail < floor and below < coarse_pass):
-        raise FloorError(
-            f"bisection edge {below:.4f}..{floor:.4f} V lies outside the coarse sweep's bracket "
-            f"{coarse_fail:.4f}..{coarse_pass:.4f} V")
 
 
 # WORST FLOOR AND SUPPLY RULE
@@ -399,19 +344,10 @@ def search(evaluate, supply, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTO
     delay = calibrate(evaluate, supply).delay
     period = period_factor * delay
     ramp = ramp_factor * delay
-    points = {}
-
-    def run(voltage):
-        key = round(voltage, 9)
-        if key not in points:
-            points[key] = evaluate(voltage, period, ramp)
-        return points[key]
-
-    below, floor = bisect(lambda voltage: run(voltage).passed, BRACKET_LOW, supply)
-    coarse = {voltage: run(voltage).passed for voltage in coarse_grid(BRACKET_LOW, supply)}
-    coarse_fail, coarse_pass = coarse_edge(coarse)
-    check_bracketed(below, floor, coarse_fail, coarse_pass)
-    return period, run(supply), run(floor), below, coarse, coarse_fail, coarse_pass
+    found = floorsearch.search(lambda voltage: evaluate(voltage, period, ramp),
+                               BRACKET_LOW, supply, BISECTION_STEPS, COARSE_STEP)
+    return (period, found.top, found.floor, found.below.supply, found.sweep,
+            found.sweep_fail, found.sweep_pass)
 
 
 def run_corner(process, temp, supply, run_dir, period_factor=PERIOD_FACTOR,
@@ -441,7 +377,7 @@ def run_corners(supply, temp, workdir, jobs=MAX_WORKERS, period_factor=PERIOD_FA
     tasks = {process: (run_corner, (process, temp, supply, Path(workdir) / process, period_factor,
                                      ramp_factor, steps, netlist))
              for process in PROCESSES}
-    results, failures = spice.run_tasks(tasks, jobs, FloorError)
+    results, failures = spice.run_tasks(tasks, jobs, SearchError)
     if failures:
         raise FloorError("; ".join(f"{process}: {message}" for process, message in failures))
     return [results[process] for process in PROCESSES]
@@ -537,7 +473,7 @@ def main(argv=None):
         corners = run_corners(supply, temp, run_dir, arguments.jobs, arguments.period_factor,
                               arguments.ramp_factor, arguments.steps, arguments.netlist)
         lines, worst = figures(corners, supply)
-    except FloorError as error:
+    except SearchError as error:
         print(f"register floor: FAIL: {error}", file=sys.stderr)
         return 1
 

@@ -123,99 +123,8 @@ def test_level_that_is_not_a_number_fails():
         mv.judge(mv.expectations(cell), SUPPLY, levels_of(cell, SUPPLY, {(0, "COUT_N"): float("nan")}))
 
 
-# BISECTION AND SWEEP
-
-def edge_at(edge):
-    return lambda supply: supply >= edge
-
-
-def test_bisection_brackets_a_known_edge():
-    below, floor = mv.bisect(edge_at(0.3217), mv.BRACKET_LOW, SUPPLY)
-    assert below < 0.3217 <= floor
-    assert floor - below == pytest.approx(STEP)
-
-
-@pytest.mark.parametrize("edge, message", [
-    (SUPPLY - 1e-4, None),
-    (SUPPLY + 1e-4, "fails at the top of the bracket"),
-    (mv.BRACKET_LOW + 1e-4, None),
-    (mv.BRACKET_LOW - 1e-4, "passes at the bottom of the bracket"),
-])
-def test_bracket_ends(edge, message):
-    if message is None:
-        below, floor = mv.bisect(edge_at(edge), mv.BRACKET_LOW, SUPPLY)
-        assert below < edge <= floor
-    else:
-        with pytest.raises(MinvddError, match=message):
-            mv.bisect(edge_at(edge), mv.BRACKET_LOW, SUPPLY)
-
-
-def test_sweep_grid_ends_at_the_supply():
-    grid = mv.sweep_grid(mv.BRACKET_LOW, SUPPLY)
-    assert len(grid) == 21
-    assert grid[0] == mv.BRACKET_LOW and grid[-1] == SUPPLY
-    assert mv.sweep_grid(0.05, 0.56)[-2:] == [0.55, 0.56]
-
-
-def test_sweep_edge_of_a_monotonic_sweep():
-    sweep = {supply: supply >= 0.31 for supply in mv.sweep_grid(mv.BRACKET_LOW, SUPPLY)}
-    assert mv.sweep_edge(sweep) == (0.3, 0.325)
-
-
-def test_sweep_that_fails_above_its_lowest_pass_fails():
-    sweep = {supply: supply >= 0.31 for supply in mv.sweep_grid(mv.BRACKET_LOW, SUPPLY)}
-    sweep[0.45] = False
-    with pytest.raises(MinvddError, match="not monotonic: it passes at 0.325 V and fails above, at 0.450 V"):
-        mv.sweep_edge(sweep)
-
-
-def test_sweep_that_passes_everywhere_or_nowhere_fails():
-    grid = mv.sweep_grid(mv.BRACKET_LOW, SUPPLY)
-    with pytest.raises(MinvddError, match="passes at its lowest point"):
-        mv.sweep_edge({supply: True for supply in grid})
-    with pytest.raises(MinvddError, match="every point of the sweep fails"):
-        mv.sweep_edge({supply: False for supply in grid})
-
-
-@pytest.mark.parametrize("below, floor, holds", [
-    (0.3003, 0.3008, True),
-    (0.2998, 0.3003, True),  # the sweep's last failure just below the floor
-    (0.2995, 0.3000, False),  # ... and at it
-    (0.3245, 0.3250, True),  # the sweep's first pass just above the last failure
-    (0.3250, 0.3255, False),  # ... and at it
-    (0.3240, 0.3252, True),  # the first pass between the two ends of the bisection
-])
-def test_cross_check_bracket(below, floor, holds):
-    if holds:
-        mv.check_bracketed(below, floor, 0.3, 0.325)
-    else:
-        with pytest.raises(MinvddError, match="does not bracket"):
-            mv.check_bracketed(below, floor, 0.3, 0.325)
-
-
 def point(supply, passed):
     return Point(supply, passed, "Y", (("A", 0),), supply, 0.0)
-
-
-def test_search_runs_each_supply_once():
-    runs = []
-
-    def evaluate(supply):
-        runs.append(supply)
-        return point(supply, supply >= 0.3217)
-
-    floor, below, sweep, sweep_fail, sweep_pass = mv.search(evaluate, SUPPLY)
-    assert below.supply < 0.3217 <= floor.supply
-    assert (sweep_fail, sweep_pass) == (0.3, 0.325)
-    assert len(runs) == len({round(supply, 9) for supply in runs})
-    # The bracket ends and the points 0.3 and 0.425 V are shared.
-    assert len(runs) == 2 + mv.BISECTION_STEPS + 21 - 4
-
-
-def test_search_with_a_failure_above_the_floor_fails():
-    # The bisection never visits 0.45 V, the sweep does.
-    with pytest.raises(MinvddError, match="not monotonic"):
-        mv.search(lambda supply: point(supply, supply >= 0.3217 and abs(supply - 0.45) > 1e-6), SUPPLY)
 
 
 # WORST CORNER
@@ -324,6 +233,9 @@ def test_floor_of_the_behavioural_cell_against_hand_value(tmp_path):
     assert floor.below.supply < 0.31 <= floor.floor.supply
     assert floor.floor.supply == pytest.approx(0.31, abs=STEP)
     assert (floor.sweep_fail, floor.sweep_pass) == (0.3, 0.325)
+    # The bench's own bracket, step count and sweep step
+    assert floor.floor.supply - floor.below.supply == pytest.approx(STEP)
+    assert len(floor.sweep) == 21 and min(floor.sweep) == mv.BRACKET_LOW and max(floor.sweep) == SUPPLY
     assert (floor.below.output, floor.below.vector) == ("Y", (("A", 0),))
     assert floor.below.level == pytest.approx(floor.below.supply - 0.031, abs=1e-9)
 
@@ -386,6 +298,21 @@ def test_missing_header_fails(tmp_path, capsys):
     assert mv.main(["lull_sc__schinv_1", "--netlist", str(INVERTER), "--corner", "tt_025C_0v55",
                     "--header", str(tmp_path / "absent.spice"), "--workdir", str(tmp_path)]) == 1
     assert "no header" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("drop, setting, message", [
+    (0.0551, {}, "fails at the top of the bracket, 0.5500 V, so the floor lies above the bracket"),
+    (0.0049, {}, "passes at the bottom of the bracket, 0.0500 V, so the floor lies below the bracket"),
+    (0.031, {"SWEEP_STEP": 0.0}, "sweep 0.0500..0.5500 V in steps of 0.0 V is empty"),
+    (0.031, {"SWEEP_STEP": 0.5}, "sweep 0.0500..0.5500 V has only 2 points"),
+    (0.031, {"BRACKET_LOW": 0.0}, "bisection bracket 0.0000..0.5500 V is empty"),
+])
+def test_search_error_fails_the_command(monkeypatch, tmp_path, capsys, drop, setting, message):
+    _, netlist = behavioural(tmp_path, high_drop=drop, low_drop=0.001)
+    for name, value in setting.items():
+        monkeypatch.setattr(mv, name, value)
+    assert command(tmp_path, netlist) == 1
+    assert capsys.readouterr().err == f"minvdd: FAIL: lull_sc__schinv_1 at tt_025C_0v55: {message}\n"
 
 
 def test_table_needs_every_corner(tmp_path, capsys):

@@ -209,77 +209,7 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
         rf.Spice(tmp_path / "register.spice", tmp_path)
 
 
-# BISECTION AND COARSE SWEEP
-
-def edge_at(floor):
-    calls = []
-
-    def passes(supply):
-        calls.append(supply)
-        return supply >= floor
-    return passes, calls
-
-
-def test_bisection_finds_the_edge():
-    passes, calls = edge_at(0.4567)
-    low, high = rf.bisect(passes, 0.30, 0.55)
-    assert low < 0.4567 <= high
-    assert high - low == pytest.approx(0.25 / 2 ** rf.BISECTION_STEPS)
-    assert len(calls) == 2 + rf.BISECTION_STEPS
-
-
-def test_bisection_keeps_an_edge_on_a_midpoint_as_the_floor():
-    passes, _ = edge_at(0.425)
-    low, high = rf.bisect(passes, 0.30, 0.55)
-    assert high == pytest.approx(0.425)
-
-
-def test_bracket_whose_top_fails():
-    passes, _ = edge_at(0.56)
-    with pytest.raises(FloorError, match="top 0.5500 V fails"):
-        rf.bisect(passes, 0.30, 0.55)
-
-
-def test_bracket_whose_bottom_passes():
-    passes, _ = edge_at(0.29)
-    with pytest.raises(FloorError, match="bottom 0.3000 V passes"):
-        rf.bisect(passes, 0.30, 0.55)
-
-
-def test_coarse_grid():
-    assert rf.coarse_grid(0.30, 0.55) == pytest.approx([0.30, 0.35, 0.40, 0.45, 0.50, 0.55])
-    assert rf.coarse_grid(0.30, 0.57) == pytest.approx([0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.57])
-
-
-def test_coarse_sweep_brackets_the_bisection():
-    passes, _ = edge_at(0.4621)
-    low, high = rf.bisect(passes, 0.30, 0.55)
-    coarse = {supply: passes(supply) for supply in rf.coarse_grid(0.30, 0.55)}
-    assert rf.coarse_edge(coarse) == (0.45, 0.50)
-    rf.check_bracketed(low, high, 0.45, 0.50)
-
-
-def test_coarse_pass_between_the_last_two_bisection_points_holds():
-    # The edge lies between 0.4498 and 0.4502, and a coarse point at 0.45 passes.
-    rf.check_bracketed(0.4498, 0.4502, 0.40, 0.45)
-
-
-def test_floor_outside_the_coarse_bracket_fails():
-    with pytest.raises(FloorError, match="outside the coarse sweep"):
-        rf.check_bracketed(0.4502, 0.4506, 0.40, 0.45)
-    with pytest.raises(FloorError, match="outside the coarse sweep"):
-        rf.check_bracketed(0.4496, 0.45, 0.45, 0.50)
-
-
-@pytest.mark.parametrize("results, message", [
-    ({0.40: False, 0.45: True, 0.50: False, 0.55: True}, "not monotone"),
-    ({0.40: True, 0.45: True}, "every point of the coarse sweep passes"),
-    ({0.40: False, 0.45: False}, "every point of the coarse sweep fails"),
-])
-def test_bad_coarse_sweep_fails(results, message):
-    with pytest.raises(FloorError, match=message):
-        rf.coarse_edge(results)
-
+# SEARCH
 
 def synthetic_register(floor, delay):
     """A register that works above its floor when half a period covers its delay."""
@@ -320,6 +250,35 @@ def test_edges_longer_than_a_quarter_period_fail():
     with pytest.raises(FloorError, match="quarter"):
         rf.search(evaluate, SUPPLY, period_factor=4, ramp_factor=1)
     assert not runs
+
+
+@pytest.mark.parametrize("floor, odd, setting, message", [
+    (0.29, None, {}, "ss: passes at the bottom of the bracket, 0.3000 V"),
+    (0.42, 0.50, {}, "ss: the sweep is not monotonic: it passes at 0.450 V and fails above, at 0.500 V"),
+    (0.4668, None, {"COARSE_STEP": 0.0}, "ss: sweep 0.3000..0.5500 V in steps of 0.0 V is empty"),
+    (0.4668, None, {"COARSE_STEP": 0.25}, "ss: sweep 0.3000..0.5500 V has only 2 points"),
+])
+def test_search_error_fails_the_command(monkeypatch, tmp_path, capsys, floor, odd, setting, message):
+    # Synthetic corners stand in for ngspice. The bisection never visits the
+    # odd supply, which fails at the bench period.
+    evaluate, _ = synthetic_register(floor, 30e-6)
+
+    def register(supply, period, ramp):
+        point = evaluate(supply, period, ramp)
+        if supply == odd and period > 1e-3:
+            point.passed = False
+        return point
+
+    def corner(process, temp, supply, *rest):
+        rf.search(register, supply)
+
+    for name, value in setting.items():
+        monkeypatch.setattr(rf, name, value)
+    monkeypatch.setattr(rf, "run_corner", corner)
+    assert rf.main(["--workdir", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("register floor: FAIL: ")
+    assert message in error
 
 
 # WORST FLOOR AND SUPPLY RULE
