@@ -51,6 +51,15 @@ RAMP_END = 1e-3  # of the supply, from the input's last level
 # predicts and fails if the output has not settled after STEP_LIMIT steps.
 RESOLUTION = 200
 STEP_LIMIT = 20000
+# The energy of an edge is counted for TAIL_DELAYS of the arc's own delays
+# after the output has settled, because inner nodes that an n device pulls up
+# (or a p device pulls down) go on creeping towards their final level for
+# thousands of delays at this supply. The tail comes from a second run of the
+# edge with a time step of 1/TAIL_RESOLUTION of the delay, which keeps its cost
+# to a few hundred steps where the first run's step would take thousands.
+TAIL_DELAYS = 20
+TAIL_RESOLUTION = 10
+TAIL_STEP_LIMIT = STEP_LIMIT + TAIL_DELAYS * TAIL_RESOLUTION
 GRID_STEP = 0.2e-9  # s, for the fanout-4 runs before any time scale is known
 GRID_STEP_LIMIT = 1_000_000
 REGISTER_PHASE = 1000  # fanout-4 delays from a clock edge to the next data change
@@ -134,7 +143,7 @@ def make_grid(fo4, input_capacitance, register_slew, count=TABLE_SIZE):
 
 # GRID FROM THE LIBRARY INVERTER AND THE KIT REGISTER
 
-def _settled_run(pipe, stop, step, limit, what):
+def _settled_run(pipe, stop, step, limit, what, missed="the output had not settled"):
     """One transient that ends on its stop condition; fails if it reaches its step limit."""
     stop_time = step * limit
     output = pipe.run(["delete all", stop, f"tran {step:.6g} {stop_time:.6g} 0 {step:.6g}",
@@ -142,7 +151,7 @@ def _settled_run(pipe, stop, step, limit, what):
     spice.check_output(output, what, allow_stop=True, passed=MODEL_CHECKS)
     end = spice.read_values(output, ["tend"])["tend"]
     if end >= stop_time * (1 - 1e-6):
-        raise CharacteriseError(f"{what}: the output had not settled after {limit} time steps")
+        raise CharacteriseError(f"{what}: {missed} after {limit} time steps")
     return end
 
 
@@ -313,11 +322,31 @@ def run_point(pipe, cell, arc, state, rising, slew, load, grid, corner, leakage,
     transition = values["tsecond"] - values["tfirst"]
     if not transition > 0:
         raise CharacteriseError(f"{what}: output slew {transition:.4g} s is not positive")
-    supplied = -vdd * (values["qpwr"] + values["qpb"])
-    leaked = leakage[start_key] * values["tin"] + leakage[end_key] * (end - values["tin"])
+    tail = tail_charge(pipe, end, delay, step, what)
+    supplied = -vdd * (values["qpwr"] + values["qpb"] + tail)
+    leaked = leakage[start_key] * values["tin"] + leakage[end_key] * (end + TAIL_DELAYS * delay - values["tin"])
     energy = supplied - leaked - (load * vdd ** 2 if output_rises else 0)
     # The source's branch current is negative while it charges the pin.
     return delay, transition, energy, -values["qin"]
+
+
+def tail_charge(pipe, settled, delay, step, what):
+    """Supply charge from the output's settling to TAIL_DELAYS delays later, from a second run of the edge.
+
+    The second run takes the longer of the first run's time step and the
+    tail's, so it never needs more steps than the first run and the tail.
+    """
+    if not delay > 0:
+        raise CharacteriseError(f"{what}: delay {delay:.4g} s is not positive, so the energy "
+                                f"window after the output settles has no length")
+    finish = settled + TAIL_DELAYS * delay
+    _settled_run(pipe, f"stop when time > {finish:.9g}", max(step, delay / TAIL_RESOLUTION), TAIL_STEP_LIMIT,
+                 f"{what}, energy tail", missed=f"the run had not reached {finish:.4g} s")
+    values = _measure(pipe, [
+        f"meas tran qtpwr integ i(vvpwr) from={settled:.9g} to={finish:.9g}",
+        f"meas tran qtpb integ i(vvpb) from={settled:.9g} to={finish:.9g}",
+        "destroy all"], ["qtpwr", "qtpb"], f"{what}, energy tail")
+    return values["qtpwr"] + values["qtpb"]
 
 
 def characterise_pin(cell, pin, netlist, corner, grid, folder):

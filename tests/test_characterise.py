@@ -113,13 +113,19 @@ def carry_point(rising, answers, load=2e-15):
     return point, pipe
 
 
+TAIL = printed(tend=70.1e-9)
+TAIL_MEASURES = printed(qtpwr=-2e-17, qtpb=-1e-18)
+
+
 def test_falling_output_against_hand_values():
     measures = printed(tin=2e-9, tout=5e-9, tfirst=4e-9, tsecond=7e-9, qpwr=-1e-16, qpb=-2e-17, qin=-3e-15)
-    (delay, slew, energy, charge), pipe = carry_point(True, ["", printed(tend=10e-9), measures])
+    (delay, slew, energy, charge), pipe = carry_point(True, ["", printed(tend=10e-9), measures,
+                                                             TAIL, TAIL_MEASURES])
     assert delay == pytest.approx(3e-9)
     assert slew == pytest.approx(3e-9)
-    # 0.55 V x 1.2e-16 C from the supplies, less 2 pW for 2 ns and 4 pW for 8 ns
-    assert energy == pytest.approx(0.55 * 1.2e-16 - (2e-12 * 2e-9 + 4e-12 * 8e-9))
+    # 0.55 V x (1.2e-16 C to the settling at 10 ns and 2.1e-17 C in the 60 ns
+    # after it), less 2 pW for 2 ns and 4 pW for 68 ns
+    assert energy == pytest.approx(0.55 * 1.41e-16 - (2e-12 * 2e-9 + 4e-12 * 68e-9))
     assert charge == pytest.approx(3e-15)
     stop = [line for line in pipe.batches[1] if line.startswith("stop")][0]
     assert stop == "stop when v(a) > 0.54945 when v(cout_n) < 0.0065"
@@ -132,9 +138,10 @@ def test_falling_output_against_hand_values():
 
 def test_rising_output_takes_off_the_load_energy():
     measures = printed(tin=2e-9, tout=5e-9, tfirst=4e-9, tsecond=7e-9, qpwr=-1e-14, qpb=0.0, qin=3e-15)
-    (_, _, energy, charge), pipe = carry_point(False, ["", printed(tend=10e-9), measures], load=4e-15)
+    (_, _, energy, charge), pipe = carry_point(False, ["", printed(tend=10e-9), measures,
+                                                       TAIL, printed(qtpwr=0.0, qtpb=0.0)], load=4e-15)
     supplied = 0.55 * 1e-14
-    leaked = 4e-12 * 2e-9 + 2e-12 * 8e-9
+    leaked = 4e-12 * 2e-9 + 2e-12 * 68e-9
     assert energy == pytest.approx(supplied - leaked - 4e-15 * 0.55 ** 2)
     assert charge == pytest.approx(-3e-15)
     stop = [line for line in pipe.batches[1] if line.startswith("stop")][0]
@@ -148,7 +155,55 @@ def test_point_that_does_not_settle_fails():
     with pytest.raises(CharacteriseError, match="test point.*not settled"):
         carry_point(True, ["", printed(tend=end)])
     carry_point(True, ["", printed(tend=end * 0.999), printed(
-        tin=2e-9, tout=5e-9, tfirst=4e-9, tsecond=7e-9, qpwr=-1e-16, qpb=0.0, qin=-3e-15)])
+        tin=2e-9, tout=5e-9, tfirst=4e-9, tsecond=7e-9, qpwr=-1e-16, qpb=0.0, qin=-3e-15),
+        TAIL, TAIL_MEASURES])
+
+
+# ENERGY TAIL
+
+SETTLED = printed(tin=2e-9, tout=5e-9, tfirst=4e-9, tsecond=7e-9, qpwr=-1e-16, qpb=-2e-17, qin=-3e-15)
+
+
+def test_tail_runs_twenty_delays_past_the_settling():
+    _, pipe = carry_point(True, ["", printed(tend=10e-9), SETTLED, TAIL, TAIL_MEASURES])
+    # The delay is 3 ns, so the tail ends 60 ns after the output settled at 10 ns.
+    assert "stop when time > 7e-08" in pipe.batches[3]
+    assert "tran 3e-10 6.06e-06 0 3e-10" in pipe.batches[3]
+    measure = "\n".join(pipe.batches[4])
+    assert "qtpwr integ i(vvpwr) from=1e-08 to=7e-08" in measure
+    assert "qtpb integ i(vvpb) from=1e-08 to=7e-08" in measure
+
+
+@pytest.mark.parametrize("step, expected", [(1e-10, "3e-10"), (5e-10, "5e-10")])
+def test_tail_step_is_the_longer_of_the_two(step, expected):
+    # A delay of 3 ns gives a tail step of 0.3 ns, against the first run's step.
+    pipe = FakePipe([printed(tend=70.1e-9), TAIL_MEASURES])
+    charge = characterise.tail_charge(pipe, 10e-9, 3e-9, step, "test point")
+    assert charge == pytest.approx(-2.1e-17)
+    tran = [line for line in pipe.batches[0] if line.startswith("tran")][0]
+    assert tran.startswith(f"tran {expected} ")
+
+
+def test_tail_that_does_not_reach_its_end_fails():
+    # A tail step of 0.3 ns and a limit of TAIL_STEP_LIMIT steps
+    end = 3e-10 * characterise.TAIL_STEP_LIMIT
+    with pytest.raises(CharacteriseError, match="energy tail: the run had not reached 7e-08 s after"):
+        carry_point(True, ["", printed(tend=10e-9), SETTLED, printed(tend=end)])
+    carry_point(True, ["", printed(tend=10e-9), SETTLED, printed(tend=end * 0.999), TAIL_MEASURES])
+
+
+def test_tail_of_a_point_without_delay_fails():
+    measures = printed(tin=5e-9, tout=5e-9, tfirst=4e-9, tsecond=7e-9, qpwr=-1e-16, qpb=0.0, qin=-3e-15)
+    with pytest.raises(CharacteriseError, match="delay 0 s is not positive"):
+        carry_point(True, ["", printed(tend=10e-9), measures])
+
+
+@pytest.mark.parametrize("answer, message", [("qtpwr = -2e-17\nqtpb = garbled\n", "unreadable"),
+                                             ("qtpwr = -2e-17\n", "missing.*qtpb"),
+                                             ("Error: measure qtpb failed\n", "ngspice")])
+def test_garbled_or_missing_tail_fails(answer, message):
+    with pytest.raises(Exception, match=message):
+        carry_point(True, ["", printed(tend=10e-9), SETTLED, TAIL, answer])
 
 
 def test_garbled_measure_fails():
