@@ -67,8 +67,60 @@ Each transient then takes one arc, one side state, one input edge, one slew and 
 The figures of each transient are:
 
 - delay and output slew, by the thresholds above;
-- internal energy, which is the energy from VPWR and VPB less the leakage of the states before and after the input's 50 % point, and less C V\ :sup:`2` of the load when the output rises;
-- the charge into the input pin.
+- internal energy, which is the energy from VPWR and VPB from the start of the run until 20 of the arc's own delays after the output has settled, less the leakage of the states before and after the input's 50 % point, and less C V\ :sup:`2` of the load when the output rises;
+- the charge into the input pin, up to the stop.
+
+The 20 delays after the stop come from a second run of the same edge, whose time step is 1/10 of the delay or the first run's step, whichever is longer. Continuing the first run at its own step would take thousands of steps for a tail in which nothing moves faster than a delay. The second run fails the point when it has not reached its end after 20,200 steps, and a point whose delay is not positive fails, since its window would have no length. Delays, slews and pin charge come from the first run alone and are the same as without the tail.
+
+Energy after the output settles
+-------------------------------
+
+The edge does not end when the output settles. Inner nodes of an n stack that the output pulls up through n devices with their gates at VPWR rise as source followers in weak inversion, and gain about the same voltage in each decade of time. Nodes that an input edge couples below ground return only through off devices. Both go on drawing charge from the supplies long after the output has settled, and the energy of the edge grows with the log of the time it is counted for. We therefore count a fixed window of 20 of the arc's own delays after the output settles, the same length as the window of the second simulation below.
+
+The table gives the energy of the worst arc of each cell in the second simulation, at index 1 of both axes (31.5 ns and 1.15 fF at tt_025C_0v55), against the end of the window. It also gives the time after which every node of the cell stays within 1 % of the supply of its final operating point, from a run of 5,000 delays with a step of half a delay. Figures are from ``python3 benches/characterise/energy_tail.py CELL PIN EDGE --corner CORNER``, which measures the window again on a reference run at the characteriser's own step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc, side state, corner
+     - delay
+     - energy at the stop and 2, 5, 10, 20 and 50 delays later (fJ)
+     - every node settled
+   * - lull_sc__gcarry2inv_1 P0 fall to COUT_N rise, CIN&!G0&!G1&P1, tt
+     - 138 ns
+     - 0.843, 0.904, 0.937, 0.966, 0.995, 1.034
+     - 1,591 delays later, 1.140 fJ
+   * - the same at ss_000C_0v55 (385 ns and 1.07 fF)
+     - 1.37 us
+     - 0.790, 0.848, 0.879, 0.905, 0.933, 0.969
+     - not within 5,000 delays
+   * - lull_sc__suminv_1 A fall to SUM_N rise, !B&!CIN&COUT_N, tt
+     - 132 ns
+     - 0.915, 0.975, 1.008, 1.036, 1.066, 1.105
+     - not within 5,000 delays
+   * - the same with B&CIN&!COUT_N
+     - 99.9 ns
+     - 0.911, 0.963, 0.989, 1.011, 1.033, 1.061
+     - 2,776 delays later, 1.154 fJ
+   * - lull_sc__majinv_1 A fall to COUT_N rise, !B&CIN, tt
+     - 84.0 ns
+     - 0.786, 0.827, 0.849, 0.868, 0.889, 0.918
+     - 3,304 delays later, 1.029 fJ
+   * - the same with B&!CIN
+     - 85.0 ns
+     - 0.756, 0.783, 0.795, 0.804, 0.814, 0.826
+     - 1,548 delays later, 0.869 fJ
+
+At the stop the p-side inner nodes of all three cells lie within 4 mV of VPWR. The n-side nodes that are still moving are these:
+
+- lull_sc__gcarry2inv_1: pd1 and pd2, 223 mV and 222 mV below their final 0.428 V and 0.414 V at tt, and 241 mV and 240 mV below at ss;
+- lull_sc__suminv_1: n3 212 mV below its final 0.416 V, and n1 and n2 45 mV and 97 mV below theirs with !B&!CIN&COUT_N; n1 and n2 251 mV and 245 mV below, and p2 35 mV below VPWR, with B&CIN&!COUT_N;
+- lull_sc__majinv_1: n2 225 mV below its final 0.428 V and n1 114 mV below its final 35 mV (pushed under ground by the falling A) with !B&CIN; n1 228 mV below its final 0.448 V with B&!CIN.
+
+Counting the edge until every node has settled would add 15 % to 35 % to these energies and take thousands of delays at tt and more than 5,000 at ss. It would also put the Liberty of lull_sc__gcarry2inv_1 about 12 % of the cycle's energy above the second simulation. A stop on the supply current was tried as well. The edge's current first came within the final state's leakage between 18 and 4,771 delays after the output settled, and not within 5,000 delays in three of the six runs, because the leakage is about a picoampere and the tail draws currents of the same order for thousands of delays. Neither rule is used.
+
+Side states
+-----------
 
 A cell's arc has no ``when``. At each grid point it takes the delay, slew and energy of the side state with the longest delay, which is what signoff's arcs check requires. rise_power belongs to the rising output and fall_power to the falling one. The pin's rise and fall capacitances are the mean charge over swing of its rising and falling edges, over every side state and grid point.
 
@@ -118,11 +170,13 @@ Figures from ``signoff sim signoff/lull_sc.toml crosscheck_majinv_1`` at commit 
      - 2.8 %
      - 4.5 %
 
-The energy difference comes from internal nodes that go on settling after the output has, which the fixed windows count and the characteriser's transients do not.
+Before the energy window, the characteriser stopped counting when the output settled, and the same rows read 4.5 % to 5.2 % for lull_sc__majinv_1, 9.2 % to 9.4 % for lull_sc__suminv_1 and 11.3 % to 11.7 % for lull_sc__gcarry2inv_1 (design review DR-21).
 
 Cost
 ----
 
 ngspice runs BSIM4 on two threads unless ``num_threads`` is set before the deck loads, whatever OMP_NUM_THREADS holds. Every run folder therefore gets a .spiceinit with ``set num_threads=1``, which cut the processor time of lull_sc__majinv_1 from 5.1 to 2.3 core-minutes.
 
-``make models`` for lull_sc__majinv_1 at both corners took 2.2 core-minutes, 71 s of wall time on 2 cores (``taskset -c 0,1``, JOBS=2) and 40 s on 8, at commit 670b7d9. Of that, the two grid runs take about 0.5 core-minutes. A process costs about 5 s to start and each side state of a pin about 6 s at one corner. The eleven cells of the library have 27 input pins with 58 side states between them, so the whole library at both corners should take about 17 core-minutes, or about 9 minutes on 2 cores.
+``make models`` for lull_sc__majinv_1 at both corners took 2.2 core-minutes, 71 s of wall time on 2 cores (``taskset -c 0,1``, JOBS=2) and 40 s on 8, at commit 670b7d9. Of that, the two grid runs take about 0.5 core-minutes. A process costs about 5 s to start.
+
+The energy tail costs a second run of every point. ``python3 -m lullcarry.characterise lull_sc__majinv_1 lull_sc__suminv_1 lull_sc__gcarry2inv_1 --jobs 2`` printed 6.91 core-minutes (223 s of wall time) without the tail and 10.07 core-minutes (319 s) with it, for the three cells at both corners. Those three cells hold 12 input pins with 39 side states. Without the grid runs and the process starts (about 2.5 core-minutes), a side state at one corner now costs about 5.8 s, against 3.4 s without the tail. The eleven cells of the library have 27 input pins with 58 side states between them, so the whole library at both corners should take about 16 core-minutes, or about 8 minutes on 2 cores, within the 25 core-minutes that CI gives it.

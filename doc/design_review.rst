@@ -117,3 +117,8 @@ Findings
      - medium
      - A transient stops only once the input ramp has ended and the output lies within 1 % of the supply of its final level.
      - Spec rows capacitance_crosscheck_majinv_1 (within 5 %) and energy_crosscheck_majinv_1 (within 10 % of the cycle's energy) at both corners, from ``python3 -m lullcarry.crosscheck``.
+   * - DR-21
+     - The characteriser counted an edge's energy only until the output had settled. Inner nodes of the n stacks that the output pulls up through n devices are then still 220 mV to 250 mV below their final levels and creep on for thousands of delays. The energy cross-check, which counts 20 delays after the ramp, found lull_sc__gcarry2inv_1 P0 to COUT_N rise 11.7 % (tt) and 11.3 % (ss) of the cycle's energy low, over the specification's 10 %, and lull_sc__suminv_1 9.2 % to 9.4 % low.
+     - medium
+     - Each edge's energy is counted until 20 of the arc's own delays after the output has settled, from a second run of the edge whose step is 1/10 of the delay. Counting until every node settles was measured and not taken, because it needs thousands of delays and more than 5,000 at ss.
+     - Spec rows energy_crosscheck_majinv_1, energy_crosscheck_suminv_1 and energy_crosscheck_gcarry2inv_1 at both corners, from ``python3 -m lullcarry.crosscheck``; unit tests of the characteriser on the tail's window, step, step limit and unreadable output.

@@ -1,5 +1,3 @@
-"""Supply energy of one edge against the end of its integration window, and the inner nodes still moving."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -94,9 +92,10 @@ def tail(cell, netlist, arc, rising, corner, grid, slew_index, load_index, folde
             stop = lead + ramp + LONG_DELAYS * abs(delay) + event
             vectors = ["v(" + pin.lower() + ")", "v(" + arc.output.lower() + ")", "i(vvpwr)", "i(vvpb)"]
             vectors += [f"v(xdut.{node.lower()})" for node in nodes]
-            commands += [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "set wr_singlescale", "set wr_vecnames",
-                         "wrdata tail.txt " + " ".join(vectors), "destroy all"]
-            spice.check_output(pipe.run(commands), what, passed=characterise.MODEL_CHECKS)
+            pipe.run(commands + ["set wr_singlescale", "set wr_vecnames"])
+            output = pipe.run([f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+                               "wrdata tail.txt " + " ".join(vectors), "destroy all"])
+            spice.check_output(output, what, passed=characterise.MODEL_CHECKS)
             data = spice.read_table(folder / "tail.txt", vectors, "time")
             time, vin, vout, ipwr, ipb = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
             inner = data[:, 5:]
@@ -127,9 +126,9 @@ def tail(cell, netlist, arc, rising, corner, grid, slew_index, load_index, folde
                 outside = np.flatnonzero(np.abs(inner[:, index] - finals[node]) > band)
                 late[node] = (time[outside[-1]] - t_stop) / abs(delay) if outside.size else float("-inf")
             # Coarse run to the end of the whole edge
-            commands[-5:] = [f"tran {step:.6g} {lead + ramp + WHOLE_DELAYS * abs(delay):.6g} 0 "
-                             f"{WHOLE_STEP * abs(delay):.6g}", "wrdata whole.txt " + " ".join(vectors), "destroy all"]
-            spice.check_output(pipe.run(commands), what, passed=characterise.MODEL_CHECKS)
+            output = pipe.run([f"tran {step:.6g} {lead + ramp + WHOLE_DELAYS * abs(delay):.6g} 0 "
+                               f"{WHOLE_STEP * abs(delay):.6g}", "wrdata whole.txt " + " ".join(vectors), "destroy all"])
+            spice.check_output(output, what, passed=characterise.MODEL_CHECKS)
             coarse = spice.read_table(folder / "whole.txt", vectors, "time")
             c_time, c_current = coarse[:, 0], coarse[:, 3] + coarse[:, 4]
             c_charge = np.concatenate([[0], np.cumsum(np.diff(c_time) * (c_current[1:] + c_current[:-1]) / 2)])
