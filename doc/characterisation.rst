@@ -75,7 +75,7 @@ The 20 delays after the stop come from a second run of the same edge, whose time
 Energy after the output settles
 -------------------------------
 
-The edge does not end when the output settles. Inner nodes of an n stack that the output pulls up through n devices with their gates at VPWR rise as source followers in weak inversion, and gain about the same voltage in each decade of time. Nodes that an input edge couples below ground return only through off devices. Both go on drawing charge from the supplies long after the output has settled, and the energy of the edge grows with the log of the time it is counted for. We therefore count a fixed window of 20 of the arc's own delays after the output settles, the same length as the window of the second simulation below.
+The edge does not end when the output settles. Inner nodes of an n stack that the output pulls up through n devices with their gates at VPWR rise as source followers in weak inversion, and gain about the same voltage in each decade of time. Nodes that an input edge couples below ground return only through off devices. Both go on drawing charge from the supplies long after the output has settled, and the energy of the edge grows with the log of the time it is counted for. We therefore count a fixed window of 20 of the arc's own delays after the output settles, close to the window of the second simulation below, which ends 20 table delays after the ramp.
 
 The table gives the energy of the worst arc of each cell in the second simulation, at index 1 of both axes (31.5 ns and 1.15 fF at tt_025C_0v55), against the end of the window. It also gives the time after which every node of the cell stays within 1 % of the supply of its final operating point, from a run of 5,000 delays with a step of half a delay. Figures are from ``python3 benches/characterise/energy_tail.py CELL PIN EDGE --corner CORNER``, which measures the window again on a reference run at the characteriser's own step.
 
@@ -132,7 +132,7 @@ Verilog
 Second simulation
 -----------------
 
-signoff simulates delays and slews again at grid points and bends, and compares pin capacitance, three leakage states and one pin's rise plus fall energy within a factor of 1.35. ``python3 -m lullcarry.crosscheck`` checks the rest with other methods, as the bench crosscheck_majinv_1 of signoff/lull_sc.toml at both corners:
+signoff simulates delays and slews again at grid points and bends, and compares pin capacitance, three leakage states and one pin's rise plus fall energy within a factor of 1.35. ``python3 -m lullcarry.crosscheck`` checks the rest with other methods, as the bench crosscheck_CELL of each cell in signoff/lull_sc.toml at both corners:
 
 .. list-table::
    :header-rows: 1
@@ -152,23 +152,46 @@ signoff simulates delays and slews again at grid points and bends, and compares 
 
 The energy row compares each edge by itself, so it catches the two edges' energies swapped, which the sum that signoff compares cannot see. The fault swapped_edge_energy plants that swap in the Liberty writer, and the row catches it at 88 % to 90 %.
 
-Figures from ``signoff sim signoff/lull_sc.toml crosscheck_majinv_1`` at commit 7b4c5b8:
+Figures from ``signoff run signoff/lull_sc.toml --only spec,arcs,liberty`` on the Liberty of commit 883fc84:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - cell
+     - corner
      - leakage error
      - capacitance error
      - energy error
-   * - tt_025C_0v55
+   * - lull_sc__majinv_1
+     - tt_025C_0v55
      - 0.02 %
      - 2.8 %
-     - 5.2 %
-   * - ss_000C_0v55
+     - 0.55 %
+   * - lull_sc__majinv_1
+     - ss_000C_0v55
      - 0.03 %
      - 2.8 %
-     - 4.5 %
+     - 0.46 %
+   * - lull_sc__suminv_1
+     - tt_025C_0v55
+     - 0.02 %
+     - 4.7 %
+     - 1.6 %
+   * - lull_sc__suminv_1
+     - ss_000C_0v55
+     - 0.56 %
+     - 3.6 %
+     - 0.92 %
+   * - lull_sc__gcarry2inv_1
+     - tt_025C_0v55
+     - 0.00 %
+     - 4.1 %
+     - 1.4 %
+   * - lull_sc__gcarry2inv_1
+     - ss_000C_0v55
+     - 0.48 %
+     - 4.3 %
+     - 2.1 %
 
 Before the energy window, the characteriser stopped counting when the output settled, and the same rows read 4.5 % to 5.2 % for lull_sc__majinv_1, 9.2 % to 9.4 % for lull_sc__suminv_1 and 11.3 % to 11.7 % for lull_sc__gcarry2inv_1 (design review DR-21).
 

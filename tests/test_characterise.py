@@ -252,3 +252,23 @@ def test_slow_cell_fails_with_its_point_named(tmp_path, monkeypatch):
     with pytest.raises(CharacteriseError, match=r"test_slow_inv A to Y, input rise, side none, "
                                                r"slew 0 .* load 0 .*not settled after 20000"):
         characterise.characterise_pin(cell, "A", CASES / "slow_inv.spice", CORNER, GRID, tmp_path)
+
+
+# ENERGY TAIL STUDY
+
+def energy_tail():
+    import importlib.util
+    path = Path(__file__).parents[1] / "benches" / "characterise" / "energy_tail.py"
+    spec = importlib.util.spec_from_file_location("energy_tail", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_study_finds_the_inner_nodes_of_the_carry_cell():
+    assert energy_tail().inner_nodes(MAJINV, "lull_sc__majinv_1") == ["n1", "n2", "p1", "p2"]
+
+
+def test_study_of_a_cell_without_inner_nodes_fails():
+    with pytest.raises(CharacteriseError, match="no inner nodes"):
+        energy_tail().inner_nodes(CASES / "slow_inv.spice", "test_slow_inv")
