@@ -152,7 +152,7 @@ signoff simulates delays and slews again at grid points and bends, and compares 
 
 The energy row compares each edge by itself, so it catches the two edges' energies swapped, which the sum that signoff compares cannot see. The fault swapped_edge_energy plants that swap in the Liberty writer, and the row catches it at 88 % to 90 %.
 
-Figures from ``signoff run signoff/lull_sc.toml --only spec,arcs,liberty`` on the Liberty of commit 883fc84:
+Figures from ``signoff run signoff/lull_sc.toml`` at commit 4e6721b:
 
 .. list-table::
    :header-rows: 1
@@ -165,35 +165,45 @@ Figures from ``signoff run signoff/lull_sc.toml --only spec,arcs,liberty`` on th
    * - lull_sc__majinv_1
      - tt_025C_0v55
      - 0.02 %
-     - 2.8 %
+     - 2.0 %
      - 0.55 %
    * - lull_sc__majinv_1
      - ss_000C_0v55
      - 0.03 %
-     - 2.8 %
+     - 1.6 %
      - 0.46 %
    * - lull_sc__suminv_1
      - tt_025C_0v55
      - 0.02 %
-     - 4.7 %
+     - 2.3 %
      - 1.6 %
    * - lull_sc__suminv_1
      - ss_000C_0v55
      - 0.56 %
-     - 3.6 %
+     - 1.7 %
      - 0.92 %
    * - lull_sc__gcarry2inv_1
      - tt_025C_0v55
      - 0.00 %
-     - 4.1 %
-     - 1.4 %
+     - 3.3 %
+     - 1.3 %
    * - lull_sc__gcarry2inv_1
      - ss_000C_0v55
      - 0.48 %
-     - 4.3 %
+     - 2.8 %
      - 2.1 %
+   * - lull_sc__schinv_1
+     - tt_025C_0v55
+     - 0.00 %
+     - 4.3 %
+     - 0.99 %
+   * - lull_sc__schinv_1
+     - ss_000C_0v55
+     - 0.01 %
+     - 3.6 %
+     - 1.1 %
 
-Before the energy window, the characteriser stopped counting when the output settled, and the same rows read 4.5 % to 5.2 % for lull_sc__majinv_1, 9.2 % to 9.4 % for lull_sc__suminv_1 and 11.3 % to 11.7 % for lull_sc__gcarry2inv_1 (design review DR-21).
+Before the energy window, the characteriser stopped counting when the output settled, and the same rows read 4.5 % to 5.2 % for lull_sc__majinv_1, 9.2 % to 9.4 % for lull_sc__suminv_1, 8.4 % to 9.2 % for lull_sc__schinv_1 and 11.3 % to 11.7 % for lull_sc__gcarry2inv_1 (design review DR-21).
 
 Cost
 ----
