@@ -212,4 +212,4 @@ ngspice runs BSIM4 on two threads unless ``num_threads`` is set before the deck 
 
 ``make models`` for lull_sc__majinv_1 at both corners took 2.2 core-minutes, 71 s of wall time on 2 cores (``taskset -c 0,1``, JOBS=2) and 40 s on 8, at commit 670b7d9. Of that, the two grid runs take about 0.5 core-minutes. A process costs about 5 s to start.
 
-The energy tail costs a second run of every point. ``python3 -m lullcarry.characterise lull_sc__majinv_1 lull_sc__suminv_1 lull_sc__gcarry2inv_1 --jobs 2`` printed 6.91 core-minutes (223 s of wall time) without the tail and 10.07 core-minutes (319 s) with it, for the three cells at both corners. Those three cells hold 12 input pins with 39 side states. Without the grid runs and the process starts (about 2.5 core-minutes), a side state at one corner now costs about 5.8 s, against 3.4 s without the tail. The eleven cells of the library have 27 input pins with 58 side states between them, so the whole library at both corners should take about 16 core-minutes, or about 8 minutes on 2 cores, within the 25 core-minutes that CI gives it.
+The energy tail costs a second run of every point. ``python3 -m lullcarry.characterise lull_sc__majinv_1 lull_sc__suminv_1 lull_sc__gcarry2inv_1 --jobs 2`` printed 6.91 core-minutes (223 s of wall time) without the tail and 10.07 core-minutes (319 s) with it, for the three cells at both corners. Those three cells hold 12 input pins with 39 side states. Without the grid runs and the process starts (about 2.5 core-minutes), a side state at one corner now costs about 5.8 s, against 3.4 s without the tail. The eleven cells of the library have 27 input pins with 58 side states between them, so the whole library at both corners should take about 16 core-minutes, or about 8 minutes on 2 cores, within the 25 core-minutes that CI gives it. ``make models`` for the four central cells at both corners, with the Schmitt inverter's single side state added, printed 12.1 core-minutes (141 s of wall time on 8 cores, JOBS=8) at commit 4e6721b.
