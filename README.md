@@ -9,9 +9,9 @@ Every cell has an xschem schematic, which is the source for LVS, and a layout dr
 | cell | function | width (sites) | state |
 |---|---|---|---|
 | lull_sc__majinv_1 | COUT_N = !(A&B \| CIN&(A\|B)), mirror circuit | 8 | every view; every check of `signoff run` passes but routed |
-| lull_sc__suminv_1 | SUM_N = !(A&B&CIN \| (A\|B\|CIN)&COUT_N), mirror circuit; COUT_N is an input | 10 | every view |
-| lull_sc__gcarry2inv_1 | COUT_N = !(G1 \| P1&(G0 \| P0&CIN)), complementary gate with a series-parallel pull-up | 8 | every view |
-| lull_sc__schinv_1 | Y = !A with hysteresis, six-transistor Schmitt inverter | 7 | every view |
+| lull_sc__suminv_1 | SUM_N = !(A&B&CIN \| (A\|B\|CIN)&COUT_N), mirror circuit; COUT_N is an input | 10 | every view; every check of `signoff run` passes but routed |
+| lull_sc__gcarry2inv_1 | COUT_N = !(G1 \| P1&(G0 \| P0&CIN)), complementary gate with a series-parallel pull-up | 8 | every view; every check of `signoff run` passes but routed |
+| lull_sc__schinv_1 | Y = !A with hysteresis, six-transistor Schmitt inverter | 7 | every view; every check of `signoff run` passes but routed |
 
 Every n device is nfet_01v8_lvt and every p device pfet_01v8, both 0.15 um long, with p and n widths in the ratio 0.42 to 0.63 um (doc/device_choice.rst). The row template and its own rules are described in doc/template.rst and doc/layout.rst.
 
@@ -30,12 +30,13 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the k
 
 The Liberty files are views/lib/lull_sc__CORNER.lib, one for each corner of signoff/lull_sc.limits.toml, in ns, pF, pJ and nW. The Verilog models in views/verilog take their specify delays from the typical corner's Liberty. doc/characterisation.rst describes the conditions, grids and definitions, and the second simulation that checks them.
 
-The studies are rerun when their inputs change, and their notes are committed. The threshold bench and the register floor also run in sign-off on every landing, as the benches vth_majinv_1 and register_floor.
+The studies are rerun when their inputs change, and their notes are committed. The threshold, hysteresis and minimum-supply benches and the register floor also run in sign-off on every landing, as the benches vth_CELL, hysteresis_schinv_1, minvdd_CELL and register_floor.
 
     python3 -m lullcarry.template                                         # doc/template.rst and layout/template_numbers.tcl, from the kit's GDS (seconds)
     python3 -m lullcarry.devicestudy --doc doc/device_choice.rst --jobs 2   # doc/device_choice.rst (about 4 minutes on 2 cores)
     python3 -m lullcarry.vth                                              # thresholds of the reference devices and of every size in views/cdl (10 s)
     python3 -m lullcarry.registerfloor --table doc/register_floors.inc     # floors of the kit's dfrtp_1 at ss, sf and fs, and the supply's headroom (doc/supply.rst, about 50 s on 2 cores)
+    python3 -m lullcarry.minvdd --table doc/minvdd.inc --jobs 4 CELL...   # minimum functional supply of each cell at ss, sf and fs, 0 and 85 C (doc/supply.rst, about 1 minute for four cells on 4 cores)
 
 The device study, the threshold bench and the register floor read the supply from the locked limits file signoff/lull_sc.limits.toml, and the device study also reads the signed-off corners there. Each takes another file with `--limits`.
 
@@ -64,7 +65,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 | cells/CELL/ | schematic, symbol and Magic layout script of one cell |
 | layout/ | the Magic template procedures, the numbers read from the kit, and the view writer |
 | views/ | committed views: cdl, mag, lef, lib and verilog |
-| lullcarry/ | Python: template reader, schematic netlister, threshold bench, register floor bench, device study, implant placement check, characteriser, Liberty and Verilog writers, second simulation |
+| lullcarry/ | Python: template reader, schematic netlister, threshold bench, register floor and minimum-supply benches with their shared floor search, hysteresis bench, device study, implant placement check, characteriser, Liberty and Verilog writers, second simulation |
 | benches/ | ngspice decks of the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | engineering notes |
