@@ -188,6 +188,21 @@ proc lull_hints {} {
         MASKHINTS_HVTP "0 [internal $rule(hvtp_bottom)] $width [internal $tpl(height)]"]
 }
 
+# Both device bands of a cell, with the distances and the contact window that
+# follow from them. Sets nband, pband, nlo, nhi, plo, phi, gate_edge,
+# diff_edge, contact_low and contact_high in the caller.
+proc lull_bands {nwidth pwidth} {
+    upvar 1 nband nband pband pband nlo nlo nhi nhi plo plo phi phi \
+        gate_edge gate_edge diff_edge diff_edge contact_low contact_low contact_high contact_high
+    set nband [lull_nband $nwidth]
+    set pband [lull_pband $pwidth]
+    lassign $nband nlo nhi
+    lassign $pband plo phi
+    set gate_edge [lull_gate_edge $nband]
+    set diff_edge [lull_diff_edge $nband]
+    lassign [lull_contact_window $nband] contact_low contact_high
+}
+
 # Range of poly contact centres between the bands: licon.14 from the n
 # diffusion, and licon.9 from psdm, which lies below the p diffusion
 proc lull_contact_window {nband} {

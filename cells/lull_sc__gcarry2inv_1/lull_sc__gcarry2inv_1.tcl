@@ -5,13 +5,7 @@
 
 lull_frame lull_sc__gcarry2inv_1 8
 
-set nband [lull_nband 0.63]
-set pband [lull_pband 0.42]
-lassign $nband nlo nhi
-lassign $pband plo phi
-set gate_edge [lull_gate_edge $nband]
-set diff_edge [lull_diff_edge $nband]
-lassign [lull_contact_window $nband] contact_low contact_high
+lull_bands 0.63 0.42
 
 # COLUMNS
 # n: VGND G1 COUT_N P1 pd1 G0 VGND P0 pd2 CIN pd1

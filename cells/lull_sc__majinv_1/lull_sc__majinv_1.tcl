@@ -4,13 +4,7 @@
 
 lull_frame lull_sc__majinv_1 8
 
-set nband [lull_nband 0.63]
-set pband [lull_pband 0.42]
-lassign $nband nlo nhi
-lassign $pband plo phi
-set gate_edge [lull_gate_edge $nband]
-set diff_edge [lull_diff_edge $nband]
-lassign [lull_contact_window $nband] contact_low contact_high
+lull_bands 0.63 0.42
 
 # COLUMNS
 # n: VGND B n2 A VGND A n1 B COUT_N CIN n2, and the same with VPWR and p2 above

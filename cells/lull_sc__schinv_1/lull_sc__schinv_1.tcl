@@ -5,13 +5,7 @@
 
 lull_frame lull_sc__schinv_1 7
 
-set nband [lull_nband 0.63]
-set pband [lull_pband 0.42]
-lassign $nband nlo nhi
-lassign $pband plo phi
-set gate_edge [lull_gate_edge $nband]
-set diff_edge [lull_diff_edge $nband]
-lassign [lull_contact_window $nband] contact_low contact_high
+lull_bands 0.63 0.42
 set feedback_n [list $nlo [expr {$nlo + 0.42}]]
 
 # COLUMNS
