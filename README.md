@@ -75,17 +75,17 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 
 `.ci/run` installs the Python package with its test extras in build/venv, checks that the tools are on PATH, prints signoff/pending and runs `make check`. It needs no files from HOME. Each step prints its time, and the times are listed at the end.
 
-Step times of `.ci/run` on clean clones with an empty HOME: on this 8-core machine at commit 32c3c99, and held to 2 cores by `taskset -c 0,1` at commit c023b6d, which differs only in two lines of the characteriser that do not change its output.
+Step times of `.ci/run` on clean clones with an empty HOME at commit 6d16552, with the four central cells. The two runs went at the same time on this 8-core machine, one held to 2 cores by `taskset -c 0,1` and the other to the remaining 6 by `taskset -c 2-7`.
 
-| step | 8 cores | 2 cores |
+| step | 6 cores | 2 cores |
 |---|---|---|
-| install | 23 s | 26 s |
-| unit tests | 90 s | 101 s |
+| install | 27 s | 27 s |
+| unit tests | 110 s | 118 s |
 | schematics and layouts | 1 s | 1 s |
-| implant placement check | 42 s | 42 s |
-| extraction and characterisation | 39 s | 58 s |
-| signoff run lull_sc | 121 s | 197 s |
-| signoff run kit_hd | 54 s | 44 s |
-| whole run | 371 s | 469 s |
+| implant placement check | 128 s | 129 s |
+| extraction and characterisation | 164 s | 340 s |
+| signoff run lull_sc | 382 s | 687 s |
+| signoff run kit_hd | 54 s | 55 s |
+| whole run | 866 s | 1358 s |
 
 Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log), and the sign-off's fault no_hvtp_band runs the check once more. The fault swapped_edge_energy characterises lull_sc__majinv_1 again in its copy. CI must finish within 60 minutes of wall time on either machine. The routed blocks are not in CI yet.
