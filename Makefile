@@ -31,7 +31,14 @@ endif
 KIT_DECK := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A.lydrc
 FEOL_DECK := build/implants/sky130A_feol.lydrc
 
-.PHONY: all library models views template check test implants signoff pending clean
+# Kit cells that the blocks contain, characterised at our supply
+KIT_CELLS := $(shell grep -v '^\s*$$' block/kit_cells.txt)
+KIT_LIB := $(CORNERS:%=build/lib/kit/sky130_fd_sc_hd__%.lib)
+ifeq ($(KIT_CELLS),)
+$(error no kit cells read from block/kit_cells.txt)
+endif
+
+.PHONY: all library models views kit-lib template check test implants signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -84,6 +91,15 @@ views: library models
 	cp $(BUILT_LEF) views/lef/
 	cp $(BUILT_LIB) views/lib/
 	cp $(BUILT_VERILOG) views/verilog/
+
+# KIT CELLS AT OUR SUPPLY
+# Remade when the kit cell list changes, not on every landing; signoff/kit_hd.toml
+# simulates the committed files again. Sequential cells are left to their own
+# characteriser, which says so.
+kit-lib:
+	$(PYTHON) -m lullcarry.characterise --library kit $(KIT_CELLS) --jobs $(JOBS) --out build/lib/kit
+	mkdir -p views/lib/kit
+	cp $(KIT_LIB) views/lib/kit/
 
 # TEMPLATE FROM THE KIT
 template:

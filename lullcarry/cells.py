@@ -3,9 +3,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from liberty.parser import parse_liberty
 from liberty.types import parse_boolean_function
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+KIT_LIBERTY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+SEQUENTIAL_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 
 # Output functions in Liberty syntax, one entry a cell
 FUNCTIONS = {
@@ -24,7 +27,7 @@ class CellError(Exception):
 class Arc:
     pin: str
     output: str
-    sense: str  # negative_unate or positive_unate
+    sense: str  # negative_unate, positive_unate or non_unate
     states: tuple  # side-input vectors that let the pin through, each a tuple of (pin, level)
 
 
@@ -43,6 +46,10 @@ class Cell:
         if value not in (True, False):
             raise CellError(f"{self.name}: {output} does not reduce to a level for {levels}")
         return int(bool(value))
+
+    def output_rises(self, arc, state, rising):
+        """Whether the arc's output rises when its pin takes the given edge in a side state."""
+        return self.evaluate(arc.output, dict(state) | {arc.pin: 1 if rising else 0}) == 1
 
     def vectors(self):
         """Every input vector, as dicts, in binary order of the inputs."""
@@ -65,10 +72,8 @@ class Cell:
                         senses.add("positive_unate" if high > low else "negative_unate")
                 if not states:
                     continue
-                if len(senses) != 1:
-                    raise CellError(f"{self.name}: {pin} to {output} is not unate, "
-                                    "which the characteriser does not handle")
-                found.append(Arc(pin, output, senses.pop(), tuple(states)))
+                sense = senses.pop() if len(senses) == 1 else "non_unate"
+                found.append(Arc(pin, output, sense, tuple(states)))
         return found
 
 
@@ -98,11 +103,73 @@ def read_ports(netlist, name):
     raise CellError(f"{path} has no .subckt {name}")
 
 
-def describe(name, netlist):
-    """The cell's ports from its netlist, checked against its listed function."""
-    if name not in FUNCTIONS:
-        raise CellError(f"{name} has no function in lullcarry.cells")
-    functions = FUNCTIONS[name]
+@dataclass(frozen=True)
+class KitCell:
+    name: str
+    inputs: tuple  # in the Liberty's order
+    functions: dict  # output -> Liberty function text
+    area: float  # um2
+    sequential: bool
+
+
+def _text(value):
+    return str(value).strip().strip('"').strip()
+
+
+def read_kit(path, names):
+    """Pin directions, output functions and area of the named cells from the kit's Liberty."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"no kit Liberty {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise CellError(f"{path}: cannot parse ({error})") from None
+    groups = {}
+    for group in library.get_groups("cell"):
+        if group.args:
+            groups[_text(group.args[0])] = group
+    found = {}
+    for name in names:
+        if name not in groups:
+            raise CellError(f"{path} has no cell {name}")
+        group = groups[name]
+        sequential = any(group.get_groups(kind) for kind in SEQUENTIAL_GROUPS)
+        inputs, functions = [], {}
+        for pin in group.get_groups("pin"):
+            pin_name = _text(pin.args[0]) if pin.args else ""
+            direction = _text(pin["direction"]) if pin["direction"] is not None else ""
+            if direction == "input":
+                inputs.append(pin_name)
+            elif direction == "output":
+                if pin["function"] is None:
+                    raise CellError(f"{path}: output {pin_name} of {name} has no function")
+                functions[pin_name] = _text(pin["function"])
+            else:
+                raise CellError(f"{path}: pin {pin_name} of {name} has direction {direction or 'none'}")
+        if not functions:
+            raise CellError(f"{path}: {name} has no output")
+        area = group["area"]
+        try:
+            area = float(area)
+        except (TypeError, ValueError):
+            raise CellError(f"{path}: {name} has no readable area") from None
+        if not area > 0:
+            raise CellError(f"{path}: {name} has area {area}")
+        found[name] = KitCell(name, tuple(inputs), functions, area, sequential)
+    return found
+
+
+def describe(name, netlist, functions=None):
+    """The cell's ports from its netlist, checked against its function.
+
+    The functions of our cells are listed in FUNCTIONS, and those of the kit's
+    cells are passed in from its Liberty.
+    """
+    if functions is None:
+        if name not in FUNCTIONS:
+            raise CellError(f"{name} has no function in lullcarry.cells")
+        functions = FUNCTIONS[name]
     ports = read_ports(netlist, name)
     missing = [supply for supply in SUPPLIES if supply not in ports]
     if missing:

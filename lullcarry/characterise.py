@@ -20,6 +20,8 @@ BENCH = REPOSITORY / "benches" / "characterise"
 COMMAND = "python3 -m lullcarry.characterise"
 KIT_CELLS = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 LIBRARY = "lull_sc"
+KIT_LIBRARY = "sky130_fd_sc_hd"
+KIT_INVERTER = "sky130_fd_sc_hd__inv_1"
 
 # GRID
 TABLE_SIZE = 6
@@ -29,6 +31,14 @@ LOAD_LOW = 0.5  # lightest load, in inverter input capacitances
 LOAD_HIGH = 32  # heaviest load, in inverter input capacitances
 REGISTER_LOAD = 20e-15  # F
 SIGNIFICANT = 3  # digits of a grid value
+
+# KIT GRID
+# The kit's tables are finer than ours because signoff tests kit tables between
+# grid points too. The kit cells drive each other in the kit-only block, so the
+# longest input slew must reach the slowest output slew of any kit cell at the
+# last load; the characteriser fails where one does not.
+KIT_TABLE_SIZE = 7
+KIT_SLEW_TOP_FO4 = 40  # longest input slew, in fanout-4 delays of the kit inverter
 
 # The kit's default gmin of 1e-12 S carries more current than the cells leak
 # at this supply, so it is lowered here and in signoff's [spice] options.
@@ -74,7 +84,7 @@ class CharacteriseError(Exception):
 class Grid:
     fo4: float  # s
     input_capacitance: float  # F, of the library inverter
-    register_slew: float  # s
+    register_slew: float  # s, None for the kit's grid
     slews: tuple  # s, 20 % to 80 %
     loads: tuple  # F
 
@@ -83,7 +93,7 @@ class Grid:
 class PinResult:
     leakage: dict = field(default_factory=dict)  # input vector -> W
     tables: dict = field(default_factory=dict)  # (output, input edge, state) -> figure -> array
-    charge: dict = field(default_factory=dict)  # (input edge, state) -> array of C
+    charge: dict = field(default_factory=dict)  # (output, input edge, state) -> array of C
 
 
 # DECKS
@@ -141,6 +151,12 @@ def make_grid(fo4, input_capacitance, register_slew, count=TABLE_SIZE):
     return Grid(fo4, input_capacitance, register_slew, slews, loads)
 
 
+def make_kit_grid(fo4, input_capacitance, count=KIT_TABLE_SIZE):
+    slews = geometric(SLEW_LOW_FO4 * fo4, KIT_SLEW_TOP_FO4 * fo4, count)
+    loads = geometric(LOAD_LOW * input_capacitance, LOAD_HIGH * input_capacitance, count)
+    return Grid(fo4, input_capacitance, None, slews, loads)
+
+
 # GRID FROM THE LIBRARY INVERTER AND THE KIT REGISTER
 
 def _settled_run(pipe, stop, step, limit, what, missed="the output had not settled"):
@@ -161,6 +177,50 @@ def _measure(pipe, lines, names, what):
     return spice.read_values(output, names)
 
 
+def fanout4(pipe, vdd, where):
+    """Fanout-4 delay and input capacitance of the inverter chain of a grid deck."""
+    low, middle, high = SETTLE_FRACTION * vdd, DELAY_LEVEL * vdd, (1 - SETTLE_FRACTION) * vdd
+    delays, charges = [], []
+    for rising in (True, False):
+        first, last = (0, vdd) if rising else (vdd, 0)
+        # a falls and b rises on a rising input
+        pipe.run([f"alter @vin[pwl] = [ 0 {first} 1n {first} 1.001n {last} ]"])
+        b_stop = f"v(b) > {high:.6g}" if rising else f"v(b) < {low:.6g}"
+        qc_stop = f"v(qc) < {low:.6g}" if rising else f"v(qc) > {high:.6g}"
+        end = _settled_run(pipe, f"stop when {b_stop} when {qc_stop}", GRID_STEP,
+                           GRID_STEP_LIMIT, f"{where}, fanout-4 {'rise' if rising else 'fall'}")
+        a_edge, b_edge = ("fall", "rise") if rising else ("rise", "fall")
+        values = _measure(pipe, [
+            f"meas tran ta when v(a)={middle:.6g} {a_edge}=1",
+            f"meas tran tb when v(b)={middle:.6g} {b_edge}=1",
+            f"meas tran qin integ i(vcharge) from=0 to={end:.9g}",
+            "destroy all"], ["ta", "tb", "qin"], where)
+        delays.append(values["tb"] - values["ta"])
+        charges.append(values["qin"])
+    if min(delays) <= 0:
+        raise CharacteriseError(f"{where}: fanout-4 delays {delays} are not positive")
+    # vcharge is in series with the gate, so its current is positive while it charges it.
+    input_capacitance = (charges[0] - charges[1]) / (2 * vdd)
+    if input_capacitance <= 0:
+        raise CharacteriseError(f"{where}: input charges {charges} have the wrong sense")
+    return sum(delays) / 2, input_capacitance
+
+
+def measure_kit_grid(corner, folder):
+    models, kit_cells = kit_paths()
+    folder = fresh(folder)
+    deck = render("kit_grid.sp.in", folder, "grid.sp", CORNER=corner.name, MODELS=models,
+                  PROCESS=corner.process, KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}",
+                  VDD=f"{corner.vdd:g}", OPTIONS=SPICE_OPTIONS)
+    where = f"kit grid at {corner.name}"
+    try:
+        with spice.Pipe(deck, folder, passed=MODEL_CHECKS) as pipe:
+            fo4, input_capacitance = fanout4(pipe, corner.vdd, where)
+    except SpiceError as error:
+        raise CharacteriseError(f"{where}: {error}") from None
+    return make_kit_grid(fo4, input_capacitance)
+
+
 def measure_grid(corner, folder):
     models, kit_cells = kit_paths()
     folder = fresh(folder)
@@ -168,34 +228,11 @@ def measure_grid(corner, folder):
                   PROCESS=corner.process, KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}",
                   VDD=f"{corner.vdd:g}", REGISTER_LOAD=f"{REGISTER_LOAD:g}", OPTIONS=SPICE_OPTIONS)
     vdd = corner.vdd
-    low, middle, high = SETTLE_FRACTION * vdd, DELAY_LEVEL * vdd, (1 - SETTLE_FRACTION) * vdd
+    low, high = SETTLE_FRACTION * vdd, (1 - SETTLE_FRACTION) * vdd
     where = f"grid at {corner.name}"
     try:
         with spice.Pipe(deck, folder, passed=MODEL_CHECKS) as pipe:
-            delays, charges = [], []
-            for rising in (True, False):
-                first, last = (0, vdd) if rising else (vdd, 0)
-                # a falls and b rises on a rising input
-                pipe.run([f"alter @vin[pwl] = [ 0 {first} 1n {first} 1.001n {last} ]"])
-                b_stop = f"v(b) > {high:.6g}" if rising else f"v(b) < {low:.6g}"
-                qc_stop = f"v(qc) < {low:.6g}" if rising else f"v(qc) > {high:.6g}"
-                end = _settled_run(pipe, f"stop when {b_stop} when {qc_stop}", GRID_STEP,
-                                   GRID_STEP_LIMIT, f"{where}, fanout-4 {'rise' if rising else 'fall'}")
-                a_edge, b_edge = ("fall", "rise") if rising else ("rise", "fall")
-                values = _measure(pipe, [
-                    f"meas tran ta when v(a)={middle:.6g} {a_edge}=1",
-                    f"meas tran tb when v(b)={middle:.6g} {b_edge}=1",
-                    f"meas tran qin integ i(vcharge) from=0 to={end:.9g}",
-                    "destroy all"], ["ta", "tb", "qin"], where)
-                delays.append(values["tb"] - values["ta"])
-                charges.append(values["qin"])
-            if min(delays) <= 0:
-                raise CharacteriseError(f"{where}: fanout-4 delays {delays} are not positive")
-            fo4 = sum(delays) / 2
-            # vcharge is in series with the gate, so its current is positive while it charges it.
-            input_capacitance = (charges[0] - charges[1]) / (2 * vdd)
-            if input_capacitance <= 0:
-                raise CharacteriseError(f"{where}: input charges {charges} have the wrong sense")
+            fo4, input_capacitance = fanout4(pipe, vdd, where)
 
             # Reset holds Q low at the start, so the first clock edge gives a rising Q.
             unit = fo4
@@ -385,7 +422,27 @@ def characterise_pin(cell, pin, netlist, corner, grid, folder):
                                 charge[slew_index, load_index] = point[3]
                         edge = "rise" if rising else "fall"
                         result.tables[(arc.output, edge, state)] = figures
-                        result.charge[(edge, state)] = charge
+                        result.charge[(arc.output, edge, state)] = charge
+    except SpiceError as error:
+        raise CharacteriseError(f"{what}: {error}") from None
+    return result
+
+
+def characterise_static(cell, netlist, corner, folder):
+    """Leakage and output levels of a cell without inputs, such as a tie cell."""
+    models, _ = kit_paths()
+    folder = fresh(folder)
+    loads = "\n".join(f"cload_{_node(name)} {_node(name)} 0 1f" for name in cell.outputs)
+    ports = " ".join(_node(port) for port in cell.ports)
+    deck = render("arc.sp.in", folder, "arc.sp", CELL=cell.name, PIN="none", CORNER=corner.name,
+                  MODELS=models, PROCESS=corner.process, NETLIST=Path(netlist).resolve(),
+                  TEMP=f"{corner.temp:g}", VDD=f"{corner.vdd:g}", SOURCES="",
+                  PORTS=ports, LOADS=loads, OPTIONS=SPICE_OPTIONS)
+    result = PinResult()
+    what = f"{cell.name} at {corner.name}"
+    try:
+        with spice.Pipe(deck, folder, passed=MODEL_CHECKS) as pipe:
+            result.leakage, _ = static_levels(pipe, cell, corner.vdd, what)
     except SpiceError as error:
         raise CharacteriseError(f"{what}: {error}") from None
     return result
@@ -431,31 +488,48 @@ def build_cell(cell, results, grid, corner, area):
     pins = {}
     for pin in cell.inputs:
         result = results[pin]
-        rise = [result.charge[(edge, state)].mean() for edge, state in result.charge if edge == "rise"]
-        fall = [-result.charge[(edge, state)].mean() for edge, state in result.charge if edge == "fall"]
+        rise = [charge.mean() for (_, edge, _), charge in result.charge.items() if edge == "rise"]
+        fall = [-charge.mean() for (_, edge, _), charge in result.charge.items() if edge == "fall"]
         if not rise or not fall:
             raise CharacteriseError(f"{cell.name}: no charge measured on {pin}")
         pins[pin] = {"rise": sum(rise) / len(rise) / corner.vdd, "fall": sum(fall) / len(fall) / corner.vdd}
 
-    arcs = []
-    for arc in cell.arcs():
-        result = results[arc.pin]
-        edges = {}
-        for input_edge in ("rise", "fall"):
-            tables = {state: result.tables[(arc.output, input_edge, state)] for state in arc.states}
-            chosen, _ = slowest(tables)
-            output_edge = input_edge if arc.sense == "positive_unate" else ("fall" if input_edge == "rise" else "rise")
-            edges[output_edge] = chosen
-        arcs.append((arc, edges))
-
     slew_top = grid.slews[-1]
-    for arc, edges in arcs:
-        for edge, chosen in edges.items():
-            if chosen["slew"].max() > slew_top:
+    for pin in cell.inputs:
+        for (output, edge, state), figures in sorted(results[pin].tables.items()):
+            if figures["slew"].max() > slew_top:
                 raise CharacteriseError(
-                    f"{cell.name} {arc.pin} to {arc.output}: output {edge} slew reaches "
-                    f"{chosen['slew'].max():.4g} s, past the slew axis end {slew_top:.4g} s")
+                    f"{cell.name} {pin} to {output}, input {edge}, side {catalogue.when(state) or 'none'}: "
+                    f"output slew reaches {figures['slew'].max():.4g} s, past the slew axis end "
+                    f"{slew_top:.4g} s")
+
+    arcs = [(arc, output_edges(cell, arc, results[arc.pin].tables)) for arc in cell.arcs()]
     return liberty.cell_group(cell, area, leakage, pins, arcs, grid)
+
+
+def output_edges(cell, arc, tables):
+    """The slowest figures of each output edge of an arc.
+
+    A unate arc's output edge follows from the input edge alone. A non-unate
+    arc's output edge also depends on the side state, so each output edge takes
+    the slowest of every side state and input edge that gives it.
+    """
+    found = {"rise": {}, "fall": {}}
+    for input_edge in ("rise", "fall"):
+        for state in arc.states:
+            key = (arc.output, input_edge, state)
+            if key not in tables:
+                raise CharacteriseError(f"{cell.name} {arc.pin} to {arc.output}: no tables for input "
+                                        f"{input_edge}, side {catalogue.when(state) or 'none'}")
+            output_edge = "rise" if cell.output_rises(arc, state, input_edge == "rise") else "fall"
+            found[output_edge][(input_edge, state)] = tables[key]
+    edges = {}
+    for output_edge, candidates in found.items():
+        if not candidates:
+            raise CharacteriseError(f"{cell.name} {arc.pin} to {arc.output}: no side state gives "
+                                    f"an output {output_edge}")
+        edges[output_edge], _ = slowest(candidates)
+    return edges
 
 
 def read_area(lef, name):
@@ -481,19 +555,51 @@ def run_tasks(tasks, jobs):
     return results
 
 
-def characterise(names, netlists, lefs, corners, work, jobs):
-    work = Path(work)
+def describe_ours(names, netlists, lefs):
     described = {}
     for name in names:
         netlist = Path(netlists) / f"{name}.spice"
         described[name] = (catalogue.describe(name, netlist), netlist,
                            read_area(Path(lefs) / f"{name}.lef", name))
+    return described
 
-    grids = run_tasks({corner.name: (measure_grid, (corner, work / corner.name / "grid"))
+
+def describe_kit(names, kit_liberty, netlist):
+    """Kit cells from the kit's SPICE netlist, with functions and areas from its Liberty.
+
+    Returns the combinational cells and the names of the sequential ones, which
+    are left to lullcarry.sequential.
+    """
+    if not names:
+        raise CharacteriseError("no kit cells to characterise")
+    if len(set(names)) != len(names):
+        raise CharacteriseError(f"kit cells repeat in {names}")
+    found = catalogue.read_kit(kit_liberty, names)
+    described, sequential = {}, []
+    for name in names:
+        entry = found[name]
+        if entry.sequential:
+            sequential.append(name)
+            continue
+        cell = catalogue.describe(name, netlist, entry.functions)
+        if set(cell.inputs) != set(entry.inputs):
+            raise CharacteriseError(f"{name}: the netlist has inputs {list(cell.inputs)}, "
+                                    f"the kit's Liberty {list(entry.inputs)}")
+        described[name] = (cell, Path(netlist), entry.area)
+    return described, sequential
+
+
+def characterise_cells(described, corners, work, jobs, grid_bench):
+    """Cell groups of every described cell at every corner, with the grid of each corner."""
+    work = Path(work)
+    grids = run_tasks({corner.name: (grid_bench, (corner, work / corner.name / "grid"))
                        for corner in corners}, jobs)
     tasks = {}
     for corner in corners:
         for name, (cell, netlist, _) in described.items():
+            if not cell.inputs:
+                tasks[(corner.name, name, "")] = (
+                    characterise_static, (cell, netlist, corner, work / corner.name / name / "static"))
             for pin in cell.inputs:
                 tasks[(corner.name, name, pin)] = (
                     characterise_pin,
@@ -504,10 +610,14 @@ def characterise(names, netlists, lefs, corners, work, jobs):
     for corner in corners:
         groups = []
         for name, (cell, _, area) in described.items():
-            pins = {pin: results[(corner.name, name, pin)] for pin in cell.inputs}
+            pins = {pin: results[(corner.name, name, pin)] for pin in cell.inputs or ("",)}
             groups.append(build_cell(cell, pins, grids[corner.name], corner, area))
         libraries[corner.name] = (grids[corner.name], groups)
     return libraries
+
+
+def characterise(names, netlists, lefs, corners, work, jobs):
+    return characterise_cells(describe_ours(names, netlists, lefs), corners, work, jobs, measure_grid)
 
 
 def grid_notes(grid):
@@ -520,17 +630,52 @@ def grid_notes(grid):
             f"({grid.register_slew * liberty.TIME:.3g} ns).")
 
 
+def kit_grid_notes(grid):
+    return (f"Kit cells characterised at this corner from the kit's SPICE netlist "
+            f"(libs.ref/sky130_fd_sc_hd/spice), with functions and areas from the kit's Liberty.",
+            f"The {len(grid.slews)} by {len(grid.loads)} grids are scaled from the fanout-4 delay "
+            f"({grid.fo4 * liberty.TIME:.3g} ns) and the input capacitance "
+            f"({grid.input_capacitance * 1e15:.3g} fF) of {KIT_INVERTER} in "
+            f"benches/characterise/kit_grid.sp.in.",
+            f"Input slews run from {SLEW_LOW_FO4:g} to {KIT_SLEW_TOP_FO4:g} fanout-4 delays and loads "
+            f"from {LOAD_LOW:g} to {LOAD_HIGH:g} inverter input capacitances, and no output slew of "
+            f"these cells passes the last input slew.")
+
+
+def write_libraries(libraries, corners, prefix, out, command, notes, extra=None):
+    """One Liberty file a corner; extra maps a corner name to further cell groups, such as registers."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner in corners:
+        grid, groups = libraries[corner.name]
+        groups = list(groups) + list((extra or {}).get(corner.name, ()))
+        name = f"{prefix}__{corner.name}"
+        text = liberty.library_text(name, corner, grid, groups, command, notes(grid))
+        path = out / f"{name}.lib"
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--library", choices=[LIBRARY, "kit"], default=LIBRARY,
+                        help="our cells from their extracted netlists, or kit cells from the kit's SPICE")
     parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef")
-    parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
-    parser.add_argument("--work", default="build/characterise", help="run folders")
+    parser.add_argument("--kit-liberty", help="kit Liberty with the kit cells' functions and areas "
+                        "(default: the kit's tt_025C_1v80 library under PDK_ROOT)")
+    parser.add_argument("--out", help="folder for the Liberty files (default: build/lib, or build/lib/kit)")
+    parser.add_argument("--work", help="run folders (default: build/characterise, or build/characterise/kit)")
     parser.add_argument("--limits", default=str(operating.LIMITS), help="locked limits with the corners")
     parser.add_argument("--corner", action="append", help="corner name (default: every locked corner)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once")
     arguments = parser.parse_args(argv)
+    kit_library = arguments.library == "kit"
+    out = Path(arguments.out or ("build/lib/kit" if kit_library else "build/lib"))
+    work = Path(arguments.work or ("build/characterise/kit" if kit_library else "build/characterise"))
 
     started = time.monotonic()
     before = os.times()
@@ -540,22 +685,32 @@ def main(argv=None):
             corners = [operating.corner(name, arguments.limits) for name in arguments.corner]
         if arguments.jobs < 1:
             raise CharacteriseError("--jobs must be at least 1")
-        libraries = characterise(arguments.cells, arguments.netlists, arguments.lef, corners,
-                                 arguments.work, arguments.jobs)
-    except (CharacteriseError, catalogue.CellError, operating.OperatingError) as error:
+        if kit_library:
+            _, netlist = kit_paths()
+            kit_liberty = arguments.kit_liberty or Path(kit.model_root(CharacteriseError)) / catalogue.KIT_LIBERTY
+            described, sequential = describe_kit(arguments.cells, kit_liberty, netlist)
+            for name in sequential:
+                print(f"{name}: sequential, not characterised here (lullcarry.sequential)")
+            if not described:
+                raise CharacteriseError("no combinational kit cell among the cells asked for")
+            libraries = characterise_cells(described, corners, work, arguments.jobs, measure_kit_grid)
+            prefix, notes, command = KIT_LIBRARY, kit_grid_notes, f"{COMMAND} --library kit"
+        else:
+            libraries = characterise(arguments.cells, arguments.netlists, arguments.lef, corners,
+                                     work, arguments.jobs)
+            prefix, notes, command = LIBRARY, grid_notes, COMMAND
+        paths = write_libraries(libraries, corners, prefix, out, command, notes)
+    except (CharacteriseError, catalogue.CellError, operating.OperatingError,
+            liberty.LibertyError) as error:
         print(f"characterise: FAIL: {error}", file=sys.stderr)
         return 1
 
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for corner in corners:
-        grid, groups = libraries[corner.name]
-        name = f"{LIBRARY}__{corner.name}"
-        text = liberty.library_text(name, corner, grid, groups, COMMAND, grid_notes(grid))
-        (out / f"{name}.lib").write_text(text)
+    for corner, path in zip(corners, paths):
+        grid = libraries[corner.name][0]
+        register = ("" if grid.register_slew is None else
+                    f", kit register slew at {REGISTER_LOAD * 1e15:g} fF {grid.register_slew * 1e9:.1f} ns")
         print(f"{corner.name}: fanout-4 {grid.fo4 * 1e9:.3f} ns, inverter input "
-              f"{grid.input_capacitance * 1e15:.3f} fF, kit register slew at "
-              f"{REGISTER_LOAD * 1e15:g} fF {grid.register_slew * 1e9:.1f} ns; wrote {out / name}.lib")
+              f"{grid.input_capacitance * 1e15:.3f} fF{register}; wrote {path}")
     after = os.times()
     processes = (after.children_user - before.children_user
                  + after.children_system - before.children_system)

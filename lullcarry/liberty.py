@@ -82,7 +82,8 @@ def cell_group(cell, area, leakage, capacitances, arcs, grid):
     attributes = [Attribute("area", float(number(area))),
                   Attribute("cell_leakage_power", float(number(np.mean(list(leakage.values())) * POWER)))]
     groups = []
-    for key in sorted(leakage, key=lambda levels: [level for _, level in levels]):
+    # A cell without inputs, such as a tie cell, has one state and no condition.
+    for key in sorted(leakage, key=lambda levels: [level for _, level in levels]) if cell.inputs else ():
         groups.append(Group("leakage_power", [], [
             Attribute("when", EscapedString(catalogue.when(key))),
             Attribute("value", float(number(leakage[key] * POWER))),

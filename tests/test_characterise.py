@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -50,6 +51,18 @@ def test_slew_axis_reaches_the_register():
     assert grid.slews[-1] >= 500e-9
 
 
+def test_kit_grid_against_hand_values():
+    # fo4 1 us, 2 fF: slews 0.25 us to 40 us, loads 1 fF to 64 fF, 7 by 7
+    grid = characterise.make_kit_grid(1e-6, 2e-15)
+    assert len(grid.slews) == len(grid.loads) == 7
+    assert grid.slews[0] == pytest.approx(0.25e-6)
+    assert grid.slews[-1] == pytest.approx(characterise.KIT_SLEW_TOP_FO4 * 1e-6)
+    assert grid.loads[0] == pytest.approx(1e-15)
+    assert grid.loads[-1] == pytest.approx(64e-15)
+    assert grid.slews[1] == pytest.approx(0.25e-6 * (160 ** (1 / 6)), rel=5e-3)
+    assert grid.register_slew is None
+
+
 def test_empty_or_short_grid_fails():
     with pytest.raises(CharacteriseError):
         characterise.geometric(2.0, 1.0)
@@ -96,6 +109,179 @@ def test_slowest_of_unequal_sizes_fails():
                "y": {"delay": np.ones((2, 2)), "slew": np.ones((2, 2)), "energy": np.ones((2, 2))}}
     with pytest.raises(CharacteriseError):
         characterise.slowest(figures)
+
+
+# OUTPUT EDGES OF AN ARC
+
+KIT_LIB = CASES / "kit_cells.lib"
+KIT_NETLIST = CASES / "kit_cells.spice"
+
+
+def kit_cell(name):
+    entry = cells.read_kit(KIT_LIB, [name])[name]
+    return cells.describe(name, KIT_NETLIST, entry.functions)
+
+
+def flat(delay, slew=None):
+    shape = (len(GRID.slews), len(GRID.loads))
+    return {"delay": np.full(shape, delay), "slew": np.full(shape, delay / 2 if slew is None else slew),
+            "energy": np.full(shape, delay * 1e-6)}
+
+
+@pytest.mark.parametrize("slow", [(("B", 0),), (("B", 1),)])
+def test_non_unate_edge_takes_the_slowest_state_and_input_edge(slow):
+    cell = kit_cell("test_xor2")
+    arc = next(arc for arc in cell.arcs() if arc.pin == "A")
+    # With B low, a rising A gives a rising X; with B high, a falling A does.
+    tables = {}
+    for state in arc.states:
+        scale = 3.0 if state == slow else 1.0
+        tables[("X", "rise", state)] = flat(scale * (1e-9 if state == (("B", 0),) else 2e-9))
+        tables[("X", "fall", state)] = flat(scale * (5e-9 if state == (("B", 0),) else 7e-9))
+    edges = characterise.output_edges(cell, arc, tables)
+    if slow == (("B", 0),):
+        # rise: 3 ns (A rise, B low) over 7 ns (A fall, B high) is taken as 7 ns
+        assert edges["rise"]["delay"][0, 0] == pytest.approx(7e-9)
+        assert edges["fall"]["delay"][0, 0] == pytest.approx(15e-9)
+    else:
+        assert edges["rise"]["delay"][0, 0] == pytest.approx(21e-9)
+        assert edges["fall"]["delay"][0, 0] == pytest.approx(6e-9)
+    assert edges["rise"]["slew"][0, 0] == pytest.approx(edges["rise"]["delay"][0, 0] / 2)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_non_unate_pick_does_not_depend_on_order(order):
+    cell = kit_cell("test_xor2")
+    arc = next(arc for arc in cell.arcs() if arc.pin == "B")
+    entries = [(("X", "rise", (("A", 0),)), flat(4e-9)), (("X", "fall", (("A", 1),)), flat(6e-9)),
+               (("X", "fall", (("A", 0),)), flat(2e-9)), (("X", "rise", (("A", 1),)), flat(1e-9))]
+    if order:
+        entries.reverse()
+    edges = characterise.output_edges(cell, arc, dict(entries))
+    # Output rises on B rising with A low, or B falling with A high.
+    assert edges["rise"]["delay"][0, 0] == pytest.approx(6e-9)
+    assert edges["fall"]["delay"][0, 0] == pytest.approx(2e-9)
+
+
+def test_unate_edges_follow_the_sense():
+    cell = kit_cell("test_fa")
+    arc = next(arc for arc in cell.arcs() if arc.pin == "A" and arc.output == "COUT")
+    tables = {}
+    for state in arc.states:
+        tables[("COUT", "rise", state)] = flat(1e-9 if state[0][1] else 2e-9)
+        tables[("COUT", "fall", state)] = flat(3e-9)
+    edges = characterise.output_edges(cell, arc, tables)
+    assert edges["rise"]["delay"][0, 0] == pytest.approx(2e-9)
+    assert edges["fall"]["delay"][0, 0] == pytest.approx(3e-9)
+
+
+def test_missing_state_table_fails():
+    cell = kit_cell("test_xor2")
+    arc = next(arc for arc in cell.arcs() if arc.pin == "A")
+    with pytest.raises(CharacteriseError, match="no tables for input fall, side B"):
+        characterise.output_edges(cell, arc, {("X", "rise", (("B", 0),)): flat(1e-9),
+                                              ("X", "rise", (("B", 1),)): flat(1e-9),
+                                              ("X", "fall", (("B", 0),)): flat(1e-9)})
+
+
+# CELL GROUPS
+
+def xor_results(slew):
+    cell = kit_cell("test_xor2")
+    results = {}
+    for pin in cell.inputs:
+        result = characterise.PinResult()
+        result.leakage = {tuple(levels.items()): 1e-12 for levels in cell.vectors()}
+        for arc in cell.arcs():
+            if arc.pin != pin:
+                continue
+            for state in arc.states:
+                for edge in ("rise", "fall"):
+                    result.tables[(arc.output, edge, state)] = flat(1e-9, slew)
+                    result.charge[(arc.output, edge, state)] = np.full((3, 3), 1e-15 if edge == "rise" else -1e-15)
+        results[pin] = result
+    return cell, results
+
+
+def test_output_slew_just_past_the_axis_fails():
+    cell, results = xor_results(GRID.slews[-1] * 1.001)
+    with pytest.raises(CharacteriseError, match="past the slew axis end"):
+        characterise.build_cell(cell, results, GRID, CORNER, 8.7584)
+    cell, results = xor_results(GRID.slews[-1])
+    group = characterise.build_cell(cell, results, GRID, CORNER, 8.7584)
+    output = [pin for pin in group.get_groups("pin") if pin.args[0] == "X"][0]
+    assert [timing["timing_sense"] for timing in output.get_groups("timing")] == ["non_unate", "non_unate"]
+
+
+def test_constant_cell_has_leakage_and_no_arcs():
+    cell = kit_cell("test_conb")
+    static = characterise.PinResult()
+    static.leakage = {(): 3e-12}
+    group = characterise.build_cell(cell, {"": static}, GRID, CORNER, 3.7536)
+    assert group["cell_leakage_power"] == pytest.approx(0.003)
+    assert group.get_groups("leakage_power") == []
+    pins = {pin.args[0]: pin for pin in group.get_groups("pin")}
+    assert set(pins) == {"HI", "LO"}
+    assert str(pins["HI"]["function"]).strip('"') == "1"
+    assert pins["HI"].get_groups("timing") == []
+
+
+# KIT CELLS
+
+def test_kit_register_is_left_out_and_named():
+    described, sequential = characterise.describe_kit(["test_dff", "test_xor2", "test_conb"], KIT_LIB,
+                                                      KIT_NETLIST)
+    assert sequential == ["test_dff"]
+    assert list(described) == ["test_xor2", "test_conb"]
+    assert described["test_conb"][2] == pytest.approx(3.7536)
+
+
+def test_kit_cells_that_repeat_fail():
+    with pytest.raises(CharacteriseError, match="repeat"):
+        characterise.describe_kit(["test_xor2", "test_xor2"], KIT_LIB, KIT_NETLIST)
+
+
+def test_kit_liberty_inputs_against_netlist(monkeypatch):
+    entry = cells.KitCell("test_xor2", ("A", "B", "C"), {"X": "(A&!B) | (!A&B)"}, 8.7584, False)
+    monkeypatch.setattr(cells, "read_kit", lambda path, names: {"test_xor2": entry})
+    with pytest.raises(CharacteriseError, match="the kit's Liberty"):
+        characterise.describe_kit(["test_xor2"], KIT_LIB, KIT_NETLIST)
+
+
+def test_kit_cell_missing_from_netlist_fails(tmp_path):
+    netlist = tmp_path / "kit.spice"
+    netlist.write_text((KIT_NETLIST).read_text().replace("test_xor2", "test_other"))
+    with pytest.raises(cells.CellError, match="no .subckt test_xor2"):
+        characterise.describe_kit(["test_xor2"], KIT_LIB, netlist)
+
+
+@pytest.mark.parametrize("liberty_file, message", [("absent.lib", "no kit Liberty"),
+                                                   ("kit_garbled.lib", "cannot parse"),
+                                                   ("kit_cells.lib", "has no cell nokit__inv_1")])
+def test_kit_command_fails_on_a_bad_liberty(tmp_path, capsys, liberty_file, message):
+    code = characterise.main(["nokit__inv_1", "--library", "kit", "--kit-liberty", str(CASES / liberty_file),
+                              "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")])
+    assert code == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_kit_grid_deck_matches_the_kit_inverter(tmp_path):
+    _, netlist = characterise.kit_paths()
+    ports = cells.read_ports(netlist, characterise.KIT_INVERTER)
+    assert ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    deck = (Path(characterise.BENCH) / "kit_grid.sp.in").read_text()
+    instances = [line.split() for line in deck.splitlines() if line.startswith("x")]
+    assert len(instances) == 15
+    for instance in instances:
+        assert instance[-1] == characterise.KIT_INVERTER
+        # input, VGND, VNB, VPB, VPWR, output
+        assert instance[2:6] == ["0", "0", "vpwr", "vpwr"]
+
+
+def test_kit_spice_options_match_signoff():
+    text = (Path(__file__).parents[1] / "signoff" / "kit_hd.toml").read_text()
+    assert re.search(rf'^options = "{re.escape(characterise.SPICE_OPTIONS)}"$', text, re.MULTILINE)
 
 
 # ONE POINT, FROM CANNED NGSPICE OUTPUT
@@ -272,3 +458,106 @@ def test_study_finds_the_inner_nodes_of_the_carry_cell():
 def test_study_of_a_cell_without_inner_nodes_fails():
     with pytest.raises(CharacteriseError, match="no inner nodes"):
         energy_tail().inner_nodes(CASES / "slow_inv.spice", "test_slow_inv")
+
+
+# COMMITTED KIT LIBERTY
+
+ROOT = Path(__file__).parents[1]
+KIT_LIST = [line.strip() for line in (ROOT / "block" / "kit_cells.txt").read_text().splitlines() if line.strip()]
+SEQUENTIAL = ["sky130_fd_sc_hd__dfrtp_1"]
+
+
+def kit_library(corner):
+    from lullcarry import liberty
+    return liberty.read(ROOT / "views" / "lib" / "kit" / f"sky130_fd_sc_hd__{corner.name}.lib")
+
+
+def named(groups, name):
+    return [group for group in groups if str(group.args[0]).strip('"') == name][0]
+
+
+def test_kit_list_is_the_signoff_list():
+    text = (ROOT / "signoff" / "kit_hd.toml").read_text()
+    import tomllib
+    assert tomllib.loads(text)["library"]["cells"] == KIT_LIST
+    assert len(set(KIT_LIST)) == len(KIT_LIST)
+
+
+@pytest.mark.parametrize("corner", operating.corners(), ids=lambda corner: corner.name)
+def test_committed_kit_library(corner):
+    path = ROOT / "views" / "lib" / "kit" / f"sky130_fd_sc_hd__{corner.name}.lib"
+    assert path.read_text().splitlines()[0] == "/* written by python3 -m lullcarry.characterise --library kit */"
+    library = kit_library(corner)
+    assert str(library.args[0]).strip('"') == f"sky130_fd_sc_hd__{corner.name}"
+    assert str(library["time_unit"]).strip('"') == "1ns"
+    assert str(library["leakage_power_unit"]).strip('"') == "1nW"
+    assert library["nom_voltage"] == pytest.approx(corner.vdd)
+    names = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+    assert names == [name for name in KIT_LIST if name not in SEQUENTIAL]
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                top = timing.get_groups("cell_rise")[0].get_array("index_1").max()
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    values = timing.get_groups(kind)[0].get_array("values")
+                    assert values.shape == (7, 7)
+                    if kind.endswith("transition"):
+                        assert values.max() <= top
+
+
+@pytest.mark.parametrize("corner", operating.corners(), ids=lambda corner: corner.name)
+def test_committed_kit_senses(corner):
+    library = kit_library(corner)
+    senses = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                key = (str(cell.args[0]).strip('"')[16:], str(pin.args[0]).strip('"'),
+                       str(timing["related_pin"]).strip('"'))
+                senses[key] = str(timing["timing_sense"])
+    assert senses[("xor2_1", "X", "A")] == "non_unate"
+    assert senses[("xnor2_1", "Y", "B")] == "non_unate"
+    assert senses[("fa_1", "SUM", "CIN")] == "non_unate"
+    assert senses[("fa_1", "COUT", "CIN")] == "positive_unate"
+    assert senses[("ha_1", "SUM", "A")] == "non_unate"
+    assert senses[("nor2_1", "Y", "A")] == "negative_unate"
+    assert not any(key[0] == "conb_1" for key in senses)
+
+
+def test_committed_kit_areas_are_the_kits():
+    # The area is read here with a plain pattern, apart from the characteriser's Liberty parser.
+    kit_liberty = Path(os.environ["PDK_ROOT"]) / cells.KIT_LIBERTY
+    text = kit_liberty.read_text()
+    library = kit_library(operating.corners()[0])
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        match = re.search(rf'cell \("{name}"\) \{{.*?\barea : *([0-9.]+);', text, re.DOTALL)
+        assert cell["area"] == pytest.approx(float(match.group(1)), rel=1e-6), name
+
+
+def table_at(timing, kind, slew, load):
+    """A table value, interpolated on the logarithms of both axes."""
+    group = timing.get_groups(kind)[0]
+    slews = np.log(group.get_array("index_1").flatten())
+    loads = np.log(group.get_array("index_2").flatten())
+    values = np.log(group.get_array("values"))
+    by_load = [np.interp(np.log(load), loads, row) for row in values]
+    return float(np.exp(np.interp(np.log(slew), slews, by_load)))
+
+
+@pytest.mark.parametrize("corner", operating.corners(), ids=lambda corner: corner.name)
+def test_kit_inverter_table_gives_its_fanout_4_delay(corner):
+    # The fanout-4 delay in the header is measured on a chain of kit inverters
+    # whose first stage takes a sharp edge. The table of sky130_fd_sc_hd__inv_1
+    # must give it again: the first stage's output slew at four inputs' load,
+    # from the shortest input slew, drives the stage under test at the same load.
+    path = ROOT / "views" / "lib" / "kit" / f"sky130_fd_sc_hd__{corner.name}.lib"
+    header = re.search(r"fanout-4 delay \(([0-9.e+]+) ns\) and the input capacitance \(([0-9.e+]+) fF\)",
+                       path.read_text())
+    fo4, load = float(header.group(1)), 4 * float(header.group(2)) * 1e-3
+    cell = named(kit_library(corner).get_groups("cell"), "sky130_fd_sc_hd__inv_1")
+    timing = named(cell.get_groups("pin"), "Y").get_groups("timing")[0]
+    sharp = timing.get_groups("cell_rise")[0].get_array("index_1").min()
+    rise = table_at(timing, "cell_rise", table_at(timing, "fall_transition", sharp, load), load)
+    fall = table_at(timing, "cell_fall", table_at(timing, "rise_transition", sharp, load), load)
+    assert (rise + fall) / 2 == pytest.approx(fo4, rel=0.1)
