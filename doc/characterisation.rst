@@ -213,3 +213,66 @@ ngspice runs BSIM4 on two threads unless ``num_threads`` is set before the deck 
 ``make models`` for lull_sc__majinv_1 at both corners took 2.2 core-minutes, 71 s of wall time on 2 cores (``taskset -c 0,1``, JOBS=2) and 40 s on 8, at commit 670b7d9. Of that, the two grid runs take about 0.5 core-minutes. A process costs about 5 s to start.
 
 The energy tail costs a second run of every point. ``python3 -m lullcarry.characterise lull_sc__majinv_1 lull_sc__suminv_1 lull_sc__gcarry2inv_1 --jobs 2`` printed 6.91 core-minutes (223 s of wall time) without the tail and 10.07 core-minutes (319 s) with it, for the three cells at both corners. Those three cells hold 12 input pins with 39 side states. Without the grid runs and the process starts (about 2.5 core-minutes), a side state at one corner now costs about 5.8 s, against 3.4 s without the tail. The eleven cells of the library have 27 input pins with 58 side states between them, so the whole library at both corners should take about 16 core-minutes, or about 8 minutes on 2 cores, within the 25 core-minutes that CI gives it. ``make models`` for the four central cells at both corners, with the Schmitt inverter's single side state added, printed 12.1 core-minutes (141 s of wall time on 8 cores, JOBS=8) at commit 4e6721b.
+
+Kit cells at our supply
+-----------------------
+
+The block keeps the kit's registers, clock tree and fill, and the kit-only block is built from kit cells alone, so every kit cell that either contains needs Liberty at our supply and corners. ``make kit-lib`` runs ``python3 -m lullcarry.characterise --library kit`` on the cells listed in block/kit_cells.txt, one name a line, and copies build/lib/kit/sky130_fd_sc_hd__CORNER.lib to views/lib/kit. The files are committed and not remade in CI. signoff/kit_hd.toml lists the same cells and simulates the committed files again on every landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - use
+     - cells (sky130_fd_sc_hd\_\_)
+   * - clock tree and repair buffers
+     - clkbuf_1, buf_1
+   * - tie cell
+     - conb_1
+   * - kit-only block
+     - inv_1, nand2_1, nor2_1, a21oi_1, o21ai_1, xor2_1, xnor2_1, fa_1, ha_1, maj3_1
+   * - register
+     - dfrtp_1, characterised with its constraints by its own module
+
+The cells keep their kit names and the library is named sky130_fd_sc_hd__CORNER. The transistors are those of the kit's SPICE netlist (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice), read in place, which is also the netlist that signoff simulates. Pin names, directions, output functions and areas are read with liberty-parser from the kit's own sky130_fd_sc_hd__tt_025C_1v80.lib, so nothing of the kit is typed again. A cell with a ``ff``, ``latch`` or ``statetable`` group is sequential; the characteriser leaves it out and prints its name. The units, thresholds, gmin and measurement are those of our own cells.
+
+Arcs whose output moves either way with the input, which are those of xor2_1, xnor2_1 and the SUM outputs of fa_1 and ha_1, are written with ``timing_sense : non_unate``. Every side state is run with both input edges, and each output edge takes, at each grid point, the figures of the side state and input edge that give that output edge with the longest delay. The tie cell conb_1 has no inputs and no arcs. Its HI and LO keep the functions "1" and "0", and it gets only its leakage, from one operating point.
+
+Kit grid
+~~~~~~~~
+
+The kit's grids are scaled from the fanout-4 delay and input capacitance of sky130_fd_sc_hd__inv_1 at each corner, from a chain of kit inverters in benches/characterise/kit_grid.sp.in. The input slew runs in six geometric steps from 0.25 to 30 fanout-4 delays, with a further point in the middle of each of the two slowest steps, and the load in six steps from 0.5 to 32 inverter input capacitances. Tables are therefore 9 slews by 7 loads. The two added slews were needed because signoff found ha_1's SUM fall slew 8.2 % off between the last two slews at ss with 7 by 7 tables. The input charge of the grid inverter is taken on a ramp of 20 ns, because the charge of the 1 ps step that drives the chain was integrated 25 % short at ss (1.04 fF against 1.38 fF from the characteriser's own ramps).
+
+The kit's rising edges, through hvt pFETs, are about 20 times slower than its falling ones at ss, while the time step of a point is scaled from the fanout-4 delay. A point whose output edge took fewer than 20 time steps between its slew thresholds is therefore run again with 1/20 of that edge as its step. Before this, signoff found the fall slew of a21oi_1 5.9 % long at a grid point at ss.
+
+Axes of the committed files, from ``make kit-lib JOBS=3``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - inv_1 fanout-4 delay
+     - inv_1 input
+     - input slews
+     - loads
+     - slowest output slew
+   * - tt_025C_0v55
+     - 473 ns
+     - 1.42 fF
+     - TT_SLEWS
+     - TT_LOADS
+     - TT_WORST
+   * - ss_000C_0v55
+     - 12.2 us
+     - 1.38 fF
+     - SS_SLEWS
+     - SS_LOADS
+     - SS_WORST
+
+The characteriser fails when any output slew of any side state passes the last input slew, because the kit cells drive each other in the kit-only block.
+
+Cost and sign-off
+~~~~~~~~~~~~~~~~~
+
+The 13 combinational cells hold 25 input pins with 55 side states. ``make kit-lib JOBS=3`` printed COST core-minutes of ngspice and took WALL of wall time on 3 cores. The 7 by 7 run before the two added slews printed 37.0 core-minutes (843 s).
+
+SIGNOFF_TEXT

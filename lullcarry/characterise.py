@@ -38,7 +38,12 @@ SIGNIFICANT = 3  # digits of a grid value
 # longest input slew must reach the slowest output slew of any kit cell at the
 # last load; the characteriser fails where one does not.
 KIT_TABLE_SIZE = 7
-KIT_SLEW_TOP_FO4 = 40  # longest input slew, in fanout-4 delays of the kit inverter
+# The slowest input ramps bend the output slew of the kit's two-stage cells, and
+# signoff found ha_1's SUM slew 8 % off between the last two slews at ss. The
+# last KIT_SLOW_SPLITS intervals of the input-slew axis therefore get a point
+# at their geometric middle.
+KIT_SLOW_SPLITS = 2
+KIT_SLEW_TOP_FO4 = 30  # longest input slew, in fanout-4 delays of the kit inverter
 
 # The kit's default gmin of 1e-12 S carries more current than the cells leak
 # at this supply, so it is lowered here and in signoff's [spice] options.
@@ -72,6 +77,14 @@ TAIL_RESOLUTION = 10
 TAIL_STEP_LIMIT = STEP_LIMIT + TAIL_DELAYS * TAIL_RESOLUTION
 GRID_STEP = 0.2e-9  # s, for the fanout-4 runs before any time scale is known
 GRID_STEP_LIMIT = 1_000_000
+# The kit grid's input charge is taken on a ramp of this many grid steps,
+# because the charge of a 1 ps step was integrated 25 % short at ss.
+CHARGE_RAMP_STEPS = 100
+# A kit point whose output edge took fewer steps than this between its slew
+# thresholds runs again with a step of 1/EDGE_STEPS of that edge. The kit's
+# falling edges are 20 times faster than the rising ones that set the grid, and
+# their slews were 6 % long at the first step.
+EDGE_STEPS = 20
 REGISTER_PHASE = 1000  # fanout-4 delays from a clock edge to the next data change
 REGISTER_STEP = 0.25  # fanout-4 delays
 
@@ -151,8 +164,15 @@ def make_grid(fo4, input_capacitance, register_slew, count=TABLE_SIZE):
     return Grid(fo4, input_capacitance, register_slew, slews, loads)
 
 
-def make_kit_grid(fo4, input_capacitance, count=KIT_TABLE_SIZE):
-    slews = geometric(SLEW_LOW_FO4 * fo4, KIT_SLEW_TOP_FO4 * fo4, count)
+def make_kit_grid(fo4, input_capacitance, count=KIT_TABLE_SIZE, splits=KIT_SLOW_SPLITS):
+    slews = list(geometric(SLEW_LOW_FO4 * fo4, KIT_SLEW_TOP_FO4 * fo4, count))
+    if not 0 <= splits < count:
+        raise CharacteriseError(f"{splits} split intervals on a slew axis of {count} points")
+    for index in range(count - 1, count - 1 - splits, -1):
+        slews.insert(index, significant(math.sqrt(slews[index - 1] * slews[index])))
+    slews = tuple(slews)
+    if any(b <= a for a, b in zip(slews, slews[1:])):
+        raise CharacteriseError(f"grid {slews} does not rise at {SIGNIFICANT} digits")
     loads = geometric(LOAD_LOW * input_capacitance, LOAD_HIGH * input_capacitance, count)
     return Grid(fo4, input_capacitance, None, slews, loads)
 
@@ -177,14 +197,22 @@ def _measure(pipe, lines, names, what):
     return spice.read_values(output, names)
 
 
-def fanout4(pipe, vdd, where):
-    """Fanout-4 delay and input capacitance of the inverter chain of a grid deck."""
+def fanout4(pipe, vdd, where, charge_source=None):
+    """Fanout-4 delay and input capacitance of the inverter chain of a grid deck.
+
+    Where the deck drives the charged inverter from its own source, that source
+    takes a ramp of CHARGE_RAMP_STEPS grid steps.
+    """
     low, middle, high = SETTLE_FRACTION * vdd, DELAY_LEVEL * vdd, (1 - SETTLE_FRACTION) * vdd
     delays, charges = [], []
+    ramp_end = 1e-9 + CHARGE_RAMP_STEPS * GRID_STEP
     for rising in (True, False):
         first, last = (0, vdd) if rising else (vdd, 0)
         # a falls and b rises on a rising input
-        pipe.run([f"alter @vin[pwl] = [ 0 {first} 1n {first} 1.001n {last} ]"])
+        commands = [f"alter @vin[pwl] = [ 0 {first} 1n {first} 1.001n {last} ]"]
+        if charge_source:
+            commands.append(f"alter @{charge_source}[pwl] = [ 0 {first} 1n {first} {ramp_end:.6g} {last} ]")
+        pipe.run(commands)
         b_stop = f"v(b) > {high:.6g}" if rising else f"v(b) < {low:.6g}"
         qc_stop = f"v(qc) < {low:.6g}" if rising else f"v(qc) > {high:.6g}"
         end = _settled_run(pipe, f"stop when {b_stop} when {qc_stop}", GRID_STEP,
@@ -215,7 +243,7 @@ def measure_kit_grid(corner, folder):
     where = f"kit grid at {corner.name}"
     try:
         with spice.Pipe(deck, folder, passed=MODEL_CHECKS) as pipe:
-            fo4, input_capacitance = fanout4(pipe, corner.vdd, where)
+            fo4, input_capacitance = fanout4(pipe, corner.vdd, where, charge_source="vdrive")
     except SpiceError as error:
         raise CharacteriseError(f"{where}: {error}") from None
     return make_kit_grid(fo4, input_capacitance)
@@ -313,7 +341,8 @@ def static_levels(pipe, cell, vdd, what):
     return leakage, levels
 
 
-def run_point(pipe, cell, arc, state, rising, slew, load, grid, corner, leakage, levels, what):
+def run_point(pipe, cell, arc, state, rising, slew, load, grid, corner, leakage, levels, what,
+              edge_steps=None):
     vdd = corner.vdd
     ramp = slew / (SLEW_HIGH_LEVEL - SLEW_LOW_LEVEL)
     lead = ramp / 10
@@ -323,7 +352,7 @@ def run_point(pipe, cell, arc, state, rising, slew, load, grid, corner, leakage,
     end_key = tuple((pin, after[pin]) for pin in cell.inputs)
     output_rises = cell.evaluate(arc.output, after) == 1
     final = levels[end_key][arc.output]
-    out, pin = _node(arc.output), _node(arc.pin)
+    pin = _node(arc.pin)
     first, last = (0, vdd) if rising else (vdd, 0)
 
     commands = [_level_source(name, level, vdd) for name, level in state]
@@ -335,6 +364,28 @@ def run_point(pipe, cell, arc, state, rising, slew, load, grid, corner, leakage,
 
     event = lead + ramp + 2 * grid.fo4 * (1 + load / (4 * grid.input_capacitance))
     step = event / RESOLUTION
+    end, values = _edge(pipe, arc, rising, output_rises, final, vdd, step, what)
+    transition = values["tsecond"] - values["tfirst"]
+    if edge_steps and 0 < transition < edge_steps * step:
+        step = transition / edge_steps
+        end, values = _edge(pipe, arc, rising, output_rises, final, vdd, step, what)
+
+    delay = values["tout"] - values["tin"]
+    transition = values["tsecond"] - values["tfirst"]
+    if not transition > 0:
+        raise CharacteriseError(f"{what}: output slew {transition:.4g} s is not positive")
+    tail = tail_charge(pipe, end, delay, step, what)
+    supplied = -vdd * (values["qpwr"] + values["qpb"] + tail)
+    leaked = leakage[start_key] * values["tin"] + leakage[end_key] * (end + TAIL_DELAYS * delay - values["tin"])
+    energy = supplied - leaked - (load * vdd ** 2 if output_rises else 0)
+    # The source's branch current is negative while it charges the pin.
+    return delay, transition, energy, -values["qin"]
+
+
+def _edge(pipe, arc, rising, output_rises, final, vdd, step, what):
+    """One transient of a point at the given time step; its end and measurements."""
+    out, pin = _node(arc.output), _node(arc.pin)
+    last = vdd if rising else 0
     # The run goes on to the end of the input ramp even where the output settles
     # sooner, so that the charge and energy of the whole edge are counted.
     threshold = final - SETTLE_FRACTION * vdd if output_rises else final + SETTLE_FRACTION * vdd
@@ -354,17 +405,7 @@ def run_point(pipe, cell, arc, state, rising, slew, load, grid, corner, leakage,
         f"meas tran qpb integ i(vvpb) from=0 to={end:.9g}",
         f"meas tran qin integ i(vin_{pin}) from=0 to={end:.9g}",
         "destroy all"], ["tin", "tout", "tfirst", "tsecond", "qpwr", "qpb", "qin"], what)
-
-    delay = values["tout"] - values["tin"]
-    transition = values["tsecond"] - values["tfirst"]
-    if not transition > 0:
-        raise CharacteriseError(f"{what}: output slew {transition:.4g} s is not positive")
-    tail = tail_charge(pipe, end, delay, step, what)
-    supplied = -vdd * (values["qpwr"] + values["qpb"] + tail)
-    leaked = leakage[start_key] * values["tin"] + leakage[end_key] * (end + TAIL_DELAYS * delay - values["tin"])
-    energy = supplied - leaked - (load * vdd ** 2 if output_rises else 0)
-    # The source's branch current is negative while it charges the pin.
-    return delay, transition, energy, -values["qin"]
+    return end, values
 
 
 def tail_charge(pipe, settled, delay, step, what):
@@ -386,7 +427,7 @@ def tail_charge(pipe, settled, delay, step, what):
     return values["qtpwr"] + values["qtpb"]
 
 
-def characterise_pin(cell, pin, netlist, corner, grid, folder):
+def characterise_pin(cell, pin, netlist, corner, grid, folder, edge_steps=None):
     models, _ = kit_paths()
     folder = fresh(folder)
     arcs = [arc for arc in cell.arcs() if arc.pin == pin]
@@ -414,7 +455,8 @@ def characterise_pin(cell, pin, netlist, corner, grid, folder):
                                                    load_index, grid, corner)
                                 try:
                                     point = run_point(pipe, cell, arc, state, rising, slew, load,
-                                                      grid, corner, result.leakage, levels, where)
+                                                      grid, corner, result.leakage, levels, where,
+                                                      edge_steps)
                                 except SpiceError as error:
                                     raise CharacteriseError(f"{where}: {error}") from None
                                 for name, value in zip(("delay", "slew", "energy"), point):
@@ -589,7 +631,7 @@ def describe_kit(names, kit_liberty, netlist):
     return described, sequential
 
 
-def characterise_cells(described, corners, work, jobs, grid_bench):
+def characterise_cells(described, corners, work, jobs, grid_bench, edge_steps=None):
     """Cell groups of every described cell at every corner, with the grid of each corner."""
     work = Path(work)
     grids = run_tasks({corner.name: (grid_bench, (corner, work / corner.name / "grid"))
@@ -603,7 +645,8 @@ def characterise_cells(described, corners, work, jobs, grid_bench):
             for pin in cell.inputs:
                 tasks[(corner.name, name, pin)] = (
                     characterise_pin,
-                    (cell, pin, netlist, corner, grids[corner.name], work / corner.name / name / pin))
+                    (cell, pin, netlist, corner, grids[corner.name], work / corner.name / name / pin,
+                     edge_steps))
     results = run_tasks(tasks, jobs)
 
     libraries = {}
@@ -637,9 +680,10 @@ def kit_grid_notes(grid):
             f"({grid.fo4 * liberty.TIME:.3g} ns) and the input capacitance "
             f"({grid.input_capacitance * 1e15:.3g} fF) of {KIT_INVERTER} in "
             f"benches/characterise/kit_grid.sp.in.",
-            f"Input slews run from {SLEW_LOW_FO4:g} to {KIT_SLEW_TOP_FO4:g} fanout-4 delays and loads "
-            f"from {LOAD_LOW:g} to {LOAD_HIGH:g} inverter input capacitances, and no output slew of "
-            f"these cells passes the last input slew.")
+            f"Input slews run in {KIT_TABLE_SIZE - 1} geometric steps from {SLEW_LOW_FO4:g} to "
+            f"{KIT_SLEW_TOP_FO4:g} fanout-4 delays, with a point in the middle of each of the last "
+            f"{KIT_SLOW_SPLITS}, and loads in {KIT_TABLE_SIZE - 1} steps from {LOAD_LOW:g} to {LOAD_HIGH:g} "
+            f"inverter input capacitances. No output slew of these cells passes the last input slew.")
 
 
 def write_libraries(libraries, corners, prefix, out, command, notes, extra=None):
@@ -693,7 +737,8 @@ def main(argv=None):
                 print(f"{name}: sequential, not characterised here (lullcarry.sequential)")
             if not described:
                 raise CharacteriseError("no combinational kit cell among the cells asked for")
-            libraries = characterise_cells(described, corners, work, arguments.jobs, measure_kit_grid)
+            libraries = characterise_cells(described, corners, work, arguments.jobs, measure_kit_grid,
+                                           EDGE_STEPS)
             prefix, notes, command = KIT_LIBRARY, kit_grid_notes, f"{COMMAND} --library kit"
         else:
             libraries = characterise(arguments.cells, arguments.netlists, arguments.lef, corners,

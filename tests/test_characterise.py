@@ -52,15 +52,28 @@ def test_slew_axis_reaches_the_register():
 
 
 def test_kit_grid_against_hand_values():
-    # fo4 1 us, 2 fF: slews 0.25 us to 40 us, loads 1 fF to 64 fF, 7 by 7
+    # fo4 1 us, 2 fF: slews 0.25 us to 30 us in six steps of 120^(1/6), with
+    # points in the middle of the last two; loads 1 fF to 64 fF
     grid = characterise.make_kit_grid(1e-6, 2e-15)
-    assert len(grid.slews) == len(grid.loads) == 7
+    step = 120 ** (1 / 6)
+    assert len(grid.loads) == 7
+    assert len(grid.slews) == 9
     assert grid.slews[0] == pytest.approx(0.25e-6)
-    assert grid.slews[-1] == pytest.approx(characterise.KIT_SLEW_TOP_FO4 * 1e-6)
+    assert grid.slews[1] == pytest.approx(0.25e-6 * step, rel=5e-3)
+    assert grid.slews[-1] == pytest.approx(30e-6)
+    assert grid.slews[-2] == pytest.approx(30e-6 / step ** 0.5, rel=5e-3)
+    assert grid.slews[-3] == pytest.approx(30e-6 / step, rel=5e-3)
+    assert grid.slews[-4] == pytest.approx(30e-6 / step ** 1.5, rel=5e-3)
+    assert grid.slews[-5] == pytest.approx(30e-6 / step ** 2, rel=5e-3)
     assert grid.loads[0] == pytest.approx(1e-15)
     assert grid.loads[-1] == pytest.approx(64e-15)
-    assert grid.slews[1] == pytest.approx(0.25e-6 * (160 ** (1 / 6)), rel=5e-3)
     assert grid.register_slew is None
+
+
+def test_kit_grid_with_too_many_splits_fails():
+    with pytest.raises(CharacteriseError, match="split"):
+        characterise.make_kit_grid(1e-6, 2e-15, count=3, splits=3)
+    assert len(characterise.make_kit_grid(1e-6, 2e-15, count=3, splits=2).slews) == 5
 
 
 def test_empty_or_short_grid_fails():
@@ -286,7 +299,7 @@ def test_kit_spice_options_match_signoff():
 
 # ONE POINT, FROM CANNED NGSPICE OUTPUT
 
-def carry_point(rising, answers, load=2e-15):
+def carry_point(rising, answers, load=2e-15, edge_steps=None):
     cell = cells.describe("lull_sc__majinv_1", MAJINV)
     arc = next(arc for arc in cell.arcs() if arc.pin == "A")
     state = (("B", 0), ("CIN", 1))
@@ -295,7 +308,7 @@ def carry_point(rising, answers, load=2e-15):
               (("A", 0), ("B", 0), ("CIN", 1)): {"COUT_N": 0.549}}
     pipe = FakePipe(answers)
     point = characterise.run_point(pipe, cell, arc, state, rising, 3e-9, load, GRID, CORNER,
-                                   leakage, levels, "test point")
+                                   leakage, levels, "test point", edge_steps)
     return point, pipe
 
 
@@ -343,6 +356,38 @@ def test_point_that_does_not_settle_fails():
     carry_point(True, ["", printed(tend=end * 0.999), printed(
         tin=2e-9, tout=5e-9, tfirst=4e-9, tsecond=7e-9, qpwr=-1e-16, qpb=0.0, qin=-3e-15),
         TAIL, TAIL_MEASURES])
+
+
+# FAST OUTPUT EDGES
+
+def test_fast_edge_runs_again_at_a_finer_step():
+    # The event is 8.5 ns, so the step is 42.5 ps and 20 steps are 0.85 ns.
+    fast = printed(tin=2e-9, tout=5e-9, tfirst=4e-9, tsecond=4.84e-9, qpwr=-1e-16, qpb=0.0, qin=-3e-15)
+    again = printed(tin=2e-9, tout=5.1e-9, tfirst=4e-9, tsecond=4.8e-9, qpwr=-1e-16, qpb=0.0, qin=-3e-15)
+    (delay, slew, _, _), pipe = carry_point(True, ["", printed(tend=10e-9), fast, printed(tend=10e-9), again,
+                                                   TAIL, TAIL_MEASURES], edge_steps=20)
+    assert delay == pytest.approx(3.1e-9)
+    assert slew == pytest.approx(0.8e-9)
+    first = [line for line in pipe.batches[1] if line.startswith("tran")][0]
+    second = [line for line in pipe.batches[3] if line.startswith("tran")][0]
+    assert first.startswith("tran 4.25e-11 ")
+    # 0.84 ns over 20 steps
+    assert second.startswith("tran 4.2e-11 ")
+
+
+def test_edge_of_twenty_steps_runs_once():
+    edge = printed(tin=2e-9, tout=5e-9, tfirst=4e-9, tsecond=4.86e-9, qpwr=-1e-16, qpb=0.0, qin=-3e-15)
+    (_, slew, _, _), pipe = carry_point(True, ["", printed(tend=10e-9), edge, TAIL, TAIL_MEASURES],
+                                        edge_steps=20)
+    assert slew == pytest.approx(0.86e-9)
+    assert len(pipe.batches) == 5
+
+
+def test_our_cells_keep_their_first_step():
+    fast = printed(tin=2e-9, tout=5e-9, tfirst=4e-9, tsecond=4.84e-9, qpwr=-1e-16, qpb=0.0, qin=-3e-15)
+    (_, slew, _, _), pipe = carry_point(True, ["", printed(tend=10e-9), fast, TAIL, TAIL_MEASURES])
+    assert slew == pytest.approx(0.84e-9)
+    assert len(pipe.batches) == 5
 
 
 # ENERGY TAIL
@@ -500,7 +545,7 @@ def test_committed_kit_library(corner):
                 top = timing.get_groups("cell_rise")[0].get_array("index_1").max()
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     values = timing.get_groups(kind)[0].get_array("values")
-                    assert values.shape == (7, 7)
+                    assert values.shape == (9, 7)
                     if kind.endswith("transition"):
                         assert values.max() <= top
 
@@ -512,7 +557,7 @@ def test_committed_kit_senses(corner):
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                key = (str(cell.args[0]).strip('"')[16:], str(pin.args[0]).strip('"'),
+                key = (str(cell.args[0]).strip('"')[17:], str(pin.args[0]).strip('"'),
                        str(timing["related_pin"]).strip('"'))
                 senses[key] = str(timing["timing_sense"])
     assert senses[("xor2_1", "X", "A")] == "non_unate"
@@ -533,6 +578,17 @@ def test_committed_kit_areas_are_the_kits():
         name = str(cell.args[0]).strip('"')
         match = re.search(rf'cell \("{name}"\) \{{.*?\barea : *([0-9.]+);', text, re.DOTALL)
         assert cell["area"] == pytest.approx(float(match.group(1)), rel=1e-6), name
+
+
+@pytest.mark.parametrize("corner", operating.corners(), ids=lambda corner: corner.name)
+def test_kit_inverter_capacitance_is_the_grid_benchs(corner):
+    # The grid bench takes the inverter's input charge on one ramp into a
+    # loaded inverter, and the characteriser over every ramp of the table.
+    path = ROOT / "views" / "lib" / "kit" / f"sky130_fd_sc_hd__{corner.name}.lib"
+    header = re.search(r"the input capacitance \(([0-9.e+]+) fF\)", path.read_text())
+    cell = named(kit_library(corner).get_groups("cell"), "sky130_fd_sc_hd__inv_1")
+    pin = named(cell.get_groups("pin"), "A")
+    assert pin["capacitance"] == pytest.approx(float(header.group(1)) * 1e-3, rel=0.02)
 
 
 def table_at(timing, kind, slew, load):
