@@ -258,21 +258,39 @@ Axes of the committed files, from ``make kit-lib JOBS=3``:
    * - tt_025C_0v55
      - 473 ns
      - 1.42 fF
-     - TT_SLEWS
-     - TT_LOADS
-     - TT_WORST
+     - 0.118 to 14.2 us
+     - 0.709 to 45.4 fF
+     - 8.79 us (xnor2_1 B to Y rise), 62 % of the axis
    * - ss_000C_0v55
      - 12.2 us
      - 1.38 fF
-     - SS_SLEWS
-     - SS_LOADS
-     - SS_WORST
+     - 3.05 to 366 us
+     - 0.690 to 44.1 fF
+     - 281 us (xnor2_1 A to Y rise), 77 % of the axis
 
 The characteriser fails when any output slew of any side state passes the last input slew, because the kit cells drive each other in the kit-only block.
 
 Cost and sign-off
 ~~~~~~~~~~~~~~~~~
 
-The 13 combinational cells hold 25 input pins with 55 side states. ``make kit-lib JOBS=3`` printed COST core-minutes of ngspice and took WALL of wall time on 3 cores. The 7 by 7 run before the two added slews printed 37.0 core-minutes (843 s).
+The 13 combinational cells hold 25 input pins with 55 side states. ``make kit-lib JOBS=3`` printed 48.1 core-minutes of ngspice and took 1056 s (17.6 minutes) of wall time on 3 cores. The 7 by 7 run before the two added slews printed 37.0 core-minutes (843 s).
 
-SIGNOFF_TEXT
+``signoff run signoff/kit_hd.toml -v`` on these files gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - logic
+     - pass, 32 of 32 items, every listed combinational cell at both corners
+   * - liberty
+     - open, 86 of 88 items; the two misses are sky130_fd_sc_hd__dfrtp_1, which has no Liberty yet and stands in signoff/pending
+   * - arcs
+     - fail, 665 of 666 items; the fall slew of a21oi_1 B1 to Y at ss between grid points (10.9 us, 33.1 fF) is 5.0 % above ngspice
+   * - reference
+     - not applicable, since the kit ships no Liberty at 0.55 V
+   * - spec
+     - pass, register floor headroom 17.5 %
+
+The remaining arc lies between the third and fourth slews and the two largest loads, where the 7 by 7 run had passed, so the grid still needs points there.
