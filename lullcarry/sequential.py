@@ -1,0 +1,668 @@
+import argparse
+import math
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.types import Attribute, EscapedString, Group
+
+from lullcarry import characterise, liberty, operating, spice
+from lullcarry.characterise import (DELAY_LEVEL, MODEL_CHECKS, RAIL_FRACTION, RAMP_END, REGISTER_LOAD,
+                                    SETTLE_FRACTION, SLEW_HIGH_LEVEL, SLEW_LOW_LEVEL, SPICE_OPTIONS,
+                                    CharacteriseError, _measure, _settled_run)
+from lullcarry.spice import SpiceError
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+BENCH = REPOSITORY / "benches" / "sequential"
+COMMAND = "python3 -m lullcarry.sequential"
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+KIT_LEF = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+LIBRARY = "sky130_fd_sc_hd_dfrtp"
+MAX_JOBS = 3
+
+# GRID
+TABLE_SIZE = 7
+CONSTRAINT_POINTS = (0, 3, 6)  # slew axis indices of the constraint tables
+
+# TIME SCALE
+# Every run is laid out in units of the kit register's own output slew at
+# REGISTER_LOAD (the grid's register_slew), which tracks its clock-to-Q from
+# corner to corner.
+RESOLUTION = 200  # time steps over one estimated output edge
+STEP_LIMIT = 20000  # of one transient
+SETTLE_UNITS = 4  # between a preparing edge and the next edge, in estimated edges
+CONSTRAINT_RESOLUTION = 100  # time steps over the unit plus the shortest ramp
+
+# CONSTRAINT SEARCH
+# A constraint is the least separation at which Q reaches its new rail no more
+# than DEGRADE later than with the constrained edge far away; removal is the
+# least at which Q stays within RAIL_FRACTION of ground.
+DEGRADE = 0.10
+BRACKET_UNITS = 2  # half width of a bracket, in the unit plus both ramps
+BISECTION_STEPS = 10
+
+# LEAKAGE AND CAPACITANCE
+DWELL_UNITS = 30  # in each static state
+AVERAGE_SHARE = 0.2  # last share of a dwell over which the supply current is averaged
+STATIC_RESOLUTION = 20  # time steps a unit
+
+PINS = ("CLK", "D", "RESET_B")
+CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
+PULSES = ("clock_high", "clock_low", "reset_low")
+
+
+# WAVEFORMS
+
+def ramp(slew):
+    return slew / (SLEW_HIGH_LEVEL - SLEW_LOW_LEVEL)
+
+
+def pwl(start, edges, vdd):
+    """PWL points of a wave from its start level and its edges (50 % time, new level, ramp).
+
+    An edge closer to the next than its ramp is cut short into a triangle whose
+    50 % crossings keep their times, so a pulse narrower than its ramp keeps its width.
+    """
+    times, levels = [0.0], [float(start)]
+    level = float(start)
+    pending = list(edges)
+    index = 0
+    while index < len(pending):
+        middle, final, width = pending[index]
+        final = float(final)
+        if final == level:
+            raise CharacteriseError(f"edge at {middle:.4g} s does not change the level")
+        begin = middle - width / 2
+        if begin <= times[-1]:
+            raise CharacteriseError(f"edge at {middle:.4g} s starts before the one before it ends")
+        following = pending[index + 1] if index + 1 < len(pending) else None
+        if following and following[0] - following[2] / 2 < middle + width / 2:
+            back, _, back_width = following
+            if back_width != width or back < middle:
+                raise CharacteriseError(f"edges at {middle:.4g} s and {back:.4g} s overlap")
+            if following[1] != level:
+                raise CharacteriseError(f"edges at {middle:.4g} s and {back:.4g} s overlap")
+            peak = (middle + back) / 2
+            height = 0.5 + (peak - middle) / width
+            top = level + (final - level) * height
+            times += [begin, peak, back + width / 2]
+            levels += [level, top, level]
+            index += 2
+            continue
+        times += [begin, middle + width / 2]
+        levels += [level, final]
+        level = final
+        index += 1
+    return " ".join(f"{moment:.9g} {value * vdd:.6g}" for moment, value in zip(times, levels))
+
+
+@dataclass
+class Scenario:
+    waves: dict  # source name -> (start level, edges)
+    reference: float  # s, 50 % time of the edge that Q answers
+    expect: str  # "rise", "fall" or "low"
+    end: float  # s
+
+
+@dataclass(frozen=True)
+class Scale:
+    unit: float  # s
+    vdd: float  # V
+    step: float  # s
+
+
+def apply(pipe, scenario, load, vdd):
+    commands = [f"alter @v{name}[pwl] = [ {pwl(start, edges, vdd)} ]"
+                for name, (start, edges) in scenario.waves.items()]
+    commands.append(f"alter cload c = {load:.6g}")
+    pipe.run(commands)
+
+
+def fixed_run(pipe, scenario, load, scale, what):
+    """One transient of the whole scenario at the scale's step; fails past STEP_LIMIT steps."""
+    needed = math.ceil(scenario.end / scale.step)
+    if needed > STEP_LIMIT:
+        raise CharacteriseError(f"{what}: needs {needed} time steps, over the limit of {STEP_LIMIT}")
+    apply(pipe, scenario, load, scale.vdd)
+    # A stop at a time earlier than the previous run's end is refused by
+    # ngspice, so a run of fixed length ends with its own stop time.
+    output = pipe.run(["delete all", f"tran {scale.step:.6g} {scenario.end:.9g} 0 {scale.step:.6g}",
+                       "let tend = time[length(time)-1]", "print tend"])
+    spice.check_output(output, what, passed=MODEL_CHECKS)
+    end = spice.read_values(output, ["tend"])["tend"]
+    if abs(end - scenario.end) > 1e-6 * scenario.end:
+        raise CharacteriseError(f"{what}: the run ended at {end:.6g} s, not {scenario.end:.6g} s")
+
+
+def outcome(pipe, scenario, scale, what):
+    """Whether Q did what the scenario expects, and its 50 % delay from the reference edge."""
+    vdd = scale.vdd
+    values = _measure(pipe, [
+        f"meas tran qend find v(q) at={scenario.end - scale.step:.9g}",
+        f"meas tran qbefore find v(q) at={scenario.reference:.9g}",
+        f"meas tran qmax max v(q) from={scenario.reference:.9g} to={scenario.end:.9g}"],
+        ["qend", "qbefore", "qmax"], what)
+    if scenario.expect == "low":
+        pipe.run(["destroy all"])
+        if values["qbefore"] > RAIL_FRACTION * vdd:
+            raise CharacteriseError(f"{what}: Q is at {values['qbefore']:.4g} V before the edge, not low")
+        return values["qmax"] <= RAIL_FRACTION * vdd, None
+    rising = scenario.expect == "rise"
+    start_ok = values["qbefore"] < RAIL_FRACTION * vdd if rising else values["qbefore"] > (1 - RAIL_FRACTION) * vdd
+    if not start_ok:
+        pipe.run(["destroy all"])
+        raise CharacteriseError(f"{what}: Q is at {values['qbefore']:.4g} V before the edge, "
+                                f"not at the {'low' if rising else 'high'} rail")
+    arrived = values["qend"] > (1 - RAIL_FRACTION) * vdd if rising else values["qend"] < RAIL_FRACTION * vdd
+    if not arrived:
+        pipe.run(["destroy all"])
+        return False, None
+    crossing = _measure(pipe, [
+        f"meas tran tq when v(q)={DELAY_LEVEL * vdd:.6g} {'rise' if rising else 'fall'}=LAST",
+        "destroy all"], ["tq"], what)
+    return True, crossing["tq"] - scenario.reference
+
+
+# SCENARIOS
+# Times are 50 % points. RESET_B starts low, so every run starts from Q low;
+# a run that needs Q high first clocks a 1 in with sharp edges.
+
+def _prepare_high(scale, sharp, gap):
+    """Waves that leave Q high with CLK low and D high at 3 gaps."""
+    release, clock = gap / 2, gap
+    return {"reset": (0, [(release, 1, sharp)]), "d": (1, []),
+            "clk": (0, [(clock, 1, sharp), (clock + gap, 0, sharp)])}, 2 * gap
+
+
+def constraint_scenario(kind, value, constrained, related, scale, sharp):
+    """The scenario of one constraint at one separation, from the constrained and related ramps."""
+    unit = scale.unit
+    gap = SETTLE_UNITS * (unit + max(constrained, related))
+    span = bracket(unit, constrained, related)
+    window = span + gap
+
+    if kind in ("setup_rise", "hold_fall", "recovery", "removal"):
+        clock = gap + span + constrained
+        waves = {"reset": (0, [(gap / 2, 1, sharp)]), "clk": (0, [(clock, 1, related)])}
+        if kind == "setup_rise":
+            waves["d"] = (0, [(clock - value, 1, constrained)])
+        elif kind == "hold_fall":
+            waves["d"] = (1, [(clock + value, 0, constrained)])
+        else:
+            waves["d"] = (1, [])
+            moment = clock - value if kind == "recovery" else clock + value
+            waves["reset"] = (0, [(moment, 1, constrained)])
+        expect = "low" if kind == "removal" else "rise"
+        return Scenario(waves, clock, expect, clock + window)
+
+    waves, ready = _prepare_high(scale, sharp, gap)
+    clock = ready + gap + span + constrained
+    if kind == "setup_fall":
+        waves["d"] = (1, [(clock - value, 0, constrained)])
+    elif kind == "hold_rise":
+        waves["d"] = (1, [(ready, 0, sharp), (clock + value, 1, constrained)])
+    else:
+        raise CharacteriseError(f"no constraint {kind}")
+    waves["clk"][1].append((clock, 1, related))
+    return Scenario(waves, clock, "fall", clock + window)
+
+
+def pulse_scenario(kind, width, related, scale, sharp):
+    unit = scale.unit
+    gap = SETTLE_UNITS * (unit + related)
+    window = bracket(unit, 0, related) + gap
+    if kind == "clock_high":
+        clock = gap + related
+        waves = {"reset": (0, [(gap / 2, 1, sharp)]), "d": (1, []),
+                 "clk": (0, [(clock, 1, related), (clock + width, 0, related)])}
+        return Scenario(waves, clock, "rise", clock + width + window)
+    waves, ready = _prepare_high(scale, sharp, gap)
+    if kind == "clock_low":
+        # CLK is held high from the preparing edge, then falls and rises again.
+        fall = ready + gap
+        waves["clk"] = (0, [(gap, 1, sharp), (fall, 0, related), (fall + width, 1, related)])
+        waves["d"] = (1, [(ready, 0, sharp)])
+        return Scenario(waves, fall + width, "fall", fall + width + window)
+    if kind == "reset_low":
+        fall = ready + gap
+        waves["reset"] = (0, [(gap / 2, 1, sharp), (fall, 0, related), (fall + width, 1, related)])
+        return Scenario(waves, fall, "fall", fall + width + window)
+    raise CharacteriseError(f"no pulse {kind}")
+
+
+def bracket(unit, constrained, related):
+    return BRACKET_UNITS * (unit + constrained + related)
+
+
+# BISECTION
+
+def bisect(judge, first, second, steps, what):
+    """The boundary between a failing and a passing end after a fixed count of halvings.
+
+    Exactly one end of the bracket must pass. Returns the last passing and
+    the last failing value.
+    """
+    if steps < 1:
+        raise CharacteriseError(f"{what}: a bisection needs at least one step, not {steps}")
+    first_passes, second_passes = judge(first), judge(second)
+    if first_passes == second_passes:
+        state = "passes" if first_passes else "fails"
+        raise CharacteriseError(f"{what}: the bracket {first:.4g} to {second:.4g} s does not hold "
+                                f"the edge (it {state} at both ends)")
+    passing, failing = (first, second) if first_passes else (second, first)
+    for _ in range(steps):
+        middle = (passing + failing) / 2
+        if judge(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing, failing
+
+
+def search(pipe, make, load, scale, low, high, what):
+    """One constraint: the reference run at the passing end, then the bisection."""
+    reference = make(high)
+    fixed_run(pipe, reference, load, scale, f"{what}, reference")
+    passed, settled_delay = outcome(pipe, reference, scale, f"{what}, reference")
+    if not passed:
+        raise CharacteriseError(f"{what}: Q did not {reference.expect if reference.expect != 'low' else 'stay low'} "
+                                f"with the constrained edge {high:.4g} s away")
+
+    def judge(value):
+        scenario = make(value)
+        fixed_run(pipe, scenario, load, scale, f"{what} at {value:.4g} s")
+        passed, delay = outcome(pipe, scenario, scale, f"{what} at {value:.4g} s")
+        if scenario.expect == "low" or not passed:
+            return passed
+        return delay <= (1 + DEGRADE) * settled_delay
+
+    passing, failing = bisect(judge, low, high, BISECTION_STEPS, what)
+    return passing, failing, settled_delay
+
+
+# RUN FOLDERS
+
+def open_pipe(corner, folder, load):
+    models, kit_cells = characterise.kit_paths()
+    folder = characterise.fresh(Path(folder))
+    deck = characterise.render(BENCH / "register.sp.in", folder, "register.sp", CELL=CELL,
+                               CORNER=corner.name, MODELS=models, PROCESS=corner.process,
+                               KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}", VDD=f"{corner.vdd:g}",
+                               OPTIONS=SPICE_OPTIONS, LOAD=f"{load:g}")
+    return spice.Pipe(deck, folder, passed=MODEL_CHECKS)
+
+
+def _scale(grid, corner):
+    unit = grid.register_slew
+    return Scale(unit, corner.vdd, (unit + ramp(grid.slews[0])) / CONSTRAINT_RESOLUTION)
+
+
+def run_constraint(kind, corner, grid, folder):
+    """A 3 by 3 table over the related (CLK) and constrained pin ramps, in seconds."""
+    scale = _scale(grid, corner)
+    sharp = ramp(grid.slews[0])
+    load = grid.loads[0]
+    values = np.zeros((len(CONSTRAINT_POINTS), len(CONSTRAINT_POINTS)))
+    spans = np.zeros_like(values)
+    try:
+        with open_pipe(corner, folder, load) as pipe:
+            for row, related_index in enumerate(CONSTRAINT_POINTS):
+                for column, constrained_index in enumerate(CONSTRAINT_POINTS):
+                    related = ramp(grid.slews[related_index])
+                    constrained = ramp(grid.slews[constrained_index])
+                    span = bracket(scale.unit, constrained, related)
+                    what = (f"{CELL} {kind} at {corner.name}, CLK slew {grid.slews[related_index]:.4g} s, "
+                            f"{'RESET_B' if kind in ('recovery', 'removal') else 'D'} slew "
+                            f"{grid.slews[constrained_index]:.4g} s")
+                    passing, failing, _ = search(
+                        pipe, lambda value: constraint_scenario(kind, value, constrained, related, scale, sharp),
+                        load, scale, -span, span, what)
+                    values[row, column] = passing
+                    spans[row, column] = abs(passing - failing)
+    except SpiceError as error:
+        raise CharacteriseError(f"{CELL} {kind} at {corner.name}: {error}") from None
+    return values, spans
+
+
+def run_pulse(kind, corner, grid, folder):
+    """Least pulse width at each of the pulse's own slews, in seconds."""
+    scale = _scale(grid, corner)
+    sharp = ramp(grid.slews[0])
+    load = grid.loads[0]
+    values = np.zeros(len(CONSTRAINT_POINTS))
+    spans = np.zeros_like(values)
+    try:
+        with open_pipe(corner, folder, load) as pipe:
+            for row, index in enumerate(CONSTRAINT_POINTS):
+                related = ramp(grid.slews[index])
+                what = f"{CELL} {kind} pulse at {corner.name}, slew {grid.slews[index]:.4g} s"
+                passing, failing, _ = search(
+                    pipe, lambda width: pulse_scenario(kind, width, related, scale, sharp),
+                    load, scale, 0.0, bracket(scale.unit, 0, related), what)
+                values[row] = passing
+                spans[row] = abs(passing - failing)
+    except SpiceError as error:
+        raise CharacteriseError(f"{CELL} {kind} pulse at {corner.name}: {error}") from None
+    return values, spans
+
+
+# DELAY, SLEW AND ENERGY TABLES
+
+def edge_scenario(arc, slew_ramp, event, sharp):
+    """Q rising or falling on CLK, or falling on RESET_B, with the measured edge last."""
+    gap = SETTLE_UNITS * event
+    if arc == "clock_rise":
+        clock = gap + slew_ramp
+        waves = {"reset": (0, [(gap / 2, 1, sharp)]), "d": (1, []), "clk": (0, [(clock, 1, slew_ramp)])}
+        return Scenario(waves, clock, "rise", clock)
+    waves = {"reset": (0, [(gap / 2, 1, sharp)]), "d": (1, []),
+             "clk": (0, [(gap, 1, sharp), (2 * gap, 0, sharp)])}
+    moment = 3 * gap + slew_ramp
+    if arc == "clock_fall":
+        waves["d"] = (1, [(2 * gap, 0, sharp)])
+        waves["clk"][1].append((moment, 1, slew_ramp))
+    elif arc == "reset_fall":
+        waves["reset"][1].append((moment, 0, slew_ramp))
+    else:
+        raise CharacteriseError(f"no arc {arc}")
+    return Scenario(waves, moment, "fall", moment)
+
+
+# Static states before and after each measured edge, as (CLK, D, RESET_B, Q)
+EDGE_STATES = {
+    "clock_rise": ((0, 1, 1, 0), (1, 1, 1, 1)),
+    "clock_fall": ((0, 0, 1, 1), (1, 0, 1, 0)),
+    "reset_fall": ((0, 1, 1, 1), (0, 1, 0, 0)),
+}
+
+
+def run_edge(pipe, arc, slew, load, grid, corner, leakage, what):
+    """Delay, output slew and internal energy of one edge, and the charge into the driven pin."""
+    vdd = corner.vdd
+    slew_ramp, sharp = ramp(slew), ramp(grid.slews[0])
+    event = slew_ramp + grid.register_slew * (1 + load / REGISTER_LOAD)
+    scenario = edge_scenario(arc, slew_ramp, event, sharp)
+    step = event / RESOLUTION
+    start = scenario.reference - slew_ramp / 2
+    source = "reset" if arc == "reset_fall" else "clk"
+    node = "reset_b" if arc == "reset_fall" else "clk"
+    input_rises = arc != "reset_fall"
+    rises = scenario.expect == "rise"
+
+    apply(pipe, scenario, load, vdd)
+    pipe.run([f"alter @vmark[pwl] = [ 0 0 {start:.9g} 0 {start * 1.000001:.9g} 1 ]"])
+    ramp_done = (f"v({node}) > {(1 - RAMP_END) * vdd:.6g}" if input_rises
+                 else f"v({node}) < {RAMP_END * vdd:.6g}")
+    settled = (f"v(q) > {(1 - SETTLE_FRACTION) * vdd:.6g}" if rises
+               else f"v(q) < {SETTLE_FRACTION * vdd:.6g}")
+    limit = math.ceil(start / step) + STEP_LIMIT
+    end = _settled_run(pipe, f"stop when v(mark) > 0.5 when {ramp_done} when {settled}",
+                       step, limit, what)
+
+    in_edge, out_edge = ("rise" if input_rises else "fall"), scenario.expect
+    low, high = (SLEW_LOW_LEVEL, SLEW_HIGH_LEVEL) if rises else (SLEW_HIGH_LEVEL, SLEW_LOW_LEVEL)
+    values = _measure(pipe, [
+        f"meas tran qbefore find v(q) at={start:.9g}",
+        f"meas tran tin when v({node})={DELAY_LEVEL * vdd:.6g} {in_edge}=LAST",
+        f"meas tran tout when v(q)={DELAY_LEVEL * vdd:.6g} {out_edge}=LAST",
+        f"meas tran tfirst when v(q)={low * vdd:.6g} {out_edge}=LAST",
+        f"meas tran tsecond when v(q)={high * vdd:.6g} {out_edge}=LAST",
+        f"meas tran qpwr integ i(vvpwr) from={start:.9g} to={end:.9g}",
+        f"meas tran qpb integ i(vvpb) from={start:.9g} to={end:.9g}",
+        f"meas tran qin integ i(v{source}) from={start:.9g} to={end:.9g}",
+        "destroy all"], ["qbefore", "tin", "tout", "tfirst", "tsecond", "qpwr", "qpb", "qin"], what)
+
+    before = values["qbefore"]
+    if (rises and before > SETTLE_FRACTION * vdd) or (not rises and before < (1 - SETTLE_FRACTION) * vdd):
+        raise CharacteriseError(f"{what}: Q sits at {before:.4g} V before the edge, not settled at its rail")
+    delay = values["tout"] - values["tin"]
+    transition = values["tsecond"] - values["tfirst"]
+    if not delay > 0 or not transition > 0:
+        raise CharacteriseError(f"{what}: delay {delay:.4g} s or slew {transition:.4g} s is not positive")
+    tail = characterise.tail_charge(pipe, end, delay, step, what)
+    supplied = -vdd * (values["qpwr"] + values["qpb"] + tail)
+    first, last = EDGE_STATES[arc]
+    leaked = (leakage[first] * (values["tin"] - start)
+              + leakage[last] * (end + characterise.TAIL_DELAYS * delay - values["tin"]))
+    energy = supplied - leaked - (load * vdd ** 2 if rises else 0)
+    return delay, transition, energy, -values["qin"]
+
+
+def run_arc(arc, corner, grid, leakage, folder):
+    """Delay, slew and energy tables of one arc over input slew and load, in SI units."""
+    shape = (len(grid.slews), len(grid.loads))
+    tables = {name: np.zeros(shape) for name in ("delay", "slew", "energy")}
+    try:
+        with open_pipe(corner, folder, grid.loads[0]) as pipe:
+            for row, slew in enumerate(grid.slews):
+                for column, load in enumerate(grid.loads):
+                    what = (f"{CELL} {arc} at {corner.name}, slew {row} ({slew:.4g} s), "
+                            f"load {column} ({load:.4g} F)")
+                    figures = run_edge(pipe, arc, slew, load, grid, corner, leakage, what)
+                    for name, value in zip(("delay", "slew", "energy"), figures):
+                        tables[name][row, column] = value
+    except SpiceError as error:
+        raise CharacteriseError(f"{CELL} {arc} at {corner.name}: {error}") from None
+    return tables
+
+
+# LEAKAGE AND PIN CAPACITANCE
+
+# States in the order one transient passes through them, as (CLK, D, RESET_B, Q).
+# None marks a state passed through but not measured.
+LEAKAGE_ORDER = (
+    (0, 0, 0, 0), (1, 0, 0, 0), (1, 1, 0, 0), (0, 1, 0, 0),
+    (0, 1, 1, 0), (0, 0, 1, 0), (1, 0, 1, 0), (1, 1, 1, 0), None,
+    (1, 1, 1, 1), (1, 0, 1, 1), (0, 0, 1, 1), (0, 1, 1, 1),
+)
+PASSED_STATE = (0, 1, 1, 0)
+
+
+def leakage_scenario(dwell, sharp):
+    """Waves that hold each state of LEAKAGE_ORDER for one dwell."""
+    states = [PASSED_STATE if state is None else state for state in LEAKAGE_ORDER]
+    edges = {"clk": [], "d": [], "reset": []}
+    for index, (previous, state) in enumerate(zip(states, states[1:]), start=1):
+        for position, name in enumerate(("clk", "d", "reset")):
+            if state[position] != previous[position]:
+                edges[name].append((index * dwell, state[position], sharp))
+    waves = {name: (states[0][position], edges[name]) for position, name in enumerate(("clk", "d", "reset"))}
+    return Scenario(waves, 0.0, "none", len(states) * dwell)
+
+
+def when(state):
+    clock, data, reset, output = state
+    return "&".join(("" if level else "!") + name
+                    for name, level in (("RESET_B", reset), ("CLK", clock), ("D", data), ("Q", output)))
+
+
+def run_static(corner, grid, folder):
+    """Leakage power of every reachable state and rise and fall capacitance of each input pin."""
+    vdd = corner.vdd
+    unit, sharp = grid.register_slew, ramp(grid.slews[0])
+    step = unit / STATIC_RESOLUTION
+    dwell = DWELL_UNITS * unit
+    leakage, capacitance = {}, {}
+    try:
+        with open_pipe(corner, folder, grid.loads[0]) as pipe:
+            scenario = leakage_scenario(dwell, sharp)
+            fixed_run(pipe, scenario, grid.loads[0], Scale(unit, vdd, step), f"{CELL} leakage at {corner.name}")
+            commands, names = [], []
+            for index, state in enumerate(LEAKAGE_ORDER):
+                if state is None:
+                    continue
+                begin, finish = (index + 1 - AVERAGE_SHARE) * dwell, (index + 1) * dwell
+                commands += [f"meas tran ipwr{index} avg i(vvpwr) from={begin:.9g} to={finish:.9g}",
+                             f"meas tran ipb{index} avg i(vvpb) from={begin:.9g} to={finish:.9g}",
+                             f"meas tran vq{index} find v(q) at={finish:.9g}"]
+                names += [f"ipwr{index}", f"ipb{index}", f"vq{index}"]
+            values = _measure(pipe, commands + ["destroy all"], names, f"{CELL} leakage at {corner.name}")
+            for index, state in enumerate(LEAKAGE_ORDER):
+                if state is None:
+                    continue
+                level = values[f"vq{index}"]
+                if abs(level - state[3] * vdd) > RAIL_FRACTION * vdd:
+                    raise CharacteriseError(f"{CELL} at {corner.name}: Q sits at {level:.4g} V in state "
+                                            f"{when(state)}")
+                leakage[state] = -vdd * (values[f"ipwr{index}"] + values[f"ipb{index}"])
+
+            scenario, windows = capacitance_scenario(dwell, sharp)
+            fixed_run(pipe, scenario, grid.loads[0], Scale(unit, vdd, step), f"{CELL} pin charge at {corner.name}")
+            commands, names = [], []
+            for number, (pin, edge, begin, finish) in enumerate(windows):
+                source = {"CLK": "vclk", "D": "vd", "RESET_B": "vreset"}[pin]
+                commands.append(f"meas tran charge{number} integ i({source}) from={begin:.9g} to={finish:.9g}")
+                names.append(f"charge{number}")
+            values = _measure(pipe, commands + ["destroy all"], names, f"{CELL} pin charge at {corner.name}")
+            for number, (pin, edge, _, _) in enumerate(windows):
+                # The source's branch current is negative while it charges the pin.
+                charge = -values[f"charge{number}"] if edge == "rise" else values[f"charge{number}"]
+                if not charge > 0:
+                    raise CharacteriseError(f"{CELL} {pin} {edge} at {corner.name}: charge {charge:.4g} C "
+                                            "has the wrong sense")
+                capacitance.setdefault(pin, {})[edge] = charge / vdd
+    except SpiceError as error:
+        raise CharacteriseError(f"{CELL} static run at {corner.name}: {error}") from None
+    return leakage, capacitance
+
+
+def capacitance_scenario(dwell, sharp):
+    """One edge of each input pin per dwell with Q low throughout, and the charge window of each."""
+    # D moves in reset, CLK with D low, RESET_B with CLK and D low.
+    order = (("D", "rise"), ("D", "fall"), ("RESET_B", "rise"), ("CLK", "rise"), ("CLK", "fall"),
+             ("RESET_B", "fall"))
+    edges = {"CLK": [], "D": [], "RESET_B": []}
+    windows = []
+    for index, (pin, edge) in enumerate(order, start=1):
+        moment = index * dwell
+        edges[pin].append((moment, 1 if edge == "rise" else 0, sharp))
+        windows.append((pin, edge, moment - sharp, moment + dwell - sharp))
+    waves = {"clk": (0, edges["CLK"]), "d": (0, edges["D"]), "reset": (0, edges["RESET_B"])}
+    return Scenario(waves, 0.0, "none", (len(order) + 1) * dwell), windows
+
+
+# GRID FROM THE KIT INVERTER
+# The same runs as lullcarry.characterise.measure_grid, on the fanout-4 chain of
+# sky130_fd_sc_hd__inv_1 in benches/sequential/grid.sp.in.
+
+def measure_kit_grid(corner, folder, count=TABLE_SIZE):
+    models, kit_cells = characterise.kit_paths()
+    folder = characterise.fresh(Path(folder))
+    deck = characterise.render(BENCH / "grid.sp.in", folder, "grid.sp", CORNER=corner.name, MODELS=models,
+                               PROCESS=corner.process, KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}",
+                               VDD=f"{corner.vdd:g}", REGISTER_LOAD=f"{REGISTER_LOAD:g}",
+                               OPTIONS=SPICE_OPTIONS)
+    vdd = corner.vdd
+    low, middle, high = SETTLE_FRACTION * vdd, DELAY_LEVEL * vdd, (1 - SETTLE_FRACTION) * vdd
+    where = f"kit grid at {corner.name}"
+    try:
+        with spice.Pipe(deck, folder, passed=MODEL_CHECKS) as pipe:
+            delays, charges = [], []
+            for rising in (True, False):
+                first, last = (0, vdd) if rising else (vdd, 0)
+                pipe.run([f"alter @vin[pwl] = [ 0 {first} 1n {first} 1.001n {last} ]"])
+                b_stop = f"v(b) > {high:.6g}" if rising else f"v(b) < {low:.6g}"
+                qc_stop = f"v(qc) < {low:.6g}" if rising else f"v(qc) > {high:.6g}"
+                end = _settled_run(pipe, f"stop when {b_stop} when {qc_stop}", characterise.GRID_STEP,
+                                   characterise.GRID_STEP_LIMIT,
+                                   f"{where}, fanout-4 {'rise' if rising else 'fall'}")
+                a_edge, b_edge = ("fall", "rise") if rising else ("rise", "fall")
+                values = _measure(pipe, [
+                    f"meas tran ta when v(a)={middle:.6g} {a_edge}=1",
+                    f"meas tran tb when v(b)={middle:.6g} {b_edge}=1",
+                    f"meas tran qin integ i(vcharge) from=0 to={end:.9g}",
+                    "destroy all"], ["ta", "tb", "qin"], where)
+                delays.append(values["tb"] - values["ta"])
+                charges.append(values["qin"])
+            if min(delays) <= 0:
+                raise CharacteriseError(f"{where}: fanout-4 delays {delays} are not positive")
+            fo4 = sum(delays) / 2
+            input_capacitance = (charges[0] - charges[1]) / (2 * vdd)
+            if input_capacitance <= 0:
+                raise CharacteriseError(f"{where}: input charges {charges} have the wrong sense")
+
+            unit = fo4
+            phase = characterise.REGISTER_PHASE
+            clock_one = 10 * unit
+            data_fall = clock_one + phase * unit
+            clock_two = clock_one + 2 * phase * unit
+            edge = 2 * unit
+            pipe.run([
+                f"alter @vreset[pwl] = [ 0 0 {unit:.6g} 0 {2 * unit:.6g} {vdd} ]",
+                f"alter @vd[pwl] = [ 0 {vdd} {data_fall:.6g} {vdd} {data_fall + edge:.6g} 0 ]",
+                f"alter @vclk[pwl] = [ 0 0 {clock_one:.6g} 0 {clock_one + edge:.6g} {vdd} "
+                f"{data_fall:.6g} {vdd} {data_fall + edge:.6g} 0 {clock_two:.6g} 0 "
+                f"{clock_two + edge:.6g} {vdd} ]"])
+            step = characterise.REGISTER_STEP * unit
+            limit = int(round((clock_two + phase * unit) / step))
+            _settled_run(pipe, f"stop when time > {clock_two:.6g} when v(qreg) < {low:.6g}",
+                         step, limit, f"{where}, kit register")
+            register = _measure(pipe, [
+                f"meas tran qhigh find v(qreg) at={data_fall:.6g}",
+                f"meas tran rise_low when v(qreg)={SLEW_LOW_LEVEL * vdd:.6g} rise=1",
+                f"meas tran rise_high when v(qreg)={SLEW_HIGH_LEVEL * vdd:.6g} rise=1",
+                f"meas tran fall_high when v(qreg)={SLEW_HIGH_LEVEL * vdd:.6g} fall=1",
+                f"meas tran fall_low when v(qreg)={SLEW_LOW_LEVEL * vdd:.6g} fall=1",
+                "destroy all"], ["qhigh", "rise_low", "rise_high", "fall_high", "fall_low"], where)
+    except SpiceError as error:
+        raise CharacteriseError(f"{where}: {error}") from None
+    if register["qhigh"] < high:
+        raise CharacteriseError(f"{where}: the kit register's Q reached {register['qhigh']:.4g} V, "
+                                f"short of {high:.4g} V, before the data changed")
+    if not register["fall_high"] > clock_two:
+        raise CharacteriseError(f"{where}: the kit register's Q fell before the second clock edge")
+    register_slew = max(register["rise_high"] - register["rise_low"],
+                        register["fall_low"] - register["fall_high"])
+    return characterise.make_grid(fo4, input_capacitance, register_slew, count)
+
+
+# WHOLE CELL
+
+@dataclass
+class Result:
+    grid: object
+    leakage: dict  # state -> W
+    capacitance: dict  # pin -> edge -> F
+    arcs: dict  # arc -> figure -> array
+    constraints: dict  # kind -> (values, spans)
+    pulses: dict  # kind -> (values, spans)
+
+
+def _errors():
+    return (CharacteriseError, operating.OperatingError)
+
+
+def characterise_register(corners, grids, work, jobs):
+    """Every table of the register at each corner, from the given grids."""
+    work = Path(work)
+
+    def run(tasks):
+        results, failures = spice.run_tasks(tasks, jobs, _errors())
+        if failures:
+            raise CharacteriseError("; ".join(message for _, message in failures))
+        return results
+
+    statics = run({corner.name: (run_static, (corner, grids[corner.name], work / corner.name / "static"))
+                   for corner in corners})
+    tasks = {}
+    for corner in corners:
+        grid, leakage = grids[corner.name], statics[corner.name][0]
+        for arc in EDGE_STATES:
+            tasks[(corner.name, "arc", arc)] = (run_arc, (arc, corner, grid, leakage, work / corner.name / arc))
+        for kind in CONSTRAINTS:
+            tasks[(corner.name, "constraint", kind)] = (run_constraint, (kind, corner, grid, work / corner.name / kind))
+        for kind in PULSES:
+            tasks[(corner.name, "pulse", kind)] = (run_pulse, (kind, corner, grid, work / corner.name / kind))
+    results = run(tasks)
+    found = {}
+    for corner in corners:
+        name = corner.name
+        found[name] = Result(
+            grids[name], *statics[name],
+            {arc: results[(name, "arc", arc)] for arc in EDGE_STATES},
+            {kind: results[(name, "constraint", kind)] for kind in CONSTRAINTS},
+            {kind: results[(name, "pulse", kind)] for kind in PULSES})
+    return found
