@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import pickle
 import sys
 import time
 from dataclasses import dataclass
@@ -666,3 +667,259 @@ def characterise_register(corners, grids, work, jobs):
             {kind: results[(name, "constraint", kind)] for kind in CONSTRAINTS},
             {kind: results[(name, "pulse", kind)] for kind in PULSES})
     return found
+
+
+# LIBERTY
+
+CONSTRAINT_TEMPLATE = "constraint_template_{size}x{size}"
+PULSE_TEMPLATE = "pulse_template_{size}"
+
+
+def constraint_slews(grid):
+    return [grid.slews[index] for index in CONSTRAINT_POINTS]
+
+
+def templates(grid):
+    """The constraint and pulse templates that the cell's tables name, beside lullcarry.liberty's."""
+    size = len(CONSTRAINT_POINTS)
+    axis = liberty.row(constraint_slews(grid), liberty.TIME)
+    return [
+        Group("lu_table_template", [CONSTRAINT_TEMPLATE.format(size=size)], [
+            Attribute("variable_1", "related_pin_transition"),
+            Attribute("variable_2", "constrained_pin_transition"),
+            Attribute("index_1", [axis]),
+            Attribute("index_2", [axis])]),
+        Group("lu_table_template", [PULSE_TEMPLATE.format(size=size)], [
+            Attribute("variable_1", "related_pin_transition"),
+            Attribute("index_1", [axis])]),
+    ]
+
+
+def constraint_table(kind, grid, values):
+    size = len(CONSTRAINT_POINTS)
+    values = np.asarray(values, dtype=float)
+    if values.shape != (size, size):
+        raise liberty.LibertyError(f"{kind} table is {values.shape}, not {size} by {size}")
+    axis = liberty.row(constraint_slews(grid), liberty.TIME)
+    return Group(kind, [CONSTRAINT_TEMPLATE.format(size=size)], [
+        Attribute("index_1", [axis]), Attribute("index_2", [axis]),
+        Attribute("values", [liberty.row(line, liberty.TIME) for line in values])])
+
+
+def pulse_table(kind, grid, values):
+    size = len(CONSTRAINT_POINTS)
+    values = np.asarray(values, dtype=float)
+    if values.shape != (size,):
+        raise liberty.LibertyError(f"{kind} table has {values.shape} values, not {size}")
+    return Group(kind, [PULSE_TEMPLATE.format(size=size)], [
+        Attribute("index_1", [liberty.row(constraint_slews(grid), liberty.TIME)]),
+        Attribute("values", [liberty.row(values, liberty.TIME)])])
+
+
+def _input_pin(name, capacitance, grid, groups, clock=False):
+    rise, fall = capacitance[name]["rise"], capacitance[name]["fall"]
+    attributes = [
+        Attribute("direction", "input"),
+        Attribute("clock", "true" if clock else "false"),
+        Attribute("capacitance", float(liberty.number((rise + fall) / 2 * liberty.CAPACITANCE))),
+        Attribute("rise_capacitance", float(liberty.number(rise * liberty.CAPACITANCE))),
+        Attribute("fall_capacitance", float(liberty.number(fall * liberty.CAPACITANCE))),
+        Attribute("max_transition", float(liberty.number(grid.slews[-1] * liberty.TIME))),
+        Attribute("related_ground_pin", "VGND"),
+        Attribute("related_power_pin", "VPWR"),
+    ]
+    return Group("pin", [name], attributes, groups)
+
+
+def _constraint(related, kind, tables):
+    return Group("timing", [], [Attribute("related_pin", EscapedString(related)),
+                                Attribute("timing_type", kind)], tables)
+
+
+def cell_group(result, area):
+    """The Liberty cell group of the register, in lullcarry.liberty's units."""
+    grid = result.grid
+    arcs, constraints, pulses = result.arcs, result.constraints, result.pulses
+    delay = liberty.DELAY_TEMPLATE.format(rows=len(grid.slews), columns=len(grid.loads))
+    energy = liberty.ENERGY_TEMPLATE.format(rows=len(grid.slews), columns=len(grid.loads))
+    missing = [state for state in LEAKAGE_ORDER if state is not None and state not in result.leakage]
+    if missing:
+        raise liberty.LibertyError(f"{CELL}: no leakage for {', '.join(when(state) for state in missing)}")
+    leakage = [result.leakage[state] for state in LEAKAGE_ORDER if state is not None]
+
+    attributes = [Attribute("area", float(liberty.number(area))),
+                  Attribute("cell_leakage_power", float(liberty.number(np.mean(leakage) * liberty.POWER)))]
+    groups = [Group("leakage_power", [], [Attribute("when", EscapedString(when(state))),
+                                          Attribute("value", float(liberty.number(result.leakage[state] * liberty.POWER)))])
+              for state in LEAKAGE_ORDER if state is not None]
+    groups.append(Group("ff", ["IQ", "IQN"], [Attribute("clear", EscapedString("!RESET_B")),
+                                              Attribute("clocked_on", EscapedString("CLK")),
+                                              Attribute("next_state", EscapedString("D"))]))
+    groups += liberty._supply_pins()
+
+    groups.append(_input_pin("CLK", result.capacitance, grid, [
+        _constraint("CLK", "min_pulse_width", [pulse_table("rise_constraint", grid, pulses["clock_high"][0]),
+                                               pulse_table("fall_constraint", grid, pulses["clock_low"][0])])],
+        clock=True))
+    groups.append(_input_pin("D", result.capacitance, grid, [
+        _constraint("CLK", "setup_rising", [constraint_table("rise_constraint", grid, constraints["setup_rise"][0]),
+                                            constraint_table("fall_constraint", grid, constraints["setup_fall"][0])]),
+        _constraint("CLK", "hold_rising", [constraint_table("rise_constraint", grid, constraints["hold_rise"][0]),
+                                           constraint_table("fall_constraint", grid, constraints["hold_fall"][0])])]))
+
+    rise, fall, clear = arcs["clock_rise"], arcs["clock_fall"], arcs["reset_fall"]
+    timing = [
+        Group("timing", [], [Attribute("related_pin", EscapedString("CLK")),
+                             Attribute("timing_sense", "non_unate"),
+                             Attribute("timing_type", "rising_edge")], [
+            liberty.table("cell_rise", delay, grid, rise["delay"], liberty.TIME),
+            liberty.table("rise_transition", delay, grid, rise["slew"], liberty.TIME),
+            liberty.table("cell_fall", delay, grid, fall["delay"], liberty.TIME),
+            liberty.table("fall_transition", delay, grid, fall["slew"], liberty.TIME)]),
+        Group("timing", [], [Attribute("related_pin", EscapedString("RESET_B")),
+                             Attribute("timing_sense", "positive_unate"),
+                             Attribute("timing_type", "clear")], [
+            liberty.table("cell_fall", delay, grid, clear["delay"], liberty.TIME),
+            liberty.table("fall_transition", delay, grid, clear["slew"], liberty.TIME)]),
+        Group("internal_power", [], [Attribute("related_pin", EscapedString("CLK"))], [
+            liberty.table("rise_power", energy, grid, rise["energy"], liberty.ENERGY),
+            liberty.table("fall_power", energy, grid, fall["energy"], liberty.ENERGY)]),
+    ]
+    groups.append(Group("pin", ["Q"], [
+        Attribute("direction", "output"),
+        Attribute("function", EscapedString("IQ")),
+        Attribute("max_capacitance", float(liberty.number(grid.loads[-1] * liberty.CAPACITANCE))),
+        Attribute("related_ground_pin", "VGND"),
+        Attribute("related_power_pin", "VPWR")], timing))
+
+    groups.append(_input_pin("RESET_B", result.capacitance, grid, [
+        _constraint("CLK", "recovery_rising", [constraint_table("rise_constraint", grid, constraints["recovery"][0])]),
+        _constraint("CLK", "removal_rising", [constraint_table("rise_constraint", grid, constraints["removal"][0])]),
+        _constraint("RESET_B", "min_pulse_width", [pulse_table("fall_constraint", grid, pulses["reset_low"][0])])]))
+    return Group("cell", [CELL], attributes, groups)
+
+
+def kit_area():
+    root = characterise.kit_paths()[0].parents[3]
+    return characterise.read_area(root / KIT_LEF, CELL)
+
+
+# CLOCK TO Q AT THE SKEWED CORNERS
+COMPARED = ("ss", "sf", "fs")
+COMPARED_POINT = (3, 3)  # slew and load indices of the slow corner's grid
+
+
+def compare_corners(slow, grid, work, jobs):
+    """CLK to Q rise and fall at ss, sf and fs at the slow corner's supply and temperature."""
+    corners = [operating.Corner(f"{process}_{slow.temp:g}C", process, slow.vdd, slow.temp) for process in COMPARED]
+    slew, load = grid.slews[COMPARED_POINT[0]], grid.loads[COMPARED_POINT[1]]
+    nothing = {state: 0.0 for pair in EDGE_STATES.values() for state in pair}
+
+    def one(corner):
+        try:
+            with open_pipe(corner, Path(work) / corner.name, load) as pipe:
+                return tuple(run_edge(pipe, arc, slew, load, grid, corner, nothing,
+                                      f"{CELL} {arc} at {corner.name}")[0]
+                             for arc in ("clock_rise", "clock_fall"))
+        except SpiceError as error:
+            raise CharacteriseError(f"{CELL} at {corner.name}: {error}") from None
+
+    results, failures = spice.run_tasks({corner.process: (one, (corner,)) for corner in corners}, jobs, _errors())
+    if failures:
+        raise CharacteriseError("; ".join(message for _, message in failures))
+    return slew, load, {process: results[process] for process in COMPARED}
+
+
+# COMMAND
+
+def spread(result):
+    """Largest bisection interval of any constraint, over its value's size."""
+    worst = 0.0
+    for values, spans in list(result.constraints.values()) + list(result.pulses.values()):
+        worst = max(worst, float(np.max(spans)))
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--out", default="build/lib/sequential", help="folder for the Liberty files")
+    parser.add_argument("--work", default="build/sequential", help="run folders")
+    parser.add_argument("--limits", default=str(REPOSITORY / "signoff" / "kit_hd.limits.toml"),
+                        help="locked limits with the corners")
+    parser.add_argument("--corner", action="append", help="corner name (default: every locked corner)")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--compare", action="store_true",
+                        help="also print CLK to Q at ss, sf and fs at the slow corner's temperature")
+    arguments = parser.parse_args(argv)
+
+    started = time.monotonic()
+    before = os.times()
+    work = Path(arguments.work)
+    try:
+        if not 1 <= arguments.jobs <= MAX_JOBS:
+            raise CharacteriseError(f"--jobs must be between 1 and {MAX_JOBS}")
+        corners = operating.corners(arguments.limits)
+        if arguments.corner:
+            corners = [operating.corner(name, arguments.limits) for name in arguments.corner]
+        grid_results, failures = spice.run_tasks(
+            {corner.name: (measure_kit_grid, (corner, work / corner.name / "grid")) for corner in corners},
+            arguments.jobs, _errors())
+        if failures:
+            raise CharacteriseError("; ".join(message for _, message in failures))
+        results = characterise_register(corners, grid_results, work, arguments.jobs)
+        with open(work / "results.pickle", "wb") as handle:
+            pickle.dump(results, handle)
+        area = kit_area()
+        texts = {}
+        for corner in corners:
+            result = results[corner.name]
+            texts[corner.name] = liberty.library_text(
+                f"{LIBRARY}__{corner.name}", corner, result.grid,
+                [*templates(result.grid), cell_group(result, area)], COMMAND, notes(result.grid))
+        compared = None
+        if arguments.compare:
+            slow = [corner for corner in corners if corner.process == "ss"]
+            if len(slow) != 1:
+                raise CharacteriseError("--compare needs exactly one ss corner")
+            compared = compare_corners(slow[0], results[slow[0].name].grid, work / "compare", arguments.jobs)
+    except (CharacteriseError, operating.OperatingError, liberty.LibertyError) as error:
+        print(f"sequential: FAIL: {error}", file=sys.stderr)
+        return 1
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        result = results[corner.name]
+        grid = result.grid
+        path = out / f"{LIBRARY}__{corner.name}.lib"
+        path.write_text(texts[corner.name])
+        print(f"{corner.name}: fanout-4 {grid.fo4 * 1e9:.4g} ns, inverter input {grid.input_capacitance * 1e15:.3g} fF, "
+              f"register slew {grid.register_slew * 1e9:.4g} ns; wrote {path}")
+        for arc, tables in result.arcs.items():
+            print(f"  {arc}: delay {tables['delay'].min() * 1e9:.4g} to {tables['delay'].max() * 1e9:.4g} ns, "
+                  f"slew up to {tables['slew'].max() * 1e9:.4g} ns (axis ends at {grid.slews[-1] * 1e9:.4g} ns)")
+        for kind, (values, _) in {**result.constraints, **result.pulses}.items():
+            print(f"  {kind}: {values.min() * 1e9:.4g} to {values.max() * 1e9:.4g} ns")
+        print(f"  widest bisection interval {spread(result) * 1e9:.4g} ns")
+    if compared:
+        slew, load, delays = compared
+        print(f"CLK to Q at {COMPARED_POINT} (CLK slew {slew * 1e9:.4g} ns, load {load * 1e15:.3g} fF):")
+        for process, (rise, fall) in delays.items():
+            print(f"  {process}: rise {rise * 1e9:.5g} ns, fall {fall * 1e9:.5g} ns")
+    after = os.times()
+    processes = (after.children_user - before.children_user + after.children_system - before.children_system)
+    print(f"wall {time.monotonic() - started:.1f} s, ngspice {processes / 60:.2f} core-minutes")
+    return 0
+
+
+def notes(grid):
+    return (f"The grids are scaled from the fanout-4 delay ({grid.fo4 * liberty.TIME:.4g} ns) and the input "
+            f"capacitance ({grid.input_capacitance * 1e15:.3g} fF) of sky130_fd_sc_hd__inv_1.",
+            f"The input slews reach {characterise.SLEW_TOP_MARGIN:g} times the output slew of {CELL} "
+            f"driving {REGISTER_LOAD * 1e15:g} fF ({grid.register_slew * liberty.TIME:.4g} ns).",
+            f"Constraints are bisected in {BISECTION_STEPS} steps; a constraint holds where Q reaches "
+            f"its new level at most {DEGRADE:.0%} later than with the constrained edge far away.")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
