@@ -286,8 +286,9 @@ def search(pipe, make, load, scale, low, high, what):
 
 # RUN FOLDERS
 
-def open_pipe(corner, folder, load):
+def open_pipe(corner, folder, load, netlist=None):
     models, kit_cells = characterise.kit_paths()
+    kit_cells = Path(netlist).resolve() if netlist else kit_cells
     folder = characterise.fresh(Path(folder))
     deck = characterise.render(BENCH / "register.sp.in", folder, "register.sp", CELL=CELL,
                                CORNER=corner.name, MODELS=models, PROCESS=corner.process,

@@ -215,3 +215,64 @@ def test_leakage_states_walk_one_pin_at_a_time():
     measured = [state for state in sequential.LEAKAGE_ORDER if state is not None]
     assert len(set(measured)) == 12
     assert sequential.when((1, 0, 1, 0)) == "RESET_B&CLK&!D&!Q"
+
+
+# SECOND CALCULATION
+# The grid of the typical corner, rounded, and one point of it: CLK and D
+# slews of 481 ns and a load of 0.705 fF, 5.64 fF for the clock to Q.
+KIT_GRID = Grid(fo4=4.73e-7, input_capacitance=1.41e-15, register_slew=1.78e-6,
+                slews=(1.18e-07, 1.89e-07, 3.01e-07, 4.81e-07, 7.68e-07, 1.23e-06, 1.96e-06),
+                loads=(7.05e-16, 1.41e-15, 2.82e-15, 5.64e-15, 1.13e-14, 2.26e-14, 4.51e-14))
+TYPICAL = operating.Corner("tt_025C_0v55", "tt", VDD, 25)
+
+
+def second_run(tmp_path, setup, clock_slew, data_slew, load, heavy):
+    models, kit_cells = characterise.kit_paths()
+    clock, clock_ramp, data_ramp = 10e-6, sequential.ramp(clock_slew), sequential.ramp(data_slew)
+    at, short = clock - setup, clock - 0.7 * setup
+    deck = (CASES / "setup.sp.in").read_text()
+    for name, value in {"MODELS": models, "KIT_CELLS": kit_cells, "LOAD": load, "HEAVY": heavy,
+                        "CLOCK_START": clock - clock_ramp / 2, "CLOCK_END": clock + clock_ramp / 2,
+                        "AT_START": at - data_ramp / 2, "AT_END": at + data_ramp / 2,
+                        "SHORT_START": short - data_ramp / 2, "SHORT_END": short + data_ramp / 2}.items():
+        deck = deck.replace("${" + name + "}", str(value))
+    (tmp_path / "setup.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    output = subprocess.run(["ngspice", "-b", "setup.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1")).stdout
+    values = {}
+    for name in ("tclock", "tfar", "tat", "theavy", "shortend", "shortmax"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
+        assert match, f"{name} missing from ngspice output"
+        values[name] = float(match.group(1))
+    return values
+
+
+@needs_kit
+def test_setup_and_clock_to_q_against_a_second_simulation(tmp_path):
+    grid, corner = KIT_GRID, TYPICAL
+    scale = sequential._scale(grid, corner)
+    clock, data, sharp = sequential.ramp(grid.slews[3]), sequential.ramp(grid.slews[3]), sequential.ramp(grid.slews[0])
+    span = sequential.bracket(scale.unit, data, clock)
+    with sequential.open_pipe(corner, tmp_path / "run", grid.loads[0]) as pipe:
+        setup, _, _ = sequential.search(
+            pipe, lambda value: sequential.constraint_scenario("setup_rise", value, data, clock, scale, sharp),
+            grid.loads[0], scale, -span, span, "setup")
+        nothing = {state: 0.0 for pair in sequential.EDGE_STATES.values() for state in pair}
+        delay = sequential.run_edge(pipe, "clock_rise", grid.slews[3], grid.loads[3], grid, corner,
+                                    nothing, "clock to Q")[0]
+    assert setup > 0
+
+    second = second_run(tmp_path, setup, grid.slews[3], grid.slews[3], grid.loads[0], grid.loads[3])
+    settled = second["tfar"] - second["tclock"]
+    # Works at the setup time, and is disturbed 30 % short of it.
+    assert second["tat"] - second["tclock"] <= (1 + sequential.DEGRADE) * settled
+    assert second["shortend"] < 0.5 * VDD or second["shortmax"] < 0.5 * VDD
+    assert delay == pytest.approx(second["theavy"] - second["tclock"], rel=0.02)
+
+
+@needs_kit
+def test_garbled_netlist_fails(tmp_path):
+    with pytest.raises(characterise.SpiceError):
+        with sequential.open_pipe(TYPICAL, tmp_path, 1e-15, netlist=CASES / "garbled.spice"):
+            pass
