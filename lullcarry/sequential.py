@@ -46,9 +46,14 @@ BRACKET_UNITS = 2  # half width of a bracket, in the unit plus both ramps
 BISECTION_STEPS = 10
 
 # LEAKAGE AND CAPACITANCE
-DWELL_UNITS = 30  # in each static state
-AVERAGE_SHARE = 0.2  # last share of a dwell over which the supply current is averaged
-STATIC_RESOLUTION = 20  # time steps a unit
+# Inner nodes that leakage alone moves take milliseconds to settle, so a
+# leakage state is held for LEAKAGE_UNITS; the time step grows with it, and
+# ngspice's own step control still resolves the edges between states.
+LEAKAGE_UNITS = 10000  # in each leakage state
+LEAKAGE_STEPS = 400  # time steps of one leakage state
+AVERAGE_SHARE = 0.2  # last share of a state over which the supply current is averaged
+CHARGE_UNITS = 30  # from one edge of the pin charge run to the next
+STATIC_RESOLUTION = 20  # time steps a unit in the pin charge run
 
 PINS = ("CLK", "D", "RESET_B")
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
@@ -211,7 +216,8 @@ def constraint_scenario(kind, value, constrained, related, scale, sharp):
     return Scenario(waves, clock, "fall", clock + window)
 
 
-def pulse_scenario(kind, width, related, scale, sharp):
+def pulse_scenario(kind, width, related, scale, sharp, clock_level=0):
+    """The scenario of one pulse width; clock_level is CLK during a RESET_B pulse."""
     unit = scale.unit
     gap = SETTLE_UNITS * (unit + related)
     window = bracket(unit, 0, related) + gap
@@ -229,6 +235,8 @@ def pulse_scenario(kind, width, related, scale, sharp):
         return Scenario(waves, fall + width, "fall", fall + width + window)
     if kind == "reset_low":
         fall = ready + gap
+        if clock_level:
+            waves["clk"] = (0, [(gap, 1, sharp)])
         waves["reset"] = (0, [(gap / 2, 1, sharp), (fall, 0, related), (fall + width, 1, related)])
         return Scenario(waves, fall, "fall", fall + width + window)
     raise CharacteriseError(f"no pulse {kind}")
@@ -338,12 +346,19 @@ def run_pulse(kind, corner, grid, folder):
     spans = np.zeros_like(values)
     try:
         with open_pipe(corner, folder, load) as pipe:
-            for row, index in enumerate(CONSTRAINT_POINTS):
-                related = ramp(grid.slews[index])
-                what = f"{CELL} {kind} pulse at {corner.name}, slew {grid.slews[index]:.4g} s"
-                passing, failing, _ = search(
-                    pipe, lambda width: pulse_scenario(kind, width, related, scale, sharp),
-                    load, scale, 0.0, bracket(scale.unit, 0, related), what)
+            sides = {}
+            for side in PULSE_SIDES[kind]:
+                sides[side] = []
+                for index in CONSTRAINT_POINTS:
+                    related = ramp(grid.slews[index])
+                    what = f"{CELL} {kind} pulse at {corner.name}, slew {grid.slews[index]:.4g} s"
+                    if kind == "reset_low":
+                        what += f", CLK {'high' if side else 'low'}"
+                    passing, failing, _ = search(
+                        pipe, lambda width: pulse_scenario(kind, width, related, scale, sharp, side),
+                        load, scale, 0.0, bracket(scale.unit, 0, related), what)
+                    sides[side].append((passing, failing))
+            for row, (passing, failing) in enumerate(widest(sides)):
                 values[row] = passing
                 spans[row] = abs(passing - failing)
     except SpiceError as error:
@@ -371,6 +386,32 @@ def edge_scenario(arc, slew_ramp, event, sharp):
     else:
         raise CharacteriseError(f"no arc {arc}")
     return Scenario(waves, moment, "fall", moment)
+
+
+# CLK levels during a pulse. With CLK high the reset must clear the master
+# latch too, which takes longer than the slave alone.
+PULSE_SIDES = {"clock_high": (0,), "clock_low": (0,), "reset_low": (0, 1)}
+
+
+def widest(results):
+    """Per point, the (passing, failing) pair of the side with the largest passing value.
+
+    results maps a side to its list of pairs; a tie goes to the side that sorts first.
+    """
+    if not results:
+        raise CharacteriseError("no side to pick the widest pulse from")
+    sides = sorted(results)
+    counts = {len(results[side]) for side in sides}
+    if len(counts) != 1:
+        raise CharacteriseError("sides have different point counts")
+    picked = []
+    for index in range(counts.pop()):
+        best = sides[0]
+        for side in sides[1:]:
+            if results[side][index][0] > results[best][index][0]:
+                best = side
+        picked.append(results[best][index])
+    return picked
 
 
 # Static states before and after each measured edge, as (CLK, D, RESET_B, Q)
@@ -485,13 +526,13 @@ def run_static(corner, grid, folder):
     """Leakage power of every reachable state and rise and fall capacitance of each input pin."""
     vdd = corner.vdd
     unit, sharp = grid.register_slew, ramp(grid.slews[0])
-    step = unit / STATIC_RESOLUTION
-    dwell = DWELL_UNITS * unit
+    dwell = LEAKAGE_UNITS * unit
     leakage, capacitance = {}, {}
     try:
         with open_pipe(corner, folder, grid.loads[0]) as pipe:
             scenario = leakage_scenario(dwell, sharp)
-            fixed_run(pipe, scenario, grid.loads[0], Scale(unit, vdd, step), f"{CELL} leakage at {corner.name}")
+            fixed_run(pipe, scenario, grid.loads[0], Scale(unit, vdd, dwell / LEAKAGE_STEPS),
+                      f"{CELL} leakage at {corner.name}")
             commands, names = [], []
             for index, state in enumerate(LEAKAGE_ORDER):
                 if state is None:
@@ -511,8 +552,9 @@ def run_static(corner, grid, folder):
                                             f"{when(state)}")
                 leakage[state] = -vdd * (values[f"ipwr{index}"] + values[f"ipb{index}"])
 
-            scenario, windows = capacitance_scenario(dwell, sharp)
-            fixed_run(pipe, scenario, grid.loads[0], Scale(unit, vdd, step), f"{CELL} pin charge at {corner.name}")
+            scenario, windows = capacitance_scenario(CHARGE_UNITS * unit, sharp)
+            fixed_run(pipe, scenario, grid.loads[0], Scale(unit, vdd, unit / STATIC_RESOLUTION),
+                      f"{CELL} pin charge at {corner.name}")
             commands, names = [], []
             for number, (pin, edge, begin, finish) in enumerate(windows):
                 source = {"CLK": "vclk", "D": "vd", "RESET_B": "vreset"}[pin]
