@@ -49,7 +49,7 @@ BISECTION_STEPS = 10
 # Inner nodes that leakage alone moves take milliseconds to settle, so a
 # leakage state is held for LEAKAGE_UNITS; the time step grows with it, and
 # ngspice's own step control still resolves the edges between states.
-LEAKAGE_UNITS = 10000  # in each leakage state
+LEAKAGE_UNITS = 100000  # in each leakage state
 LEAKAGE_STEPS = 400  # time steps of one leakage state
 AVERAGE_SHARE = 0.2  # last share of a state over which the supply current is averaged
 CHARGE_UNITS = 30  # from one edge of the pin charge run to the next
@@ -502,6 +502,7 @@ LEAKAGE_ORDER = (
     (1, 1, 1, 1), (1, 0, 1, 1), (0, 0, 1, 1), (0, 1, 1, 1),
 )
 PASSED_STATE = (0, 1, 1, 0)
+SOURCES = ("vclk", "vd", "vreset")  # in the order of a state's first three levels
 
 
 def leakage_scenario(dwell, sharp):
@@ -537,11 +538,13 @@ def run_static(corner, grid, folder):
             for index, state in enumerate(LEAKAGE_ORDER):
                 if state is None:
                     continue
-                begin, finish = (index + 1 - AVERAGE_SHARE) * dwell, (index + 1) * dwell
-                commands += [f"meas tran ipwr{index} avg i(vvpwr) from={begin:.9g} to={finish:.9g}",
-                             f"meas tran ipb{index} avg i(vvpb) from={begin:.9g} to={finish:.9g}",
-                             f"meas tran vq{index} find v(q) at={finish:.9g}"]
-                names += [f"ipwr{index}", f"ipb{index}", f"vq{index}"]
+                begin, finish = (index + 1 - AVERAGE_SHARE) * dwell, (index + 1 - 1 / LEAKAGE_STEPS) * dwell
+                supplies = ["vvpwr", "vvpb"] + [source for source, level in zip(SOURCES, state) if level]
+                for number, source in enumerate(supplies):
+                    commands.append(f"meas tran i{index}_{number} avg i({source}) from={begin:.9g} to={finish:.9g}")
+                    names.append(f"i{index}_{number}")
+                commands.append(f"meas tran vq{index} find v(q) at={finish:.9g}")
+                names.append(f"vq{index}")
             values = _measure(pipe, commands + ["destroy all"], names, f"{CELL} leakage at {corner.name}")
             for index, state in enumerate(LEAKAGE_ORDER):
                 if state is None:
@@ -550,7 +553,9 @@ def run_static(corner, grid, folder):
                 if abs(level - state[3] * vdd) > RAIL_FRACTION * vdd:
                     raise CharacteriseError(f"{CELL} at {corner.name}: Q sits at {level:.4g} V in state "
                                             f"{when(state)}")
-                leakage[state] = -vdd * (values[f"ipwr{index}"] + values[f"ipb{index}"])
+                # Every source at the supply counts, the inputs held high too.
+                supplies = 2 + sum(state[:3])
+                leakage[state] = -vdd * sum(values[f"i{index}_{number}"] for number in range(supplies))
 
             scenario, windows = capacitance_scenario(CHARGE_UNITS * unit, sharp)
             fixed_run(pipe, scenario, grid.loads[0], Scale(unit, vdd, unit / STATIC_RESOLUTION),
