@@ -276,3 +276,34 @@ def test_garbled_netlist_fails(tmp_path):
     with pytest.raises(characterise.SpiceError):
         with sequential.open_pipe(TYPICAL, tmp_path, 1e-15, netlist=CASES / "garbled.spice"):
             pass
+
+
+@needs_kit
+def test_leakage_against_an_operating_point(tmp_path):
+    # In reset with CLK low both latches are forced, so the operating point is unique.
+    leakage, _ = sequential.run_static(TYPICAL, KIT_GRID, tmp_path / "run")
+    models, kit_cells = characterise.kit_paths()
+    deck = (CASES / "leakage.sp.in").read_text().replace("${MODELS}", str(models))
+    (tmp_path / "leakage.sp").write_text(deck.replace("${KIT_CELLS}", str(kit_cells)))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    output = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1")).stdout
+    match = re.search(r"^power\s*=\s*(\S+)", output, re.MULTILINE)
+    assert match, "power missing from ngspice output"
+    assert leakage[(0, 1, 0, 0)] == pytest.approx(float(match.group(1)), rel=0.05)
+
+
+# SIDE STATES OF A PULSE
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_widest_side_per_point_in_both_orders(order):
+    results = {0: [(5.0, 4.0), (1.0, 0.5)], 1: [(3.0, 2.0), (2.0, 1.5)]}
+    picked = sequential.widest({side: results[side] for side in order})
+    assert picked == [(5.0, 4.0), (2.0, 1.5)]
+
+
+def test_widest_without_sides_fails():
+    with pytest.raises(CharacteriseError):
+        sequential.widest({})
+    with pytest.raises(CharacteriseError, match="point counts"):
+        sequential.widest({0: [(1.0, 0.5)], 1: []})
