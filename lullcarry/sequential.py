@@ -337,6 +337,32 @@ def run_constraint(kind, corner, grid, folder):
     return values, spans
 
 
+# CLK levels during a pulse. With CLK high the reset must clear the master
+# latch too, which takes longer than the slave alone.
+PULSE_SIDES = {"clock_high": (0,), "clock_low": (0,), "reset_low": (0, 1)}
+
+
+def widest(results):
+    """Per point, the (passing, failing) pair of the side with the largest passing value.
+
+    results maps a side to its list of pairs; a tie goes to the side that sorts first.
+    """
+    if not results:
+        raise CharacteriseError("no side to pick the widest pulse from")
+    sides = sorted(results)
+    counts = {len(results[side]) for side in sides}
+    if len(counts) != 1:
+        raise CharacteriseError("sides have different point counts")
+    picked = []
+    for index in range(counts.pop()):
+        best = sides[0]
+        for side in sides[1:]:
+            if results[side][index][0] > results[best][index][0]:
+                best = side
+        picked.append(results[best][index])
+    return picked
+
+
 def run_pulse(kind, corner, grid, folder):
     """Least pulse width at each of the pulse's own slews, in seconds."""
     scale = _scale(grid, corner)
@@ -386,32 +412,6 @@ def edge_scenario(arc, slew_ramp, event, sharp):
     else:
         raise CharacteriseError(f"no arc {arc}")
     return Scenario(waves, moment, "fall", moment)
-
-
-# CLK levels during a pulse. With CLK high the reset must clear the master
-# latch too, which takes longer than the slave alone.
-PULSE_SIDES = {"clock_high": (0,), "clock_low": (0,), "reset_low": (0, 1)}
-
-
-def widest(results):
-    """Per point, the (passing, failing) pair of the side with the largest passing value.
-
-    results maps a side to its list of pairs; a tie goes to the side that sorts first.
-    """
-    if not results:
-        raise CharacteriseError("no side to pick the widest pulse from")
-    sides = sorted(results)
-    counts = {len(results[side]) for side in sides}
-    if len(counts) != 1:
-        raise CharacteriseError("sides have different point counts")
-    picked = []
-    for index in range(counts.pop()):
-        best = sides[0]
-        for side in sides[1:]:
-            if results[side][index][0] > results[best][index][0]:
-                best = side
-        picked.append(results[best][index])
-    return picked
 
 
 # Static states before and after each measured edge, as (CLK, D, RESET_B, Q)
@@ -881,7 +881,7 @@ def compare_corners(slow, grid, work, jobs):
 # COMMAND
 
 def spread(result):
-    """Largest bisection interval of any constraint, over its value's size."""
+    """Largest bisection interval of any constraint or pulse width, in seconds."""
     worst = 0.0
     for values, spans in list(result.constraints.values()) + list(result.pulses.values()):
         worst = max(worst, float(np.max(spans)))
