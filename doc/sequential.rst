@@ -83,3 +83,102 @@ A separation passes when Q reaches the new level (within 10 % of its rail at the
      - high, falls and stays low
 
 A pulse narrower than its own ramp is drawn as a triangle whose 50 % crossings keep their times, so the bracket of a pulse width starts at zero.
+
+Leakage and capacitance
+-----------------------
+
+Leakage counts every source held at the supply, the inputs held high too, as signoff's own operating points do. The nodes that only leakage moves take milliseconds to settle at this supply, so each state is held for 10,000 output slews in 400 time steps (ngspice still shortens its step at each edge). In reset with CLK low, where the operating point is unique, the transient agrees with an operating point within 5 % (tests/test_sequential.py).
+
+Checks
+------
+
+tests/test_sequential.py holds the bisection to its step count and to a bracket that holds the edge, with the passing end first and last, and checks the Liberty group against values worked out from made-up tables. Two figures are checked against a second simulation written apart from the characteriser (tests/cases/sequential), at tt with CLK and D slews of 481 ns. Three registers share one clock there, with D far ahead, at the setup time found by the bisection and 30 % short of it. The first two must capture within 10 % of each other and the third must miss. A fourth register at 5.64 fF gives the clock to Q delay, which must agree within 2 %. A garbled netlist must fail the run.
+
+Figures
+-------
+
+The figures below were made by ``python3 -m lullcarry.sequential --jobs 2 --compare``. Delays are given at the first grid point and at the middle one (slew and load index 3), constraints at the middle point of their tables (CLK and constrained slews both at slew index 3) and pulse widths at the middle slew.
+
+.. list-table:: Grid and figures of sky130_fd_sc_hd__dfrtp_1 at 0.55 V
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_0v55
+     - ss_000C_0v55
+   * - inv_1 fanout-4 delay
+     - 473 ns
+     - 12.2 us
+   * - inv_1 input capacitance
+     - 1.41 fF
+     - 1.04 fF
+   * - register output slew at 20 fF (time unit)
+     - 1.78 us
+     - 56.5 us
+   * - slew axis
+     - 0.118 to 1.96 us
+     - 3.05 to 62.2 us
+   * - load axis
+     - 0.705 to 45.1 fF
+     - 0.521 to 33.3 fF
+   * - CLK to Q rise, first / middle point
+     - 0.839 / 1.389 us
+     - 29.9 / 44.9 us
+   * - CLK to Q fall, first / middle point
+     - 0.874 / 1.210 us
+     - 33.9 / 44.4 us
+   * - RESET_B to Q fall, first / middle point
+     - 0.589 / 0.922 us
+     - 24.1 / 34.5 us
+   * - setup, D rise / fall
+     - 0.304 / 0.661 us
+     - 10.8 / 35.2 us
+   * - hold, D rise / fall
+     - -0.093 / -0.093 us
+     - -3.20 / -4.81 us
+   * - recovery / removal
+     - -0.502 / 1.189 us
+     - -16.8 / 43.7 us
+   * - pulse width, CLK high / CLK low / RESET_B low
+     - 0.796 / 0.937 / 1.285 us
+     - 25.0 / 40.9 / 51.7 us
+   * - capacitance, CLK / D / RESET_B (mean of rise and fall)
+     - 0.907 / 0.767 / 1.247 fF
+     - 0.881 / 0.755 / 1.213 fF
+   * - leakage, mean of 12 states
+     - 0.111 pW
+     - 0.084 pW
+   * - widest bisection interval
+     - 32 ns
+     - 1.03 us
+
+The rising Q is much the weaker edge. At the heaviest load its slew reaches 3.9 us at tt and 93 us at ss, about twice the end of the slew axis, which is 1.1 times the slew at 20 fF.
+
+The tables were checked with ``signoff run signoff/kit_hd.toml --only logic,liberty,arcs -v`` with each corner's lib set to the libraries that the command writes. Every item of logic, liberty and arcs passed. The widest delay or slew difference against signoff's runs was 1.8 % (ss, CLK to Q rise slew between grid points), and every constraint worked at its value and was disturbed 30 % short of it.
+
+Skewed corners
+--------------
+
+sf is the register's slowest corner, while signoff/kit_hd.limits.toml holds tt and ss only. ``--compare`` runs CLK to Q at ss, sf and fs at the slow corner's supply and temperature, at the middle point of the ss grid (CLK slew 13.8 us, load 4.17 fF).
+
+.. list-table:: CLK to Q at 0 C and 0.55 V
+   :header-rows: 1
+
+   * - process
+     - Q rise
+     - Q fall
+   * - ss
+     - 44.9 us
+     - 44.4 us
+   * - sf
+     - 44.4 us
+     - 61.5 us
+   * - fs
+     - 23.8 us
+     - 18.8 us
+
+The falling Q at sf is 38 % slower than at ss, and timing at sf is not signed off.
+
+Cost
+----
+
+The whole characterisation of both corners, with the kit inverter grids and the comparison above, took 1027 s on 2 ngspice processes and 30.7 core-minutes of ngspice. The ss grid alone takes about 160 s, because its fanout-4 runs use the fixed step of lullcarry.characterise. Each corner runs 13 processes (one for each delay table, constraint and pulse, and one for leakage and capacitance), which keeps the 4.5 s to 7 s start of ngspice with the kit's models to about 1.5 core-minutes of the total.
