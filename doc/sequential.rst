@@ -181,4 +181,4 @@ The falling Q at sf is 38 % slower than at ss, and timing at sf is not signed of
 Cost
 ----
 
-The whole characterisation of both corners, with the kit inverter grids and the comparison above, took 1027 s on 2 ngspice processes and 30.7 core-minutes of ngspice. The ss grid alone takes about 160 s, because its fanout-4 runs use the fixed step of lullcarry.characterise. Each corner runs 13 processes (one for each delay table, constraint and pulse, and one for leakage and capacitance), which keeps the 4.5 s to 7 s start of ngspice with the kit's models to about 1.5 core-minutes of the total.
+The whole characterisation of both corners, with the kit inverter grids and the comparison above, took 1027 s on 2 ngspice processes and 30.7 core-minutes of ngspice. The ss grid alone takes about 160 s, because its fanout-4 runs use the fixed step of lullcarry.characterise. Each corner runs 14 processes (the grid, one for each delay table, constraint and pulse, and one for leakage and capacitance), and the comparison 3 more, so the 4.5 s to 7 s start of ngspice with the kit's models costs about 3 of the 30.7 core-minutes.
