@@ -250,10 +250,10 @@ def worst(errors):
     return name, errors[name]
 
 
-def run(name, netlist, library_path, corner, header, folder):
+def run(name, netlist, library_path, corner, header, folder, functions=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cell = catalogue.describe(name, netlist)
+    cell = catalogue.describe(name, netlist, functions)
     table = liberty_figures(library_path, name)
     figures = []
 
@@ -308,7 +308,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("cell")
     parser.add_argument("--netlist", help="extracted netlist (default build/extracted/CELL.spice)")
-    parser.add_argument("--liberty-dir", default="build/lib")
+    parser.add_argument("--liberty-dir", help="folder of the Liberty files (default build/lib, or views/lib/kit "
+                        "for a kit cell, whose Liberty is committed and not remade in CI)")
+    parser.add_argument("--kit", action="store_true",
+                        help="a kit cell, whose function comes from the kit's Liberty")
+    parser.add_argument("--kit-liberty", help="kit Liberty with the function (default: the kit's "
+                        "tt_025C_1v80 library under PDK_ROOT)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                         help="locked corner name (default $SIGNOFF_CORNER)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
@@ -321,10 +326,21 @@ def main(argv=None):
         if not arguments.corner:
             raise CrosscheckError("no corner: give --corner or run under signoff")
         corner = operating.corner(arguments.corner, arguments.limits)
-        netlist = arguments.netlist or f"build/extracted/{arguments.cell}.spice"
-        library_path = Path(arguments.liberty_dir) / f"{characterise.LIBRARY}__{corner.name}.lib"
+        functions = None
+        if arguments.kit:
+            kit_liberty = arguments.kit_liberty or Path(kit.model_root(CrosscheckError)) / catalogue.KIT_LIBERTY
+            found = catalogue.read_kit(kit_liberty, [arguments.cell])[arguments.cell]
+            if found.sequential:
+                raise CrosscheckError(f"{arguments.cell} is sequential, which this check does not cover")
+            functions = found.functions
+            netlist = arguments.netlist or str(Path(kit.model_root(CrosscheckError)) / characterise.KIT_CELLS)
+            prefix, liberty_dir = characterise.KIT_LIBRARY, arguments.liberty_dir or "views/lib/kit"
+        else:
+            netlist = arguments.netlist or f"build/extracted/{arguments.cell}.spice"
+            prefix, liberty_dir = characterise.LIBRARY, arguments.liberty_dir or "build/lib"
+        library_path = Path(liberty_dir) / f"{prefix}__{corner.name}.lib"
         figures = run(arguments.cell, netlist, library_path, corner, arguments.header,
-                      Path(arguments.workdir))
+                      Path(arguments.workdir), functions)
     except (CrosscheckError, LibertyError, SpiceError, catalogue.CellError,
             operating.OperatingError) as error:
         print(f"crosscheck: FAIL: {error}", file=sys.stderr)

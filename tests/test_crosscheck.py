@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from lullcarry import cells, crosscheck
@@ -170,3 +172,31 @@ def test_garbled_liberty_fails(tmp_path, capsys):
                             "--liberty-dir", str(library), "--workdir", str(tmp_path)])
     assert code == 1
     assert "cannot parse" in capsys.readouterr().err
+
+
+# KIT CELLS
+
+KIT_LIBERTY = Path(__file__).parent / "cases" / "characterise" / "kit_cells.lib"
+KIT_NETLIST = Path(__file__).parent / "cases" / "characterise" / "kit_cells.spice"
+
+
+def kit_arguments(name, tmp_path):
+    return [name, "--kit", "--kit-liberty", str(KIT_LIBERTY), "--netlist", str(KIT_NETLIST),
+            "--corner", "tt_025C_0v55", "--liberty-dir", str(tmp_path), "--workdir", str(tmp_path)]
+
+
+def test_kit_register_is_refused(tmp_path, capsys):
+    assert crosscheck.main(kit_arguments("test_dff", tmp_path)) == 1
+    assert "sequential" in capsys.readouterr().err
+
+
+def test_kit_cell_missing_from_the_kit_liberty_fails(tmp_path, capsys):
+    assert crosscheck.main(kit_arguments("test_nand3", tmp_path)) == 1
+    assert "has no cell test_nand3" in capsys.readouterr().err
+
+
+def test_kit_cell_takes_the_kit_library_name(tmp_path, capsys):
+    # The function comes from the kit's Liberty, and the Liberty under test is
+    # the kit library of the corner, which is absent here.
+    assert crosscheck.main(kit_arguments("test_xor2", tmp_path)) == 1
+    assert "sky130_fd_sc_hd__tt_025C_0v55.lib" in capsys.readouterr().err
