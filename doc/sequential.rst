@@ -19,6 +19,8 @@ Grids
 
 The delay tables are 7 by 7. Their axes are scaled from the fanout-4 delay and the input capacitance of sky130_fd_sc_hd__inv_1 at each corner, the same way as our own grids are scaled from our inverter (lullcarry.characterise.make_grid). Input slews run from 0.25 fanout-4 delays to 1.1 times the register's own output slew at 20 fF, and loads from 0.5 to 32 inverter input capacitances. ``measure_kit_grid`` runs the fanout-4 chain of benches/sequential/grid.sp.in, which is the chain of benches/characterise/grid.sp.in built from the kit inverter.
 
+In the committed kit library, ``make kit-lib`` runs the register on the kit cells' own grid instead (Characterisation, Kit cells at our supply), so that every cell of the library shares one set of templates, with the register's output slew at 20 fF measured as below. The standalone command ``python3 -m lullcarry.sequential``, whose figures this note gives, keeps the 7 by 7 grid described here.
+
 Constraint tables are 3 by 3, over the first, middle and last points of the slew axis. Their first index is the CLK slew (related pin) and their second the slew of D or RESET_B (constrained pin). Pulse widths have one index, the slew of the pulse's own edges.
 
 Arcs

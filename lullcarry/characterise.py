@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -43,6 +44,9 @@ KIT_TABLE_SIZE = 7
 # last KIT_SLOW_SPLITS intervals of the input-slew axis therefore get a point
 # at their geometric middle.
 KIT_SLOW_SPLITS = 2
+# signoff also found a21oi_1's fall slew 5.0 % off between the last two loads
+# at ss, so the last KIT_LOAD_SPLITS intervals of the load axis are split too.
+KIT_LOAD_SPLITS = 2
 KIT_SLEW_TOP_FO4 = 30  # longest input slew, in fanout-4 delays of the kit inverter
 
 # The kit's default gmin of 1e-12 S carries more current than the cells leak
@@ -164,16 +168,25 @@ def make_grid(fo4, input_capacitance, register_slew, count=TABLE_SIZE):
     return Grid(fo4, input_capacitance, register_slew, slews, loads)
 
 
-def make_kit_grid(fo4, input_capacitance, count=KIT_TABLE_SIZE, splits=KIT_SLOW_SPLITS):
-    slews = list(geometric(SLEW_LOW_FO4 * fo4, KIT_SLEW_TOP_FO4 * fo4, count))
+def split_last(axis, splits, what):
+    """The axis with a point at the geometric middle of each of its last intervals."""
+    axis = list(axis)
+    count = len(axis)
     if not 0 <= splits < count:
-        raise CharacteriseError(f"{splits} split intervals on a slew axis of {count} points")
+        raise CharacteriseError(f"{splits} split intervals on a {what} axis of {count} points")
     for index in range(count - 1, count - 1 - splits, -1):
-        slews.insert(index, significant(math.sqrt(slews[index - 1] * slews[index])))
-    slews = tuple(slews)
-    if any(b <= a for a, b in zip(slews, slews[1:])):
-        raise CharacteriseError(f"grid {slews} does not rise at {SIGNIFICANT} digits")
-    loads = geometric(LOAD_LOW * input_capacitance, LOAD_HIGH * input_capacitance, count)
+        axis.insert(index, significant(math.sqrt(axis[index - 1] * axis[index])))
+    axis = tuple(axis)
+    if any(b <= a for a, b in zip(axis, axis[1:])):
+        raise CharacteriseError(f"{what} axis {axis} does not rise at {SIGNIFICANT} digits")
+    return axis
+
+
+def make_kit_grid(fo4, input_capacitance, count=KIT_TABLE_SIZE, splits=KIT_SLOW_SPLITS,
+                  load_splits=KIT_LOAD_SPLITS):
+    slews = split_last(geometric(SLEW_LOW_FO4 * fo4, KIT_SLEW_TOP_FO4 * fo4, count), splits, "slew")
+    loads = split_last(geometric(LOAD_LOW * input_capacitance, LOAD_HIGH * input_capacitance, count),
+                       load_splits, "load")
     return Grid(fo4, input_capacitance, None, slews, loads)
 
 
@@ -683,7 +696,36 @@ def kit_grid_notes(grid):
             f"Input slews run in {KIT_TABLE_SIZE - 1} geometric steps from {SLEW_LOW_FO4:g} to "
             f"{KIT_SLEW_TOP_FO4:g} fanout-4 delays, with a point in the middle of each of the last "
             f"{KIT_SLOW_SPLITS}, and loads in {KIT_TABLE_SIZE - 1} steps from {LOAD_LOW:g} to {LOAD_HIGH:g} "
-            f"inverter input capacitances. No output slew of these cells passes the last input slew.")
+            f"inverter input capacitances, with a point in the middle of each of the last {KIT_LOAD_SPLITS}. "
+            f"No output slew of these cells passes the last input slew.")
+
+
+def registers(names, corners, libraries, work, jobs):
+    """Cell groups, with their templates, of the kit's registers on each corner's kit grid."""
+    if not names:
+        return None
+    # lullcarry.sequential builds on this module, so it is imported here.
+    from lullcarry import sequential
+    if names != [sequential.CELL]:
+        raise CharacteriseError(f"of the sequential cells only {sequential.CELL} is characterised, not {names}")
+    work = Path(work)
+    measured = run_tasks({corner.name: (sequential.measure_kit_grid, (corner, work / corner.name / "grid"))
+                          for corner in corners}, jobs)
+    grids = {corner.name: dataclasses.replace(libraries[corner.name][0],
+                                              register_slew=measured[corner.name].register_slew)
+             for corner in corners}
+    results = sequential.characterise_register(corners, grids, work, jobs)
+    area = sequential.kit_area()
+    return {corner.name: [*sequential.templates(grids[corner.name]),
+                          sequential.cell_group(results[corner.name], area)] for corner in corners}
+
+
+def kit_register_notes(grid):
+    from lullcarry import sequential
+    return (*kit_grid_notes(grid),
+            f"{sequential.CELL} is characterised by lullcarry.sequential on the same grid. Its constraints "
+            f"are bisected in {sequential.BISECTION_STEPS} steps, and a constraint holds where Q reaches "
+            f"its new level at most {sequential.DEGRADE:.0%} later than with the constrained edge far away.")
 
 
 def write_libraries(libraries, corners, prefix, out, command, notes, extra=None):
@@ -733,18 +775,18 @@ def main(argv=None):
             _, netlist = kit_paths()
             kit_liberty = arguments.kit_liberty or Path(kit.model_root(CharacteriseError)) / catalogue.KIT_LIBERTY
             described, sequential = describe_kit(arguments.cells, kit_liberty, netlist)
-            for name in sequential:
-                print(f"{name}: sequential, not characterised here (lullcarry.sequential)")
             if not described:
                 raise CharacteriseError("no combinational kit cell among the cells asked for")
             libraries = characterise_cells(described, corners, work, arguments.jobs, measure_kit_grid,
                                            EDGE_STEPS)
-            prefix, notes, command = KIT_LIBRARY, kit_grid_notes, f"{COMMAND} --library kit"
+            extra = registers(sequential, corners, libraries, work / "register", arguments.jobs)
+            prefix, command = KIT_LIBRARY, f"{COMMAND} --library kit"
+            notes = kit_register_notes if sequential else kit_grid_notes
         else:
             libraries = characterise(arguments.cells, arguments.netlists, arguments.lef, corners,
                                      work, arguments.jobs)
-            prefix, notes, command = LIBRARY, grid_notes, COMMAND
-        paths = write_libraries(libraries, corners, prefix, out, command, notes)
+            prefix, notes, command, extra = LIBRARY, grid_notes, COMMAND, None
+        paths = write_libraries(libraries, corners, prefix, out, command, notes, extra)
     except (CharacteriseError, catalogue.CellError, operating.OperatingError,
             liberty.LibertyError) as error:
         print(f"characterise: FAIL: {error}", file=sys.stderr)

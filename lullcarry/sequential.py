@@ -22,11 +22,9 @@ COMMAND = "python3 -m lullcarry.sequential"
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 KIT_LEF = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
 LIBRARY = "sky130_fd_sc_hd_dfrtp"
-MAX_JOBS = 3
 
 # GRID
 TABLE_SIZE = 7
-CONSTRAINT_POINTS = (0, 3, 6)  # slew axis indices of the constraint tables
 
 # TIME SCALE
 # Every run is laid out in units of the kit register's own output slew at
@@ -305,9 +303,11 @@ def open_pipe(corner, folder, load, netlist=None):
     return spice.Pipe(deck, folder, passed=MODEL_CHECKS)
 
 
-def _scale(grid, corner):
+def _scale(grid, corner, slowest=None):
+    """The time scale of a constraint run, whose step follows the slowest ramp of the run."""
     unit = grid.register_slew
-    return Scale(unit, corner.vdd, (unit + ramp(grid.slews[0])) / CONSTRAINT_RESOLUTION)
+    slowest = max(ramp(grid.slews[0]), slowest or 0.0)
+    return Scale(unit, corner.vdd, (unit + slowest) / CONSTRAINT_RESOLUTION)
 
 
 def run_constraint(kind, corner, grid, folder):
@@ -315,14 +315,15 @@ def run_constraint(kind, corner, grid, folder):
     scale = _scale(grid, corner)
     sharp = ramp(grid.slews[0])
     load = grid.loads[0]
-    values = np.zeros((len(CONSTRAINT_POINTS), len(CONSTRAINT_POINTS)))
+    values = np.zeros((len(constraint_points(grid)), len(constraint_points(grid))))
     spans = np.zeros_like(values)
     try:
         with open_pipe(corner, folder, load) as pipe:
-            for row, related_index in enumerate(CONSTRAINT_POINTS):
-                for column, constrained_index in enumerate(CONSTRAINT_POINTS):
+            for row, related_index in enumerate(constraint_points(grid)):
+                for column, constrained_index in enumerate(constraint_points(grid)):
                     related = ramp(grid.slews[related_index])
                     constrained = ramp(grid.slews[constrained_index])
+                    scale = _scale(grid, corner, max(related, constrained))
                     span = bracket(scale.unit, constrained, related)
                     what = (f"{CELL} {kind} at {corner.name}, CLK slew {grid.slews[related_index]:.4g} s, "
                             f"{'RESET_B' if kind in ('recovery', 'removal') else 'D'} slew "
@@ -368,15 +369,16 @@ def run_pulse(kind, corner, grid, folder):
     scale = _scale(grid, corner)
     sharp = ramp(grid.slews[0])
     load = grid.loads[0]
-    values = np.zeros(len(CONSTRAINT_POINTS))
+    values = np.zeros(len(constraint_points(grid)))
     spans = np.zeros_like(values)
     try:
         with open_pipe(corner, folder, load) as pipe:
             sides = {}
             for side in PULSE_SIDES[kind]:
                 sides[side] = []
-                for index in CONSTRAINT_POINTS:
+                for index in constraint_points(grid):
                     related = ramp(grid.slews[index])
+                    scale = _scale(grid, corner, related)
                     what = f"{CELL} {kind} pulse at {corner.name}, slew {grid.slews[index]:.4g} s"
                     if kind == "reset_low":
                         what += f", CLK {'high' if side else 'low'}"
@@ -723,13 +725,21 @@ CONSTRAINT_TEMPLATE = "constraint_template_{size}x{size}"
 PULSE_TEMPLATE = "pulse_template_{size}"
 
 
+def constraint_points(grid):
+    """Slew-axis indices of the constraint tables: the first, middle and last slew."""
+    last = len(grid.slews) - 1
+    if last < 2:
+        raise CharacteriseError(f"a slew axis of {last + 1} points has no middle")
+    return (0, last // 2, last)
+
+
 def constraint_slews(grid):
-    return [grid.slews[index] for index in CONSTRAINT_POINTS]
+    return [grid.slews[index] for index in constraint_points(grid)]
 
 
 def templates(grid):
     """The constraint and pulse templates that the cell's tables name, beside lullcarry.liberty's."""
-    size = len(CONSTRAINT_POINTS)
+    size = len(constraint_points(grid))
     axis = liberty.row(constraint_slews(grid), liberty.TIME)
     return [
         Group("lu_table_template", [CONSTRAINT_TEMPLATE.format(size=size)], [
@@ -744,7 +754,7 @@ def templates(grid):
 
 
 def constraint_table(kind, grid, values):
-    size = len(CONSTRAINT_POINTS)
+    size = len(constraint_points(grid))
     values = np.asarray(values, dtype=float)
     if values.shape != (size, size):
         raise liberty.LibertyError(f"{kind} table is {values.shape}, not {size} by {size}")
@@ -755,7 +765,7 @@ def constraint_table(kind, grid, values):
 
 
 def pulse_table(kind, grid, values):
-    size = len(CONSTRAINT_POINTS)
+    size = len(constraint_points(grid))
     values = np.asarray(values, dtype=float)
     if values.shape != (size,):
         raise liberty.LibertyError(f"{kind} table has {values.shape} values, not {size}")
@@ -904,8 +914,8 @@ def main(argv=None):
     before = os.times()
     work = Path(arguments.work)
     try:
-        if not 1 <= arguments.jobs <= MAX_JOBS:
-            raise CharacteriseError(f"--jobs must be between 1 and {MAX_JOBS}")
+        if arguments.jobs < 1:
+            raise CharacteriseError("--jobs must be at least 1")
         corners = operating.corners(arguments.limits)
         if arguments.corner:
             corners = [operating.corner(name, arguments.limits) for name in arguments.corner]

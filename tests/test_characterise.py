@@ -53,10 +53,11 @@ def test_slew_axis_reaches_the_register():
 
 def test_kit_grid_against_hand_values():
     # fo4 1 us, 2 fF: slews 0.25 us to 30 us in six steps of 120^(1/6), with
-    # points in the middle of the last two; loads 1 fF to 64 fF
+    # points in the middle of the last two; loads 1 fF to 64 fF in six
+    # doublings, with points in the middle of the last two
     grid = characterise.make_kit_grid(1e-6, 2e-15)
     step = 120 ** (1 / 6)
-    assert len(grid.loads) == 7
+    assert len(grid.loads) == 9
     assert len(grid.slews) == 9
     assert grid.slews[0] == pytest.approx(0.25e-6)
     assert grid.slews[1] == pytest.approx(0.25e-6 * step, rel=5e-3)
@@ -67,13 +68,20 @@ def test_kit_grid_against_hand_values():
     assert grid.slews[-5] == pytest.approx(30e-6 / step ** 2, rel=5e-3)
     assert grid.loads[0] == pytest.approx(1e-15)
     assert grid.loads[-1] == pytest.approx(64e-15)
+    assert grid.loads[-2] == pytest.approx(64e-15 / 2 ** 0.5, rel=5e-3)
+    assert grid.loads[-3] == pytest.approx(32e-15, rel=5e-3)
+    assert grid.loads[-4] == pytest.approx(32e-15 / 2 ** 0.5, rel=5e-3)
+    assert grid.loads[-5] == pytest.approx(16e-15, rel=5e-3)
     assert grid.register_slew is None
 
 
 def test_kit_grid_with_too_many_splits_fails():
     with pytest.raises(CharacteriseError, match="split"):
-        characterise.make_kit_grid(1e-6, 2e-15, count=3, splits=3)
-    assert len(characterise.make_kit_grid(1e-6, 2e-15, count=3, splits=2).slews) == 5
+        characterise.make_kit_grid(1e-6, 2e-15, count=3, splits=3, load_splits=0)
+    with pytest.raises(CharacteriseError, match="split"):
+        characterise.make_kit_grid(1e-6, 2e-15, count=3, splits=0, load_splits=3)
+    grid = characterise.make_kit_grid(1e-6, 2e-15, count=3, splits=2, load_splits=2)
+    assert (len(grid.slews), len(grid.loads)) == (5, 5)
 
 
 def test_empty_or_short_grid_fails():
@@ -538,14 +546,17 @@ def test_committed_kit_library(corner):
     assert str(library["leakage_power_unit"]).strip('"') == "1nW"
     assert library["nom_voltage"] == pytest.approx(corner.vdd)
     names = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
-    assert names == [name for name in KIT_LIST if name not in SEQUENTIAL]
+    # The register comes last, from lullcarry.sequential on the same grid.
+    assert names == [name for name in KIT_LIST if name not in SEQUENTIAL] + SEQUENTIAL
     for cell in library.get_groups("cell"):
+        if str(cell.args[0]).strip('"') in SEQUENTIAL:
+            continue
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
                 top = timing.get_groups("cell_rise")[0].get_array("index_1").max()
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     values = timing.get_groups(kind)[0].get_array("values")
-                    assert values.shape == (9, 7)
+                    assert values.shape == (9, 9)
                     if kind.endswith("transition"):
                         assert values.max() <= top
 

@@ -15,8 +15,6 @@ CORNER = operating.Corner("tt_test", "tt", VDD, 25)
 GRID = Grid(fo4=1e-9, input_capacitance=1e-15, register_slew=4e-9,
             slews=tuple(1e-9 * 2 ** index for index in range(7)),
             loads=tuple(1e-15 * 2 ** index for index in range(7)))
-KIT = os.environ.get("PDK_ROOT") and Path(os.environ["PDK_ROOT"], characterise.KIT_CELLS).is_file()
-needs_kit = pytest.mark.skipif(not KIT, reason="needs the kit in PDK_ROOT")
 
 
 class FakePipe:
@@ -247,7 +245,16 @@ def second_run(tmp_path, setup, clock_slew, data_slew, load, heavy):
     return values
 
 
-@needs_kit
+def test_constraint_step_follows_the_slowest_ramp():
+    fast = sequential._scale(GRID, CORNER)
+    assert fast.step == pytest.approx((GRID.register_slew + sequential.ramp(GRID.slews[0]))
+                                      / sequential.CONSTRAINT_RESOLUTION)
+    assert sequential._scale(GRID, CORNER, sequential.ramp(GRID.slews[0]) / 2) == fast
+    slow = sequential._scale(GRID, CORNER, sequential.ramp(GRID.slews[-1]))
+    assert slow.step == pytest.approx((GRID.register_slew + sequential.ramp(GRID.slews[-1]))
+                                      / sequential.CONSTRAINT_RESOLUTION)
+
+
 def test_setup_and_clock_to_q_against_a_second_simulation(tmp_path):
     grid, corner = KIT_GRID, TYPICAL
     scale = sequential._scale(grid, corner)
@@ -270,14 +277,12 @@ def test_setup_and_clock_to_q_against_a_second_simulation(tmp_path):
     assert delay == pytest.approx(second["theavy"] - second["tclock"], rel=0.02)
 
 
-@needs_kit
 def test_garbled_netlist_fails(tmp_path):
     with pytest.raises(characterise.SpiceError):
         with sequential.open_pipe(TYPICAL, tmp_path, 1e-15, netlist=CASES / "garbled.spice"):
             pass
 
 
-@needs_kit
 def test_leakage_against_an_operating_point(tmp_path):
     # In reset with CLK low both latches are forced, so the operating point is unique.
     leakage, _ = sequential.run_static(TYPICAL, KIT_GRID, tmp_path / "run")

@@ -28,7 +28,7 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the k
 
 `make views` copies the rebuilt views over the committed ones in views/. The sign-off compares the two on every run, so a changed cell must be committed with its views.
 
-The Liberty files are views/lib/lull_sc__CORNER.lib, one for each corner of signoff/lull_sc.limits.toml, in ns, pF, pJ and nW. The Verilog models in views/verilog take their specify delays from the typical corner's Liberty. doc/characterisation.rst describes the conditions, grids and definitions, and the second simulation that checks them.
+The Liberty files are views/lib/lull_sc__CORNER.lib, one for each corner of signoff/lull_sc.limits.toml, in ns, pF, pJ and nW. The kit cells that the blocks contain, listed in block/kit_cells.txt, have their own Liberty at the same corners in views/lib/kit/sky130_fd_sc_hd__CORNER.lib, characterised from the kit's SPICE netlists under their kit names. `make kit-lib` remakes them (about 80 core-minutes, so not in CI), and signoff/kit_hd.toml simulates the committed files again on every landing. The Verilog models in views/verilog take their specify delays from the typical corner's Liberty. doc/characterisation.rst describes the conditions, grids and definitions, and the second simulation that checks them.
 
 The studies are rerun when their inputs change, and their notes are committed. The threshold, hysteresis and minimum-supply benches and the register floor also run in sign-off on every landing, as the benches vth_CELL, hysteresis_schinv_1, minvdd_CELL and register_floor.
 
