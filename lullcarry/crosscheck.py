@@ -137,7 +137,7 @@ def simulate_leakage(cell, corner, netlist, header, folder):
                          for index in range(len(vectors)) for kind in ("pwr", "pb")]
     with spice.Pipe("leakage.sp", folder, "leakage.log") as pipe:
         output = pipe.run(commands + ["print " + " ".join(names)])
-        spice.check_output(output, "leakage operating point")
+        spice.check_output(output, "leakage operating point", passed=characterise.MODEL_CHECKS)
         values = spice.read_values(output, names)
     return {catalogue.when(tuple(vector.items())):
             -corner.vdd * (values[f"ipwr{index}"] + values[f"ipb{index}"])
@@ -166,7 +166,7 @@ def quasi_static_charge(pipe, cell, pin, state, vdd, delay):
                  f"meas tran qfall integ i(vin_{pin.lower()}) from={top:.9g} to={end:.9g}",
                  "destroy all"]
     output = pipe.run(commands)
-    spice.check_output(output, f"{pin} slow swing")
+    spice.check_output(output, f"{pin} slow swing", passed=characterise.MODEL_CHECKS)
     values = spice.read_values(output, ["qrise", "qfall"])
     # The source's branch current is negative while it charges the pin.
     return -values["qrise"], values["qfall"]
@@ -194,7 +194,7 @@ def edge_energies(pipe, cell, arc, state, corner, slew, load, window, leakage):
                  f"meas tran vend find v({arc.output.lower()}) at={end - window / 100:.9g}",
                  "destroy all"]
     output = pipe.run(commands)
-    spice.check_output(output, f"{arc.pin} edges")
+    spice.check_output(output, f"{arc.pin} edges", passed=characterise.MODEL_CHECKS)
     values = spice.read_values(output, ["qrise", "qbrise", "qfall", "qbfall", "vmid", "vend"])
 
     low = dict(state) | {arc.pin: 0}
