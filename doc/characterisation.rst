@@ -240,11 +240,11 @@ Arcs whose output moves either way with the input, which are those of xor2_1, xn
 Kit grid
 ~~~~~~~~
 
-The kit's grids are scaled from the fanout-4 delay and input capacitance of sky130_fd_sc_hd__inv_1 at each corner, from a chain of kit inverters in benches/characterise/kit_grid.sp.in. The input slew runs in six geometric steps from 0.25 to 30 fanout-4 delays, with a further point in the middle of each of the two slowest steps, and the load in six steps from 0.5 to 32 inverter input capacitances. Tables are therefore 9 slews by 7 loads. The two added slews were needed because signoff found ha_1's SUM fall slew 8.2 % off between the last two slews at ss with 7 by 7 tables. The input charge of the grid inverter is taken on a ramp of 20 ns, because the charge of the 1 ps step that drives the chain was integrated 25 % short at ss (1.04 fF against 1.38 fF from the characteriser's own ramps).
+The kit's grids are scaled from the fanout-4 delay and input capacitance of sky130_fd_sc_hd__inv_1 at each corner, from a chain of kit inverters in benches/characterise/kit_grid.sp.in. The input slew runs in six geometric steps from 0.25 to 30 fanout-4 delays, with a further point in the middle of each of the two slowest steps, and the load in six steps from 0.5 to 32 inverter input capacitances, with a further point in the middle of each of the two largest steps. Tables are therefore 9 by 9. The two added slews were needed because signoff found ha_1's SUM fall slew 8.2 % off between the last two slews at ss with 7 by 7 tables, and the two added loads because it then found the fall slew of a21oi_1 B1 to Y 5.0 % off between the two largest loads at ss (10.9 us, 33.1 fF) with 9 by 7 tables. The input charge of the grid inverter is taken on a ramp of 20 ns, because the charge of the 1 ps step that drives the chain was integrated 25 % short at ss (1.04 fF against 1.38 fF from the characteriser's own ramps).
 
 The kit's rising edges, through hvt pFETs, are about 20 times slower than its falling ones at ss, while the time step of a point is scaled from the fanout-4 delay. A point whose output edge took fewer than 20 time steps between its slew thresholds is therefore run again with 1/20 of that edge as its step. Before this, signoff found the fall slew of a21oi_1 5.9 % long at a grid point at ss.
 
-Axes of the committed files, from ``make kit-lib JOBS=3``:
+Axes of the committed files, from ``make kit-lib JOBS=8``:
 
 .. list-table::
    :header-rows: 1
@@ -273,9 +273,9 @@ The characteriser fails when any output slew of any side state passes the last i
 Cost and sign-off
 ~~~~~~~~~~~~~~~~~
 
-The 13 combinational cells hold 25 input pins with 55 side states. ``make kit-lib JOBS=3`` printed 48.1 core-minutes of ngspice and took 1056 s (17.6 minutes) of wall time on 3 cores. The 7 by 7 run before the two added slews printed 37.0 core-minutes (843 s).
+The 13 combinational cells hold 25 input pins with 55 side states. ``make kit-lib JOBS=8`` printed 71.5 core-minutes of ngspice for them and the register together and took 863 s of wall time on 8 cores, which projects to about 36 minutes on 2 cores. Earlier runs of the combinational cells alone on 3 cores printed 28.3 core-minutes with 7 by 7 tables before the finer step for fast edges, 37.0 with it, and 48.1 with 9 by 7 tables.
 
-``signoff run signoff/kit_hd.toml -v`` on these files gave:
+``signoff run signoff/kit_hd.toml`` on the committed files at commit ddafc02 gave:
 
 .. list-table::
    :header-rows: 1
@@ -283,14 +283,13 @@ The 13 combinational cells hold 25 input pins with 55 side states. ``make kit-li
    * - check
      - result
    * - logic
-     - pass, 32 of 32 items, every listed combinational cell at both corners
+     - pass, 34 of 34 items, every listed cell at both corners
    * - liberty
-     - open, 86 of 88 items; the two misses are sky130_fd_sc_hd__dfrtp_1, which has no Liberty yet and stands in signoff/pending
+     - pass, 92 of 92 items
    * - arcs
-     - fail, 665 of 666 items; the fall slew of a21oi_1 B1 to Y at ss between grid points (10.9 us, 33.1 fF) is 5.0 % above ngspice
+     - pass, 724 of 724 items. signoff notes that conb_1 has no arc, and that it compares setup, hold, recovery, removal, pulse width, capacitance, leakage and energy only roughly
    * - reference
-     - not applicable, since the kit ships no Liberty at 0.55 V
+     - not applicable: "corner tt_025C_0v55 was not compared: the kit ships none of its cells at tt, 0.55 V, 25 C; corner ss_000C_0v55 was not compared: the kit ships none of its cells at ss, 0.55 V, 0 C; no table was compared with the kit's"
    * - spec
-     - pass, register floor headroom 17.5 %
+     - pass, 10 of 10 rows: the register floor's headroom of 17.5 %, and the second simulation of inv_1, xor2_1 and fa_1 (worst leakage error 0.14 %, capacitance 1.6 %, energy 8.6 % of the cycle, all fa_1)
 
-The remaining arc lies between the third and fourth slews and the two largest loads, where the 7 by 7 run had passed, so the grid still needs points there.
