@@ -46,7 +46,7 @@ Findings
      - One ngspice process per point costs 4.5 to 7 s of model loading each, which puts characterisation far over the CI budget, most of all on 2 cores.
      - high
      - Every point of an arc at a corner in one process, a core-minute budget with a 2-core column, and the kit cells' Liberty committed and remade only when its cell set changes.
-     - ``python3 -m lullcarry.characterise`` runs every point of one input pin at one corner in one ngspice process in pipe mode, one process a worker. CI logs the time of the characterisation step. The kit cells are not yet built (kit-cell issue).
+     - ``python3 -m lullcarry.characterise`` runs every point of one input pin at one corner in one ngspice process in pipe mode, one process a worker. CI logs the time of the characterisation step. ``make kit-lib`` commits the kit cells' Liberty (71.5 core-minutes, not in CI), and signoff/kit_hd.toml simulates it again on every landing.
    * - DR-7
      - The kit-only block takes the same RTL, which instantiates the Schmitt cells by name, so its synthesis stops on a missing module.
      - medium
@@ -65,8 +65,8 @@ Findings
    * - DR-10
      - A 5 by 5 grid of the kit's inv_1 at ss and 0 C is 8.6 % off between grid points, and signoff tests kit tables between points.
      - medium
-     - Kit tables are 7 by 7, ours 6 by 6.
-     - Not yet built (kit-cell issue): signoff arcs on the kit configuration.
+     - Kit tables are 9 by 9, ours 6 by 6. The kit axes take six geometric steps with a point added in the middle of each of the last two, because 7 by 7 tables still left ha_1's SUM slew 8.2 % and a21oi_1's fall slew 5.0 % off between points at ss.
+     - signoff arcs on signoff/kit_hd.toml at both corners, 724 of 724 items, on the Liberty of ``make kit-lib`` (doc/characterisation.rst, Kit cells at our supply).
    * - DR-11
      - Magic writes lvtn as the lvt device grown by 0.18 um. A gate 0.18 to 0.37 um from a side edge leaves two of our cells abutted with lvtn closer than lvtn.2 allows.
      - medium
