@@ -24,7 +24,7 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the k
     make            # builds the library: CDL from the schematics, .mag, GDS and LEF from the layout scripts
     make models     # extracts the cells with `signoff extract`, characterises them and writes Liberty and Verilog
     make check      # runs the unit tests, the implant placement check and the models, then `signoff run` on
-                    # what was just built and on the kit's register (signoff/kit_hd.toml)
+                    # what was just built and on the kit cells' Liberty (signoff/kit_hd.toml)
 
 `make views` copies the rebuilt views over the committed ones in views/. The sign-off compares the two on every run, so a changed cell must be committed with its views.
 
@@ -65,7 +65,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 | cells/CELL/ | schematic, symbol and Magic layout script of one cell |
 | layout/ | the Magic template procedures, the numbers read from the kit, and the view writer |
 | views/ | committed views: cdl, mag, lef, lib and verilog |
-| lullcarry/ | Python: template reader, schematic netlister, threshold bench, register floor and minimum-supply benches with their shared floor search, hysteresis bench, device study, implant placement check, characteriser, Liberty and Verilog writers, second simulation |
+| lullcarry/ | Python: template reader, schematic netlister, threshold bench, register floor and minimum-supply benches with their shared floor search, hysteresis bench, device study, implant placement check, characteriser of our cells and the kit's, register characterisation, Liberty and Verilog writers, second simulation |
 | benches/ | ngspice decks of the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | engineering notes |
