@@ -48,6 +48,11 @@ KIT_SLOW_SPLITS = 2
 # at ss, so the last KIT_LOAD_SPLITS intervals of the load axis are split too.
 KIT_LOAD_SPLITS = 2
 KIT_SLEW_TOP_FO4 = 30  # longest input slew, in fanout-4 delays of the kit inverter
+# Our cells drive kit cells in the accumulator, with output slews at ss down to
+# 40 ns, or 0.0033 fanout-4 delays of the kit inverter, and OpenSTA would read
+# such an edge below the axis without a warning. The input-slew axis therefore
+# starts with one more point, at KIT_SLEW_FLOOR_FO4.
+KIT_SLEW_FLOOR_FO4 = 0.002
 
 # The kit's default gmin of 1e-12 S carries more current than the cells leak
 # at this supply, so it is lowered here and in signoff's [spice] options.
@@ -185,6 +190,7 @@ def split_last(axis, splits, what):
 def make_kit_grid(fo4, input_capacitance, count=KIT_TABLE_SIZE, splits=KIT_SLOW_SPLITS,
                   load_splits=KIT_LOAD_SPLITS):
     slews = split_last(geometric(SLEW_LOW_FO4 * fo4, KIT_SLEW_TOP_FO4 * fo4, count), splits, "slew")
+    slews = (significant(KIT_SLEW_FLOOR_FO4 * fo4),) + slews
     loads = split_last(geometric(LOAD_LOW * input_capacitance, LOAD_HIGH * input_capacitance, count),
                        load_splits, "load")
     return Grid(fo4, input_capacitance, None, slews, loads)
@@ -693,7 +699,8 @@ def kit_grid_notes(grid):
             f"({grid.fo4 * liberty.TIME:.3g} ns) and the input capacitance "
             f"({grid.input_capacitance * 1e15:.3g} fF) of {KIT_INVERTER} in "
             f"benches/characterise/kit_grid.sp.in.",
-            f"Input slews run in {KIT_TABLE_SIZE - 1} geometric steps from {SLEW_LOW_FO4:g} to "
+            f"Input slews start at {KIT_SLEW_FLOOR_FO4:g} fanout-4 delays, for edges from our own "
+            f"cells, then run in {KIT_TABLE_SIZE - 1} geometric steps from {SLEW_LOW_FO4:g} to "
             f"{KIT_SLEW_TOP_FO4:g} fanout-4 delays, with a point in the middle of each of the last "
             f"{KIT_SLOW_SPLITS}, and loads in {KIT_TABLE_SIZE - 1} steps from {LOAD_LOW:g} to {LOAD_HIGH:g} "
             f"inverter input capacitances, with a point in the middle of each of the last {KIT_LOAD_SPLITS}. "

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from lullcarry import cells, characterise, operating
 from lullcarry.characterise import CharacteriseError, Grid
@@ -52,15 +53,16 @@ def test_slew_axis_reaches_the_register():
 
 
 def test_kit_grid_against_hand_values():
-    # fo4 1 us, 2 fF: slews 0.25 us to 30 us in six steps of 120^(1/6), with
-    # points in the middle of the last two; loads 1 fF to 64 fF in six
-    # doublings, with points in the middle of the last two
+    # fo4 1 us, 2 fF: slews 2 ns, then 0.25 us to 30 us in six steps of
+    # 120^(1/6), with points in the middle of the last two; loads 1 fF to
+    # 64 fF in six doublings, with points in the middle of the last two
     grid = characterise.make_kit_grid(1e-6, 2e-15)
     step = 120 ** (1 / 6)
     assert len(grid.loads) == 9
-    assert len(grid.slews) == 9
-    assert grid.slews[0] == pytest.approx(0.25e-6)
-    assert grid.slews[1] == pytest.approx(0.25e-6 * step, rel=5e-3)
+    assert len(grid.slews) == 10
+    assert grid.slews[0] == pytest.approx(2e-9)
+    assert grid.slews[1] == pytest.approx(0.25e-6)
+    assert grid.slews[2] == pytest.approx(0.25e-6 * step, rel=5e-3)
     assert grid.slews[-1] == pytest.approx(30e-6)
     assert grid.slews[-2] == pytest.approx(30e-6 / step ** 0.5, rel=5e-3)
     assert grid.slews[-3] == pytest.approx(30e-6 / step, rel=5e-3)
@@ -81,7 +83,7 @@ def test_kit_grid_with_too_many_splits_fails():
     with pytest.raises(CharacteriseError, match="split"):
         characterise.make_kit_grid(1e-6, 2e-15, count=3, splits=0, load_splits=3)
     grid = characterise.make_kit_grid(1e-6, 2e-15, count=3, splits=2, load_splits=2)
-    assert (len(grid.slews), len(grid.loads)) == (5, 5)
+    assert (len(grid.slews), len(grid.loads)) == (6, 5)
 
 
 def test_empty_or_short_grid_fails():
@@ -628,3 +630,30 @@ def test_kit_inverter_table_gives_its_fanout_4_delay(corner):
     rise = table_at(timing, "cell_rise", table_at(timing, "fall_transition", sharp, load), load)
     fall = table_at(timing, "cell_fall", table_at(timing, "rise_transition", sharp, load), load)
     assert (rise + fall) / 2 == pytest.approx(fo4, rel=0.1)
+
+
+def _transition_range(path, index=None):
+    library = parse_liberty(Path(path).read_text())
+    values = []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for kind in ("rise_transition", "fall_transition", "cell_rise", "cell_fall"):
+                    for table in timing.get_groups(kind):
+                        if index is None and kind.endswith("transition"):
+                            values += [v for row in table.get_array("values") for v in row]
+                        elif index is not None:
+                            values += [float(v) for v in
+                                       str(table[index]).strip('"').replace('"', "").split(",")]
+    assert values, f"no tables read from {path}"
+    return min(values), max(values)
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_0v55", "ss_000C_0v55"])
+def test_kit_slew_axis_reaches_our_fastest_output(corner):
+    # Our cells drive kit cells in the accumulator, so every output slew of
+    # ours must lie on the kit's input-slew axis.
+    fastest, _ = _transition_range(ROOT / "views" / "lib" / f"lull_sc__{corner}.lib")
+    kit_low, _ = _transition_range(ROOT / "views" / "lib" / "kit" / f"sky130_fd_sc_hd__{corner}.lib",
+                                   index="index_1")
+    assert kit_low <= fastest
