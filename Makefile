@@ -38,7 +38,7 @@ ifeq ($(KIT_CELLS),)
 $(error no kit cells read from block/kit_cells.txt)
 endif
 
-.PHONY: all library models views kit-lib template check test implants signoff pending clean
+.PHONY: all library models views kit-lib blocks template check test implants signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -100,6 +100,34 @@ kit-lib:
 	$(PYTHON) -m lullcarry.characterise --library kit $(KIT_CELLS) --jobs $(JOBS) --out build/lib/kit
 	mkdir -p views/lib/kit
 	cp $(KIT_LIB) views/lib/kit/
+
+# BLOCKS
+# Three runs of OpenROAD-flow-scripts on the accumulator, timed at the slow
+# corner: our carry path, a ripple of the kit's full adder, and the flow's own
+# adder. Each run starts from an empty folder, because the flow's own
+# dependencies do not see our views change.
+BLOCKS := accumulator accumulator_kit accumulator_stock
+SLOW := $(shell $(PYTHON) -m lullcarry.operating slow)
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd
+BUILT_BLOCKS := $(BLOCKS:%=$(FLOW_RESULTS)/%/base/6_final.gds)
+BLOCK_SOURCES := block/flow.mk block/constraint.sdc block/dont_touch.tcl $(wildcard block/rtl/*.v) \
+	$(wildcard block/synth/*.v)
+ifeq ($(SLOW),)
+$(error no slow corner read from signoff/lull_sc.limits.toml)
+endif
+
+blocks: $(BUILT_BLOCKS)
+
+$(FLOW_RESULTS)/%/base/6_final.gds: block/%/config.mk $(BLOCK_SOURCES) $(BUILT_LEF) $(BUILT_GDS) \
+		build/lib/lull_sc__$(SLOW).lib views/lib/kit/sky130_fd_sc_hd__$(SLOW).lib
+	rm -rf $(FLOW_WORK)/*/sky130hd/$*
+	mkdir -p $(FLOW_WORK)
+	@$(call timed,flow $*,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C $(FLOW_HOME) \
+		DESIGN_CONFIG=$(CURDIR)/block/$*/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
+		LULL_ROOT=$(CURDIR) LULL_CORNER=$(SLOW) NUM_CORES=1 finish > $(FLOW_WORK)/$*.log 2>&1 \
+		|| (tail -40 $(FLOW_WORK)/$*.log; exit 1))
+	test -s $@
 
 # TEMPLATE FROM THE KIT
 template:

@@ -79,7 +79,7 @@ def corner(name, path=LIMITS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lullcarry.operating")
-    parser.add_argument("what", choices=["names", "typical"])
+    parser.add_argument("what", choices=["names", "typical", "slow"])
     parser.add_argument("--limits", default=str(LIMITS))
     arguments = parser.parse_args(argv)
     try:
@@ -90,11 +90,12 @@ def main(argv=None):
     if arguments.what == "names":
         print(" ".join(corner.name for corner in found))
         return 0
-    typical = [corner.name for corner in found if corner.process == "tt"]
-    if len(typical) != 1:
-        print(f"operating: FAIL: {len(typical)} corners with tt models", file=sys.stderr)
+    process = {"typical": "tt", "slow": "ss"}[arguments.what]
+    chosen = [corner.name for corner in found if corner.process == process]
+    if len(chosen) != 1:
+        print(f"operating: FAIL: {len(chosen)} corners with {process} models", file=sys.stderr)
         return 1
-    print(typical[0])
+    print(chosen[0])
     return 0
 
 

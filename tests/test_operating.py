@@ -44,6 +44,8 @@ def test_command_prints_names_and_typical(capsys):
     assert capsys.readouterr().out.split() == ["tt_025C_0v55", "ss_000C_0v55"]
     assert operating.main(["typical"]) == 0
     assert capsys.readouterr().out.strip() == "tt_025C_0v55"
+    assert operating.main(["slow"]) == 0
+    assert capsys.readouterr().out.strip() == "ss_000C_0v55"
 
 
 def test_command_without_one_typical_corner_fails(tmp_path):
@@ -51,3 +53,9 @@ def test_command_without_one_typical_corner_fails(tmp_path):
     copy.write_text(operating.LIMITS.read_text().replace('process = "tt"', 'process = "ff"'))
     assert operating.main(["typical", "--limits", str(copy)]) == 1
     assert operating.main(["names", "--limits", str(tmp_path / "absent.toml")]) == 1
+
+
+def test_command_without_one_slow_corner_fails(tmp_path):
+    copy = tmp_path / "limits.toml"
+    copy.write_text(operating.LIMITS.read_text().replace('process = "ss"', 'process = "tt"'))
+    assert operating.main(["slow", "--limits", str(copy)]) == 1
