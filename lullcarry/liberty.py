@@ -43,14 +43,18 @@ def table(kind, template, grid, values, scale):
 
 def templates(grid):
     size = {"rows": len(grid.slews), "columns": len(grid.loads)}
-    axes = [
-        Attribute("variable_1", "input_net_transition"),
-        Attribute("variable_2", "total_output_net_capacitance"),
+    indices = [
         Attribute("index_1", [row(grid.slews, TIME)]),
         Attribute("index_2", [row(grid.loads, CAPACITANCE)]),
     ]
-    return [Group("lu_table_template", [DELAY_TEMPLATE.format(**size)], list(axes)),
-            Group("power_lut_template", [ENERGY_TEMPLATE.format(**size)], list(axes))]
+    # Power tables name the input slew input_transition_time; OpenSTA's
+    # report_power stops on input_net_transition there.
+    delay = [Attribute("variable_1", "input_net_transition"),
+             Attribute("variable_2", "total_output_net_capacitance")]
+    energy = [Attribute("variable_1", "input_transition_time"),
+              Attribute("variable_2", "total_output_net_capacitance")]
+    return [Group("lu_table_template", [DELAY_TEMPLATE.format(**size)], delay + indices),
+            Group("power_lut_template", [ENERGY_TEMPLATE.format(**size)], energy + indices)]
 
 
 def _supply_pins():

@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -143,3 +144,24 @@ def test_committed_specify_delays_are_the_typical_tables():
             for edge, value in (("rise", rise), ("fall", fall)):
                 table = timing.get_groups(f"cell_{edge}")[0].get_array("values")
                 assert float(value) == pytest.approx(table[verilog.POINT], abs=1e-4)
+
+
+def test_opensta_reports_power_from_the_written_tables(tmp_path):
+    # 2 fJ an edge at the first grid point; OpenSTA must read the power
+    # tables, not stop on their axes
+    library = written(tmp_path, carry_library())
+    netlist = tmp_path / "one.v"
+    netlist.write_text("module one (input a, output y);\n"
+                       "  lull_sc__majinv_1 u (.A(a), .B(a), .CIN(a), .COUT_N(y));\n"
+                       "endmodule\n")
+    script = tmp_path / "power.tcl"
+    script.write_text(f"read_liberty {library}\nread_verilog {netlist}\nlink_design one\n"
+                      "create_clock -name c -period 1000 [get_ports a]\n"
+                      "set_input_transition 1 [get_ports a]\nreport_power -digits 6\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "unsupported table axes" not in output
+    total = [line for line in output.splitlines() if line.startswith("Total")]
+    assert total, output
