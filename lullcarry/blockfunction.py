@@ -501,8 +501,9 @@ class Cycle:
 
 
 def _offsets(generator, period):
-    low, high = (int(period * fraction) for fraction in WINDOW)
-    return tuple(generator.randrange(low, high) for _ in SIGNALS)
+    # Drawn as fractions, so that one seed gives the same events at every period
+    low, high = WINDOW
+    return tuple(int(period * (low + (high - low) * generator.random())) for _ in SIGNALS)
 
 
 def random_stimulus(events, width, seed, period):

@@ -2,6 +2,7 @@ import re
 import shutil
 import subprocess
 from collections import Counter
+from dataclasses import astuple
 from pathlib import Path
 
 import pytest
@@ -247,6 +248,8 @@ def test_random_stimulus_gives_the_events_and_keeps_off_the_edges():
     offsets = [offset for cycle in cycles for offset in cycle.offsets]
     assert min(offsets) >= period // 4 and max(offsets) < 3 * period // 4
     assert cycles == bf.random_stimulus(300, 16, 3, period)
+    other = bf.random_stimulus(300, 16, 3, 2 * period)
+    assert [cycle[:4] for cycle in map(astuple, cycles)] == [cycle[:4] for cycle in map(astuple, other)]
     assert any(not cycle.enable for cycle in cycles if cycle.event)
 
 
