@@ -718,19 +718,31 @@ def registers(names, corners, libraries, work, jobs):
     work = Path(work)
     measured = run_tasks({corner.name: (sequential.measure_kit_grid, (corner, work / corner.name / "grid"))
                           for corner in corners}, jobs)
-    grids = {corner.name: dataclasses.replace(libraries[corner.name][0],
-                                              register_slew=measured[corner.name].register_slew)
+    grids = {corner.name: register_grid(libraries[corner.name][0], measured[corner.name].register_slew)
              for corner in corners}
     results = sequential.characterise_register(corners, grids, work, jobs)
     area = sequential.kit_area()
-    return {corner.name: [*sequential.templates(grids[corner.name]),
+    return {corner.name: [*liberty.templates(grids[corner.name]), *sequential.templates(grids[corner.name]),
                           sequential.cell_group(results[corner.name], area)] for corner in corners}
+
+
+def register_grid(grid, register_slew):
+    """The kit grid without its floor point, for the register.
+
+    Only kit cells drive the register (the clock tree, the reset's buffer and
+    the gates at D), and its runs take the first slew as their sharp edge. At
+    the floor point, 24 ns at ss, Q was left uncaptured in the leakage run.
+    """
+    if grid.slews[0] != significant(KIT_SLEW_FLOOR_FO4 * grid.fo4):
+        raise CharacteriseError(f"kit grid starts at {grid.slews[0]:.4g} s, not at its floor point")
+    return dataclasses.replace(grid, slews=grid.slews[1:], register_slew=register_slew)
 
 
 def kit_register_notes(grid):
     from lullcarry import sequential
     return (*kit_grid_notes(grid),
-            f"{sequential.CELL} is characterised by lullcarry.sequential on the same grid. Its constraints "
+            f"{sequential.CELL} is characterised by lullcarry.sequential on the same grid without its first "
+            f"slew, because only kit cells drive it. Its constraints "
             f"are bisected in {sequential.BISECTION_STEPS} steps, and a constraint holds where Q reaches "
             f"its new level at most {sequential.DEGRADE:.0%} later than with the constrained edge far away.")
 
