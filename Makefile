@@ -38,7 +38,7 @@ ifeq ($(KIT_CELLS),)
 $(error no kit cells read from block/kit_cells.txt)
 endif
 
-.PHONY: all library models views kit-lib blocks template check test implants signoff pending clean
+.PHONY: all library models views kit-lib blocks block-function template check test implants signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -111,7 +111,7 @@ SLOW := $(shell $(PYTHON) -m lullcarry.operating slow)
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd
 BUILT_BLOCKS := $(BLOCKS:%=$(FLOW_RESULTS)/%/base/6_final.gds)
-BLOCK_SOURCES := block/flow.mk block/constraint.sdc block/dont_touch.tcl $(wildcard block/rtl/*.v) \
+BLOCK_SOURCES := block/flow.mk block/constraint.sdc block/dont_touch.tcl block/pdn_touch.tcl $(wildcard block/rtl/*.v) \
 	$(wildcard block/synth/*.v)
 ifeq ($(SLOW),)
 $(error no slow corner read from signoff/lull_sc.limits.toml)
@@ -128,6 +128,22 @@ $(FLOW_RESULTS)/%/base/6_final.gds: block/%/config.mk $(BLOCK_SOURCES) $(BUILT_L
 		LULL_ROOT=$(CURDIR) LULL_CORNER=$(SLOW) NUM_CORES=1 finish > $(FLOW_WORK)/$*.log 2>&1 \
 		|| (tail -40 $(FLOW_WORK)/$*.log; exit 1))
 	test -s $@
+
+# BLOCK FUNCTION
+# Cell counts of the two mapped adders, the Schmitt instance in the routed
+# block, each routed netlist against the RTL, the exhaustive 4-bit build and
+# the proof of the mapped adder.
+BLOCK_FUNCTION := $(PYTHON) -m lullcarry.blockfunction
+
+block-function: $(BUILT_BLOCKS)
+	$(BLOCK_FUNCTION) count $(FLOW_RESULTS)/accumulator/base/1_2_yosys.v
+	$(BLOCK_FUNCTION) count $(FLOW_RESULTS)/accumulator_kit/base/1_2_yosys.v --adder kit
+	$(BLOCK_FUNCTION) schmitt $(FLOW_RESULTS)/accumulator/base/6_final.v
+	$(BLOCK_FUNCTION) simulate $(FLOW_RESULTS)/accumulator/base/6_final.v
+	$(BLOCK_FUNCTION) simulate $(FLOW_RESULTS)/accumulator_kit/base/6_final.v --define KIT_FRONTEND
+	$(BLOCK_FUNCTION) simulate $(FLOW_RESULTS)/accumulator_stock/base/6_final.v --define KIT_FRONTEND
+	$(BLOCK_FUNCTION) exhaustive
+	$(BLOCK_FUNCTION) prove
 
 # TEMPLATE FROM THE KIT
 template:
@@ -166,6 +182,8 @@ check:
 	@$(call timed,schematics and layouts,$(MAKE) --no-print-directory -j$(JOBS) library)
 	@$(call timed,implant placement check,$(MAKE) --no-print-directory implants)
 	@$(call timed,extraction and characterisation,$(MAKE) --no-print-directory models)
+	@$(call timed,three blocks through the flow,$(MAKE) --no-print-directory -j3 blocks)
+	@$(call timed,block function,$(MAKE) --no-print-directory block-function)
 	@$(call timed,signoff run lull_sc,signoff run signoff/lull_sc.toml)
 	@$(call timed,signoff run kit_hd,signoff run signoff/kit_hd.toml)
 

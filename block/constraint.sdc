@@ -4,9 +4,19 @@ set io_fraction 0.2
 
 create_clock -name clk -period $period [get_ports clk]
 
-set inputs [delete_from_list [all_inputs] [get_ports clk]]
-set_input_delay [expr {$period * $io_fraction}] -clock clk $inputs
-set_output_delay [expr {$period * $io_fraction}] -clock clk [all_outputs]
+# ASYNCHRONOUS INPUTS
+# The event and its enable pass through the two-register synchroniser.
+set_false_path -from [get_ports {event_raw enable}]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X $inputs
+# SYNCHRONOUS PORTS
+# The word comes from, and the total goes to, registers on the same clock
+# tree. The clock's insertion delay at 0.55 V is a large part of the period,
+# so the port budgets are taken from the clock pin of one of our registers
+# and not from the ideal clock at the port.
+set reference [lindex [all_registers -clock_pins] 0]
+set synchronous [get_ports {word[*] rst_n}]
+set_input_delay [expr {$period * $io_fraction}] -clock clk -reference_pin $reference $synchronous
+set_output_delay [expr {$period * $io_fraction}] -clock clk -reference_pin $reference [all_outputs]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [delete_from_list [all_inputs] [get_ports clk]]
 set_load 0.005 [all_outputs]

@@ -23,6 +23,8 @@ export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1
 # dont_touch.
 export DONT_USE_CELLS += lull_sc__majinv_1 lull_sc__suminv_1 lull_sc__gcarry2inv_1 lull_sc__schinv_1
 export PRE_FLOORPLAN_TCL = $(LULL_ROOT)/block/dont_touch.tcl
+export PRE_PDN_TCL = $(LULL_ROOT)/block/pdn_touch.tcl
+export POST_PDN_TCL = $(LULL_ROOT)/block/dont_touch.tcl
 
 # FLOORPLAN AND ROUTING
 export CORE_UTILIZATION = 40

@@ -311,15 +311,22 @@ proc lull_sd {type x y1 y2} {
     rect locali $x [expr {$y1 - $rule(li_licon_end)}] $x2 [expr {$y2 + $rule(li_licon_end)}]
 }
 
-# Poly contact, cut centred at (xc, yc), with poly and li1 pads long in x or y
-proc lull_polycont {xc yc {along y}} {
+# Poly contact, cut centred at (xc, yc), with poly and li1 pads long in x or y;
+# the li1 pad may lie the other way to the poly pad
+proc lull_polycont {xc yc {along y} {li ""}} {
     global rule
     set half [expr {$rule(licon) / 2.0}]
+    if {$li eq ""} {
+        set li $along
+    }
     if {$along eq "x"} {
         set px $rule(poly_licon_end); set py $rule(poly_licon)
-        set lx $rule(li_licon_end); set ly 0
     } else {
         set px $rule(poly_licon); set py $rule(poly_licon_end)
+    }
+    if {$li eq "x"} {
+        set lx $rule(li_licon_end); set ly 0
+    } else {
         set lx 0; set ly $rule(li_licon_end)
     }
     rect poly [expr {$xc - $half - $px}] [expr {$yc - $half - $py}] [expr {$xc + $half + $px}] [expr {$yc + $half + $py}]

@@ -78,24 +78,25 @@ rect metal1 [expr {$column1 - 0.06}] [expr {$pu1_y - 0.115}] [expr {$column4 + 0
 # Every poly contact sits at one height, high enough in the window that the
 # li1 of the P1 contact keeps its spacing from the output strap below it. The
 # outer contacts reach out from their gates, G1 to the left and CIN to the
-# right, and the middle three sit on their gates.
+# right, and the middle three sit on their gates. Every pin's li1 stands
+# upright, so that a router's via stacks on neighbouring pins keep apart.
 set contact_y [expr {$contact_high - 0.05}]
 set g1_x [expr {$gate_g1 + 0.15 - 0.165}]
 set p1_x [expr {$gate_p1 + 0.075}]
 set g0_x [expr {$gate_g0 + 0.075}]
 set p0_x [expr {$gate_p0 + 0.075}]
 set cin_x [expr {$gate_cin + 0.165}]
-lull_polycont $g1_x $contact_y x
+lull_polycont $g1_x $contact_y x y
 lull_polycont $p1_x $contact_y y
 lull_polycont $g0_x $contact_y y
 lull_polycont $p0_x $contact_y y
-lull_polycont $cin_x $contact_y x
+lull_polycont $cin_x $contact_y x y
 
 # PINS
-lull_pin_across G1 $g1_x $contact_y 5
+lull_pin_along G1 $g1_x $contact_y 5
 lull_pin_along P1 $p1_x $contact_y 6
 lull_pin_along G0 $g0_x $contact_y 7
 lull_pin_along P0 $p0_x $contact_y 8
-lull_pin_across CIN $cin_x $contact_y 9
+lull_pin_along CIN $cin_x $contact_y 9
 lull_pin COUT_N $column2 1.1 [expr {$column2 + 0.17}] 1.6 output 10
 lull_port_order {G1 P1 G0 P0 CIN VGND VNB VPB VPWR COUT_N}

@@ -60,6 +60,14 @@ rect metal1 [expr {$mid0 - 0.06}] 1.835 [expr {$mid2 + 0.23}] 2.065
 # OUTPUT
 rect locali $out [expr {[lindex $ncut_full 0] - 0.08}] [expr {$out + 0.17}] [expr {[lindex $pcut_full 1] + 0.08}]
 
+# The CIN strap and the inner-node straps leave the router no room for a via
+# on the output column. A li1 spur takes the output right, under the end of
+# the CIN strap, to a metal1 pad that holds a via to metal2.
+set spur_x [expr {$out + 0.175}]
+rect locali $out 0.765 [expr {$spur_x + 0.085}] 0.965
+lull_via $spur_x 0.865 x
+rect metal1 [expr {$spur_x - 0.145}] 0.75 [expr {$spur_x + 0.175}] 1.01
+
 # INPUTS
 # Every poly contact sits at one height in the window between the bands.
 # The two A gates share one contact over the VGND and VPWR column between them.
@@ -86,10 +94,11 @@ rect locali [expr {$b1_x - 0.085}] [lindex $strap 0] [expr {$b2_x + 0.085}] [lin
 
 # CIN contacts, the first left of its gate, clear of the first B contact, and
 # the second left of its gate, clear of the SUM_N column. The metal1 strap
-# keeps 0.14 um below the reach of A and B.
+# stays low enough that a router's via stack on A or B (a metal1 pad 0.26 um
+# tall, centred on the metal1 track at 1.53 um) keeps 0.14 um from it.
 set cin1_x [expr {$gate_cin1 + 0.15 + 0.01 - 0.165}]
 set cin2_x [expr {$out - 0.17 - 0.085}]
-set strap_top [expr {$reach_top - 0.17 - 0.03 - 0.14}]
+set strap_top [expr {$reach_top - 0.17 - 0.03 - 0.14 - 0.07}]
 set via_y [expr {$strap_top - 0.03 - 0.085}]
 lull_polycont $cin1_x $contact_y x
 lull_polycont $cin2_x $contact_y y
