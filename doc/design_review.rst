@@ -26,17 +26,17 @@ Findings
      - In a true-polarity group the carry cell gives !C1, while the upper bit's sum stage needs C1 with !C2 or the complement of all four. With all inputs at 0 the bit-1 sum is 1, and 16 of the 32 vectors are wrong. DRC and LVS of the block would not see it.
      - high
      - One inverter per group on the carry inside the group, off the group-to-group path, and each bit's sum polarity stated.
-     - Not yet built (routed block issue): the routed netlist against the RTL in Icarus, and a Yosys proof of the mapped adder.
+     - ``make block-function`` (``python3 -m lullcarry.blockfunction``): each routed netlist against the RTL over 20,000 seeded events, a 4-bit build through the same map on every pair of total and word, and a Yosys proof of the mapped 16-bit adder against ``$add``. The fault entries adder_map_no_group_inverter_exhaustive and adder_map_no_group_inverter_proof drop the inverter and must be caught by both.
    * - DR-3
      - The flow's synthesis script turns ``$alu`` into a Kogge-Stone ``$lcu`` and runs ABC before it applies ADDER_MAP_FILE, so an adder map there places no lull_sc carry cell.
      - high
      - The ``$alu`` map goes in through SYNTH_OPERATIONS_ARGS as ``-extra-map``.
-     - Not yet built (routed block issue): a synthesis test that counts 8 carry, 16 sum and 8 group-carry cells.
+     - ``make block-function`` counts 8 group-carry, 8 carry and 16 sum cells in the flow's synthesised netlist of ``accumulator`` and 16 full adders in that of ``accumulator_kit``. signoff routed finds every row cell in the routed block.
    * - DR-4
      - Table grids scaled from our inverter's FO4 delay do not reach the kit's cells. At ss, 0 C and 0.50 V the kit's registers drive our first carry stage with 67 to 78 us slews, and OpenSTA would read the block comparison off the table's end without a warning.
      - high
      - Each library's grid is scaled from its own FO4. Our input-slew axis reaches the slowest kit driver at full load, and the block timing report fails on any arc read outside its table.
-     - ``python3 -m lullcarry.characterise`` ends our slew axis at 1.1 times the output slew of dfrtp_1 driving 20 fF at each corner (62.2 us at ss and 0 C), and fails if any of our own output slews leaves the axis. Unit test test_slew_axis_reaches_the_register. The block timing range check is not yet built (routed block issue).
+     - ``python3 -m lullcarry.characterise`` ends our slew axis at 1.1 times the output slew of dfrtp_1 driving 20 fF at each corner (62.2 us at ss and 0 C), and fails if any of our own output slews leaves the axis. Unit test test_slew_axis_reaches_the_register. ``python3 -m lullcarry.blocktiming`` fails on any arc of a reported path read outside its table (DR-23 for the other end of the kit's axis).
    * - DR-5
      - At 0.50 V the kit's dfrtp_1 had 6 % to 8 % of supply headroom at ss and 0 C, and sf is its slowest corner.
      - high
@@ -51,7 +51,7 @@ Findings
      - The kit-only block takes the same RTL, which instantiates the Schmitt cells by name, so its synthesis stops on a missing module.
      - medium
      - The event front end is its own module, with a kit variant chosen by a define.
-     - Not yet built (routed block issue): the kit-only block's flow run in CI.
+     - ``make blocks`` builds ``accumulator_kit`` and ``accumulator_stock`` with ``KIT_FRONTEND`` defined, and ``make block-function`` simulates them against the RTL.
    * - DR-8
      - The planted degree fault cannot be caught when the layout check compares only break counts, because the miscounted carry network still gives 0 breaks.
      - medium
@@ -81,7 +81,7 @@ Findings
      - In Liberty the Schmitt cells look like a plain inverter and nand2, so the resizer could swap or size them.
      - medium
      - Schmitt instances are dont_touch and in DONT_USE.
-     - Not yet built (routed block issue): a netlist test that the routed block keeps every Schmitt instance.
+     - ``python3 -m lullcarry.blockfunction schmitt`` in ``make block-function`` finds every Schmitt instance of the RTL in the routed netlist under its own name and cell. block/dont_touch.tcl marks it dont_touch before the floorplan (DR-25).
    * - DR-14
      - The threshold bench measured nfet_01v8_lvt at L = 0.15 um only. Its threshold falls with length and width (0.618 V at W = 0.42 um, 0.602 V at W = 2 um, 0.533 V at L = 0.25 um), so a cell drawn with a longer or wider device could sit in moderate inversion at 0.55 V while the bench passed.
      - high
@@ -127,3 +127,23 @@ Findings
      - medium
      - The second method is the charge into the pin over a ramp of 1000 table delays up to the supply and back down, each edge held to its own Liberty capacitance. On lull_sc__majinv_1 it gives 1.6 % and 2.0 % at tt and ss, against 2.8 % from the sweep.
      - Spec rows capacitance_crosscheck_CELL (within 5 %) at both corners; unit test test_quasi_static_charge_of_a_capacitor_in_ngspice holds the method to a hand value of 5 fF.
+   * - DR-23
+     - Our cells drive kit cells in the accumulator, with output slews at ss from 40 ns, while the kit's input-slew axis started at 0.25 fanout-4 delays of its inverter (3.05 us at ss). A synthesis of the accumulator timed by OpenSTA read a kit inverter at a 785 ns input slew, below its table, without a warning.
+     - high
+     - The kit grid's slew axis starts with one more point at 0.002 fanout-4 delays (24 ns at ss), from ``make kit-lib``. The register keeps the grid without it, because only kit cells drive it and its runs take the first slew as their sharp edge.
+     - Unit test test_kit_slew_axis_reaches_our_fastest_output on the committed Liberty at both corners; the block timing range check; signoff arcs on signoff/kit_hd.toml.
+   * - DR-24
+     - The Liberty writer named the slew of the power tables input_net_transition. OpenSTA reads such a library, but its report_power stops with "unsupported table axes" on either of the two libraries, and the flow's floorplan report on the accumulator ended in a segmentation fault.
+     - medium
+     - Power templates name the slew input_transition_time.
+     - Unit test test_opensta_reports_power_from_the_written_tables runs report_power on a written library.
+   * - DR-25
+     - The flow's global_connect leaves the supply pins of a dont_touch instance unconnected, so the routed block's netlist held the Schmitt inverter without VPWR, VGND, VPB and VNB, and signoff's LVS of the routed block failed.
+     - medium
+     - block/pdn_touch.tcl releases the conditioning cell before the power grid is built, and block/dont_touch.tcl marks it again after it.
+     - signoff routed (LVS of the routed block).
+   * - DR-26
+     - The router found no access point on SUM_N of lull_sc__suminv_1, whose li1 column lay between the metal1 CIN strap and the inner-node straps, and a via stack on A or B did not fit between those straps. Pins at one height in lull_sc__gcarry2inv_1 with wide pads at G1 and CIN left the detailed router with met1 shorts that it had not cleared after 10 iterations.
+     - high
+     - SUM_N takes a li1 spur to a metal1 pad with room for a via to metal2. The CIN strap of lull_sc__suminv_1 is 0.07 um lower, so a via stack on the metal1 track at 1.53 um fits on A and B. The G1 and CIN pads of lull_sc__gcarry2inv_1 stand upright like the others.
+     - ``make blocks``: the accumulator routes with no violation (OR_SEED fixed); signoff routed.
