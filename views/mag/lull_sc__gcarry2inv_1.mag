@@ -143,9 +143,9 @@ rect 87 344 121 360
 rect 173 420 207 436
 rect 173 344 207 360
 rect 284 420 318 436
+rect 112 291 146 307
+rect 112 241 146 257
 rect 216 291 250 307
-rect 96 257 112 291
-rect 146 257 162 291
 rect 216 241 250 257
 rect 284 204 318 360
 rect 395 420 429 456
@@ -157,9 +157,9 @@ rect 577 344 611 360
 rect 352 291 386 307
 rect 352 241 386 257
 rect 448 291 482 307
-rect 536 257 552 291
-rect 586 257 602 291
 rect 448 241 482 257
+rect 552 291 586 307
+rect 552 241 586 257
 rect 87 188 121 204
 rect 87 17 121 86
 rect 173 188 318 204
@@ -243,7 +243,7 @@ rlabel nwell 29 544 63 561 0 VPB
 port 8 nsew power bidirectional
 rlabel pwell 29 -17 63 17 0 VNB
 port 7 nsew ground bidirectional
-rlabel locali 96 257 162 291 0 G1
+rlabel locali 112 241 146 307 0 G1
 port 1 nsew signal input
 rlabel locali 216 241 250 307 0 P1
 port 2 nsew signal input
@@ -251,7 +251,7 @@ rlabel locali 352 241 386 307 0 G0
 port 3 nsew signal input
 rlabel locali 448 241 482 307 0 P0
 port 4 nsew signal input
-rlabel locali 536 257 602 291 0 CIN
+rlabel locali 552 241 586 307 0 CIN
 port 5 nsew signal input
 rlabel locali 284 220 318 320 0 COUT_N
 port 10 nsew signal output

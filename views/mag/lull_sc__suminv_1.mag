@@ -184,11 +184,13 @@ rect 216 204 250 241
 rect 498 204 532 241
 rect 613 275 647 291
 rect 216 170 532 204
-rect 681 188 715 360
+rect 681 193 715 360
 rect 767 420 801 436
 rect 767 344 801 360
 rect 749 241 765 275
 rect 799 241 815 275
+rect 681 190 733 193
+rect 681 188 699 190
 rect 87 120 121 136
 rect 87 70 121 82
 rect 173 120 207 136
@@ -197,8 +199,9 @@ rect 259 120 293 136
 rect 259 70 293 82
 rect 345 120 379 136
 rect 345 17 379 86
-rect 681 70 715 86
+rect 715 153 733 156
 rect 767 188 801 204
+rect 681 70 715 86
 rect 767 70 801 82
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -224,11 +227,14 @@ rect 765 527 799 561
 rect 857 527 891 561
 rect 87 373 121 407
 rect 259 373 293 407
-rect 114 241 148 259
-rect 114 225 148 241
-rect 613 241 647 259
-rect 613 225 647 241
+rect 114 241 148 245
+rect 114 211 148 241
+rect 613 241 647 245
+rect 613 211 647 241
 rect 767 373 801 407
+rect 699 188 733 190
+rect 699 156 715 188
+rect 715 156 733 188
 rect 87 86 121 116
 rect 87 82 121 86
 rect 259 86 293 116
@@ -265,11 +271,15 @@ rect 121 373 259 407
 rect 293 373 767 407
 rect 801 373 813 407
 rect 75 367 813 373
-rect 102 259 659 265
-rect 102 225 114 259
-rect 148 225 613 259
-rect 647 225 659 259
-rect 102 219 659 225
+rect 102 245 659 251
+rect 102 211 114 245
+rect 148 211 613 245
+rect 647 211 659 245
+rect 102 205 659 211
+rect 687 190 751 202
+rect 687 156 699 190
+rect 733 156 751 190
+rect 687 150 751 156
 rect 75 116 813 122
 rect 75 82 87 116
 rect 121 82 259 116

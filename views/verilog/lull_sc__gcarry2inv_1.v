@@ -23,11 +23,11 @@ module lull_sc__gcarry2inv_1 (COUT_N, G1, P1, G0, P0, CIN
     assign COUT_N = ~(G1 | (((CIN & P0) | G0) & P1));
 
     specify
-        (G1 => COUT_N) = (218.5113, 67.4219);
-        (P1 => COUT_N) = (113.6835, 77.3047);
-        (G0 => COUT_N) = (174.8246, 82.0232);
-        (P0 => COUT_N) = (202.1823, 95.7482);
-        (CIN => COUT_N) = (192.3321, 91.4005);
+        (G1 => COUT_N) = (218.3827, 67.4210);
+        (P1 => COUT_N) = (113.6835, 77.3017);
+        (G0 => COUT_N) = (174.8048, 82.0204);
+        (P0 => COUT_N) = (202.0607, 95.7206);
+        (CIN => COUT_N) = (191.9573, 91.3156);
     endspecify
 endmodule
 `endcelldefine

@@ -22,10 +22,10 @@ module lull_sc__suminv_1 (SUM_N, A, B, CIN, COUT_N
     assign SUM_N = ~((A & B & CIN) | ((A | B | CIN) & COUT_N));
 
     specify
-        (A => SUM_N) = (196.9174, 91.9271);
-        (B => SUM_N) = (188.9405, 87.3685);
-        (CIN => SUM_N) = (183.7365, 81.7207);
-        (COUT_N => SUM_N) = (129.5259, 70.9022);
+        (A => SUM_N) = (198.1714, 92.3294);
+        (B => SUM_N) = (190.1970, 87.7686);
+        (CIN => SUM_N) = (185.7886, 81.9387);
+        (COUT_N => SUM_N) = (130.9265, 71.1950);
     endspecify
 endmodule
 `endcelldefine
