@@ -30,6 +30,16 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the k
 
 The Liberty files are views/lib/lull_sc__CORNER.lib, one for each corner of signoff/lull_sc.limits.toml, in ns, pF, pJ and nW. The kit cells that the blocks contain, listed in block/kit_cells.txt, have their own Liberty at the same corners in views/lib/kit/sky130_fd_sc_hd__CORNER.lib, characterised from the kit's SPICE netlists under their kit names. `make kit-lib` remakes them (about 80 core-minutes, so not in CI), and signoff/kit_hd.toml simulates the committed files again on every landing. The Verilog models in views/verilog take their specify delays from the typical corner's Liberty. doc/characterisation.rst describes the conditions, grids and definitions, and the second simulation that checks them.
 
+## The accumulator
+
+block/ holds the 16-bit event accumulator that proves the cells in a routed design (doc/accumulator.rst), built three times by OpenROAD-flow-scripts on sky130hd at the slow corner: ``accumulator`` with its carry path in our cells, ``accumulator_kit`` with a ripple of the kit's full adder, and ``accumulator_stock`` with the flow's own adder. Only cells with Liberty at 0.55 V can be placed.
+
+    make blocks            # the three flows, one core each, in build/flow (about 5 minutes each)
+    make block-function    # cell counts, the Schmitt instance, each routed netlist against the RTL, the 4-bit build and the adder proof
+    make block-timing      # doc/block_timing.inc from OpenSTA on the routed blocks (doc/block_timing.rst)
+
+`signoff run signoff/lull_sc.toml` judges the routed ``accumulator`` in its routed check: it must place every row cell, and pass DRC and LVS.
+
 The studies are rerun when their inputs change, and their notes are committed. The threshold, hysteresis and minimum-supply benches and the register floor also run in sign-off on every landing, as the benches vth_CELL, hysteresis_schinv_1, minvdd_CELL and register_floor.
 
     python3 -m lullcarry.template                                         # doc/template.rst and layout/template_numbers.tcl, from the kit's GDS (seconds)
@@ -50,7 +60,8 @@ The device study, the threshold bench and the register floor read the supply fro
 | ngspice | benches and characterisation |
 | KLayout | the front-end group of the kit's sky130A.lydrc on the implant placements, in `make implants` |
 | KLayout (Python module) | reading and writing GDS for the template and the implant check |
-| Icarus Verilog | the unit test of the alternating-polarity carry chain through the cells' Verilog models |
+| Icarus Verilog | the unit test of the alternating-polarity carry chain, and the routed blocks against the RTL |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys, OpenROAD | the three accumulator blocks, the adder proof, and OpenSTA for the block timing |
 | Python 3.11, pytest | the package `lullcarry` and its tests |
 | liberty-parser | reading and writing Liberty |
 
@@ -67,6 +78,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 | views/ | committed views: cdl, mag, lef, lib and verilog |
 | lullcarry/ | Python: template reader, schematic netlister, threshold bench, register floor and minimum-supply benches with their shared floor search, hysteresis bench, device study, implant placement check, characteriser of our cells and the kit's, register characterisation, Liberty and Verilog writers, second simulation |
 | benches/ | ngspice decks of the benches |
+| block/ | accumulator RTL, adder maps, constraints and flow settings of the three blocks |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | engineering notes |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for planted patches |
