@@ -38,7 +38,7 @@ ifeq ($(KIT_CELLS),)
 $(error no kit cells read from block/kit_cells.txt)
 endif
 
-.PHONY: all library models views kit-lib template check test implants signoff pending clean
+.PHONY: all library models views kit-lib template check test implants signoff pending block-timing chain-timing clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -128,6 +128,17 @@ $(FEOL_DECK): $(KIT_DECK)
 	test "$$(diff $< $@.new | grep -c '^>')" = 4
 	mv $@.new $@
 
+# BLOCK TIMING
+# OpenSTA on the routed blocks at the slow corner, from the flow's results
+# folder, and the group-carry chain against ngspice on the extracted cells.
+SLOW := $(filter ss_%,$(CORNERS))
+
+block-timing:
+	$(PYTHON) -m lullcarry.blocktiming report --corner $(SLOW) --table doc/block_timing.inc
+
+chain-timing: $(BUILT_SPICE)
+	$(PYTHON) -m lullcarry.blocktiming crosscheck --corner $(SLOW) --netlists build/extracted
+
 signoff: library models
 	signoff run signoff/lull_sc.toml
 	signoff run signoff/kit_hd.toml
@@ -138,6 +149,7 @@ check:
 	@$(call timed,schematics and layouts,$(MAKE) --no-print-directory -j$(JOBS) library)
 	@$(call timed,implant placement check,$(MAKE) --no-print-directory implants)
 	@$(call timed,extraction and characterisation,$(MAKE) --no-print-directory models)
+	@$(call timed,carry chain against ngspice,$(MAKE) --no-print-directory chain-timing)
 	@$(call timed,signoff run lull_sc,signoff run signoff/lull_sc.toml)
 	@$(call timed,signoff run kit_hd,signoff run signoff/kit_hd.toml)
 
