@@ -37,6 +37,8 @@ The studies are rerun when their inputs change, and their notes are committed. T
     python3 -m lullcarry.vth                                              # thresholds of the reference devices and of every size in views/cdl (10 s)
     python3 -m lullcarry.registerfloor --table doc/register_floors.inc     # floors of the kit's dfrtp_1 at ss, sf and fs, and the supply's headroom (doc/supply.rst, about 50 s on 2 cores)
     python3 -m lullcarry.minvdd --table doc/minvdd.inc --jobs 4 CELL...   # minimum functional supply of each cell at ss, sf and fs, 0 and 85 C (doc/supply.rst, about 1 minute for four cells on 4 cores)
+    python3 -m lullcarry.blocktiming --table doc/block_timing.inc         # OpenSTA on the three routed blocks at ss, every lookup inside its table (doc/block_timing.rst; make block-timing)
+    python3 -m lullcarry.blocktiming crosscheck --table doc/block_timing_chain.inc   # two group-carry stages in OpenSTA against ngspice on the extracted cells (about 30 s on 1 core; make check runs it)
 
 The device study, the threshold bench and the register floor read the supply from the locked limits file signoff/lull_sc.limits.toml, and the device study also reads the signed-off corners there. Each takes another file with `--limits`.
 
@@ -65,7 +67,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 | cells/CELL/ | schematic, symbol and Magic layout script of one cell |
 | layout/ | the Magic template procedures, the numbers read from the kit, and the view writer |
 | views/ | committed views: cdl, mag, lef, lib and verilog |
-| lullcarry/ | Python: template reader, schematic netlister, threshold bench, register floor and minimum-supply benches with their shared floor search, hysteresis bench, device study, implant placement check, characteriser of our cells and the kit's, register characterisation, Liberty and Verilog writers, second simulation |
+| lullcarry/ | Python: template reader, schematic netlister, threshold bench, register floor and minimum-supply benches with their shared floor search, hysteresis bench, device study, implant placement check, characteriser of our cells and the kit's, register characterisation, Liberty and Verilog writers, second simulation, block timing |
 | benches/ | ngspice decks of the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | engineering notes |
@@ -88,4 +90,4 @@ Step times of `.ci/run` on clean clones with an empty HOME at commit 6d16552, wi
 | signoff run kit_hd | 54 s | 55 s |
 | whole run | 866 s | 1358 s |
 
-Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log), and the sign-off's fault no_hvtp_band runs the check once more. The fault swapped_edge_energy characterises lull_sc__majinv_1 again in its copy. CI must finish within 60 minutes of wall time on either machine. The routed blocks are not in CI yet.
+Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log), and the sign-off's fault no_hvtp_band runs the check once more. The fault swapped_edge_energy characterises lull_sc__majinv_1 again in its copy. CI must finish within 60 minutes of wall time on either machine. The step "carry chain against ngspice" was added after that run. Its command took 27 s of wall time on one core when run alone at commit 9bd4dd7. The routed blocks are not in CI yet.
