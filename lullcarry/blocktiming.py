@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -268,7 +267,7 @@ def parse_paths(text):
         if (verdict.group(1) == "MET") != (slack >= 0):
             raise TimingError(f"{where}: slack {slack * 1e9:.6f} ns is marked {verdict.group(1)}")
         paths.append(TimingPath(start.group(1), end.group(1), end.group(2), group.group(1), launch, capture,
-                          launch[-1].time, capture[-1].time, slack))
+                                launch[-1].time, capture[-1].time, slack))
     return paths
 
 
@@ -446,7 +445,8 @@ class Library:
             if arc.related and arc.related not in _text(group["related_pin"]).split():
                 continue
             kind = _text(group["timing_type"]) if group["timing_type"] is not None else "combinational"
-            if arc.kind == "cell" or kind == f"{arc.kind}_{'rising' if arc.related_edge == 'rise' else 'falling'}":
+            clock_edge = "rising" if arc.related_edge == "rise" else "falling"
+            if arc.kind == "cell" or kind == f"{arc.kind}_{clock_edge}":
                 groups.append(group)
         if not groups:
             raise TimingError(f"{arc.name}: {name} has no {arc.kind} timing from {arc.related} to {arc.pin}")
@@ -483,12 +483,11 @@ class Library:
             if variable not in SCALES:
                 raise TimingError(f"{arc.name}: {kind} is indexed by {variable}, which this check "
                                   f"cannot place on the path")
-            index = table[f"index_{number}"] if table[f"index_{number}"] is not None else \
-                template[f"index_{number}"]
-            if index is None:
+            # A table's own index overrides its template's.
+            holder = table if table[f"index_{number}"] is not None else template
+            if holder[f"index_{number}"] is None:
                 raise TimingError(f"{arc.name}: {kind} has no index_{number}")
-            source_table = table if table[f"index_{number}"] is not None else template
-            values = source_table.get_array(f"index_{number}").flatten() * units[SCALES[variable]]
+            values = holder.get_array(f"index_{number}").flatten() * units[SCALES[variable]]
             if len(values) < 1 or np.any(np.diff(values) <= 0):
                 raise TimingError(f"{arc.name}: index_{number} of {kind} does not rise")
             axes.append((kind, variable, float(values[0]), float(values[-1])))
@@ -523,6 +522,9 @@ def outside(arcs, library):
     for arc in arcs:
         values = dict(arc.values)
         for table, variable, low, high in library.ranges(arc):
+            if variable not in values:
+                raise TimingError(f"{arc.name}: {table} is indexed by {variable}, which such an arc "
+                                  f"does not have")
             value = values[variable]
             if value is None:
                 raise TimingError(f"{arc.name}: the report gives no {variable}")
@@ -1013,8 +1015,9 @@ def sta_stages(path):
         if row.pin and row.cap is not None and row.cell == CARRY_CELL:
             stages.append({"pin": row.pin, "edge": row.edge, "delay": row.delay, "slew": row.slew,
                            "load": row.cap})
-    if len(stages) != 2:
-        raise TimingError(f"the chain path holds {len(stages)} group-carry outputs, expected 2")
+    pins = [stage["pin"] for stage in stages]
+    if pins != ["gcarry0/COUT_N", "gcarry1/COUT_N"]:
+        raise TimingError(f"the chain path passes {pins}, expected gcarry0/COUT_N and gcarry1/COUT_N")
     return stages
 
 
