@@ -834,7 +834,8 @@ def evaluate(log, library, name):
                           f"OpenSTA's worst slack {reported * 1e9:.6f} ns")
     if carry.clock not in clocks:
         raise TimingError(f"the carry path's clock {carry.clock} is not among {sorted(clocks)}")
-    arcs = [arc for path in carry_paths + worst_paths for arc in path_arcs(path, drives)]
+    # An arc that several paths share is checked once.
+    arcs = list(dict.fromkeys(arc for path in carry_paths + worst_paths for arc in path_arcs(path, drives)))
     found = outside(arcs, library)
     return BlockResult(name, carry, block_worst, clocks[carry.clock], cells, len(arcs), tuple(found))
 

@@ -62,7 +62,17 @@ def test_load_above_is_just_past_the_edge(library):
 def test_just_inside_every_table_passes(case, library):
     result = evaluate(case, library)
     assert result.outside == ()
-    assert result.arcs >= 15
+    assert result.arcs >= 9
+
+
+def test_an_arc_on_several_paths_is_checked_once(library):
+    log = read_log("inside")
+    paths = bt.parse_paths(section(log, "carry paths")) + bt.parse_paths(section(log, "worst paths"))
+    arcs = [arc for path in paths for arc in bt.path_arcs(path)]
+    clock = [arc for arc in arcs if arc.instance == "clock_buffer"]
+    assert len(clock) > 1 and len(set(clock)) == 1
+    # clock buffer, register clock to Q, word buffer, the two carry stages, two setup and two recovery checks
+    assert evaluate("inside", library).arcs == len(set(arcs)) == 9
 
 
 def test_inside_cases_sit_near_their_edges(library):
