@@ -38,7 +38,7 @@ The studies are rerun when their inputs change, and their notes are committed. T
     python3 -m lullcarry.registerfloor --table doc/register_floors.inc     # floors of the kit's dfrtp_1 at ss, sf and fs, and the supply's headroom (doc/supply.rst, about 50 s on 2 cores)
     python3 -m lullcarry.minvdd --table doc/minvdd.inc --jobs 4 CELL...   # minimum functional supply of each cell at ss, sf and fs, 0 and 85 C (doc/supply.rst, about 1 minute for four cells on 4 cores)
     python3 -m lullcarry.blocktiming --table doc/block_timing.inc         # OpenSTA on the three routed blocks at ss, every lookup inside its table (doc/block_timing.rst; make block-timing)
-    python3 -m lullcarry.blocktiming crosscheck --table doc/block_timing_chain.inc   # two group-carry stages in OpenSTA against ngspice on the extracted cells (about 30 s on 1 core; make check runs it)
+    python3 -m lullcarry.blocktiming crosscheck --table doc/block_timing_chain.inc   # two group-carry stages in OpenSTA against ngspice on the extracted cells (under 30 s on 1 core; make check runs it)
 
 The device study, the threshold bench and the register floor read the supply from the locked limits file signoff/lull_sc.limits.toml, and the device study also reads the signed-off corners there. Each takes another file with `--limits`.
 
@@ -90,4 +90,4 @@ Step times of `.ci/run` on clean clones with an empty HOME at commit 6d16552, wi
 | signoff run kit_hd | 54 s | 55 s |
 | whole run | 866 s | 1358 s |
 
-Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log), and the sign-off's fault no_hvtp_band runs the check once more. The fault swapped_edge_energy characterises lull_sc__majinv_1 again in its copy. CI must finish within 60 minutes of wall time on either machine. The step "carry chain against ngspice" was added after that run. Its command took 27 s of wall time on one core when run alone at commit 9bd4dd7. The routed blocks are not in CI yet.
+Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log), and the sign-off's fault no_hvtp_band runs the check once more. The fault swapped_edge_energy characterises lull_sc__majinv_1 again in its copy. CI must finish within 60 minutes of wall time on either machine. The step "carry chain against ngspice" was added after that run. Its command took between 19 and 27 s of wall time on one core in runs alone at commits 9bd4dd7 and 6c5c17b. The routed blocks are not in CI yet.
