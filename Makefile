@@ -38,7 +38,8 @@ ifeq ($(KIT_CELLS),)
 $(error no kit cells read from block/kit_cells.txt)
 endif
 
-.PHONY: all library models views kit-lib blocks block-function template check test implants signoff pending clean
+.PHONY: all library models views kit-lib blocks block-function block-timing block-timing-check chain-timing template check test \
+	implants signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -172,6 +173,21 @@ $(FEOL_DECK): $(KIT_DECK)
 	test "$$(diff $< $@.new | grep -c '^>')" = 4
 	mv $@.new $@
 
+# BLOCK TIMING
+# OpenSTA on the routed blocks at the slow corner, from the flow's results
+# folder, and the group-carry chain against ngspice on the extracted cells.
+# CI writes the table into build/ and the note's table is remade by hand.
+block-timing: $(BUILT_BLOCKS)
+	$(PYTHON) -m lullcarry.blocktiming report --corner $(SLOW) --results $(FLOW_RESULTS) \
+		--table doc/block_timing.inc
+
+block-timing-check: $(BUILT_BLOCKS)
+	$(PYTHON) -m lullcarry.blocktiming report --corner $(SLOW) --results $(FLOW_RESULTS) \
+		--table build/block_timing.inc
+
+chain-timing: $(BUILT_SPICE)
+	$(PYTHON) -m lullcarry.blocktiming crosscheck --corner $(SLOW) --netlists build/extracted
+
 signoff: library models
 	signoff run signoff/lull_sc.toml
 	signoff run signoff/kit_hd.toml
@@ -182,8 +198,10 @@ check:
 	@$(call timed,schematics and layouts,$(MAKE) --no-print-directory -j$(JOBS) library)
 	@$(call timed,implant placement check,$(MAKE) --no-print-directory implants)
 	@$(call timed,extraction and characterisation,$(MAKE) --no-print-directory models)
+	@$(call timed,carry chain against ngspice,$(MAKE) --no-print-directory chain-timing)
 	@$(call timed,three blocks through the flow,$(MAKE) --no-print-directory -j3 blocks)
 	@$(call timed,block function,$(MAKE) --no-print-directory block-function)
+	@$(call timed,block timing,$(MAKE) --no-print-directory block-timing-check)
 	@$(call timed,signoff run lull_sc,signoff run signoff/lull_sc.toml)
 	@$(call timed,signoff run kit_hd,signoff run signoff/kit_hd.toml)
 
