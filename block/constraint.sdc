@@ -18,5 +18,11 @@ set synchronous [get_ports {word[*] rst_n}]
 set_input_delay [expr {$period * $io_fraction}] -clock clk -reference_pin $reference $synchronous
 set_output_delay [expr {$period * $io_fraction}] -clock clk -reference_pin $reference [all_outputs]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [delete_from_list [all_inputs] [get_ports clk]]
+# DRIVERS AND LOADS
+# The drivers' own input edges and the clock's edge at the port are 10 us,
+# inside the kit's tables at this corner.
+set edge 10000
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X -input_transition_rise $edge \
+    -input_transition_fall $edge [delete_from_list [all_inputs] [get_ports clk]]
+set_input_transition $edge [get_ports clk]
 set_load 0.005 [all_outputs]

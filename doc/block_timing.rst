@@ -10,7 +10,7 @@ The accumulator is timed at the slow corner, ss_000C_0v55 (ss models, 0 C, VPWR 
 Clock period
 ------------
 
-The clock period is 200 us at the slow corner, and block/constraint.sdc gives it in ns. Inputs other than the clock arrive 20 % of the period after the clock edge, are driven by sky130_fd_sc_hd__buf_1, and the outputs are due 20 % of the period before the next edge with 5 fF of load.
+The clock period is 200 us at the slow corner, and block/constraint.sdc gives it in ns. The word and the reset arrive 20 % of the period after the clock edge at one of the block's registers, and the total is due 20 % of the period before the next edge there, with 5 fF of load (doc/accumulator.rst gives the reason). The event and its enable are false paths into the synchroniser. Inputs are driven by sky130_fd_sc_hd__buf_1, whose own input edges, like the clock's edge at its port, take 10 us.
 
 The period was fixed before any of the blocks was placed, from a synthesis of ``accumulator`` with the adder map, timed by OpenSTA with the committed ss Liberty and no wires:
 
