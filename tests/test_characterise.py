@@ -643,8 +643,7 @@ def _transition_range(path, index=None):
                         if index is None and kind.endswith("transition"):
                             values += [v for row in table.get_array("values") for v in row]
                         elif index is not None:
-                            values += [float(v) for v in
-                                       str(table[index]).strip('"').replace('"', "").split(",")]
+                            values += table.get_array(index).flatten().tolist()
     assert values, f"no tables read from {path}"
     return min(values), max(values)
 
