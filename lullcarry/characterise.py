@@ -53,6 +53,7 @@ KIT_SLEW_TOP_FO4 = 30  # longest input slew, in fanout-4 delays of the kit inver
 # such an edge below the axis without a warning. The input-slew axis therefore
 # starts with one more point, at KIT_SLEW_FLOOR_FO4.
 KIT_SLEW_FLOOR_FO4 = 0.002
+KIT_REGISTER_FLOOR_FO4 = 0.05  # the register's first slew (register_grid)
 
 # The kit's default gmin of 1e-12 S carries more current than the cells leak
 # at this supply, so it is lowered here and in signoff's [spice] options.
@@ -727,22 +728,25 @@ def registers(names, corners, libraries, work, jobs):
 
 
 def register_grid(grid, register_slew):
-    """The kit grid without its floor point, for the register.
+    """The kit grid for the register, with its own floor point.
 
     Only kit cells drive the register (the clock tree, the reset's buffer and
-    the gates at D), and its runs take the first slew as their sharp edge. At
-    the floor point, 24 ns at ss, Q was left uncaptured in the leakage run.
+    the gates at D), whose fastest edges at D were 0.1 fanout-4 delays in the
+    accumulator. The register's runs also take the first slew as their sharp
+    edge, and with the kit grid's floor, 24 ns at ss, one leakage run left Q
+    uncaptured.
     """
     if grid.slews[0] != significant(KIT_SLEW_FLOOR_FO4 * grid.fo4):
         raise CharacteriseError(f"kit grid starts at {grid.slews[0]:.4g} s, not at its floor point")
-    return dataclasses.replace(grid, slews=grid.slews[1:], register_slew=register_slew)
+    slews = (significant(KIT_REGISTER_FLOOR_FO4 * grid.fo4),) + grid.slews[1:]
+    return dataclasses.replace(grid, slews=slews, register_slew=register_slew)
 
 
 def kit_register_notes(grid):
     from lullcarry import sequential
     return (*kit_grid_notes(grid),
-            f"{sequential.CELL} is characterised by lullcarry.sequential on the same grid without its first "
-            f"slew, because only kit cells drive it. Its constraints "
+            f"{sequential.CELL} is characterised by lullcarry.sequential on the same grid, but with its first "
+            f"slew at {KIT_REGISTER_FLOOR_FO4:g} fanout-4 delays, because only kit cells drive it. Its constraints "
             f"are bisected in {sequential.BISECTION_STEPS} steps, and a constraint holds where Q reaches "
             f"its new level at most {sequential.DEGRADE:.0%} later than with the constrained edge far away.")
 

@@ -658,11 +658,11 @@ def test_kit_slew_axis_reaches_our_fastest_output(corner):
     assert kit_low <= fastest
 
 
-def test_register_grid_drops_the_floor_point():
+def test_register_grid_takes_its_own_floor_point():
     grid = characterise.make_kit_grid(1e-6, 2e-15)
     register = characterise.register_grid(grid, 5e-6)
-    assert register.slews == grid.slews[1:]
-    assert register.slews[0] == pytest.approx(0.25e-6)
+    assert register.slews[1:] == grid.slews[1:]
+    assert register.slews[0] == pytest.approx(50e-9)
     assert register.register_slew == 5e-6
     with pytest.raises(CharacteriseError, match="floor"):
         characterise.register_grid(register, 5e-6)
