@@ -109,6 +109,14 @@ class TimingPath:
         """Data arrival at the end pin, from the launching clock edge."""
         return self.arrival - self.launch_edge
 
+    @property
+    def data_delay(self):
+        """Data arrival at the end pin, from the clock's arrival at the launching pin."""
+        pins = [row for row in self.launch if row.pin]
+        if len(pins) < 2:
+            raise TimingError(f"path to {self.endpoint} has no launching pin")
+        return self.arrival - pins[0].time
+
 
 NUMBER = r"-?\d+\.\d+"
 LEADING = re.compile(rf"^\s*((?:{NUMBER}\s+)*)(\S.*?)\s*$")
@@ -898,6 +906,7 @@ def table(results, corner, command, commit):
         ("carry path from", [result.carry.startpoint for result in results]),
         ("carry path to", [result.carry.end_pin.pin for result in results]),
         ("carry-path arrival (us)", [_us(result.carry.delay) for result in results]),
+        ("carry-path delay from the clock pin (us)", [_us(result.carry.data_delay) for result in results]),
         ("carry-path slack (us)", [_us(result.carry.slack) for result in results]),
         ("worst setup slack (us)", [_us(result.worst.slack) for result in results]),
         ("worst path to", [result.worst.end_pin.pin for result in results]),

@@ -532,3 +532,18 @@ def test_crosscheck_fails_without_extracted_netlists(tmp_path):
     corner = bt.operating.corner(bt.CORNER)
     with pytest.raises(TimingError, match="no extracted netlist"):
         bt.crosscheck(tmp_path, LIBERTY, corner, tmp_path / "work")
+
+
+def test_data_delay_starts_at_the_launching_clock_pin():
+    # clock edge at 0, 3 us of clock network to CLK, Q at 5 us, D at 9 us:
+    # 9 us from the edge and 6 us from the clock pin
+    rows = (bt.Row(0, "clock clk (rise edge)", None, None, None, None, None, 0.0, 0.0),
+            bt.Row(1, "clock network delay (propagated)", None, None, None, None, None, 3e-6, 3e-6),
+            bt.Row(2, "", "rise", "r0/CLK", "dfrtp", None, 1e-9, 0.0, 3e-6),
+            bt.Row(3, "", "rise", "r0/Q", "dfrtp", None, 1e-9, 2e-6, 5e-6),
+            bt.Row(4, "", "fall", "r1/D", "dfrtp", None, 1e-9, 4e-6, 9e-6))
+    path = bt.TimingPath("r0", "r1", "flip-flop", "clk", rows, (), 9e-6, 2e-4, 1e-6)
+    assert path.delay == pytest.approx(9e-6)
+    assert path.data_delay == pytest.approx(6e-6)
+    with pytest.raises(TimingError, match="launching pin"):
+        bt.TimingPath("r0", "r1", "flip-flop", "clk", rows[:2] + rows[4:], (), 9e-6, 2e-4, 1e-6).data_delay
