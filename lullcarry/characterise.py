@@ -723,8 +723,18 @@ def registers(names, corners, libraries, work, jobs):
              for corner in corners}
     results = sequential.characterise_register(corners, grids, work, jobs)
     area = sequential.kit_area()
-    return {corner.name: [*liberty.templates(grids[corner.name]), *sequential.templates(grids[corner.name]),
+    return {corner.name: [*register_templates(libraries[corner.name][0], grids[corner.name]),
+                          *sequential.templates(grids[corner.name]),
                           sequential.cell_group(results[corner.name], area)] for corner in corners}
+
+
+def register_templates(grid, register):
+    """Delay and energy templates of the register's grid that the library's grid does not define.
+
+    A table gives its own indices, so a template of the same size serves both.
+    """
+    defined = {tuple(group.args) for group in liberty.templates(grid)}
+    return [group for group in liberty.templates(register) if tuple(group.args) not in defined]
 
 
 def register_grid(grid, register_slew):

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 from pathlib import Path
@@ -666,3 +667,12 @@ def test_register_grid_takes_its_own_floor_point():
     assert register.register_slew == 5e-6
     with pytest.raises(CharacteriseError, match="floor"):
         characterise.register_grid(register, 5e-6)
+
+
+def test_register_templates_repeat_no_name_of_the_library():
+    grid = characterise.make_kit_grid(1e-6, 2e-15)
+    register = characterise.register_grid(grid, 5e-6)
+    assert characterise.register_templates(grid, register) == []
+    smaller = dataclasses.replace(register, slews=register.slews[:-1])
+    names = [group.args[0] for group in characterise.register_templates(grid, smaller)]
+    assert names == ["delay_template_9x9", "energy_template_9x9"]
