@@ -111,10 +111,11 @@ class TimingPath:
 
     @property
     def data_delay(self):
-        """Data arrival at the end pin, from the clock's arrival at the launching pin."""
-        pins = [row for row in self.launch if row.pin]
-        if len(pins) < 2:
-            raise TimingError(f"path to {self.endpoint} has no launching pin")
+        """Data arrival at the end pin, from the launching register's clock pin or the input port."""
+        pins = [row for row in self.launch
+                if row.pin and (row.pin == self.startpoint or row.pin.startswith(f"{self.startpoint}/"))]
+        if not pins:
+            raise TimingError(f"path to {self.endpoint} has no launching pin of {self.startpoint}")
         return self.arrival - pins[0].time
 
 
@@ -906,7 +907,7 @@ def table(results, corner, command, commit):
         ("carry path from", [result.carry.startpoint for result in results]),
         ("carry path to", [result.carry.end_pin.pin for result in results]),
         ("carry-path arrival (us)", [_us(result.carry.delay) for result in results]),
-        ("carry-path delay from the clock pin (us)", [_us(result.carry.data_delay) for result in results]),
+        ("carry-path delay from the launching pin (us)", [_us(result.carry.data_delay) for result in results]),
         ("carry-path slack (us)", [_us(result.carry.slack) for result in results]),
         ("worst setup slack (us)", [_us(result.worst.slack) for result in results]),
         ("worst path to", [result.worst.end_pin.pin for result in results]),

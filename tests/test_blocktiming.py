@@ -535,10 +535,10 @@ def test_crosscheck_fails_without_extracted_netlists(tmp_path):
 
 
 def test_data_delay_starts_at_the_launching_clock_pin():
-    # clock edge at 0, 3 us of clock network to CLK, Q at 5 us, D at 9 us:
+    # clock edge at 0, a buffer of 3 us to CLK, Q at 5 us, D at 9 us:
     # 9 us from the edge and 6 us from the clock pin
     rows = (bt.Row(0, "clock clk (rise edge)", None, None, None, None, None, 0.0, 0.0),
-            bt.Row(1, "clock network delay (propagated)", None, None, None, None, None, 3e-6, 3e-6),
+            bt.Row(1, "", "rise", "clkbuf/X", "clkbuf", None, 1e-9, 3e-6, 3e-6),
             bt.Row(2, "", "rise", "r0/CLK", "dfrtp", None, 1e-9, 0.0, 3e-6),
             bt.Row(3, "", "rise", "r0/Q", "dfrtp", None, 1e-9, 2e-6, 5e-6),
             bt.Row(4, "", "fall", "r1/D", "dfrtp", None, 1e-9, 4e-6, 9e-6))
@@ -547,3 +547,7 @@ def test_data_delay_starts_at_the_launching_clock_pin():
     assert path.data_delay == pytest.approx(6e-6)
     with pytest.raises(TimingError, match="launching pin"):
         bt.TimingPath("r0", "r1", "flip-flop", "clk", rows[:2] + rows[4:], (), 9e-6, 2e-4, 1e-6).data_delay
+    # a path from an input port starts at the port
+    port = rows[:1] + (bt.Row(1, "", "rise", "word", None, None, 1e-9, 4e-6, 4e-6),) + rows[4:]
+    assert bt.TimingPath("word", "r1", "input port", "clk", port, (), 9e-6, 2e-4,
+                         1e-6).data_delay == pytest.approx(5e-6)
