@@ -29,6 +29,13 @@ OpenSTA extrapolates a table without a warning, so the run fails when any lookup
 
 .. include:: block_timing.inc
 
+Results
+-------
+
+In the run of the table only ``accumulator`` meets the 200 us period. Its worst setup slack is at an output port, and its carry path ends at bit 9 with 11.6 us to spare. From the clock pin of the launching register the carry path takes 194 us, against 1,056 us for the ripple of full adders and 632 us for the flow's own adder in kit cells. The kit-only blocks miss the period by 846 us and 424 us.
+
+Our cells take a small part of that path. In the run of the table the group-carry cells of the first four groups (bits 0 to 7) took 16.1 us, the carry and sum stages of bits 8 and 9 9.4 us, and the kit's inverter between them 12.5 us. Clock to Q of the launching register took 103 us, because one sky130_fd_sc_hd__clkbuf_1 of the clock tree drives ten registers and gives them a 74 us clock edge. The kit's nand2 and inverter that form the first generate signal took 29 us, and the o21ai_1 that selects the new sum took 24 us.
+
 Second simulation
 -----------------
 
