@@ -120,14 +120,14 @@ def lowest_supply(floor, limit=HEADROOM, step=SUPPLY_STEP):
 
 # WAVEFORM JUDGE
 
-def read_waveform(path, step):
+def read_waveform(path, step, signals=SIGNALS):
     """Time and one column per signal from a wrdata file written with wr_singlescale and wr_vecnames.
 
     No interval of the time axis may be longer than the run's time step.
     """
     path = Path(path)
     try:
-        data = spice.read_table(path, SIGNALS, "time")
+        data = spice.read_table(path, signals, "time")
     except SpiceError as error:
         raise FloorError(f"waveform {error}") from None
     if len(data) < 2:
@@ -138,7 +138,7 @@ def read_waveform(path, step):
     if intervals.max() > step * 1.001:
         raise FloorError(f"waveform {path.name} has a time step of {intervals.max():.4g} s, "
                          f"longer than the limit {step:.4g} s")
-    return {name: data[:, index] for index, name in enumerate(["time", *SIGNALS])}
+    return {name: data[:, index] for index, name in enumerate(["time", *signals])}
 
 
 def stop_time(period):
@@ -158,7 +158,7 @@ def first_crossing(time_axis, wave, level, after, rising):
     return None
 
 
-def _outside_band(time_axis, wave, start, stop, expected, supply):
+def outside_band(time_axis, wave, start, stop, expected, supply):
     """First sample in [start, stop] more than RAIL_BAND of the supply from the expected rail."""
     inside = (time_axis >= start) & (time_axis <= stop)
     if not np.any(inside):
@@ -191,7 +191,7 @@ def judge(waveform, supply, period, ramp):
                          "(the supply was not set)")
     half = supply / 2
 
-    wrong = _outside_band(time_axis, output, 0.0, period, 0, supply)
+    wrong = outside_band(time_axis, output, 0.0, period, 0, supply)
     if wrong is not None:
         return Point(supply, False, f"Q {output[wrong]:.4f} V at {time_axis[wrong]:.4g} s, "
                                     "expected low from reset")
@@ -205,7 +205,7 @@ def judge(waveform, supply, period, ramp):
             raise FloorError(f"clock edge {edge} is not at {start + ramp / 2:.4g} s")
         hold_from = start + period / 2
         hold_to = min(start + period, stop)
-        wrong = _outside_band(time_axis, output, hold_from, hold_to, value, supply)
+        wrong = outside_band(time_axis, output, hold_from, hold_to, value, supply)
         if wrong is not None:
             level = "high" if value else "low"
             return Point(supply, False,
@@ -320,7 +320,7 @@ class Spice:
 
 # CORNER RUN
 
-def calibrate(evaluate, supply):
+def calibrate(evaluate, supply, what="the register"):
     """The first passing run at the locked supply, over growing periods."""
     period = CALIBRATION_START
     for _ in range(CALIBRATION_TRIES):
@@ -328,11 +328,11 @@ def calibrate(evaluate, supply):
         if point.passed:
             return point
         period *= CALIBRATION_GROWTH
-    raise FloorError(f"the register fails at the locked supply {supply:.4f} V with every "
+    raise FloorError(f"{what} fails at the locked supply {supply:.4f} V with every "
                      f"calibration period up to {period / CALIBRATION_GROWTH:.4g} s: {point.reason}")
 
 
-def search(evaluate, supply, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTOR):
+def search(evaluate, supply, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTOR, what="the register"):
     """Period, top point, bisection and coarse sweep of one corner.
 
     evaluate(supply, period, ramp) returns a Point. A supply already run at
@@ -341,7 +341,7 @@ def search(evaluate, supply, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTO
     if not 0 < 4 * ramp_factor < period_factor:
         raise FloorError(f"input edges of {ramp_factor:g} clock-to-Q do not fit a quarter of a "
                          f"period of {period_factor:g} clock-to-Q")
-    delay = calibrate(evaluate, supply).delay
+    delay = calibrate(evaluate, supply, what).delay
     period = period_factor * delay
     ramp = ramp_factor * delay
     found = floorsearch.search(lambda voltage: evaluate(voltage, period, ramp),

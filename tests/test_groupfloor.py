@@ -1,0 +1,486 @@
+import importlib.util
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.types import parse_boolean_function
+
+from lullcarry import cells, registerfloor, spice
+from lullcarry import groupfloor as gf
+from lullcarry.registerfloor import Corner, FloorError
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases" / "groupfloor"
+FAULT = Path(__file__).parent / "faults" / "group_no_inverter.patch"
+SCHEMATICS = [ROOT / "views" / "cdl" / f"{cell}.cdl" for cell in gf.OUR_CELLS]
+SUPPLY = 0.55
+PERIOD = 1e-3  # s
+RAMP = 1e-6  # s
+DELAY = 20e-6  # s, clock to Q
+PATH = 35e-6  # s, clock to D
+TRANSITION = 4e-6  # s, rail to rail
+
+
+# EXPECTED SEQUENCE
+
+def test_sequence_of_the_word_against_a_hand_table():
+    # 0 + 1 = 01, 10 with a carry out of bit 0, 11, 00 with a carry out of the group, 01.
+    assert gf.STATES == [(1, 0, 0), (0, 1, 0), (1, 1, 0), (0, 0, 1), (1, 0, 0)]
+    assert gf.sequence(3, 4) == [(1, 1, 0), (0, 1, 1), (1, 0, 1), (0, 0, 1)]
+
+
+def test_every_register_captures_a_one_and_then_a_zero():
+    for column in zip(*gf.STATES):
+        assert 0 in column[column.index(1):]
+
+
+def test_sequence_carries_out_of_bit_zero_and_of_the_group():
+    states = [(0, 0, 0), *gf.STATES]
+    carries = [before[0] + (gf.WORD & 1) > 1 for before in states[:-1]]
+    assert carries == [False, True, False, True, False]
+    assert [state[2] for state in gf.STATES] == [0, 0, 0, 1, 0]
+
+
+def test_operands_of_a_word_against_hand_values():
+    assert gf.operands(1) == {"b0": "vpwr", "g0": "q0", "p0": "vpwr", "b1": "0", "g1": "0", "p1": "q1"}
+    assert gf.operands(2) == {"b0": "0", "g0": "0", "p0": "q0", "b1": "vpwr", "g1": "q1", "p1": "vpwr"}
+
+
+# LOGIC OF THE WIRING
+# The instance table evaluated with the cells' own functions must give the
+# sum and carry of plain addition for every register state.
+
+INVERTER_FUNCTION = "!A"
+
+
+def next_state(table, state):
+    levels = {"0": 0, "vpwr": 1, "q0": state[0], "q1": state[1]}
+    gates = [entry for entry in table if entry[1] != gf.REGISTER]
+    for _ in range(len(gates)):
+        for _, cell, nets in gates:
+            inputs = {port: net for port, net in nets.items() if port not in ("Y", "COUT_N", "SUM_N")}
+            output = "Y" if cell == gf.INVERTER else "SUM_N" if cell == gf.SUM else "COUT_N"
+            if cell == gf.SUM:
+                inputs["COUT_N"] = nets["COUT_N"]
+            if all(net in levels for net in inputs.values()):
+                function = INVERTER_FUNCTION if cell == gf.INVERTER else cells.FUNCTIONS[cell][output]
+                value = parse_boolean_function(function).subs(
+                    {port: bool(levels[net]) for port, net in inputs.items()})
+                levels[nets[output]] = int(bool(value))
+    return tuple(levels[data] for _, data in gf.REGISTERS)
+
+
+@pytest.mark.parametrize("word", [1, 2, 3])
+def test_wiring_adds_the_word(word):
+    table = gf.instances(word)
+    for total in range(4):
+        state = (total & 1, total >> 1 & 1)
+        after = total + word
+        assert next_state(table, state) == (after & 1, after >> 1 & 1, after >> 2 & 1)
+
+
+def load_faulted(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "lullcarry", copy / "lullcarry")
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULT)], check=True, capture_output=True)
+    spec = importlib.util.spec_from_file_location("groupfloor_faulted", copy / "lullcarry" / "groupfloor.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_fault_patch_says_it_is_a_test_bug():
+    assert FAULT.read_text().startswith("Deliberate test bug:")
+
+
+def test_wiring_without_the_group_inverter_does_not_add(tmp_path):
+    faulted = load_faulted(tmp_path)
+    assert next_state(faulted.instances(1), (0, 0)) == (1, 1, 0)
+    assert next_state(faulted.instances(1), (1, 1)) == (0, 0, 1)
+
+
+# SYNTHETIC WAVEFORMS
+# An ideal accumulator on a 0.1 us grid: the bench's clock, each Q moving in a
+# straight line centred DELAY after the clock edge, and each D PATH after it.
+
+def ramps(time_axis, values, delay, start_value=0):
+    corners = [(0.0, start_value * SUPPLY)]
+    previous = start_value
+    for edge, value in enumerate(values, start=1):
+        centre = edge * PERIOD + RAMP / 2 + delay
+        if value != previous:
+            corners += [(centre - TRANSITION / 2, previous * SUPPLY), (centre + TRANSITION / 2, value * SUPPLY)]
+        previous = value
+    corners.append((gf.stop_time(PERIOD), previous * SUPPLY))
+    times, levels = zip(*corners)
+    return np.interp(time_axis, times, levels)
+
+
+def clock_wave(time_axis, supply=SUPPLY):
+    corners = [(0.0, 0.0)]
+    for edge in range(1, gf.EDGES + 1):
+        start = edge * PERIOD
+        corners += [(start, 0.0), (start + RAMP, supply),
+                    (start + PERIOD / 2, supply), (start + PERIOD / 2 + RAMP, 0.0)]
+    corners.append((gf.stop_time(PERIOD), 0.0))
+    times, levels = zip(*corners)
+    return np.interp(time_axis, times, levels)
+
+
+def waveform(states=None, supply=SUPPLY):
+    states = gf.STATES if states is None else states
+    time_axis = np.linspace(0.0, gf.stop_time(PERIOD), 60001)
+    wave = {"time": time_axis, "v(clk)": clock_wave(time_axis, supply)}
+    for index, (output, data) in enumerate(gf.REGISTERS):
+        column = [state[index] for state in states]
+        wave[f"v({output})"] = ramps(time_axis, column, DELAY)
+        # D holds the next state from reset on, and moves after each edge.
+        wave[f"v({data})"] = ramps(time_axis, column[1:] + column[-1:], PATH, column[0])
+    return wave
+
+
+def set_level(wave, signal, start, stop, level):
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    wave[signal][inside] = level
+
+
+def test_ideal_accumulator_passes_with_hand_delays():
+    point = gf.judge(waveform(), SUPPLY, PERIOD, RAMP)
+    assert point.passed, point.reason
+    # Q changes: q0 at every edge, q1 at 2 and 4, the carry at 4 and 5.
+    assert sorted(point.delays) == sorted([("q0", 1), ("q0", 2), ("q0", 3), ("q0", 4), ("q0", 5),
+                                           ("q1", 2), ("q1", 4), ("qcarry", 4), ("qcarry", 5)])
+    assert list(point.delays.values()) == pytest.approx([DELAY] * 9, abs=1e-9)
+    # D changes that a later edge captures: edges 1 to 4.
+    changes = [("d0", 1), ("d0", 2), ("d0", 3), ("d0", 4), ("d1", 1), ("d1", 3), ("dcarry", 3), ("dcarry", 4)]
+    assert sorted(point.paths) == sorted(point.races) == sorted(changes)
+    assert list(point.paths.values()) == pytest.approx([PATH] * 8, abs=1e-9)
+    assert point.delay == pytest.approx(DELAY, abs=1e-9)
+    assert point.path == pytest.approx(PATH, abs=1e-9)
+    assert point.race == pytest.approx(PATH, abs=1e-9)
+
+
+def test_slowest_register_and_path_set_the_figures():
+    wave = waveform()
+    late = (wave["time"] > 4 * PERIOD) & (wave["time"] < 4.5 * PERIOD)
+    shifted = np.interp(wave["time"] - 3 * DELAY, wave["time"], wave["v(qcarry)"])
+    wave["v(qcarry)"] = np.where(late, shifted, wave["v(qcarry)"])
+    slow_d = np.interp(wave["time"] - 2 * PATH, wave["time"], wave["v(d1)"])
+    window = (wave["time"] > 3 * PERIOD) & (wave["time"] < 3.5 * PERIOD)
+    wave["v(d1)"] = np.where(window, slow_d, wave["v(d1)"])
+    point = gf.judge(wave, SUPPLY, PERIOD, RAMP)
+    assert point.passed, point.reason
+    assert point.delays[("qcarry", 4)] == pytest.approx(4 * DELAY, abs=1e-9)
+    assert point.delay == pytest.approx(4 * DELAY, abs=1e-9)
+    assert point.paths[("d1", 3)] == pytest.approx(3 * PATH, abs=1e-9)
+    assert point.path == pytest.approx(3 * PATH, abs=1e-9)
+    assert point.race == pytest.approx(PATH, abs=1e-9)
+
+
+def test_bit_one_without_its_carry_fails():
+    # Bit 1 never takes the carry out of bit 0: 01, 00, 01, 00, 01.
+    wrong = [(1, 0, 0), (0, 0, 0), (1, 0, 0), (0, 0, 0), (1, 0, 0)]
+    point = gf.judge(waveform(wrong), SUPPLY, PERIOD, RAMP)
+    assert not point.passed
+    assert point.reason.startswith("q1 0.0000 V at ")
+    assert "expected high after edge 2 (sum 10, carry 0)" in point.reason
+
+
+def test_missing_group_carry_fails():
+    wrong = [(1, 0, 0), (0, 1, 0), (1, 1, 0), (0, 0, 0), (1, 0, 0)]
+    point = gf.judge(waveform(wrong), SUPPLY, PERIOD, RAMP)
+    assert not point.passed
+    assert "qcarry" in point.reason and "expected high after edge 4" in point.reason
+
+
+def test_sequence_without_the_group_inverter_fails():
+    # With bit 1 fed the complemented carry of bit 0 the accumulator steps 11, 00, 11, 00, 11.
+    wrong = [(1, 1, 0), (0, 0, 1), (1, 1, 0), (0, 0, 1), (1, 1, 0)]
+    point = gf.judge(waveform(wrong), SUPPLY, PERIOD, RAMP)
+    assert not point.passed
+    assert "expected low after edge 1" in point.reason
+
+
+@pytest.mark.parametrize("level, passes", [
+    ((1 - registerfloor.RAIL_BAND) * SUPPLY - 1e-4, False),
+    ((1 - registerfloor.RAIL_BAND) * SUPPLY + 1e-4, True),
+])
+def test_high_band_edge(level, passes):
+    # The carry is high from edge 4 to edge 5.
+    wave = waveform()
+    set_level(wave, "v(qcarry)", 4.8 * PERIOD, 4.81 * PERIOD, level)
+    assert gf.judge(wave, SUPPLY, PERIOD, RAMP).passed is passes
+
+
+@pytest.mark.parametrize("level, passes", [
+    (registerfloor.RAIL_BAND * SUPPLY + 1e-4, False),
+    (registerfloor.RAIL_BAND * SUPPLY - 1e-4, True),
+])
+def test_low_band_edge(level, passes):
+    # Bit 1 is low after edge 5, up to the end of the run.
+    wave = waveform()
+    set_level(wave, "v(q1)", 5.99 * PERIOD, 6 * PERIOD, level)
+    assert gf.judge(wave, SUPPLY, PERIOD, RAMP).passed is passes
+
+
+def test_register_out_of_reset_fails():
+    wave = waveform()
+    set_level(wave, "v(q1)", 0.5 * PERIOD, 0.6 * PERIOD, SUPPLY)
+    point = gf.judge(wave, SUPPLY, PERIOD, RAMP)
+    assert not point.passed
+    assert point.reason.startswith("q1 ") and "from reset" in point.reason
+
+
+def test_output_that_settles_after_the_falling_edge_fails():
+    wave = waveform()
+    set_level(wave, "v(q0)", 3 * PERIOD, 3.52 * PERIOD, 0.0)
+    point = gf.judge(wave, SUPPLY, PERIOD, RAMP)
+    assert not point.passed
+    assert "after edge 3" in point.reason
+
+
+def test_d_that_never_moves_fails():
+    wave = waveform()
+    set_level(wave, "v(d1)", PERIOD, 2 * PERIOD, 0.0)
+    point = gf.judge(wave, SUPPLY, PERIOD, RAMP)
+    assert not point.passed
+    assert point.reason == "d1 did not cross half the supply between edge 1 and edge 2"
+
+
+def test_clock_below_the_supply_fails():
+    with pytest.raises(FloorError, match="supply was not set"):
+        gf.judge(waveform(supply=0.5), SUPPLY, PERIOD, RAMP)
+
+
+def test_short_transient_fails():
+    wave = waveform()
+    short = wave["time"] <= 5.5 * PERIOD
+    with pytest.raises(FloorError, match="transient ends"):
+        gf.judge({name: values[short] for name, values in wave.items()}, SUPPLY, PERIOD, RAMP)
+
+
+def test_crossings_against_hand_values():
+    time_axis = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 1.0, 0.0, 0.0, 1.0])
+    assert gf.crossings(time_axis, wave, 0.25, 0.0, 4.0) == pytest.approx([0.25, 1.75, 3.25])
+    assert gf.crossings(time_axis, wave, 0.25, 0.0, 2.0) == pytest.approx([0.25, 1.75])
+    assert gf.crossings(time_axis, wave, 0.25, 2.0, 3.0) == []
+
+
+def test_glitch_on_a_steady_d_is_its_race():
+    # D1 holds 1 across edge 2 and dips low from 10 us to 30 us after the clock.
+    wave = waveform()
+    start = 2 * PERIOD + RAMP / 2
+    set_level(wave, "v(d1)", start + 10e-6, start + 30e-6, 0.0)
+    point = gf.judge(wave, SUPPLY, PERIOD, RAMP)
+    assert point.passed, point.reason
+    assert point.races[("d1", 2)] == pytest.approx(10e-6, abs=0.2e-6)
+    assert point.paths[("d1", 2)] == pytest.approx(30e-6, abs=0.2e-6)
+    assert point.race == pytest.approx(10e-6, abs=0.2e-6)
+    assert point.path == pytest.approx(PATH, abs=1e-9)
+
+
+def test_fine_points_follow_each_active_edge():
+    points = gf.fine_points(4).split()
+    assert points[:4] == ["0", "0", "{period*1}", "1m"]
+    times = points[2::2]
+    assert len(times) == gf.EDGES * 5
+    assert times[:5] == ["{period*1}", "{period*1.0025}", "{period*1.005}", "{period*1.0075}", "{period*1.01}"]
+    assert times[-1] == f"{{period*{gf.EDGES + gf.FINE_WINDOW:g}}}"
+
+
+# NETLISTS
+
+def test_extracted_and_schematic_netlists_are_read():
+    ports = gf.definitions([CASES / "cells.spice"], gf.OUR_CELLS, check=True)
+    assert ports[gf.CARRY] == ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT_N"]
+    ports = gf.definitions(SCHEMATICS, gf.OUR_CELLS, check=True)
+    assert ports[gf.SUM] == ["A", "B", "CIN", "COUT_N", "VGND", "VNB", "VPB", "VPWR", "SUM_N"]
+
+
+@pytest.mark.parametrize("files, message", [
+    (["absent.spice"], "cannot read the netlist"),
+    (["garbled.spice"], "lull_sc__majinv_1 has an unreadable line: X1 COUT_N A VPWR"),
+    (["garbled_value.spice"], "unreadable line: Cw0 A B 5.1e-17x!"),
+    (["no_ends.spice"], ".subckt lull_sc__majinv_1 has no .ends before .subckt lull_sc__suminv_1"),
+    (["no_suminv.spice"], "0 definitions of lull_sc__suminv_1"),
+    (["cells.spice", "cells.spice"], "2 definitions of lull_sc__gcarry2inv_1"),
+])
+def test_bad_netlist_fails(files, message):
+    with pytest.raises(FloorError, match=re.escape(message)):
+        gf.definitions([CASES / name for name in files], gf.OUR_CELLS, check=True)
+
+
+def test_wrong_ports_fail_when_the_deck_is_written(tmp_path):
+    ports = gf.definitions([CASES / "wrong_ports.spice"], gf.OUR_CELLS, check=True)
+    library = Path(registerfloor.kit.model_root(FloorError)) / registerfloor.CELL_LIBRARY
+    ports |= gf.definitions([library], gf.KIT_CELLS)
+    with pytest.raises(FloorError, match="lull_sc__suminv_1 has ports A B C COUT_N"):
+        gf.instance_lines(ports)
+    with pytest.raises(FloorError, match="has ports"):
+        gf.write_deck(tmp_path / "group.spice", "ss", 0, SUPPLY, [CASES / "wrong_ports.spice"])
+
+
+@pytest.mark.parametrize("case", ["garbled.spice", "absent.spice"])
+def test_command_fails_on_a_bad_netlist_before_any_run(tmp_path, capsys, monkeypatch, case):
+    def no_run(*arguments):
+        raise AssertionError("a corner ran")
+
+    monkeypatch.setattr(gf, "run_corners", no_run)
+    assert gf.main(["--netlist", str(CASES / case), "--workdir", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.startswith("register floor with carry group: FAIL: ")
+
+
+def test_deck_wires_the_group_for_the_word(tmp_path):
+    deck = tmp_path / "group.spice"
+    gf.write_deck(deck, "fs", 0, SUPPLY, SCHEMATICS)
+    text = deck.read_text()
+    assert "$" not in text
+    assert text.splitlines()[0] == "* python3 -m lullcarry.groupfloor: two-bit accumulator adding 01 at process fs and 0 C"
+    assert "sky130.lib.spice fs\n" in text
+    assert ".option gmin=1e-15\n" in text
+    assert f"vfine fine 0 pwl({gf.fine_points()})\n" in text
+    # G1 low, P1 = Q1, G0 = Q0, P0 high and CIN low, in the cell's port order.
+    assert "xgroup 0 q1 q0 vpwr 0 0 0 vpwr vpwr carry_n lull_sc__gcarry2inv_1\n" in text
+    assert "xsum1 q1 0 carry0 carry_n 0 0 vpwr vpwr sum1_n lull_sc__suminv_1\n" in text
+    assert "xcarry0_inv carry0_n 0 0 vpwr vpwr carry0 sky130_fd_sc_hd__inv_1\n" in text
+    assert "xreg_qcarry clk dcarry reset_b 0 0 vpwr vpwr qcarry sky130_fd_sc_hd__dfrtp_1\n" in text
+    for netlist in SCHEMATICS:
+        assert f".include {netlist.resolve()}\n" in text
+
+
+# ONE RUN IN NGSPICE
+# The schematic netlists stand in for the extracted ones, which are not built
+# when the tests run. The delays are measured again by ngspice's own measure
+# on the same run.
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("group")
+    faulted = load_faulted(folder)
+
+    def run(module, name):
+        run_dir = folder / name
+        run_dir.mkdir()
+        module.write_deck(run_dir / "group.spice", "ss", 0, SUPPLY, SCHEMATICS)
+        runner = module.Spice(run_dir / "group.spice", run_dir, 2400)
+        try:
+            point = runner.point(SUPPLY, 400e-6, 20e-6)
+            half = SUPPLY / 2
+            measured = spice.read_values(runner.send([
+                f"meas tran tcq_q0 trig v(clk) val={half} rise=1 targ v(q0) val={half} rise=1",
+                f"meas tran tcq_q1 trig v(clk) val={half} rise=2 targ v(q1) val={half} rise=1",
+                f"meas tran tcq_carry trig v(clk) val={half} rise=4 targ v(qcarry) val={half} rise=1",
+                f"meas tran path_d1 trig v(clk) val={half} rise=1 targ v(d1) val={half} rise=1",
+            ]), ["tcq_q0", "tcq_q1", "tcq_carry", "path_d1"])
+        finally:
+            runner.close()
+        return point, measured
+
+    tasks = {"good": (run, (gf, "good")), "faulted": (run, (faulted, "faulted"))}
+    results, failures = spice.run_tasks(tasks, 2, Exception)
+    assert not failures, failures
+    return results
+
+
+def test_accumulator_passes_at_the_supply_with_delays_as_measured(runs):
+    point, measured = runs["good"]
+    assert point.passed, point.reason
+    assert point.delays[("q0", 1)] == pytest.approx(measured["tcq_q0"], rel=1e-3)
+    assert point.delays[("q1", 2)] == pytest.approx(measured["tcq_q1"], rel=1e-3)
+    assert point.delays[("qcarry", 4)] == pytest.approx(measured["tcq_carry"], rel=1e-3)
+    assert point.paths[("d1", 1)] == pytest.approx(measured["path_d1"], rel=1e-3)
+    assert point.race <= point.path
+    # Bit 1's D waits for Q0 and the carry of bit 0, so it comes after Q0.
+    assert point.paths[("d1", 1)] > point.delays[("q0", 1)]
+
+
+def test_accumulator_without_the_group_inverter_fails(runs):
+    point, _ = runs["faulted"]
+    assert not point.passed
+    assert point.reason.startswith("q1 ")
+    assert "expected low after edge 1 (sum 01, carry 0)" in point.reason
+
+
+# WORST FLOOR AND HEADROOM
+
+def corner(process, floor, below=None):
+    top = gf.Point(SUPPLY, True, "", {("q0", 1): 45e-6}, {("d1", 1): 70e-6}, {("d1", 1): 50e-6})
+    bottom = gf.Point(floor, True, "", {("q0", 1): 400e-6}, {("d1", 1): 600e-6}, {("d1", 1): 500e-6})
+    return Corner(process, 0.0, 18e-3, top, bottom, floor - 0.002 if below is None else below,
+                  {}, 0.45, 0.50, 1.0)
+
+
+@pytest.mark.parametrize("floors, worst", [
+    ({"ss": 0.4700, "sf": 0.4650, "fs": 0.4400}, "ss"),
+    ({"ss": 0.4650, "sf": 0.4700, "fs": 0.4400}, "sf"),
+    ({"ss": 0.4400, "sf": 0.4650, "fs": 0.4700}, "fs"),
+    ({"ss": 0.4700, "sf": 0.4400, "fs": 0.4650}, "ss"),
+])
+def test_highest_floor_sets_the_headroom(floors, worst):
+    corners = [corner(process, floor) for process, floor in floors.items()]
+    lines, found = gf.figures(corners, SUPPLY)
+    values = {name: value for name, value, _ in lines}
+    assert found == worst
+    assert values["floor_worst"] == 0.4700
+    # 0.55 / 0.47 = 1.170213, so 17.02 % above the floor.
+    assert values["headroom_pct"] == pytest.approx(17.0213, abs=1e-4)
+    assert values["tcq_floor_ss_us"] == pytest.approx(400)
+    assert values["path_supply_fs_us"] == pytest.approx(70)
+    assert values["race_supply_sf_us"] == pytest.approx(50)
+
+
+@pytest.mark.parametrize("ratio, headroom, bound", [(1.1499, 14.99, 0.60), (1.1501, 15.01, 0.55)])
+def test_headroom_just_past_the_limit(ratio, headroom, bound):
+    corners = [corner("ss", SUPPLY / ratio), corner("sf", 0.40), corner("fs", 0.41)]
+    values = {name: value for name, value, _ in gf.figures(corners, SUPPLY)[0]}
+    assert values["headroom_pct"] == pytest.approx(headroom, abs=1e-9)
+    assert values["supply_group_bound"] == pytest.approx(bound)
+
+
+def test_table_names_its_command():
+    corners = [corner("ss", 0.47), corner("sf", 0.46), corner("fs", 0.44)]
+    text = gf.table(corners, SUPPLY, "python3 -m lullcarry.groupfloor --table x.inc")
+    assert text.splitlines()[0] == ".. generated by python3 -m lullcarry.groupfloor --table x.inc"
+    assert "fails 0.45, passes 0.50" in text
+
+
+# COMMAND
+
+def test_command_prints_the_figures(tmp_path, capsys, monkeypatch):
+    floors = {"ss": 0.4680, "sf": 0.4720, "fs": 0.4400}
+
+    def corners(supply, temp, workdir, netlists, *rest):
+        assert [Path(netlist) for netlist in netlists] == SCHEMATICS
+        return [corner(process, floor) for process, floor in floors.items()]
+
+    monkeypatch.setattr(gf, "run_corners", corners)
+    table = tmp_path / "floors.inc"
+    arguments = [argument for netlist in SCHEMATICS for argument in ("--netlist", str(netlist))]
+    assert gf.main([*arguments, "--workdir", str(tmp_path), "--table", str(table)]) == 0
+    out = capsys.readouterr().out
+    assert "worst floor at sf\n" in out
+    assert "floor_worst = 0.4720\n" in out
+    assert "headroom_pct = 16.53\n" in out
+    assert table.read_text().startswith(".. generated by python3 -m lullcarry.groupfloor --netlist")
+
+
+def test_corner_failure_fails_the_command(tmp_path, capsys, monkeypatch):
+    def corner_run(process, *rest):
+        if process == "sf":
+            raise FloorError("the accumulator fails at the locked supply 0.5500 V")
+        return corner(process, 0.46)
+
+    monkeypatch.setattr(gf, "run_corner", corner_run)
+    arguments = [argument for netlist in SCHEMATICS for argument in ("--netlist", str(netlist))]
+    assert gf.main([*arguments, "--workdir", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "sf: the accumulator fails at the locked supply 0.5500 V" in error
+
+
+def test_no_jobs_fails(tmp_path):
+    with pytest.raises(FloorError, match="at least 1"):
+        gf.run_corners(SUPPLY, 0, tmp_path, SCHEMATICS, jobs=0)
