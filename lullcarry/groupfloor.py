@@ -40,11 +40,12 @@ SIGNALS = ("v(clk)", *(f"v({output})" for output, _ in REGISTERS), *(f"v({data})
 # on the same time scale and the sum logic has hundreds of delays to settle.
 # That step is longer than a gate of the group at fs, and a glitch on D just
 # after the clock edge then flips a register that holds in a finer run, so the
-# deck adds time points in a short window after each active edge.
+# deck adds time points on each active edge and in a short window after it.
 STEPS_PER_PERIOD = 1000
 TRANSIENT_STEPS = STEPS_PER_PERIOD * (EDGES + 1)
 FINE_WINDOW = 0.01  # of the period, after each active edge
 FINE_STEPS = 100  # time points in that window
+RAMP_SPLIT = 10  # parts of each active edge
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*")
 
@@ -193,13 +194,22 @@ def default_netlists():
 
 
 def fine_points(steps=FINE_STEPS, window=FINE_WINDOW):
-    """PWL corners of the breakpoint source, in deck expressions of the period."""
+    """PWL corners of the breakpoint source, in deck expressions of the period and the edge.
+
+    ngspice crawls between two breakpoints that nearly meet, and prints their
+    time points with the same time. No corner therefore lies on a corner of
+    the clock: the edge is split into RAMP_SPLIT parts, and the window starts
+    one step after the edge's end.
+    """
     points = ["0 0"]
     level = 0
     for edge in range(1, EDGES + 1):
-        for index in range(steps + 1):
+        moments = [f"{{period*{edge}+ramp*{index / RAMP_SPLIT:g}}}" for index in range(1, RAMP_SPLIT)]
+        moments += [f"{{period*{edge}+ramp+period*{index * window / steps:.8g}}}"
+                    for index in range(1, steps + 1)]
+        for moment in moments:
             level = 1 - level
-            points.append(f"{{period*{edge + index * window / steps:.8g}}} {level}m")
+            points.append(f"{moment} {level}m")
     return " ".join(points)
 
 
@@ -464,7 +474,7 @@ def main(argv=None):
                         help="uniform time steps of every transient run")
     parser.add_argument("--fine-steps", type=int, default=FINE_STEPS,
                         help=f"added time points after each active edge, over {FINE_WINDOW:g} of the period "
-                             "(0 for none)")
+                             f"(0 for none; each edge is also split in {RAMP_SPLIT})")
     parser.add_argument("--table", help="write the floor table for the supply note to this file")
     arguments = parser.parse_args(argv)
     command = " ".join([COMMAND, *(sys.argv[1:] if argv is None else argv)])

@@ -285,11 +285,25 @@ def test_glitch_on_a_steady_d_is_its_race():
 
 def test_fine_points_follow_each_active_edge():
     points = gf.fine_points(4).split()
-    assert points[:4] == ["0", "0", "{period*1}", "1m"]
+    assert points[:4] == ["0", "0", "{period*1+ramp*0.1}", "1m"]
     times = points[2::2]
-    assert len(times) == gf.EDGES * 5
-    assert times[:5] == ["{period*1}", "{period*1.0025}", "{period*1.005}", "{period*1.0075}", "{period*1.01}"]
-    assert times[-1] == f"{{period*{gf.EDGES + gf.FINE_WINDOW:g}}}"
+    assert len(times) == gf.EDGES * (gf.RAMP_SPLIT - 1 + 4)
+    assert times[8:13] == ["{period*1+ramp*0.9}", "{period*1+ramp+period*0.0025}", "{period*1+ramp+period*0.005}",
+                           "{period*1+ramp+period*0.0075}", "{period*1+ramp+period*0.01}"]
+    assert times[-1] == f"{{period*{gf.EDGES}+ramp+period*{gf.FINE_WINDOW:g}}}"
+
+
+def test_fine_points_miss_the_clock_corners():
+    # At a period of 1 and edges of 0.005 the old grid put a corner on the end of each edge.
+    for ramp in (0.00125, 0.005, 0.0025):
+        values = {"period": 1.0, "ramp": ramp}
+        moments = [sum(np.prod([float(values.get(factor, factor)) for factor in term.split("*")])
+                       for term in point.strip("{}").split("+"))
+                   for point in gf.fine_points(400).split()[2::2]]
+        assert moments == sorted(moments)
+        corners = [edge + offset for edge in range(1, gf.EDGES + 1) for offset in (0, ramp, 0.5, 0.5 + ramp)]
+        gap = min(abs(moment - corner) for moment in moments for corner in corners)
+        assert gap >= min(ramp / gf.RAMP_SPLIT, gf.FINE_WINDOW / 400) * 0.999
 
 
 # NETLISTS

@@ -19,7 +19,8 @@ vreset reset_b 0 pwl(0 0 {period/4} 0 {period/4+ramp} {supply})
 
 * FINE TIME POINTS
 * Nothing is connected to this source. ngspice takes a time point at each of
-* its corners, which lie close together just after each active clock edge.
+* its corners, which lie close together on and just after each active clock
+* edge.
 vfine fine 0 pwl(${FINE_POINTS})
 
 * ACCUMULATOR
