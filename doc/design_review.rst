@@ -26,7 +26,7 @@ Findings
      - In a true-polarity group the carry cell gives !C1, while the upper bit's sum stage needs C1 with !C2 or the complement of all four. With all inputs at 0 the bit-1 sum is 1, and 16 of the 32 vectors are wrong. DRC and LVS of the block would not see it.
      - high
      - One inverter per group on the carry inside the group, off the group-to-group path, and each bit's sum polarity stated.
-     - Not yet built (routed block issue): the routed netlist against the RTL in Icarus, and a Yosys proof of the mapped adder.
+     - In part by the register floor with one carry group (``python3 -m lullcarry.groupfloor``), which runs one true group with its inverter at transistor level, and whose test test_accumulator_without_the_group_inverter_fails plants the fault tests/faults/group_no_inverter.patch and sees the count go wrong at the first edge. Not yet built (routed block issue): the routed netlist against the RTL in Icarus, and a Yosys proof of the mapped adder.
    * - DR-3
      - The flow's synthesis script turns ``$alu`` into a Kogge-Stone ``$lcu`` and runs ABC before it applies ADDER_MAP_FILE, so an adder map there places no lull_sc carry cell.
      - high
@@ -41,7 +41,7 @@ Findings
      - At 0.50 V the kit's dfrtp_1 had 6 % to 8 % of supply headroom at ss and 0 C, and sf is its slowest corner.
      - high
      - Supply 0.55 V. The supply must also be 15 % above the register's floor at ss, sf and fs at 0 C.
-     - Spec row register_floor_headroom of signoff/kit_hd.toml on benches/register_floor (``python3 -m lullcarry.registerfloor``): floors of 0.4680, 0.4621 and 0.4328 V at ss, sf and fs, 0 C, cross-checked by a coarse sweep, and 17.5 % of headroom at 0.55 V against the 15 % required. doc/supply.rst derives the supply from both bounds.
+     - Spec row register_floor_headroom of signoff/kit_hd.toml on benches/register_floor (``python3 -m lullcarry.registerfloor``): floors of 0.4680, 0.4621 and 0.4328 V at ss, sf and fs, 0 C, cross-checked by a coarse sweep, and 17.5 % of headroom at 0.55 V against the 15 % required. Spec row register_floor_group_headroom of signoff/lull_sc.toml on the register with one carry group of our cells (``python3 -m lullcarry.groupfloor``): floors of 0.3859, 0.4250 and 0.3742 V, and 29.4 % of headroom. doc/supply.rst derives the supply from both bounds.
    * - DR-6
      - One ngspice process per point costs 4.5 to 7 s of model loading each, which puts characterisation far over the CI budget, most of all on 2 cores.
      - high

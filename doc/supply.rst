@@ -4,9 +4,9 @@ Supply
 lull_sc runs at VPWR = 0.55 V. The supply is the highest 50 mV step that meets two bounds (Architecture of the lull_sc library, Operating point):
 
 - it is at least 50 mV below the lowest threshold of the devices that our cells use, so that every device of our cells is in weak inversion at the typical corner;
-- it is at least 15 % above the lowest supply at which the kit's sky130_fd_sc_hd__dfrtp_1 still captures and holds data at ss, sf and fs at 0 C, because the block keeps the kit's registers.
+- it is at least 15 % above the lowest supply at which the kit's sky130_fd_sc_hd__dfrtp_1 still captures and holds data at ss, sf and fs at 0 C, alone and with one carry group of our cells between such registers, because the block keeps the kit's registers.
 
-Our benches, described below, put the first bound at 0.5613 V and the second at 0.5382 V. The only 50 mV step between them is 0.55 V, which is the supply in the locked limits file, so no limit needs to be revised.
+Our benches, described below, put the first bound at 0.5613 V and the second at 0.5382 V, which the register alone sets (with the carry group the bound is 0.4888 V). The only 50 mV step between them is 0.55 V, which is the supply in the locked limits file, so no limit needs to be revised.
 
 Threshold bound
 ---------------
@@ -73,7 +73,75 @@ The bench is the [[bench]] register_floor of signoff/kit_hd.toml, and the spec r
 
 The bench fails when ngspice reports an error or a warning other than the BSIM4 parameter check that the ss models print on loading (Eta0 negative), when a waveform is missing, garbled or coarser than its step limit, when the bracket or the coarse sweep does not hold, and when the register fails at the locked supply.
 
-The block-level row, which adds one carry group of our cells and the sum stages to the register, is not built yet and stands in signoff/pending.
+Register with one carry group
+-----------------------------
+
+In the block the kit's registers feed our cells and take their sums, so ``python3 -m lullcarry.groupfloor`` finds the floor of both together. It places one true group of the adder map (block/synth/adder_map.v) between three sky130_fd_sc_hd__dfrtp_1 and adds the fixed word 01 on every active clock edge. Two registers hold the sum, and the third takes the group's carry out through a kit inverter, as the map gives it for a true group. Our cells come from their extracted netlists (build/extracted, or the files given with ``--netlist``), and the registers and inverters from the kit's hd SPICE library.
+
+.. table:: The accumulator of the bench
+
+   ======================  ========================  ========================================================
+   instance                cell                      connections
+   ======================  ========================  ========================================================
+   xreg_q0, xreg_q1        sky130_fd_sc_hd__dfrtp_1  D from d0 and d1, Q to q0 and q1
+   xreg_qcarry             sky130_fd_sc_hd__dfrtp_1  D from dcarry, Q to qcarry
+   xgroup                  lull_sc__gcarry2inv_1     G1 low, P1 q1, G0 q0, P0 high, CIN low, COUT_N carry_n
+   xcarry0                 lull_sc__majinv_1         A q0, B high, CIN low, COUT_N carry0_n
+   xcarry0_inv             sky130_fd_sc_hd__inv_1    carry0_n to carry0 (the group inverter)
+   xsum0                   lull_sc__suminv_1         A q0, B high, CIN low, COUT_N carry0_n, SUM_N sum0_n
+   xsum1                   lull_sc__suminv_1         A q1, B low, CIN carry0, COUT_N carry_n, SUM_N sum1_n
+   xsum0_inv, xsum1_inv    sky130_fd_sc_hd__inv_1    sum0_n to d0, sum1_n to d1
+   xcarry_inv              sky130_fd_sc_hd__inv_1    carry_n to dcarry
+   ======================  ========================  ========================================================
+
+The word is tied to B, so the map's generate and propagate signals, G = A & B and P = A | B, reduce to a register output or a rail and need no gates. The carry into the group is low. CLK and RESET_B reach every register from ideal sources.
+
+The registers are reset low and released a quarter period in. After the five active edges they must hold 01, 10, 11, 00 and 01 (bit 1, bit 0), with the carry out high after the fourth edge only. Bit 0 carries out at the second and fourth edges and the group at the fourth, and each register captures a 1 and later a 0. The judge is that of the register bench: every Q lies within 10 % of the supply from VGND up to the first active edge, and after each active edge within 10 % of its expected rail from the falling clock edge up to the next active edge, or to the end of the run after the last. Clock-to-Q is that of the slowest register. Between an active edge and the next, the first time that any D crosses half the supply is reported as the first D change, which races the registers' hold, and the last time as the settled sum.
+
+The time scale is the register bench's. The period is 400 times, and the clock and reset edges half, the slowest clock-to-Q at the locked supply, found by the same growing calibration. Each run has 6000 uniform time steps, 1000 a period. That step is 0.4 clock-to-Q, which is longer than a gate of the group at fs, where the sum of bit 1 settles 2.9 us after the slowest Q at 0.55 V. The deck therefore holds a voltage source with nothing connected, and ngspice takes a time point at each of its corners. They split each active clock edge into ten parts and then follow it at 100 points over 1 % of the period. None lies on a corner of the clock, because ngspice crawls between two breakpoints that nearly meet and prints its time points there with equal times, which the waveform check rejects. The models are the kit's combined library with the process section, and gmin is 1e-15 S as in characterisation and in sign-off's own simulations. The search, the coarse sweep and their checks are those of the register bench.
+
+.. include:: register_floors_group.inc
+
+The worst floor is 0.4250 V, at sf. The row needs 1.15 x 0.4250 = 0.4888 V, and at 0.55 V the headroom is 0.55 / 0.4250 - 1 = 29.4 % (figure headroom_pct of the bench). The register alone still sets the bound, at 0.5382 V. The table was made at commit dc26211 and took 480 s on 2 cores, 749 s of ngspice in all.
+
+Each corner fails at its floor for a reason of its own, as the failing runs in the run folder show.
+
+- At ss the registers run out of time. At 0.3840 V q0 is still rising, at 0.3376 V, when the clock falls after the first edge. Clock-to-Q at the floor is 5.3 ms against a period of 14.5 ms, so this floor moves with the period.
+- At sf a register loses a held low after the clock falls, while its master takes the opposite value. At 0.4230 V q0 leaves the band 0.02 periods after the falling edge that follows the second active edge, and rises to the supply.
+- At fs lull_sc__majinv_1 can no longer pull COUT_N low with A and B high and CIN low. At 0.3723 V carry0_n sits at 0.1955 V through the period after the first edge, the group inverter brings carry0 only to 0.26 V by the second edge, d1 stays low, and bit 1 misses the carry out of bit 0. At the floor, 0.3742 V, carry0_n still sits at 0.1713 V, and d1 reaches the supply late in the period. These levels are from a run of the bench's deck at fs and the bench period, at commit dc26211, with the group's inner nets written out.
+
+These floors lie 37 to 82 mV below those of the register bench, and most of the difference is gmin. The register bench keeps the kit's default of 1e-12 S, while this bench uses 1e-15 S. With ``.option gmin=1e-15`` added to a copy of its deck, at commit 70e9eea, the register bench gave 0.3840, 0.4074 and 0.3625 V at ss, sf and fs, within 18 mV of the floors above. The signed-off row register_floor_headroom keeps the default, so its bound of 0.5382 V is the more cautious one.
+
+At fs and 0 C the DC floors of our cells, in the section below, are 0.3928 to 0.4177 V, above the group's floor there. That of lull_sc__majinv_1 is set by the vector that fails here, and the accumulator still counts below it because the kit inverter that follows turns a level of 46 % of the supply the right way. The word 01 with the carry in low applies only some of the other cells' vectors, and those of lull_sc__suminv_1 and lull_sc__gcarry2inv_1 are set by vectors that this bench never applies (A, B and CIN high with COUT_N low for the sum stage). An accumulator that adds other words can therefore fail at fs above 0.3742 V. At 0.4177 V the supply would still keep 31.7 % of headroom.
+
+Time scale of the carry group
+-----------------------------
+
+We ran the bench with other settings at commit dc26211 to check the time points.
+
+.. table:: Floors of the carry group with other time scales
+
+   =====================================================  ======  ======  ======
+   command                                                ss (V)  sf (V)  fs (V)
+   =====================================================  ======  ======  ======
+   ``python3 -m lullcarry.groupfloor``                    0.3859  0.4250  0.3742
+   ``python3 -m lullcarry.groupfloor --fine-steps 400``   0.3859  0.4250  0.3742
+   ``python3 -m lullcarry.groupfloor --steps 24000``      0.3859  0.4250  0.3742
+   ``python3 -m lullcarry.groupfloor --ramp-factor 2``    0.3859  0.4250  0.3742
+   =====================================================  ======  ======  ======
+
+Four times the fine points, four times the uniform steps and four times slower clock edges move no floor. The first two move the delays at the locked supply by at most 0.5 us, while the slower edges lengthen clock-to-Q, and with it the period, by about half at ss and fs (26.3 against 17.0 us at fs). ``python3 -m lullcarry.groupfloor --fine-steps 0`` fails, because at fs bit 1 does not take its carry at the second edge at 0.55 V with the bench period. At that edge q0 falls before q1 rises, so d1 dips low from 12.1 us after the clock's 50 % point (the first D change in the table), 4.9 us before the slowest Q crosses half the supply. The uniform step there is 5.6 us, and in that run q1 never rises after the second edge. The fine points after each edge are there for this race.
+
+The race is also the block's hold margin at fs. Its first D change comes 12.1 us after the clock, and the registers must not take it. The kit's Liberty at our supply covers tt and ss only, so the register's hold time at fs is not known, and this bench shows only that the registers hold at fs in this circuit.
+
+The run times were 480 s on 2 cores for the bench as it stands, 868 s with four times the fine points and 1507 s with four times the uniform steps.
+
+Sign-off of the carry group
+---------------------------
+
+The bench is the [[bench]] register_floor_group of signoff/lull_sc.toml, bound to the three cells, so that sign-off passes their extracted netlists to it in one file. The spec row register_floor_group_headroom requires a headroom of at least 15 %. Like the register bench, it runs once, under the slow corner, and sets ss, sf and fs itself. ``signoff sim signoff/lull_sc.toml register_floor_group`` at commit dc26211 gave the same floors on sign-off's own extraction and met the row with 29.41 %. It took 464 s on 2 cores with 705 s of ngspice, so the bench adds about 12 core-minutes to ``signoff run``.
+
+The bench fails on the same conditions as the register bench. It also fails when a netlist is missing or unreadable, when it defines one of the three cells other than exactly once, with other ports, or with a line that is not a four-terminal device, a resistor or a capacitor, and when a D that must change does not cross half the supply before the next active edge. Its tests plant the fault tests/faults/group_no_inverter.patch, which leaves out the group inverter, and one run at 0.55 V at ss on the schematic netlists must then fail at the first edge.
 
 Minimum supply of the cells
 ---------------------------

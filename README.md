@@ -30,15 +30,16 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the k
 
 The Liberty files are views/lib/lull_sc__CORNER.lib, one for each corner of signoff/lull_sc.limits.toml, in ns, pF, pJ and nW. The kit cells that the blocks contain, listed in block/kit_cells.txt, have their own Liberty at the same corners in views/lib/kit/sky130_fd_sc_hd__CORNER.lib, characterised from the kit's SPICE netlists under their kit names. `make kit-lib` remakes them (about 80 core-minutes, so not in CI), and signoff/kit_hd.toml simulates the committed files again on every landing. The Verilog models in views/verilog take their specify delays from the typical corner's Liberty. doc/characterisation.rst describes the conditions, grids and definitions, and the second simulation that checks them.
 
-The studies are rerun when their inputs change, and their notes are committed. The threshold, hysteresis and minimum-supply benches and the register floor also run in sign-off on every landing, as the benches vth_CELL, hysteresis_schinv_1, minvdd_CELL and register_floor.
+The studies are rerun when their inputs change, and their notes are committed. The threshold, hysteresis and minimum-supply benches and the two register floors also run in sign-off on every landing, as the benches vth_CELL, hysteresis_schinv_1, minvdd_CELL, register_floor (signoff/kit_hd.toml) and register_floor_group.
 
     python3 -m lullcarry.template                                         # doc/template.rst and layout/template_numbers.tcl, from the kit's GDS (seconds)
     python3 -m lullcarry.devicestudy --doc doc/device_choice.rst --jobs 2   # doc/device_choice.rst (about 4 minutes on 2 cores)
     python3 -m lullcarry.vth                                              # thresholds of the reference devices and of every size in views/cdl (10 s)
     python3 -m lullcarry.registerfloor --table doc/register_floors.inc     # floors of the kit's dfrtp_1 at ss, sf and fs, and the supply's headroom (doc/supply.rst, about 50 s on 2 cores)
+    python3 -m lullcarry.groupfloor --table doc/register_floors_group.inc  # the same with one carry group of our cells between three dfrtp_1 (doc/supply.rst, about 8 minutes on 2 cores)
     python3 -m lullcarry.minvdd --table doc/minvdd.inc --jobs 4 CELL...   # minimum functional supply of each cell at ss, sf and fs, 0 and 85 C (doc/supply.rst, about 1 minute for four cells on 4 cores)
 
-The device study, the threshold bench and the register floor read the supply from the locked limits file signoff/lull_sc.limits.toml, and the device study also reads the signed-off corners there. Each takes another file with `--limits`.
+The device study, the threshold bench and the register floors read the supply from the locked limits file signoff/lull_sc.limits.toml, and the device study also reads the signed-off corners there. Each takes another file with `--limits`.
 
 ## Tools
 
@@ -65,7 +66,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 | cells/CELL/ | schematic, symbol and Magic layout script of one cell |
 | layout/ | the Magic template procedures, the numbers read from the kit, and the view writer |
 | views/ | committed views: cdl, mag, lef, lib and verilog |
-| lullcarry/ | Python: template reader, schematic netlister, threshold bench, register floor and minimum-supply benches with their shared floor search, hysteresis bench, device study, implant placement check, characteriser of our cells and the kit's, register characterisation, Liberty and Verilog writers, second simulation |
+| lullcarry/ | Python: template reader, schematic netlister, threshold bench, register floor benches (alone and with one carry group) and minimum-supply benches with their shared floor search, hysteresis bench, device study, implant placement check, characteriser of our cells and the kit's, register characterisation, Liberty and Verilog writers, second simulation |
 | benches/ | ngspice decks of the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | engineering notes |
@@ -88,4 +89,4 @@ Step times of `.ci/run` on clean clones with an empty HOME at commit 6d16552, wi
 | signoff run kit_hd | 54 s | 55 s |
 | whole run | 866 s | 1358 s |
 
-Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log), and the sign-off's fault no_hvtp_band runs the check once more. The fault swapped_edge_energy characterises lull_sc__majinv_1 again in its copy. CI must finish within 60 minutes of wall time on either machine. The routed blocks are not in CI yet.
+The table predates the bench register_floor_group, which took 464 s on 2 cores and 705 s of ngspice under `signoff sim` at commit dc26211 (doc/supply.rst). Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log), and the sign-off's fault no_hvtp_band runs the check once more. The fault swapped_edge_energy characterises lull_sc__majinv_1 again in its copy. CI must finish within 60 minutes of wall time on either machine. The routed blocks are not in CI yet.
