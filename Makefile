@@ -176,7 +176,7 @@ $(FEOL_DECK): $(KIT_DECK)
 # BLOCK TIMING
 # OpenSTA on the routed blocks at the slow corner, from the flow's results
 # folder, and the group-carry chain against ngspice on the extracted cells.
-# CI writes the table into build/ and the note's table is remade by hand.
+# CI writes the table into build/; make block-timing writes the note's table.
 block-timing: $(BUILT_BLOCKS)
 	$(PYTHON) -m lullcarry.blocktiming report --corner $(SLOW) --results $(FLOW_RESULTS) \
 		--table doc/block_timing.inc

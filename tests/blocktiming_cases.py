@@ -39,6 +39,11 @@ CASE_VALUES = {
 }
 
 
+def portable(log):
+    """The log with this checkout and the kit named as a reader would set them."""
+    return log.replace(str(ROOT), ".").replace(os.environ["PDK_ROOT"], "$PDK_ROOT")
+
+
 def sdc(values):
     """Constraints of the small block; times in ns and loads in pF, the Liberty's units."""
     values = INSIDE | values
@@ -81,9 +86,9 @@ def write_results(results, odb, case="inside", name="tiny"):
 
 def read_log(case):
     """A stored log without its generated-by line."""
-    lines = (CASES / f"{case}.log").read_text().splitlines(keepends=True)
+    lines = (CASES / f"{case}.rpt").read_text().splitlines(keepends=True)
     if not lines or not lines[0].startswith(HEADER):
-        raise ValueError(f"{case}.log does not start with {HEADER!r}")
+        raise ValueError(f"{case}.rpt does not start with {HEADER!r}")
     return "".join(lines[1:])
 
 
@@ -103,8 +108,8 @@ def regenerate():
         (chain / "chain.v").write_text(blocktiming.chain_verilog(blocktiming.chain_instances()))
         text = blocktiming.chain_script(LIBERTY, lefs(), chain / "chain.v", blocktiming.CHAIN_SLEW)
         log = blocktiming.run_openroad(text, chain, "chain")
-        (CASES / "chain.log").write_text(f"{HEADER}, case chain\n{log}")
-        print(f"wrote {CASES / 'chain.log'}")
+        (CASES / "chain.rpt").write_text(f"{HEADER}, case chain\n{portable(log)}")
+        print(f"wrote {CASES / 'chain.rpt'}")
 
         odb = build_odb(Path(work) / "odb")
         for case in CASE_VALUES:
@@ -112,8 +117,8 @@ def regenerate():
             text = blocktiming.script(LIBERTY, base / "6_final.odb", base / "6_final.sdc", base / "6_final.spef",
                                       blocktiming.SUM_PORT, command=f"{GENERATOR}: {case}")
             log = blocktiming.run_openroad(text, Path(work) / "runs" / case)
-            (CASES / f"{case}.log").write_text(f"{HEADER}, case {case}\n{log}")
-            print(f"wrote {CASES / case}.log")
+            (CASES / f"{case}.rpt").write_text(f"{HEADER}, case {case}\n{log}")
+            print(f"wrote {CASES / case}.rpt")
 
 
 if __name__ == "__main__":
