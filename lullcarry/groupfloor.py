@@ -501,16 +501,7 @@ def main(argv=None):
     print(f"accumulator adding {WORD:02b}: {', '.join(describe(state) for state in STATES)}, "
           f"{temp:g} C, bisection {registerfloor.BRACKET_LOW:g}..{supply:g} V in "
           f"{registerfloor.BISECTION_STEPS} steps, coarse sweep in {registerfloor.COARSE_STEP * 1000:g} mV steps")
-    for corner in corners:
-        sweep = ", ".join(f"{voltage:.2f} {'pass' if passed else 'fail'}"
-                          for voltage, passed in sorted(corner.coarse.items()))
-        print(f"{corner.process}: floor {corner.floor.supply:.4f} V, fails at {corner.below:.4f} V; "
-              f"coarse {sweep}; {corner.seconds:.1f} s")
-    print(f"worst floor at {worst}")
-    print(f"elapsed: {time.monotonic() - started:.1f} s, ngspice "
-          f"{sum(corner.seconds for corner in corners):.1f} s")
-    for name, value, form in lines:
-        print(f"{name} = {value:{form}}")
+    registerfloor.print_floors(corners, worst, lines, started)
 
     if arguments.table:
         Path(arguments.table).write_text(table(corners, supply, command))

@@ -481,6 +481,15 @@ def main(argv=None):
     print(f"{CELL}: captures {', '.join(str(value) for value in CAPTURED)} and holds each, "
           f"{temp:g} C, bisection {BRACKET_LOW:g}..{supply:g} V in {BISECTION_STEPS} steps, "
           f"coarse sweep in {COARSE_STEP * 1000:g} mV steps")
+    print_floors(corners, worst, lines, started)
+
+    if arguments.table:
+        Path(arguments.table).write_text(table(corners, supply, command))
+    return 0
+
+
+def print_floors(corners, worst, lines, started):
+    """Each corner's floor with its sweep, then the figures that signoff reads."""
     for corner in corners:
         sweep = ", ".join(f"{voltage:.2f} {'pass' if passed else 'fail'}"
                           for voltage, passed in sorted(corner.coarse.items()))
@@ -491,10 +500,6 @@ def main(argv=None):
           f"{sum(corner.seconds for corner in corners):.1f} s")
     for name, value, form in lines:
         print(f"{name} = {value:{form}}")
-
-    if arguments.table:
-        Path(arguments.table).write_text(table(corners, supply, command))
-    return 0
 
 
 if __name__ == "__main__":

@@ -31,6 +31,7 @@ TABLE_SIZE = 7
 # REGISTER_LOAD (the grid's register_slew), which tracks its clock-to-Q from
 # corner to corner.
 RESOLUTION = 200  # time steps over one estimated output edge
+OUTPUT_RESOLUTION = 50  # at least this many time steps over the output's own edge
 STEP_LIMIT = 20000  # of one transient
 SETTLE_UNITS = 4  # between a preparing edge and the next edge, in estimated edges
 CONSTRAINT_RESOLUTION = 100  # time steps over the unit plus the shortest ramp
@@ -424,13 +425,25 @@ EDGE_STATES = {
 }
 
 
+def edge_step(slew_ramp, output):
+    """Time step of an edge run, from the input ramp and the estimated output edge.
+
+    With a slow clock ramp the event is up to 100 output edges long, and a step
+    of 1/RESOLUTION of the event left Q's fall slew at tt 7 % to 22 % long
+    against signoff's own simulation. The step is therefore also held to
+    1/OUTPUT_RESOLUTION of the output edge.
+    """
+    return min((slew_ramp + output) / RESOLUTION, output / OUTPUT_RESOLUTION)
+
+
 def run_edge(pipe, arc, slew, load, grid, corner, leakage, what):
     """Delay, output slew and internal energy of one edge, and the charge into the driven pin."""
     vdd = corner.vdd
     slew_ramp, sharp = ramp(slew), ramp(grid.slews[0])
-    event = slew_ramp + grid.register_slew * (1 + load / REGISTER_LOAD)
+    output = grid.register_slew * (1 + load / REGISTER_LOAD)
+    event = slew_ramp + output
     scenario = edge_scenario(arc, slew_ramp, event, sharp)
-    step = event / RESOLUTION
+    step = edge_step(slew_ramp, output)
     start = scenario.reference - slew_ramp / 2
     source = "reset" if arc == "reset_fall" else "clk"
     node = "reset_b" if arc == "reset_fall" else "clk"

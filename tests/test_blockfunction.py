@@ -290,9 +290,10 @@ def test_first_mismatch_is_the_earliest_in_either_order():
 
 
 def test_clock_period_against_a_hand_calculation():
-    # nine of our cells at 218.5113 ns give 1966.6 ns, rounded up to a 2000 ns quarter
+    # nine of our cells at 218.3827 ns (G1 to COUT_N rise of the group carry in
+    # the committed models) give 1965.4 ns, rounded up to a 2000 ns quarter
     cells = Counter({bf.GROUP_CARRY: 2, bf.CARRY: 2, bf.SUM: 4, "lull_sc__schinv_1": 1, "sky130_fd_sc_hd__inv_1": 5})
-    assert bf.specify_delay(bf.our_models()) == pytest.approx(218.5113)
+    assert bf.specify_delay(bf.our_models()) == pytest.approx(218.3827)
     assert bf.clock_period(cells, bf.our_models()) == 8000
 
 

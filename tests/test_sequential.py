@@ -311,3 +311,10 @@ def test_widest_without_sides_fails():
         sequential.widest({})
     with pytest.raises(CharacteriseError, match="point counts"):
         sequential.widest({0: [(1.0, 0.5)], 1: []})
+
+
+def test_edge_step_follows_the_output_edge_on_slow_ramps():
+    # a sharp ramp: (0.1 + 1) us / 200 = 5.5 ns, under 1 us / 50 = 20 ns
+    assert sequential.edge_step(0.1e-6, 1e-6) == pytest.approx(5.5e-9)
+    # a slow ramp: 20 ns from the output edge, not (99 + 1) us / 200 = 500 ns
+    assert sequential.edge_step(99e-6, 1e-6) == pytest.approx(20e-9)
