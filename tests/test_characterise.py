@@ -549,7 +549,8 @@ def test_committed_kit_library(corner):
     assert str(library["leakage_power_unit"]).strip('"') == "1nW"
     assert library["nom_voltage"] == pytest.approx(corner.vdd)
     names = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
-    # The register comes last, from lullcarry.sequential on the same grid.
+    # The register comes last, from lullcarry.sequential on the same grid but
+    # for its first slew.
     assert names == [name for name in KIT_LIST if name not in SEQUENTIAL] + SEQUENTIAL
     for cell in library.get_groups("cell"):
         if str(cell.args[0]).strip('"') in SEQUENTIAL:
@@ -559,7 +560,7 @@ def test_committed_kit_library(corner):
                 top = timing.get_groups("cell_rise")[0].get_array("index_1").max()
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     values = timing.get_groups(kind)[0].get_array("values")
-                    assert values.shape == (9, 9)
+                    assert values.shape == (10, 9)
                     if kind.endswith("transition"):
                         assert values.max() <= top
 
