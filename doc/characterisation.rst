@@ -240,7 +240,7 @@ Arcs whose output moves either way with the input, which are those of xor2_1, xn
 Kit grid
 ~~~~~~~~
 
-The kit's grids are scaled from the fanout-4 delay and input capacitance of sky130_fd_sc_hd__inv_1 at each corner, from a chain of kit inverters in benches/characterise/kit_grid.sp.in. The input slew runs in six geometric steps from 0.25 to 30 fanout-4 delays, with a further point in the middle of each of the two slowest steps, and the load in six steps from 0.5 to 32 inverter input capacitances, with a further point in the middle of each of the two largest steps. Tables are therefore 9 by 9. The two added slews were needed because signoff found ha_1's SUM fall slew 8.2 % off between the last two slews at ss with 7 by 7 tables, and the two added loads because it then found the fall slew of a21oi_1 B1 to Y 5.0 % off between the two largest loads at ss (10.9 us, 33.1 fF) with 9 by 7 tables. The input charge of the grid inverter is taken on a ramp of 20 ns, because the charge of the 1 ps step that drives the chain was integrated 25 % short at ss (1.04 fF against 1.38 fF from the characteriser's own ramps).
+The kit's grids are scaled from the fanout-4 delay and input capacitance of sky130_fd_sc_hd__inv_1 at each corner, from a chain of kit inverters in benches/characterise/kit_grid.sp.in. The input slew runs in six geometric steps from 0.25 to 30 fanout-4 delays, with a further point in the middle of each of the two slowest steps, and the load in six steps from 0.5 to 32 inverter input capacitances, with a further point in the middle of each of the two largest steps. Our cells drive kit cells in the accumulator with edges down to 40 ns at ss, so the input-slew axis starts with one more point at 0.002 fanout-4 delays (DR-23). Tables are therefore 10 by 9. The two added slews were needed because signoff found ha_1's SUM fall slew 8.2 % off between the last two slews at ss with 7 by 7 tables, and the two added loads because it then found the fall slew of a21oi_1 B1 to Y 5.0 % off between the two largest loads at ss (10.9 us, 33.1 fF) with 9 by 7 tables. The input charge of the grid inverter is taken on a ramp of 20 ns, because the charge of the 1 ps step that drives the chain was integrated 25 % short at ss (1.04 fF against 1.38 fF from the characteriser's own ramps).
 
 The kit's rising edges, through hvt pFETs, are about 20 times slower than its falling ones at ss, while the time step of a point is scaled from the fanout-4 delay. A point whose output edge took fewer than 20 time steps between its slew thresholds is therefore run again with 1/20 of that edge as its step. Before this, signoff found the fall slew of a21oi_1 5.9 % long at a grid point at ss.
 
@@ -258,24 +258,26 @@ Axes of the committed files, from ``make kit-lib JOBS=8``:
    * - tt_025C_0v55
      - 473 ns
      - 1.42 fF
-     - 0.118 to 14.2 us
+     - 0.946 ns, then 0.118 to 14.2 us
      - 0.709 to 45.4 fF
      - 8.79 us (xnor2_1 B to Y rise), 62 % of the axis
    * - ss_000C_0v55
      - 12.2 us
      - 1.38 fF
-     - 3.05 to 366 us
+     - 24.4 ns, then 3.05 to 366 us
      - 0.690 to 44.1 fF
      - 281 us (xnor2_1 A to Y rise), 77 % of the axis
 
 The characteriser fails when any output slew of any side state passes the last input slew, because the kit cells drive each other in the kit-only block.
 
+The register takes the same grid with its first slew at 0.05 fanout-4 delays (about 24 ns at tt and 609 ns at ss). Only kit cells drive it, and in the accumulators kit gates gave its D pin edges from 0.1 fanout-4 delays. Its runs also take the first slew as the sharp edge of the pins that do not switch, and one leakage run at ss with the kit grid's 24 ns floor left Q uncaptured. The time step of a register edge run is held to 1/50 of the estimated output edge as well as 1/200 of the whole event. Without that, a clock ramp of 20 fanout-4 delays gave 2.5 time steps over Q's edge, and signoff found Q's fall slew at tt 6.8 % long at a grid point (9.53 us, 16 fF) and 21.9 % long between points.
+
 Cost and sign-off
 ~~~~~~~~~~~~~~~~~
 
-The 13 combinational cells hold 25 input pins with 55 side states. ``make kit-lib JOBS=8`` printed 71.5 core-minutes of ngspice for them and the register together and took 863 s of wall time on 8 cores, which projects to about 36 minutes on 2 cores. Earlier runs of the combinational cells alone on 3 cores printed 28.3 core-minutes with 7 by 7 tables before the finer step for fast edges, 37.0 with it, and 48.1 with 9 by 7 tables.
+The 13 combinational cells hold 25 input pins with 55 side states. ``make kit-lib JOBS=6`` with 10 by 9 tables printed 88.0 core-minutes of ngspice for them and the register together and took 1,224 s of wall time on 6 workers, which projects to about 45 minutes on 2 cores. With 9 by 9 tables ``make kit-lib JOBS=8`` had printed 71.5 core-minutes in 863 s. Earlier runs of the combinational cells alone on 3 cores printed 28.3 core-minutes with 7 by 7 tables before the finer step for fast edges, 37.0 with it, and 48.1 with 9 by 7 tables.
 
-``signoff run signoff/kit_hd.toml`` on the committed files at commit ddafc02 gave:
+``signoff run signoff/kit_hd.toml`` on the committed files with 10 by 9 tables, at the commit that added them, gave:
 
 .. list-table::
    :header-rows: 1
@@ -287,9 +289,9 @@ The 13 combinational cells hold 25 input pins with 55 side states. ``make kit-li
    * - liberty
      - pass, 92 of 92 items
    * - arcs
-     - pass, 724 of 724 items. signoff notes that conb_1 has no arc, and that it compares setup, hold, recovery, removal, pulse width, capacitance, leakage and energy only roughly
+     - pass, 814 items. signoff notes that conb_1 has no arc, and that it compares setup, hold, recovery, removal, pulse width, capacitance, leakage and energy only roughly
    * - reference
      - not applicable: "corner tt_025C_0v55 was not compared: the kit ships none of its cells at tt, 0.55 V, 25 C; corner ss_000C_0v55 was not compared: the kit ships none of its cells at ss, 0.55 V, 0 C; no table was compared with the kit's"
    * - spec
-     - pass, 10 of 10 rows: the register floor's headroom of 17.5 %, and the second simulation of inv_1, xor2_1 and fa_1 (worst leakage error 0.14 %, capacitance 1.6 %, energy 8.6 % of the cycle, all fa_1)
+     - pass, 10 of 10 rows: the register floor's headroom of 17.5 %, and the second simulation of inv_1, xor2_1 and fa_1 (worst leakage error 0.14 %, capacitance 1.4 %, energy 7.3 % of the cycle, all fa_1)
 
