@@ -45,4 +45,4 @@ The lumped stage must agree within 5 %, the bound to which signoff holds the tab
 
 .. include:: block_timing_chain.inc
 
-The lookup agrees within 1 %. With the real load cells OpenSTA is up to 10 % slower than ngspice on single stages, and 4 % to 7 % slower over two, so the block figures above err on the slow side.
+The lookup agrees within 1 %. With the real load cells OpenSTA is up to 10 % slower than ngspice on single stages, and 4.6 % to 7.3 % slower over two, so the block figures above err on the slow side.

@@ -90,17 +90,21 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 
 `.ci/run` installs the Python package with its test extras in build/venv, checks that the tools are on PATH, prints signoff/pending and runs `make check`. It needs no files from HOME. Each step prints its time, and the times are listed at the end.
 
-Step times of `.ci/run` on clean clones with an empty HOME at commit 6d16552, with the four central cells. The two runs went at the same time on this 8-core machine, one held to 2 cores by `taskset -c 0,1` and the other to the remaining 6 by `taskset -c 2-7`.
+Step times of `.ci/run` on clean clones with an empty HOME at commit 6a95fb9, with the four central cells and the three blocks. The two runs went at the same time on this 8-core machine, one held to 2 cores by `taskset -c 0,1` and the other to the remaining 6 by `taskset -c 2-7`.
 
 | step | 6 cores | 2 cores |
 |---|---|---|
 | install | 27 s | 27 s |
-| unit tests | 110 s | 118 s |
-| schematics and layouts | 1 s | 1 s |
-| implant placement check | 128 s | 129 s |
-| extraction and characterisation | 164 s | 340 s |
-| signoff run lull_sc | 382 s | 687 s |
-| signoff run kit_hd | 54 s | 55 s |
-| whole run | 866 s | 1358 s |
+| unit tests | 272 s | 265 s |
+| schematics and layouts | 2 s | 3 s |
+| implant placement check | 154 s | 151 s |
+| extraction and characterisation | 188 s | 414 s |
+| carry chain against ngspice | 20 s | 22 s |
+| three blocks through the flow | 220 s | 292 s |
+| block function | 28 s | 23 s |
+| block timing | 5 s | 4 s |
+| signoff run lull_sc | 904 s | 1468 s |
+| signoff run kit_hd | 167 s | 280 s |
+| whole run | 1988 s | 2950 s |
 
-CI must finish within 60 minutes of wall time on either machine. Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log), and the sign-off's fault no_hvtp_band runs the check once more. The fault swapped_edge_energy characterises lull_sc__majinv_1 again in its copy.
+On 2 cores the run leaves 11 minutes of the limit. Within signoff run lull_sc, the spec rows took 1056 s on 2 cores, about half of it the bench register_floor_group, and the faults 410 s. CI must finish within 60 minutes of wall time on either machine. Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log), and the sign-off's fault no_hvtp_band runs the check once more. The fault swapped_edge_energy characterises lull_sc__majinv_1 again in its copy.
