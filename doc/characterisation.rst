@@ -270,7 +270,7 @@ Axes of the committed files, from ``make kit-lib JOBS=8``:
 
 The characteriser fails when any output slew of any side state passes the last input slew, because the kit cells drive each other in the kit-only block.
 
-The register takes the same grid with its first slew at 0.05 fanout-4 delays (about 24 ns at tt and 609 ns at ss). Only kit cells drive it, and in the accumulators kit gates gave its D pin edges from 0.1 fanout-4 delays. Its runs also take the first slew as the sharp edge of the pins that do not switch, and one leakage run at ss with the kit grid's 24 ns floor left Q uncaptured. The time step of a register edge run is held to 1/50 of the estimated output edge as well as 1/200 of the whole event. Without that, a clock ramp of 20 fanout-4 delays gave 2.5 time steps over Q's edge, and signoff found Q's fall slew at tt 6.8 % long at a grid point (9.53 us, 16 fF) and 21.9 % long between points.
+The register takes the same grid with its first slew at 0.05 fanout-4 delays (about 24 ns at tt and 609 ns at ss). Only kit cells drive it, and in the accumulators kit gates gave its D pin edges from 0.1 fanout-4 delays. Its runs also take the first slew as the sharp edge of the pins that do not switch. In the first ``make kit-lib`` with the kit grid's 24 ns floor, the leakage run at ss left Q uncaptured; a run of the same leakage scenario alone, with an estimated register slew of 56 us, captured, so the cause was not found. The time step of a register edge run is held to 1/50 of the estimated output edge as well as 1/200 of the whole event. Without that, a clock ramp of 20 fanout-4 delays gave 2.5 time steps over Q's edge, and signoff found Q's fall slew at tt 6.8 % long at a grid point (9.53 us, 16 fF) and 21.9 % long between points.
 
 Cost and sign-off
 ~~~~~~~~~~~~~~~~~

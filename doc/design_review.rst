@@ -130,7 +130,7 @@ Findings
    * - DR-23
      - Our cells drive kit cells in the accumulator, with output slews at ss from 40 ns, while the kit's input-slew axis started at 0.25 fanout-4 delays of its inverter (3.05 us at ss). A synthesis of the accumulator timed by OpenSTA read a kit inverter at a 785 ns input slew, below its table, without a warning.
      - high
-     - The kit grid's slew axis starts with one more point at 0.002 fanout-4 delays (24 ns at ss), from ``make kit-lib``. The register keeps the grid without it, because only kit cells drive it and its runs take the first slew as their sharp edge.
+     - The kit grid's slew axis starts with one more point at 0.002 fanout-4 delays (24 ns at ss), from ``make kit-lib``. The register's axis starts at 0.05 fanout-4 delays instead, because only kit cells drive it, kit gates gave its D pin edges from 0.1 fanout-4 delays in the blocks, and its runs take the first slew as their sharp edge.
      - Unit test test_kit_slew_axis_reaches_our_fastest_output on the committed Liberty at both corners; the block timing range check; signoff arcs on signoff/kit_hd.toml.
    * - DR-24
      - The Liberty writer named the slew of the power tables input_net_transition. OpenSTA reads such a library, but its report_power stops with "unsupported table axes" on either of the two libraries, and the flow's floorplan report on the accumulator ended in a segmentation fault.

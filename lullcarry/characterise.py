@@ -743,8 +743,8 @@ def register_grid(grid, register_slew):
     Only kit cells drive the register (the clock tree, the reset's buffer and
     the gates at D), whose fastest edges at D were 0.1 fanout-4 delays in the
     accumulator. The register's runs also take the first slew as their sharp
-    edge, and with the kit grid's floor, 24 ns at ss, one leakage run left Q
-    uncaptured.
+    edge, and with the kit grid's floor, 24 ns at ss, the leakage run of one
+    make kit-lib left Q uncaptured (doc/characterisation.rst).
     """
     if grid.slews[0] != significant(KIT_SLEW_FLOOR_FO4 * grid.fo4):
         raise CharacteriseError(f"kit grid starts at {grid.slews[0]:.4g} s, not at its floor point")
