@@ -1,6 +1,9 @@
 import argparse
+import hashlib
+import os
 import re
 import string
+import subprocess
 import sys
 import tempfile
 import time
@@ -17,6 +20,7 @@ from lullcarry.registerfloor import (PROCESSES, FloorError, first_crossing, head
 REPOSITORY = Path(__file__).resolve().parents[1]
 BENCH = registerfloor.BENCH
 COMMAND = "python3 -m lullcarry.groupfloor"
+STUDY_TABLE = Path("doc") / "register_floors_group.inc"
 JOBS = 2  # ngspice processes at a time, unless told
 
 REGISTER = "sky130_fd_sc_hd__dfrtp_1"
@@ -48,6 +52,13 @@ FINE_STEPS = 100  # time points in that window
 RAMP_SPLIT = 10  # parts of each active edge
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*")
+
+# STUDY RECORD
+RECORD_MARKER = ".. study record"
+RECORD_LINE = re.compile(r"   (\S.*?) = (\S+)")
+DIGEST = re.compile(r"[0-9a-f]{64}")
+VERSION = re.compile(r"^\*\* (ngspice-\S+) : ", re.MULTILINE)
+READS = re.compile(r"^[ \t]*\.(?:include|inc|lib)\b.*$", re.IGNORECASE | re.MULTILINE)
 
 
 # EXPECTED SEQUENCE
@@ -105,7 +116,11 @@ def instances(word=WORD):
 # NETLISTS
 
 def subcircuits(path):
-    """(name, ports, element lines as word lists) of every subcircuit in a SPICE file."""
+    """(name, ports, element lines as word lists, text) of every subcircuit in a SPICE file.
+
+    The text runs from .subckt to .ends as written, with trailing blanks
+    dropped from each line.
+    """
     try:
         lines = Path(path).read_text(errors="replace").splitlines()
     except OSError as error:
@@ -113,14 +128,17 @@ def subcircuits(path):
     joined = []
     for line in lines:
         if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
+            joined[-1][0] += " " + line[1:]
+            joined[-1][1].append(line)
         else:
-            joined.append(line)
+            joined.append([line, [line]])
 
     found = []
     current = None
-    for line in joined:
+    for line, written in joined:
         words = line.split()
+        if current is not None:
+            current[3].extend(written)
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
@@ -129,11 +147,12 @@ def subcircuits(path):
                 raise FloorError(f"{path}: .subckt without a name")
             if current:
                 raise FloorError(f"{path}: .subckt {current[0]} has no .ends before .subckt {words[1]}")
-            current = (words[1], [word for word in words[2:] if "=" not in word], [])
+            current = (words[1], [word for word in words[2:] if "=" not in word], [], list(written))
         elif keyword == ".ends":
             if current is None:
                 raise FloorError(f"{path}: .ends outside a subcircuit")
-            found.append(current)
+            name, ports, elements, text = current
+            found.append((name, ports, elements, "".join(f"{part.rstrip()}\n" for part in text)))
             current = None
         elif current is not None:
             current[2].append(words)
@@ -159,20 +178,27 @@ def check_elements(cell, path, elements):
         raise FloorError(f"{path}: {cell} has no devices")
 
 
-def definitions(paths, cells, check=False):
-    """Port order of each named cell, from exactly one definition among the files."""
+def single_definitions(paths, cells):
+    """(file, ports, elements, text) of each named cell, which must be defined exactly once among the files."""
     found = {}
     for path in paths:
-        for name, ports, elements in subcircuits(path):
+        for name, ports, elements, text in subcircuits(path):
             if name in cells:
-                found.setdefault(name, []).append((path, ports, elements))
+                found.setdefault(name, []).append((path, ports, elements, text))
     shown = ", ".join(str(path) for path in paths)
-    ports = {}
+    single = {}
     for cell in cells:
         entries = found.get(cell, [])
         if len(entries) != 1:
             raise FloorError(f"{len(entries)} definitions of {cell} in {shown}")
-        path, order, elements = entries[0]
+        single[cell] = entries[0]
+    return single
+
+
+def definitions(paths, cells, check=False):
+    """Port order of each named cell, from exactly one definition among the files."""
+    ports = {}
+    for cell, (path, order, elements, _) in single_definitions(paths, cells).items():
         if check:
             check_elements(cell, path, elements)
         ports[cell] = order
@@ -213,21 +239,218 @@ def fine_points(steps=FINE_STEPS, window=FINE_WINDOW):
     return " ".join(points)
 
 
-def write_deck(path, process, temp, supply, netlists, fine_steps=FINE_STEPS):
-    """The bench deck of one corner, with our cells from the netlists and the kit's from its hd library."""
+def deck_ports(netlists):
+    """Port order of the kit's cells and of ours, as the deck instantiates them."""
+    library = Path(kit.model_root(FloorError)) / registerfloor.CELL_LIBRARY
+    return definitions([library], KIT_CELLS) | definitions(netlists, OUR_CELLS, check=True)
+
+
+def deck_text(process, temp, supply, netlists, fine_steps=FINE_STEPS, portable=False, ports=None):
+    """The bench deck of one corner, with our cells from the netlists and the kit's from its hd library.
+
+    A portable deck names $PDK_ROOT and $NETLISTS in place of this machine's
+    paths, so that another checkout gives the same text. It is not run.
+    """
     root = kit.model_root(FloorError)
     library = Path(root) / registerfloor.CELL_LIBRARY
     netlists = [Path(netlist).resolve() for netlist in netlists]
-    ports = definitions([library], KIT_CELLS) | definitions(netlists, OUR_CELLS, check=True)
-    deck = string.Template((BENCH / "group.spice").read_text()).substitute(
-        COMMAND=COMMAND, WORD=f"{WORD:02b}", PROCESS=process, TEMP=f"{temp:g}", PDK_ROOT=root,
-        KIT_LIBRARY=library, NETLISTS="\n".join(f".include {netlist}" for netlist in netlists),
+    ports = deck_ports(netlists) if ports is None else ports
+    if portable:
+        paths = {"PDK_ROOT": "$PDK_ROOT", "KIT_LIBRARY": f"$PDK_ROOT/{registerfloor.CELL_LIBRARY.as_posix()}",
+                 "NETLISTS": ".include $NETLISTS"}
+    else:
+        paths = {"PDK_ROOT": root, "KIT_LIBRARY": library,
+                 "NETLISTS": "\n".join(f".include {netlist}" for netlist in netlists)}
+    return string.Template((BENCH / "group.spice").read_text()).substitute(
+        paths, COMMAND=COMMAND, WORD=f"{WORD:02b}", PROCESS=process, TEMP=f"{temp:g}",
         OPTIONS=characterise.SPICE_OPTIONS, SUPPLY=f"{supply:.6f}",
         PERIOD=f"{registerfloor.CALIBRATION_START:.6e}",
         RAMP=f"{registerfloor.CALIBRATION_START * registerfloor.CALIBRATION_RAMP:.6e}",
         FINE_POINTS=fine_points(fine_steps) if fine_steps else "0 0",
         INSTANCES="\n".join(instance_lines(ports)))
-    Path(path).write_text(deck)
+
+
+def write_deck(path, process, temp, supply, netlists, fine_steps=FINE_STEPS):
+    Path(path).write_text(deck_text(process, temp, supply, netlists, fine_steps))
+
+
+# STUDY RECORD
+# The floor table carries digests of what the study read, and the bound run
+# compares them with what it reads itself, so that a stale table fails CI.
+
+def sha256(data):
+    return hashlib.sha256(data).hexdigest()
+
+
+def read_bytes(path, what):
+    try:
+        return Path(path).read_bytes()
+    except OSError as error:
+        raise FloorError(f"cannot read {what} {path}: {error.strerror}") from None
+
+
+def library_section(path, lines, section):
+    """Lines of one section of a model library, from .lib to .endl."""
+    starts = [index for index, line in enumerate(lines)
+              if [word.lower() for word in line.split()] == [".lib", section.lower()]]
+    if len(starts) != 1:
+        raise FloorError(f"{path}: {len(starts)} sections named {section}")
+    for index in range(starts[0] + 1, len(lines)):
+        words = lines[index].split()
+        if words and words[0].lower() == ".endl":
+            return lines[starts[0]:index + 1]
+    raise FloorError(f"{path}: section {section} has no .endl")
+
+
+def model_files(root, process):
+    """(name under PDK_ROOT, sha256) of the process section of the combined models and of every file it reads.
+
+    Names are in reading order. A relative path in .include or .lib is taken
+    from the folder of the file that holds it, as ngspice does.
+    """
+    root = Path(root)
+    entries = []
+    seen = set()
+
+    def name(path):
+        return Path(os.path.relpath(path, root)).as_posix()
+
+    def follow(text, folder, chain):
+        for line in READS.findall(text):
+            words = line.split()
+            keyword = words[0].lower()
+            if len(words) != (3 if keyword == ".lib" else 2):
+                raise FloorError(f"{name(chain[-1])}: unreadable line: {line.strip()}")
+            path = Path(os.path.normpath(folder / words[1].strip("\"'")))
+            section = words[2] if keyword == ".lib" else None
+            read(path, section, chain)
+
+    def read(path, section, chain):
+        key = (str(path), section)
+        if path in chain:
+            raise FloorError(f"{name(path)} reads itself")
+        if key in seen:
+            return
+        seen.add(key)
+        data = read_bytes(path, "the model file")
+        if section is None:
+            text = data.decode(errors="replace")
+            entries.append((name(path), sha256(data)))
+        else:
+            lines = library_section(name(path), data.decode(errors="replace").splitlines(), section)
+            entries.append((f"{name(path)} {section}", sha256("".join(f"{line}\n" for line in lines).encode())))
+            text = "\n".join(lines[1:-1])
+        follow(text, path.parent, [*chain, path])
+
+    read(root / kit.MODEL_LIBRARY, process, [])
+    return entries
+
+
+def models_digest(root, process):
+    return sha256("".join(f"{name} {digest}\n" for name, digest in model_files(root, process)).encode())
+
+
+def simulator():
+    """ngspice's version, as its -v option prints it."""
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, env=spice.environment(),
+                                stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise FloorError("ngspice not found on PATH") from None
+    found = VERSION.findall(result.stdout)
+    if result.returncode != 0 or len(found) != 1:
+        raise FloorError(f"cannot read the version from ngspice -v (exit code {result.returncode})")
+    return found[0]
+
+
+def settings_record(period_factor, ramp_factor, steps, fine_steps):
+    values = {
+        "period_factor": period_factor, "ramp_factor": ramp_factor, "steps": steps, "fine_steps": fine_steps,
+        "fine_window": FINE_WINDOW, "ramp_split": RAMP_SPLIT,
+        "calibration_start": registerfloor.CALIBRATION_START,
+        "calibration_growth": registerfloor.CALIBRATION_GROWTH,
+        "calibration_tries": registerfloor.CALIBRATION_TRIES,
+        "calibration_ramp": registerfloor.CALIBRATION_RAMP,
+        "rail_band": registerfloor.RAIL_BAND,
+        "bracket_low": registerfloor.BRACKET_LOW,
+        "bisection_steps": registerfloor.BISECTION_STEPS,
+        "coarse_step": registerfloor.COARSE_STEP,
+    }
+    return {f"setting {name}": f"{float(value):.12g}" for name, value in values.items()}
+
+
+def study_record(netlists, supply, temp, period_factor=registerfloor.PERIOD_FACTOR,
+                 ramp_factor=registerfloor.RAMP_FACTOR, steps=TRANSIENT_STEPS, fine_steps=FINE_STEPS):
+    """What a run of the bench reads, by name: digests of its inputs, the simulator and the settings."""
+    root = kit.model_root(FloorError)
+    cells = single_definitions(netlists, OUR_CELLS)
+    record = {f"cell {cell}": sha256(cells[cell][3].encode()) for cell in OUR_CELLS}
+    for process in PROCESSES:
+        record[f"models {process}"] = models_digest(root, process)
+    record["kit library"] = sha256(read_bytes(Path(root) / registerfloor.CELL_LIBRARY, "the kit's cell library"))
+    ports = deck_ports(netlists)
+    decks = "".join(deck_text(process, temp, supply, netlists, fine_steps, True, ports) for process in PROCESSES)
+    record["deck"] = sha256(decks.encode())
+    record["simulator"] = simulator()
+    return record | settings_record(period_factor, ramp_factor, steps, fine_steps)
+
+
+def record_lines(record):
+    return [f"{RECORD_MARKER} of the run, which {COMMAND} --bound checks; digests are sha256",
+            *[f"   {name} = {value}" for name, value in record.items()]]
+
+
+def read_record(path):
+    """The study record of a floor table, by name."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise FloorError(f"cannot read the study table {path}: {error.strerror}") from None
+    starts = [index for index, line in enumerate(lines) if line.startswith(RECORD_MARKER)]
+    if len(starts) != 1:
+        raise FloorError(f"{path}: {len(starts)} study records, expected one")
+    record = {}
+    for line in lines[starts[0] + 1:]:
+        if not line.strip():
+            break
+        match = RECORD_LINE.fullmatch(line)
+        if not match:
+            raise FloorError(f"{path}: unreadable line in the study record: {line.strip()}")
+        name, value = match.groups()
+        if name in record:
+            raise FloorError(f"{path}: {name} is recorded twice")
+        record[name] = value
+    return record
+
+
+def changed_inputs(study, current, path):
+    """Names of the inputs whose record differs from the study's, with both values of a setting."""
+    missing = [name for name in current if name not in study]
+    unknown = [name for name in study if name not in current]
+    if missing or unknown:
+        raise FloorError(f"{path}: the study record lacks {', '.join(missing) or 'nothing'} "
+                         f"and holds unknown {', '.join(unknown) or 'nothing'}")
+    for name, value in study.items():
+        if name.startswith("setting "):
+            try:
+                float(value)
+            except ValueError:
+                raise FloorError(f"{path}: {name} = {value} is not a number") from None
+        elif name != "simulator" and not DIGEST.fullmatch(value):
+            raise FloorError(f"{path}: {name} = {value} is not a sha256 digest")
+    changed = []
+    for name, value in current.items():
+        if study[name] != value:
+            digest = name.startswith(("cell ", "models ")) or name in ("kit library", "deck")
+            changed.append(name if digest else f"{name} ({study[name]} in the study, {value} now)")
+    return changed
+
+
+def check_record(path, record):
+    changed = changed_inputs(read_record(path), record, path)
+    if changed:
+        raise FloorError(f"the study in {path} was run on other inputs: {'; '.join(changed)}. "
+                         f"Run the study again: {COMMAND} --table {STUDY_TABLE.as_posix()}")
 
 
 # WAVEFORM JUDGE
@@ -354,8 +577,10 @@ class Spice(registerfloor.Spice):
         self.count += 1
         name = f"point-{self.count:02d}.data"
         step = stop_time(period) / self.steps
+        # The supply goes in full, because the bound is the locked supply divided
+        # by 1.15, and a rounded bound can lie above it.
         output = self.send([
-            f"alterparam supply = {supply:.6f}",
+            f"alterparam supply = {supply!r}",
             f"alterparam period = {period:.6e}",
             f"alterparam ramp = {ramp:.6e}",
             "reset",
@@ -368,37 +593,95 @@ class Spice(registerfloor.Spice):
 
 # CORNER RUN
 
+@dataclass
+class BoundCorner:
+    process: str
+    temp: float
+    period: float
+    top: Point  # at the locked supply
+    bound: Point  # at the bound
+    seconds: float
+
+
+def bound_points(evaluate, supply, bound_supply, period_factor=registerfloor.PERIOD_FACTOR,
+                 ramp_factor=registerfloor.RAMP_FACTOR):
+    """Bench period, then one point at the locked supply and one at the bound, both at that period.
+
+    The period comes from the calibration at the locked supply, as in the
+    study. A period calibrated at the bound would be longer and could pass
+    where the study fails, because this floor is set by timing.
+    """
+    period, ramp = registerfloor.bench_timing(evaluate, supply, period_factor, ramp_factor, "the accumulator")
+    top = evaluate(supply, period, ramp)
+    if not top.passed:
+        raise FloorError(f"the accumulator fails at the locked supply {supply:.4f} V with the bench period "
+                         f"{period:.4g} s: {top.reason}")
+    return period, top, evaluate(bound_supply, period, ramp)
+
+
+class Runner:
+    """The deck of one corner in its run folder, and one ngspice process for it."""
+
+    def __init__(self, process, temp, supply, run_dir, netlists, steps, fine_steps):
+        self.started = time.monotonic()
+        run_dir = Path(run_dir)
+        run_dir.mkdir(parents=True, exist_ok=True)
+        deck = run_dir / "group.spice"
+        write_deck(deck, process, temp, supply, netlists, fine_steps)
+        self.spice = Spice(deck, run_dir, steps)
+
+    def __enter__(self):
+        return self.spice
+
+    def __exit__(self, kind, value, traceback):
+        self.spice.close(check=kind is None)
+        self.seconds = time.monotonic() - self.started
+        return False
+
+
 def run_corner(process, temp, supply, run_dir, netlists, period_factor=registerfloor.PERIOD_FACTOR,
                ramp_factor=registerfloor.RAMP_FACTOR, steps=TRANSIENT_STEPS, fine_steps=FINE_STEPS):
-    started = time.monotonic()
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    deck = run_dir / "group.spice"
-    write_deck(deck, process, temp, supply, netlists, fine_steps)
-    runner = Spice(deck, run_dir, steps)
-    try:
-        found = registerfloor.search(runner.point, supply, period_factor, ramp_factor, "the accumulator")
-    except BaseException:
-        runner.close(check=False)
-        raise
-    runner.close()
+    runner = Runner(process, temp, supply, run_dir, netlists, steps, fine_steps)
+    with runner as bench:
+        found = registerfloor.search(bench.point, supply, period_factor, ramp_factor, "the accumulator")
     period, top, floor, below, coarse, coarse_fail, coarse_pass = found
     return registerfloor.Corner(process, temp, period, top, floor, below, coarse, coarse_fail,
-                                coarse_pass, time.monotonic() - started)
+                                coarse_pass, runner.seconds)
 
 
-def run_corners(supply, temp, workdir, netlists, jobs=JOBS, period_factor=registerfloor.PERIOD_FACTOR,
-                ramp_factor=registerfloor.RAMP_FACTOR, steps=TRANSIENT_STEPS, fine_steps=FINE_STEPS):
+def run_bound_corner(process, temp, supply, bound_supply, run_dir, netlists,
+                     period_factor=registerfloor.PERIOD_FACTOR, ramp_factor=registerfloor.RAMP_FACTOR,
+                     steps=TRANSIENT_STEPS, fine_steps=FINE_STEPS):
+    runner = Runner(process, temp, supply, run_dir, netlists, steps, fine_steps)
+    with runner as bench:
+        period, top, bottom = bound_points(bench.point, supply, bound_supply, period_factor, ramp_factor)
+    return BoundCorner(process, temp, period, top, bottom, runner.seconds)
+
+
+def run_processes(function, arguments, workdir, jobs):
+    """function(process, *arguments, run folder, ...) at each process, on at most `jobs` ngspice at a time."""
     if jobs < 1:
         raise FloorError("jobs must be at least 1")
     kit.model_root(FloorError)
-    tasks = {process: (run_corner, (process, temp, supply, Path(workdir) / process, netlists,
-                                     period_factor, ramp_factor, steps, fine_steps))
-             for process in PROCESSES}
+    tasks = {process: (function, (process, *arguments(Path(workdir) / process))) for process in PROCESSES}
     results, failures = spice.run_tasks(tasks, jobs, SearchError)
     if failures:
         raise FloorError("; ".join(f"{process}: {message}" for process, message in failures))
     return [results[process] for process in PROCESSES]
+
+
+def run_corners(supply, temp, workdir, netlists, jobs=JOBS, period_factor=registerfloor.PERIOD_FACTOR,
+                ramp_factor=registerfloor.RAMP_FACTOR, steps=TRANSIENT_STEPS, fine_steps=FINE_STEPS):
+    return run_processes(run_corner, lambda folder: (temp, supply, folder, netlists, period_factor,
+                                                     ramp_factor, steps, fine_steps), workdir, jobs)
+
+
+def run_bound_corners(supply, bound_supply, temp, workdir, netlists, jobs=JOBS,
+                      period_factor=registerfloor.PERIOD_FACTOR, ramp_factor=registerfloor.RAMP_FACTOR,
+                      steps=TRANSIENT_STEPS, fine_steps=FINE_STEPS):
+    return run_processes(run_bound_corner, lambda folder: (temp, supply, bound_supply, folder, netlists,
+                                                           period_factor, ramp_factor, steps, fine_steps),
+                         workdir, jobs)
 
 
 # REPORT
@@ -429,8 +712,42 @@ def figures(corners, supply):
     return lines, worst
 
 
-def table(corners, supply, command):
-    """The floor table for the supply note, in reStructuredText."""
+def bound_figures(corners, supply, bound_supply):
+    """Figures of the bound run as (name, value, format) in print order; a verdict is 1 for a pass."""
+    lines = [("supply", supply, "g"), ("bound_v", bound_supply, ".6f")]
+    for corner in corners:
+        name = corner.process
+        lines += [
+            (f"period_{name}_us", corner.period * 1e6, ".1f"),
+            (f"tcq_supply_{name}_us", corner.top.delay * 1e6, ".2f"),
+            (f"path_supply_{name}_us", corner.top.path * 1e6, ".2f"),
+            (f"race_supply_{name}_us", corner.top.race * 1e6, ".2f"),
+            (f"pass_supply_{name}", int(corner.top.passed), "d"),
+            (f"pass_bound_{name}", int(corner.bound.passed), "d"),
+        ]
+    lines.append(("bound_failures", sum(not corner.bound.passed for corner in corners), "d"))
+    return lines
+
+
+def print_bound(corners, lines, started):
+    for corner in corners:
+        top, bottom = corner.top, corner.bound
+        if bottom.passed:
+            verdict = (f"passes (clock-to-Q {bottom.delay * 1e6:.2f} us, "
+                       f"D settled {bottom.path * 1e6:.2f} us)")
+        else:
+            verdict = f"fails: {bottom.reason}"
+        print(f"{corner.process}: period {corner.period * 1e6:.1f} us; at {top.supply:.4f} V passes "
+              f"(clock-to-Q {top.delay * 1e6:.2f} us, D settled {top.path * 1e6:.2f} us); "
+              f"at the bound {bottom.supply:.6f} V {verdict}; {corner.seconds:.1f} s")
+    print(f"elapsed: {time.monotonic() - started:.1f} s, ngspice "
+          f"{sum(corner.seconds for corner in corners):.1f} s")
+    for name, value, form in lines:
+        print(f"{name} = {value:{form}}")
+
+
+def table(corners, supply, command, record):
+    """The floor table for the supply note, in reStructuredText, with the study record."""
     headers = ["process", "T (C)", "period (us)", "clock-to-Q at supply (us)", "first D change at supply (us)",
                "D settled at supply (us)", "floor (V)", "last failure (V)", "coarse sweep (V)",
                "clock-to-Q at floor (us)", "D settled at floor (us)", "headroom (%)"]
@@ -447,7 +764,7 @@ def table(corners, supply, command):
     def line(cells):
         return "   " + "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
 
-    out = [f".. generated by {command}", "",
+    out = [f".. generated by {command}", "", *record_lines(record), "",
            f".. table:: Floor of the two-bit accumulator at {supply:g} V, made by ``{command}``", "",
            rule, line(headers), rule, *[line(row) for row in rows], rule]
     return "\n".join(out) + "\n"
@@ -458,7 +775,9 @@ def main(argv=None):
         prog=COMMAND,
         description=f"Lowest supply at which three {REGISTER} and one carry group of lull_sc cells "
                     f"accumulate {WORD:02b} correctly at {', '.join(PROCESSES)} and the slow corner's "
-                    "temperature.")
+                    "temperature. With --bound, one run at the locked supply and one at the bound "
+                    f"(the locked supply divided by {1 + registerfloor.HEADROOM:g}) at each process instead, "
+                    "on the inputs that the study recorded.")
     parser.add_argument("--netlist", action="append",
                         help=f"SPICE netlist holding {', '.join(OUR_CELLS)}; may be given more than once "
                              "(default: their extracted netlists in build/extracted)")
@@ -475,36 +794,58 @@ def main(argv=None):
     parser.add_argument("--fine-steps", type=int, default=FINE_STEPS,
                         help=f"added time points after each active edge, over {FINE_WINDOW:g} of the period "
                              f"(0 for none; each edge is also split in {RAMP_SPLIT})")
-    parser.add_argument("--table", help="write the floor table for the supply note to this file")
+    parser.add_argument("--table", help="write the floor table for the supply note, with the study record, "
+                                        "to this file")
+    parser.add_argument("--bound", action="store_true",
+                        help="judge at the locked supply and at the bound only, after checking the study record")
+    parser.add_argument("--study", default=str(REPOSITORY / STUDY_TABLE),
+                        help="floor table whose study record the bound run checks")
     arguments = parser.parse_args(argv)
     command = " ".join([COMMAND, *(sys.argv[1:] if argv is None else argv)])
+    settings = (arguments.period_factor, arguments.ramp_factor, arguments.steps, arguments.fine_steps)
 
     started = time.monotonic()
     try:
         if not arguments.period_factor > 0 or not arguments.steps > 0 or arguments.fine_steps < 0:
             raise FloorError("the period factor and the step count must be positive, "
                              "and the fine steps not negative")
+        if arguments.bound and arguments.table:
+            raise FloorError("--table writes the study's floors, which the bound run does not find")
         netlists = [Path(path) for path in arguments.netlist] if arguments.netlist else default_netlists()
         definitions(netlists, OUR_CELLS, check=True)
         supply, temp = registerfloor.operating_point(arguments.limits)
+        record = study_record(netlists, supply, temp, *settings) if arguments.bound or arguments.table else None
+        if arguments.bound:
+            check_record(arguments.study, record)
         workdir = Path(arguments.workdir)
         workdir.mkdir(parents=True, exist_ok=True)
         run_dir = Path(tempfile.mkdtemp(prefix="run-", dir=workdir))
-        corners = run_corners(supply, temp, run_dir, netlists, arguments.jobs, arguments.period_factor,
-                              arguments.ramp_factor, arguments.steps, arguments.fine_steps)
-        lines, worst = figures(corners, supply)
+        if arguments.bound:
+            bound_supply = registerfloor.bound(supply)
+            corners = run_bound_corners(supply, bound_supply, temp, run_dir, netlists, arguments.jobs, *settings)
+            lines = bound_figures(corners, supply, bound_supply)
+        else:
+            corners = run_corners(supply, temp, run_dir, netlists, arguments.jobs, *settings)
+            lines, worst = figures(corners, supply)
     except SearchError as error:
         print(f"register floor with carry group: FAIL: {error}", file=sys.stderr)
         return 1
 
     print(f"run folder: {run_dir}")
-    print(f"accumulator adding {WORD:02b}: {', '.join(describe(state) for state in STATES)}, "
-          f"{temp:g} C, bisection {registerfloor.BRACKET_LOW:g}..{supply:g} V in "
+    sequence_text = f"accumulator adding {WORD:02b}: {', '.join(describe(state) for state in STATES)}, {temp:g} C"
+    if arguments.bound:
+        print(f"{sequence_text}, at the locked supply {supply:g} V and at the bound {supply:g} / "
+              f"{1 + registerfloor.HEADROOM:g} = {bound_supply:.6f} V")
+        print(f"study record of {arguments.study} matches these inputs")
+        print_bound(corners, lines, started)
+        return 0
+
+    print(f"{sequence_text}, bisection {registerfloor.BRACKET_LOW:g}..{supply:g} V in "
           f"{registerfloor.BISECTION_STEPS} steps, coarse sweep in {registerfloor.COARSE_STEP * 1000:g} mV steps")
     registerfloor.print_floors(corners, worst, lines, started)
 
     if arguments.table:
-        Path(arguments.table).write_text(table(corners, supply, command))
+        Path(arguments.table).write_text(table(corners, supply, command, record))
     return 0
 
 

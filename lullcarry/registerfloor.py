@@ -51,7 +51,9 @@ BISECTION_STEPS = 7
 COARSE_STEP = 0.05  # V
 
 # SUPPLY RULE
-HEADROOM = 0.15  # least supply over the worst floor, as a fraction of the floor
+# The floor must be at most the supply divided by 1 + HEADROOM, which is the
+# same as supply / floor - 1 at least HEADROOM.
+HEADROOM = 0.15
 SUPPLY_STEP = 0.05  # V
 
 SIGNALS = ("v(clk)", "v(d)", "v(reset_b)", "v(q)")
@@ -99,10 +101,17 @@ def worst_floor(floors):
 
 
 def headroom(supply, floor):
-    """Supply over the floor, in percent of the floor."""
+    """supply / floor - 1, in percent; at least 15 when the floor is at most the supply divided by 1.15."""
     if not floor > 0:
         raise FloorError(f"floor {floor} V is not positive")
     return (supply / floor - 1) * 100
+
+
+def bound(supply, limit=HEADROOM):
+    """Highest floor that the supply allows: the supply divided by 1 + limit, not rounded."""
+    if not supply > 0:
+        raise FloorError(f"supply {supply} V is not positive")
+    return supply / (1 + limit)
 
 
 def meets_register_bound(supply, floor, limit=HEADROOM):
@@ -110,7 +119,7 @@ def meets_register_bound(supply, floor, limit=HEADROOM):
 
 
 def lowest_supply(floor, limit=HEADROOM, step=SUPPLY_STEP):
-    """The lowest whole supply step that keeps the headroom over the floor."""
+    """The lowest whole supply step whose bound, the step divided by 1 + limit, is at or above the floor."""
     count = math.ceil((1 + limit) * floor / step - 1e-9)
     supply = round(count * step, 9)
     while not meets_register_bound(supply, floor, limit):
@@ -332,18 +341,22 @@ def calibrate(evaluate, supply, what="the register"):
                      f"calibration period up to {period / CALIBRATION_GROWTH:.4g} s: {point.reason}")
 
 
+def bench_timing(evaluate, supply, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTOR, what="the register"):
+    """Bench period and input edge, from the clock-to-Q of the calibration at the locked supply."""
+    if not 0 < 4 * ramp_factor < period_factor:
+        raise FloorError(f"input edges of {ramp_factor:g} clock-to-Q do not fit a quarter of a "
+                         f"period of {period_factor:g} clock-to-Q")
+    delay = calibrate(evaluate, supply, what).delay
+    return period_factor * delay, ramp_factor * delay
+
+
 def search(evaluate, supply, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTOR, what="the register"):
     """Period, top point, bisection and coarse sweep of one corner.
 
     evaluate(supply, period, ramp) returns a Point. A supply already run at
     the bench period is not run again, because ngspice gives the same answer.
     """
-    if not 0 < 4 * ramp_factor < period_factor:
-        raise FloorError(f"input edges of {ramp_factor:g} clock-to-Q do not fit a quarter of a "
-                         f"period of {period_factor:g} clock-to-Q")
-    delay = calibrate(evaluate, supply, what).delay
-    period = period_factor * delay
-    ramp = ramp_factor * delay
+    period, ramp = bench_timing(evaluate, supply, period_factor, ramp_factor, what)
     found = floorsearch.search(lambda voltage: evaluate(voltage, period, ramp),
                                BRACKET_LOW, supply, BISECTION_STEPS, COARSE_STEP)
     return (period, found.top, found.floor, found.below.supply, found.sweep,

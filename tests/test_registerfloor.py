@@ -317,6 +317,29 @@ def test_headroom_of_a_zero_floor_fails():
         rf.headroom(0.55, 0.0)
 
 
+def test_bound_is_the_supply_over_one_point_one_five():
+    assert rf.bound(0.55) == 0.55 / 1.15
+    assert rf.bound(0.55) == pytest.approx(0.4782609, abs=1e-7)
+
+
+@pytest.mark.parametrize("offset, meets", [(-1e-6, True), (1e-6, False)])
+def test_bound_and_headroom_are_one_rule(offset, meets):
+    assert rf.meets_register_bound(0.55, rf.bound(0.55) + offset) is meets
+
+
+@pytest.mark.parametrize("supply", [0.0, -0.55])
+def test_bound_of_no_supply_fails(supply):
+    with pytest.raises(FloorError):
+        rf.bound(supply)
+
+
+def test_bench_timing_from_the_calibration():
+    evaluate, runs = synthetic_register(0.4668, 30e-6)
+    period, ramp = rf.bench_timing(evaluate, SUPPLY)
+    assert (period, ramp) == pytest.approx((rf.PERIOD_FACTOR * 30e-6, rf.RAMP_FACTOR * 30e-6))
+    assert [supply for supply, _, _ in runs] == [SUPPLY] * 3
+
+
 def corner(process, floor, below):
     top = Point(SUPPLY, True, "", [40e-6] * 3)
     bottom = Point(floor, True, "", [400e-6] * 3)
