@@ -4,9 +4,11 @@ Supply
 lull_sc runs at VPWR = 0.55 V. The supply is the highest 50 mV step that meets two bounds (Architecture of the lull_sc library, Operating point):
 
 - it is at least 50 mV below the lowest threshold of the devices that our cells use, so that every device of our cells is in weak inversion at the typical corner;
-- it is at least 15 % above the lowest supply at which the kit's sky130_fd_sc_hd__dfrtp_1 still captures and holds data at ss, sf and fs at 0 C, alone and with one carry group of our cells between such registers, because the block keeps the kit's registers.
+- the floor, the lowest supply at which the kit's sky130_fd_sc_hd__dfrtp_1 still captures and holds data at ss, sf and fs at 0 C, alone and with one carry group of our cells between such registers, is at most the supply divided by 1.15, because the block keeps the kit's registers.
 
-Our benches, described below, put the first bound at 0.5613 V and the second at 0.5382 V, which the register alone sets (with the carry group the bound is 0.4888 V). The only 50 mV step between them is 0.55 V, which is the supply in the locked limits file, so no limit needs to be revised.
+Wherever this note and sign-off speak of 15 %, they mean this bound. It is the same as a headroom, supply / floor - 1, of at least 15 %, and at 0.55 V it puts the floor at or below 0.55 / 1.15 = 0.4783 V.
+
+Our benches, described below, put the first bound at 0.5613 V and the second at 1.15 x 0.4680 = 0.5382 V, which the register alone sets (with the carry group the supply could fall to 0.4888 V). The only 50 mV step between them is 0.55 V, which is the supply in the locked limits file, so no limit needs to be revised.
 
 Threshold bound
 ---------------
@@ -44,7 +46,7 @@ The floor is found by 7 steps of bisection between 0.30 V, which must fail, and 
 
 .. include:: register_floors.inc
 
-The worst floor is 0.4680 V, at ss. The supply must be at least 1.15 x 0.4680 = 0.5382 V, and the lowest 50 mV step that meets this is 0.55 V. There the headroom is 0.55 / 0.4680 - 1 = 17.5 % (figure headroom_pct of the bench). At 0.50 V it would be 6.8 %.
+The worst floor is 0.4680 V, at ss. It must be at most the supply divided by 1.15, so the supply must be at least 1.15 x 0.4680 = 0.5382 V, and the lowest 50 mV step that meets this is 0.55 V. There the headroom is 0.55 / 0.4680 - 1 = 17.5 % (figure headroom_pct of the bench). At 0.50 V it would be 6.8 %.
 
 These floors agree to within 4 mV with the figures that the review of the plan measured (Design review of the lull_sc plan, DR-5: 0.467, 0.463 and 0.436 V at ss, sf and fs). Note that sf, not ss, has the slowest clock-to-Q at the locked supply, while ss has the highest floor.
 
@@ -102,17 +104,19 @@ The time scale is the register bench's. The period is 400 times, and the clock a
 
 .. include:: register_floors_group.inc
 
-The worst floor is 0.4250 V, at sf. The row needs 1.15 x 0.4250 = 0.4888 V, and at 0.55 V the headroom is 0.55 / 0.4250 - 1 = 29.4 % (figure headroom_pct of the bench). The register alone still sets the bound, at 0.5382 V. The table was made at commit dc26211 and took 480 s on 2 cores, 749 s of ngspice in all.
+The worst floor is 0.4250 V, at sf, and it lies below 0.55 / 1.15 = 0.4783 V. The supply could fall to 1.15 x 0.4250 = 0.4888 V, and at 0.55 V the headroom is 0.55 / 0.4250 - 1 = 29.4 % (figure headroom_pct of the study). The register alone still sets the lowest supply, at 0.5382 V. The table was made by the command in its title at commit 012df82, on the netlists that ``signoff extract`` wrote at that commit, and took 578 s on 2 cores, 842 s of ngspice in all.
 
-Each corner fails at its floor for a reason of its own, as the failing runs in the run folder show.
+Against the table made at commit dc26211, ss and sf keep their floors, and fs moves up by one bisection step, from 0.3742 to 0.3762 V. The bisection's point at fs is 0.37421875 V, and the edge lies within a microvolt of it. We ran the bench's deck at fs at commit 012df82 on the current netlists at fixed supplies, and the accumulator failed at 0.3742 and 0.37421 V and passed at 0.37422 V and at every point up to 0.3760 V. At 0.37421875 V it fails, because q1 is still rising when the clock falls after the second edge and lies 1.7 mV short of its band. The bench used to pass the supply to ngspice with six decimals, and at 0.374219 V, 0.25 uV higher, q1 lies 1.6 mV inside the band at that moment and the run passes. The layouts of lull_sc__suminv_1 and lull_sc__gcarry2inv_1 were also redrawn after dc26211, and with the netlists extracted at dc26211 the point passes unrounded too. The floor at fs is therefore known to one bisection step, as the search promises, and no better.
+
+Each corner fails at its floor for a reason of its own, as the failing runs of the study at commit dc26211 show.
 
 - At ss the registers run out of time. At 0.3840 V q0 is still rising, at 0.3376 V, when the clock falls after the first edge. Clock-to-Q at the floor is 5.3 ms against a period of 14.5 ms, so this floor moves with the period.
 - At sf a register loses a held low after the clock falls, while its master takes the opposite value. At 0.4230 V q0 leaves the band 0.02 periods after the falling edge that follows the second active edge, and rises to the supply.
-- At fs lull_sc__majinv_1 can no longer pull COUT_N low with A and B high and CIN low. At 0.3723 V carry0_n sits at 0.1955 V through the period after the first edge, the group inverter brings carry0 only to 0.26 V by the second edge, d1 stays low, and bit 1 misses the carry out of bit 0. At the floor, 0.3742 V, carry0_n still sits at 0.1713 V, and d1 reaches the supply late in the period. These levels are from a run of the bench's deck at fs and the bench period, at commit dc26211, with the group's inner nets written out.
+- At fs lull_sc__majinv_1 can no longer pull COUT_N low with A and B high and CIN low. At 0.3723 V carry0_n sits at 0.1955 V through the period after the first edge, the group inverter brings carry0 only to 0.26 V by the second edge, d1 stays low, and bit 1 misses the carry out of bit 0. At 0.3742 V, the floor of that study, carry0_n still sits at 0.1713 V, and d1 reaches the supply late in the period. These levels are from a run of the bench's deck at fs and the bench period, at commit dc26211, with the group's inner nets written out.
 
 These floors lie 37 to 82 mV below those of the register bench, and most of the difference is gmin. The register bench keeps the kit's default of 1e-12 S, while this bench uses 1e-15 S. With ``.option gmin=1e-15`` added to a copy of its deck, at commit 70e9eea, the register bench gave 0.3840, 0.4074 and 0.3625 V at ss, sf and fs, within 18 mV of the floors above. The signed-off row register_floor_headroom keeps the default, so its bound of 0.5382 V is the more cautious one.
 
-At fs and 0 C the DC floors of our cells, in the section below, are 0.3928 to 0.4177 V, above the group's floor there. That of lull_sc__majinv_1 is set by the vector that fails here, and the accumulator still counts below it because the kit inverter that follows turns a level of 46 % of the supply the right way. The word 01 with the carry in low applies only some of the other cells' vectors, and those of lull_sc__suminv_1 and lull_sc__gcarry2inv_1 are set by vectors that this bench never applies (A, B and CIN high with COUT_N low for the sum stage). An accumulator that adds other words can therefore fail at fs above 0.3742 V. At 0.4177 V the supply would still keep 31.7 % of headroom.
+At fs and 0 C the DC floors of our cells, in the section below, are 0.3928 to 0.4177 V, above the group's floor there. That of lull_sc__majinv_1 is set by the vector that fails here, and the accumulator still counts below it because the kit inverter that follows turns a level of 46 % of the supply the right way. The word 01 with the carry in low applies only some of the other cells' vectors, and those of lull_sc__suminv_1 and lull_sc__gcarry2inv_1 are set by vectors that this bench never applies (A, B and CIN high with COUT_N low for the sum stage). An accumulator that adds other words can therefore fail at fs above 0.3762 V. At 0.4177 V the supply would still keep 31.7 % of headroom.
 
 Time scale of the carry group
 -----------------------------
@@ -139,9 +143,35 @@ The run times were 480 s on 2 cores for the bench as it stands, 868 s with four 
 Sign-off of the carry group
 ---------------------------
 
-The bench is the [[bench]] register_floor_group of signoff/lull_sc.toml, bound to the three cells, so that sign-off passes their extracted netlists to it in one file. The spec row register_floor_group_headroom requires a headroom of at least 15 %. Like the register bench, it runs once, under the slow corner, and sets ss, sf and fs itself. ``signoff sim signoff/lull_sc.toml register_floor_group`` at commit dc26211 gave the same floors on sign-off's own extraction and met the row with 29.41 %. It took 464 s on 2 cores with 705 s of ngspice, so the bench adds about 12 core-minutes to ``signoff run``.
+Sign-off does not search for this floor. It runs the [[bench]] register_floor_group of signoff/lull_sc.toml, which is ``python3 -m lullcarry.groupfloor --bound`` on the three cells that sign-off extracts and passes in one file. The bench runs once, under the slow corner, and sets ss, sf and fs itself. At each process it calibrates the period at the locked supply exactly as the study does, and then judges one run at the locked supply and one at the bound, 0.55 / 1.15 = 0.478261 V, which goes to ngspice unrounded. Both runs use the study's deck, period, time step, fine points, gmin and judge. The period is not calibrated at the bound, because this floor is set by timing, and the longer period found there could pass where the study fails.
 
-The bench fails on the same conditions as the register bench. It also fails when a netlist is missing or unreadable, when it defines one of the three cells other than exactly once, with other ports, or with a line that is not a four-terminal device, a resistor or a capacitor, and when a D that must change does not cross half the supply before the next active edge. Its tests plant the fault tests/faults/group_no_inverter.patch, which leaves out the group inverter, and one run at 0.55 V at ss on the schematic netlists must then fail at the first edge.
+The bench prints the bound (bound_v), each process's verdict at the locked supply and at the bound (pass_supply_ss, pass_bound_ss and so on, 1 for a pass), the count of processes that fail at the bound (bound_failures), and the period, clock-to-Q, first D change and settled D at the locked supply. The spec row register_floor_group_bound holds bound_failures at 0. Like the study, the bench fails when the accumulator fails at the locked supply.
+
+This is a run at the bound and not a floor, and the floors in the table above come from the study alone. When the verdict rises monotonically with the supply, a pass at the bound is the same as a floor at or below the bound. The study reports the lowest supply that passed its bisection, which lies up to 2 mV above the edge, so a reported floor less than one bisection step above the bound can still pass here. Two supplies cannot show a verdict that moves back and forth with the supply, which only the study's coarse sweep looks for.
+
+The table's source holds, below the command, a record of what the study ran on.
+
+.. table:: The study record in doc/register_floors_group.inc
+
+   ==================  =============================================================================================
+   entry               holds
+   ==================  =============================================================================================
+   cell CELL           sha256 of each of our three cells, the text from .subckt to .ends with trailing blanks dropped
+   models ss, sf, fs   sha256 of the names under $PDK_ROOT and the digests of the process section of the combined
+                       library and of every file that it reads, in reading order (118 files at each process)
+   kit library         sha256 of the kit's hd SPICE library
+   deck                sha256 of the bench's decks at ss, sf and fs, with $PDK_ROOT and $NETLISTS in place of the
+                       paths of the machine
+   simulator           ngspice's version, as ``ngspice -v`` prints it
+   setting NAME        the period and edge factors, the step counts, the fine window and edge split, the
+                       calibration, the rail band, the bracket, the bisection steps and the sweep step
+   ==================  =============================================================================================
+
+Before any run, the bound run makes the same record from the netlists, kit and settings that it runs on. It fails, naming every entry that differs, when the record in the table does not match, and when the table or its record is missing or unreadable, so CI fails when the study is stale. The study must then be run again. Sign-off's netlist holds the three cells in one file under its own run folder, and each cell's text from .subckt to .ends is the same as in build/extracted/CELL.spice, byte for byte, so both give the same record. We compared them at commit 012df82. The record does not cover the bench's own code, such as the judge, the search and the way that the supply is written to ngspice, and a change there needs the study too, as the change at fs above shows.
+
+``signoff sim signoff/lull_sc.toml register_floor_group`` at commit 7bd1b44 met the row with every process passing at the bound, with the same periods and clock-to-Q at the locked supply as the study. It took 113 s with two ngspice processes busy, 179 s of ngspice in all, against 464 s for the floor search that sign-off ran before. Each process takes two to four calibration runs and two at the bench period, where the study takes 15 to 17 runs.
+
+The bench fails on the same conditions as the register bench. It also fails when a netlist is missing or unreadable, when it defines one of the three cells other than exactly once, with other ports, or with a line that is not a four-terminal device, a resistor or a capacitor, and when a D that must change does not cross half the supply before the next active edge. Its tests plant the fault tests/faults/group_no_inverter.patch, which leaves out the group inverter, and one run at 0.55 V at ss on the schematic netlists must then fail at the first edge. Other tests give the bound run a synthetic accumulator whose floor lies just above and just below the bound, one that fails at the locked supply, processes that differ in both orders, and changed, missing and garbled inputs and records.
 
 Minimum supply of the cells
 ---------------------------
@@ -158,4 +188,4 @@ The judged figure is the floor at ss and 0 C, the slow corner of the locked limi
 
 The worst corner is fs at 85 C for every cell. The kit's fs parameters raise the nfet_01v8_lvt threshold by 27 mV and lower the magnitude of the pfet_01v8 threshold by 37 mV, so the floor at fs is set by a low output that a stack of n devices pulls down against an off p network. The three-deep stacks need the most: lull_sc__suminv_1 needs 0.4934 V with A, B and CIN high, and lull_sc__gcarry2inv_1 0.4895 V through P1, P0 and CIN. At fs and 85 C the supply is therefore only 11.5 % above the highest floor, against 19.5 % for lull_sc__majinv_1. At the slow corner every floor lies between 0.0666 and 0.1633 V, well within the row's 0.40 V and the stretch row's 0.25 V. No row judges fs, because the specification names the slow corner for this figure.
 
-Under sign-off the bench is the [[bench]] minvdd_CELL of signoff/lull_sc.toml for each cell, run on the netlist and the model header that sign-off passes. The rows minvdd_CELL (at most 0.40 V) and minvdd_stretch_CELL (at most 0.25 V, printed only) judge minvdd_v at ss_000C_0v55 alone, so sign-off runs the bench at that corner only. ``signoff run signoff/lull_sc.toml --only spec`` gave the same 0.1413 V through sign-off's header as the table above. Each corner at ss, sf or fs took 9 s to 11 s of one core, nearly all of it in loading the models, for 29 operating points, so each cell costs about one core-minute of sign-off (31 s on 2 cores). Run at another corner with ``--corner``, the bench prints that corner's floor alone, and ``signoff sim signoff/lull_sc.toml minvdd_majinv_1 --corner tt_025C_0v55`` gave 0.1892 V at tt and 25 C in about 1 s.
+Under sign-off the bench is the [[bench]] minvdd_CELL of signoff/lull_sc.toml for each cell, run on the netlist and the model header that sign-off passes. It finds and prints each cell's floor, and these rows are not runs at a bound. The rows minvdd_CELL (at most 0.40 V) and minvdd_stretch_CELL (at most 0.25 V, printed only) judge minvdd_v at ss_000C_0v55 alone, so sign-off runs the bench at that corner only. ``signoff run signoff/lull_sc.toml --only spec`` gave the same 0.1413 V through sign-off's header as the table above. Each corner at ss, sf or fs took 9 s to 11 s of one core, nearly all of it in loading the models, for 29 operating points, so each cell costs about one core-minute of sign-off (31 s on 2 cores). Run at another corner with ``--corner``, the bench prints that corner's floor alone, and ``signoff sim signoff/lull_sc.toml minvdd_majinv_1 --corner tt_025C_0v55`` gave 0.1892 V at tt and 25 C in about 1 s.
