@@ -914,3 +914,12 @@ def test_model_files_follow_the_kit_in_reading_order():
     assert COMBINED + "corners/fs.spice" in names
     assert "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__fs.pm3.spice" in names
     assert COMBINED + "corners/ss.spice" not in names
+
+
+def test_committed_study_matches_all_but_the_extracted_cells():
+    # The extracted netlists are not built when the tests run. The schematic
+    # netlists have their ports in the same order, so the deck is the same.
+    committed = gf.read_record(ROOT / gf.STUDY_TABLE)
+    now = gf.study_record(SCHEMATICS, *registerfloor.operating_point())
+    assert [name for name in gf.changed_inputs(committed, now, gf.STUDY_TABLE)
+            if not name.startswith("cell ")] == []
