@@ -38,7 +38,7 @@ ifeq ($(KIT_CELLS),)
 $(error no kit cells read from block/kit_cells.txt)
 endif
 
-.PHONY: all library models views kit-lib blocks block-function block-timing block-timing-check chain-timing template check test \
+.PHONY: all library models side-states views kit-lib blocks block-function block-timing block-timing-check chain-timing template check test \
 	implants signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -72,10 +72,23 @@ $(BUILT_SPICE) &: $(BUILT_MAG) $(BUILT_CDL)
 	signoff extract signoff/lull_sc.toml $(CELLS)
 
 # CHARACTERISATION
+# Side states are screened at one grid point; SEARCH=--full-search runs every
+# one on the whole grid instead.
+SEARCH ?=
 $(BUILT_LIB) &: $(BUILT_SPICE) $(BUILT_LEF) lullcarry/characterise.py lullcarry/liberty.py \
 		lullcarry/cells.py lullcarry/spice.py benches/characterise/arc.sp.in \
 		benches/characterise/grid.sp.in signoff/lull_sc.limits.toml
-	$(PYTHON) -m lullcarry.characterise $(CELLS) --jobs $(JOBS) --out build/lib
+	$(PYTHON) -m lullcarry.characterise $(CELLS) --jobs $(JOBS) --out build/lib $(SEARCH)
+
+# SIDE-STATE SCREEN
+# Holds the screen to the committed full search, which must be of the netlists
+# just extracted and cover every cell, and the built Liberty to its slowest
+# delays. It simulates nothing. The record is written by
+#   python3 -m lullcarry.characterise $(CELLS) --full-search --record $(SIDE_STATES) --out build/lib/full
+SIDE_STATES := tests/cases/characterise/side_states.json
+
+side-states: $(BUILT_LIB)
+	$(PYTHON) -m lullcarry.characterise $(CELLS) --check-record $(SIDE_STATES) --out build/lib
 
 # VERILOG
 # Specify delays come from the typical corner's Liberty.

@@ -1,5 +1,7 @@
 import argparse
 import dataclasses
+import hashlib
+import json
 import math
 import os
 import re
@@ -99,6 +101,16 @@ REGISTER_PHASE = 1000  # fanout-4 delays from a clock edge to the next data chan
 REGISTER_STEP = 0.25  # fanout-4 delays
 
 
+# SIDE-STATE SCREEN
+# Our cells run every candidate of an output edge (an input edge in a side
+# state) at one grid point, and the whole grid only for the SCREEN_COUNT
+# slowest there. The full search in tests/cases/characterise/side_states.json
+# holds the choice to what a full search picks (doc/characterisation.rst).
+SCREEN_POINT = (5, 0)  # slew index, load index: the slowest input into the lightest load
+SCREEN_COUNT = 2
+RECORD = Path("tests") / "cases" / "characterise" / "side_states.json"
+
+
 class CharacteriseError(Exception):
     pass
 
@@ -117,6 +129,8 @@ class PinResult:
     leakage: dict = field(default_factory=dict)  # input vector -> W
     tables: dict = field(default_factory=dict)  # (output, input edge, state) -> figure -> array
     charge: dict = field(default_factory=dict)  # (output, input edge, state) -> array of C
+    screen: dict = field(default_factory=dict)  # (output, input edge, state) -> figures at the screen point
+    screen_point: tuple = None  # (slew index, load index), or None for a full search
 
 
 # DECKS
@@ -447,7 +461,11 @@ def tail_charge(pipe, settled, delay, step, what):
     return values["qtpwr"] + values["qtpb"]
 
 
-def characterise_pin(cell, pin, netlist, corner, grid, folder, edge_steps=None):
+def characterise_pin(cell, pin, netlist, corner, grid, folder, edge_steps=None, screen_point=None):
+    """Leakage and the arcs of one input pin, in one ngspice process.
+
+    Without a screen point every side state runs on the whole grid.
+    """
     models, _ = kit_paths()
     folder = fresh(folder)
     arcs = [arc for arc in cell.arcs() if arc.pin == pin]
@@ -458,35 +476,69 @@ def characterise_pin(cell, pin, netlist, corner, grid, folder, edge_steps=None):
                   MODELS=models, PROCESS=corner.process, NETLIST=Path(netlist).resolve(),
                   TEMP=f"{corner.temp:g}", VDD=f"{corner.vdd:g}", SOURCES=sources,
                   PORTS=ports, LOADS=loads, OPTIONS=SPICE_OPTIONS)
-    result = PinResult()
     what = f"{cell.name} {pin} at {corner.name}"
-    shape = (len(grid.slews), len(grid.loads))
     try:
         with spice.Pipe(deck, folder, passed=MODEL_CHECKS) as pipe:
-            result.leakage, levels = static_levels(pipe, cell, corner.vdd, what)
-            for arc in arcs:
-                for state in arc.states:
-                    for rising in (True, False):
-                        figures = {name: np.zeros(shape) for name in ("delay", "slew", "energy")}
-                        charge = np.zeros(shape)
-                        for slew_index, slew in enumerate(grid.slews):
-                            for load_index, load in enumerate(grid.loads):
-                                where = point_name(cell, arc, state, rising, slew_index,
-                                                   load_index, grid, corner)
-                                try:
-                                    point = run_point(pipe, cell, arc, state, rising, slew, load,
-                                                      grid, corner, result.leakage, levels, where,
-                                                      edge_steps)
-                                except SpiceError as error:
-                                    raise CharacteriseError(f"{where}: {error}") from None
-                                for name, value in zip(("delay", "slew", "energy"), point):
-                                    figures[name][slew_index, load_index] = value
-                                charge[slew_index, load_index] = point[3]
-                        edge = "rise" if rising else "fall"
-                        result.tables[(arc.output, edge, state)] = figures
-                        result.charge[(arc.output, edge, state)] = charge
+            leakage, levels = static_levels(pipe, cell, corner.vdd, what)
+
+            def point(arc, state, rising, slew_index, load_index):
+                where = point_name(cell, arc, state, rising, slew_index, load_index, grid, corner)
+                try:
+                    return run_point(pipe, cell, arc, state, rising, grid.slews[slew_index],
+                                     grid.loads[load_index], grid, corner, leakage, levels, where, edge_steps)
+                except SpiceError as error:
+                    raise CharacteriseError(f"{where}: {error}") from None
+
+            result = measure_arcs(cell, arcs, grid, point, screen_point)
     except SpiceError as error:
         raise CharacteriseError(f"{what}: {error}") from None
+    result.leakage = leakage
+    return result
+
+
+def measure_arcs(cell, arcs, grid, point, screen_point=None):
+    """Tables of every candidate of the arcs, or of those that the screen keeps.
+
+    point(arc, state, rising, slew index, load index) gives the delay, slew,
+    energy and input charge of one grid point.
+    """
+    shape = (len(grid.slews), len(grid.loads))
+    result = PinResult(screen_point=screen_point)
+    every = [(arc, state, rising) for arc in arcs for state in arc.states for rising in (True, False)]
+    measured = {}
+    if screen_point is None:
+        run = every
+    else:
+        if not all(0 <= index < size for index, size in zip(screen_point, shape)) or len(screen_point) != 2:
+            raise CharacteriseError(f"screen point {screen_point} lies outside the {shape[0]} by "
+                                    f"{shape[1]} grid")
+        for arc, state, rising in every:
+            measured[(arc, state, rising, *screen_point)] = point(arc, state, rising, *screen_point)
+        kept = set()
+        for arc in arcs:
+            delays = {(edge, state): measured[(arc, state, edge == "rise", *screen_point)][0]
+                      for edge in ("rise", "fall") for state in arc.states}
+            kept |= {(arc, state, edge == "rise") for edge, state in screened(cell, arc, delays)}
+        run = [entry for entry in every if entry in kept]
+
+    for arc, state, rising in run:
+        figures = {name: np.zeros(shape) for name in ("delay", "slew", "energy")}
+        charge = np.zeros(shape)
+        for slew_index in range(shape[0]):
+            for load_index in range(shape[1]):
+                key = (arc, state, rising, slew_index, load_index)
+                values = measured[key] if key in measured else point(arc, state, rising, slew_index, load_index)
+                for name, value in zip(("delay", "slew", "energy"), values):
+                    figures[name][slew_index, load_index] = value
+                charge[slew_index, load_index] = values[3]
+        edge = "rise" if rising else "fall"
+        result.tables[(arc.output, edge, state)] = figures
+        result.charge[(arc.output, edge, state)] = charge
+
+    if screen_point is not None:
+        for arc, state, rising in every:
+            result.screen[(arc.output, "rise" if rising else "fall", state)] = \
+                measured[(arc, state, rising, *screen_point)]
     return result
 
 
@@ -565,33 +617,102 @@ def build_cell(cell, results, grid, corner, area):
                     f"output slew reaches {figures['slew'].max():.4g} s, past the slew axis end "
                     f"{slew_top:.4g} s")
 
-    arcs = [(arc, output_edges(cell, arc, results[arc.pin].tables)) for arc in cell.arcs()]
+        for (output, edge, state), figures in sorted(results[pin].screen.items()):
+            if figures[1] > slew_top:
+                raise CharacteriseError(
+                    f"{cell.name} {pin} to {output}, input {edge}, side {catalogue.when(state) or 'none'}: "
+                    f"output slew at the screen point is {figures[1]:.4g} s, past the slew axis end "
+                    f"{slew_top:.4g} s")
+
+    arcs = []
+    for arc in cell.arcs():
+        result = results[arc.pin]
+        kept = None
+        if result.screen_point is not None:
+            delays = {(edge, state): result.screen[(arc.output, edge, state)][0]
+                      for edge in ("rise", "fall") for state in arc.states
+                      if (arc.output, edge, state) in result.screen}
+            kept = screened(cell, arc, delays)
+        arcs.append((arc, output_edges(cell, arc, result.tables, kept)))
     return liberty.cell_group(cell, area, leakage, pins, arcs, grid)
 
 
-def output_edges(cell, arc, tables):
-    """The slowest figures of each output edge of an arc.
+def candidates(cell, arc):
+    """The (input edge, side state) pairs that give each output edge of an arc.
 
     A unate arc's output edge follows from the input edge alone. A non-unate
-    arc's output edge also depends on the side state, so each output edge takes
-    the slowest of every side state and input edge that gives it.
+    arc's output edge also depends on the side state.
     """
-    found = {"rise": {}, "fall": {}}
+    found = {"rise": [], "fall": []}
     for input_edge in ("rise", "fall"):
         for state in arc.states:
+            output_edge = "rise" if cell.output_rises(arc, state, input_edge == "rise") else "fall"
+            found[output_edge].append((input_edge, state))
+    for output_edge, pairs in found.items():
+        if not pairs:
+            raise CharacteriseError(f"{cell.name} {arc.pin} to {arc.output}: no side state gives "
+                                    f"an output {output_edge}")
+    return found
+
+
+def output_edges(cell, arc, tables, kept=None):
+    """The slowest figures of each output edge of an arc.
+
+    Each output edge takes, at each grid point, the slowest of the side states
+    and input edges that give it, among those in kept (every one by default).
+    """
+    edges = {}
+    for output_edge, pairs in candidates(cell, arc).items():
+        found = {}
+        for input_edge, state in pairs:
+            if kept is not None and (input_edge, state) not in kept:
+                continue
             key = (arc.output, input_edge, state)
             if key not in tables:
                 raise CharacteriseError(f"{cell.name} {arc.pin} to {arc.output}: no tables for input "
                                         f"{input_edge}, side {catalogue.when(state) or 'none'}")
-            output_edge = "rise" if cell.output_rises(arc, state, input_edge == "rise") else "fall"
-            found[output_edge][(input_edge, state)] = tables[key]
-    edges = {}
-    for output_edge, candidates in found.items():
-        if not candidates:
-            raise CharacteriseError(f"{cell.name} {arc.pin} to {arc.output}: no side state gives "
-                                    f"an output {output_edge}")
-        edges[output_edge], _ = slowest(candidates)
+            found[(input_edge, state)] = tables[key]
+        if not found:
+            raise CharacteriseError(f"{cell.name} {arc.pin} to {arc.output}: the screen kept no "
+                                    f"candidate of an output {output_edge}")
+        edges[output_edge], _ = slowest(found)
     return edges
+
+
+# SIDE-STATE SCREEN
+
+def screen(delays, count=SCREEN_COUNT):
+    """The candidates that run on the whole grid: the count slowest at the screen point.
+
+    A candidate that ties with the last one kept is kept too, so the choice
+    does not depend on the order of the candidates.
+    """
+    if not delays:
+        raise CharacteriseError("no candidate to screen")
+    if count < 1:
+        raise CharacteriseError(f"a screen that keeps {count} candidates keeps nothing")
+    for key, delay in delays.items():
+        if not (math.isfinite(delay) and delay > 0):
+            raise CharacteriseError(f"screen delay {delay} of {key} is not a positive number")
+    order = sorted(delays, key=lambda key: (-delays[key], key))
+    floor = delays[order[min(count, len(order)) - 1]]
+    return sorted(key for key in order if delays[key] >= floor)
+
+
+def screened(cell, arc, delays, count=SCREEN_COUNT):
+    """The (input edge, side state) pairs of an arc that the screen keeps, for both output edges.
+
+    delays maps each pair to its delay at the screen point.
+    """
+    kept = []
+    for pairs in candidates(cell, arc).values():
+        missing = [pair for pair in pairs if pair not in delays]
+        if missing:
+            input_edge, state = missing[0]
+            raise CharacteriseError(f"{cell.name} {arc.pin} to {arc.output}: no screen delay for input "
+                                    f"{input_edge}, side {catalogue.when(state) or 'none'}")
+        kept += screen({pair: delays[pair] for pair in pairs}, count)
+    return sorted(kept)
 
 
 def read_area(lef, name):
@@ -651,24 +772,31 @@ def describe_kit(names, kit_liberty, netlist):
     return described, sequential
 
 
-def characterise_cells(described, corners, work, jobs, grid_bench, edge_steps=None):
-    """Cell groups of every described cell at every corner, with the grid of each corner."""
+def measure_cells(described, corners, work, jobs, grid_bench, edge_steps=None, screen_point=None):
+    """The grid of each corner and the results of every input pin, by (corner, cell, pin)."""
     work = Path(work)
     grids = run_tasks({corner.name: (grid_bench, (corner, work / corner.name / "grid"))
                        for corner in corners}, jobs)
-    tasks = {}
+    tasks, sizes = {}, {}
     for corner in corners:
         for name, (cell, netlist, _) in described.items():
             if not cell.inputs:
                 tasks[(corner.name, name, "")] = (
                     characterise_static, (cell, netlist, corner, work / corner.name / name / "static"))
+                sizes[(corner.name, name, "")] = 0
             for pin in cell.inputs:
                 tasks[(corner.name, name, pin)] = (
                     characterise_pin,
                     (cell, pin, netlist, corner, grids[corner.name], work / corner.name / name / pin,
-                     edge_steps))
-    results = run_tasks(tasks, jobs)
+                     edge_steps, screen_point))
+                sizes[(corner.name, name, pin)] = sum(len(arc.states) for arc in cell.arcs() if arc.pin == pin)
 
+    # Pins with the most side states start first, so that they do not set the wall time.
+    order = sorted(tasks, key=lambda key: -sizes[key])
+    return grids, run_tasks({key: tasks[key] for key in order}, jobs)
+
+
+def build_libraries(described, corners, grids, results):
     libraries = {}
     for corner in corners:
         groups = []
@@ -679,8 +807,15 @@ def characterise_cells(described, corners, work, jobs, grid_bench, edge_steps=No
     return libraries
 
 
-def characterise(names, netlists, lefs, corners, work, jobs):
-    return characterise_cells(describe_ours(names, netlists, lefs), corners, work, jobs, measure_grid)
+def characterise_cells(described, corners, work, jobs, grid_bench, edge_steps=None, screen_point=None):
+    """Cell groups of every described cell at every corner, with the grid of each corner."""
+    grids, results = measure_cells(described, corners, work, jobs, grid_bench, edge_steps, screen_point)
+    return build_libraries(described, corners, grids, results)
+
+
+def characterise(names, netlists, lefs, corners, work, jobs, screen_point=SCREEN_POINT):
+    return characterise_cells(describe_ours(names, netlists, lefs), corners, work, jobs, measure_grid,
+                              screen_point=screen_point)
 
 
 def grid_notes(grid):
@@ -691,6 +826,15 @@ def grid_notes(grid):
             f"The input slews reach {SLEW_TOP_MARGIN:g} times the output slew of "
             f"sky130_fd_sc_hd__dfrtp_1 driving {REGISTER_LOAD * 1e15:g} fF "
             f"({grid.register_slew * liberty.TIME:.3g} ns).")
+
+
+def screen_notes(grid):
+    slew, load = SCREEN_POINT
+    return (*grid_notes(grid),
+            f"Side states were screened at input slew {grid.slews[slew] * liberty.TIME:.3g} ns and load "
+            f"{grid.loads[load] * 1e15:.3g} fF. Each output edge of an arc takes, at each grid point, the "
+            f"slowest of the {SCREEN_COUNT} slowest side states and input edges there, and input "
+            f"capacitances are the mean over those on the whole grid.")
 
 
 def kit_grid_notes(grid):
@@ -777,6 +921,230 @@ def write_libraries(libraries, corners, prefix, out, command, notes, extra=None)
     return written
 
 
+# SIDE-STATE RECORD
+
+def digest(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no netlist {path}")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def side_state_record(described, corners, grids, results, command):
+    """Every candidate's delay table from a full search, with the digests of the netlists it ran on."""
+    record = {"written_by": command,
+              "netlists": {name: digest(netlist) for name, (_, netlist, _) in described.items()},
+              "corners": {}}
+    for corner in corners:
+        grid = grids[corner.name]
+        entries = []
+        for name, (cell, _, _) in described.items():
+            for arc in cell.arcs():
+                result = results[(corner.name, name, arc.pin)]
+                if result.screen_point is not None:
+                    raise CharacteriseError(f"{name} {arc.pin} at {corner.name} was screened, and the record "
+                                            f"needs a full search")
+                for output_edge, pairs in candidates(cell, arc).items():
+                    for input_edge, state in pairs:
+                        entries.append({"cell": name, "pin": arc.pin, "output": arc.output, "side": catalogue.when(state),
+                                        "input_edge": input_edge, "output_edge": output_edge,
+                                        "delay": result.tables[(arc.output, input_edge, state)]["delay"].tolist()})
+        record["corners"][corner.name] = {"slews": list(grid.slews), "loads": list(grid.loads),
+                                          "candidates": entries}
+    return record
+
+
+def write_record(path, record):
+    """The record as JSON, with the command that wrote it on the first line and a candidate a line."""
+    lines = ['{"written_by": ' + json.dumps(record["written_by"]) + ",",
+             ' "netlists": ' + json.dumps(record["netlists"], sort_keys=True) + ",",
+             ' "corners": {']
+    corners = list(record["corners"].items())
+    for number, (name, entry) in enumerate(corners):
+        lines.append(f"  {json.dumps(name)}: {{\"slews\": {json.dumps(entry['slews'])}, "
+                     f"\"loads\": {json.dumps(entry['loads'])}, \"candidates\": [")
+        rows = [f"   {json.dumps(candidate)}" for candidate in entry["candidates"]]
+        lines.append(",\n".join(rows) + "]}" + ("," if number < len(corners) - 1 else ""))
+    lines.append(" }}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+RECORD_FIELDS = {"cell", "pin", "output", "side", "input_edge", "output_edge", "delay"}
+# The Liberty holds 7 digits; a record of other models or of another
+# characteriser moves the delays by far more.
+LIBERTY_TOLERANCE = 1e-5
+
+
+def _numbers(values, shape, what):
+    try:
+        array = np.array(values, dtype=float)
+    except (TypeError, ValueError):
+        raise CharacteriseError(f"{what} is not a table of numbers") from None
+    if array.shape != shape:
+        raise CharacteriseError(f"{what} has shape {array.shape}, not {shape}")
+    if not np.all(np.isfinite(array)) or not np.all(array > 0):
+        raise CharacteriseError(f"{what} holds a value that is not a positive number")
+    return array
+
+
+def read_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no side-state record {path}")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"{path}: garbled ({error})") from None
+    if not isinstance(record, dict) or set(record) != {"written_by", "netlists", "corners"}:
+        raise CharacteriseError(f"{path}: garbled, it needs written_by, netlists and corners")
+    command = record["written_by"]
+    if not isinstance(command, str) or not command.startswith(COMMAND) or "--full-search" not in command.split():
+        raise CharacteriseError(f"{path}: written_by {command!r} is not a full search of {COMMAND}")
+    if not isinstance(record["netlists"], dict) or not isinstance(record["corners"], dict):
+        raise CharacteriseError(f"{path}: garbled netlists or corners")
+    return record
+
+
+def _liberty_delays(path, names):
+    """cell_rise and cell_fall of every arc, by (cell, pin, output, output edge), in s, and the axes."""
+    library = liberty.read(path)
+    delays, axes = {}, set()
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        if name not in names:
+            continue
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                for edge in ("rise", "fall"):
+                    group = timing.get_groups(f"cell_{edge}")[0]
+                    axes.add((tuple(group.get_array("index_1").flatten() / liberty.TIME),
+                              tuple(group.get_array("index_2").flatten() / liberty.CAPACITANCE)))
+                    delays[(name, related, str(pin.args[0]).strip('"'), edge)] = \
+                        group.get_array("values") / liberty.TIME
+    return delays, axes
+
+
+def check_record(path, names, netlists, liberty_dir, corners, point=SCREEN_POINT, count=SCREEN_COUNT):
+    """Holds the screen to the full search in the record, on every arc of the named cells at every corner.
+
+    Fails when the record is not of the netlists in netlists, does not cover
+    every candidate of every arc, or does not give the delay tables of the
+    Liberty in liberty_dir, or when the screen at point would drop a candidate
+    that the full search picks at some grid point. Returns the lines of a summary.
+    """
+    record = read_record(path)
+    failures = []
+    described = {}
+    for name in names:
+        netlist = Path(netlists) / f"{name}.spice"
+        described[name] = catalogue.describe(name, netlist)
+        if record["netlists"].get(name) != digest(netlist):
+            failures.append(f"the record is not of {netlist}: sha256 {record['netlists'].get(name)} in the "
+                            f"record, {digest(netlist)} built")
+    for name in sorted(set(record["netlists"]) - set(names)):
+        failures.append(f"the record holds {name}, which is not among the cells {' '.join(names)}")
+    wanted = [corner.name for corner in corners]
+    if sorted(record["corners"]) != sorted(wanted):
+        raise CharacteriseError(f"{path}: corners {sorted(record['corners'])}, not {sorted(wanted)}; "
+                                + "; ".join(failures))
+
+    summary = []
+    for corner in corners:
+        entry = record["corners"][corner.name]
+        where = f"{path} at {corner.name}"
+        if not isinstance(entry, dict) or set(entry) != {"slews", "loads", "candidates"}:
+            raise CharacteriseError(f"{where}: garbled, it needs slews, loads and candidates")
+        slews = _numbers(entry["slews"], (len(entry["slews"]),), f"{where}: slews")
+        loads = _numbers(entry["loads"], (len(entry["loads"]),), f"{where}: loads")
+        shape = (len(slews), len(loads))
+        if len(point) != 2 or not all(0 <= index < size for index, size in zip(point, shape)):
+            raise CharacteriseError(f"{where}: screen point {point} lies outside the {shape[0]} by {shape[1]} grid")
+
+        tables = {}
+        if not isinstance(entry["candidates"], list):
+            raise CharacteriseError(f"{where}: garbled candidates")
+        for number, candidate in enumerate(entry["candidates"]):
+            if not isinstance(candidate, dict) or set(candidate) != RECORD_FIELDS:
+                raise CharacteriseError(f"{where}: candidate {number} is garbled")
+            key = tuple(candidate[name] for name in ("cell", "pin", "output", "side", "input_edge"))
+            if key in tables:
+                raise CharacteriseError(f"{where}: candidate {' '.join(key)} appears twice")
+            tables[key] = (candidate["output_edge"], _numbers(candidate["delay"], shape,
+                                                              f"{where}: delay of {' '.join(key)}"))
+
+        built, axes = _liberty_delays(Path(liberty_dir) / f"{LIBRARY}__{corner.name}.lib", names)
+        for slew_axis, load_axis in axes:
+            if not (np.allclose(slew_axis, slews, rtol=1e-6, atol=0) and len(slew_axis) == len(slews)
+                    and np.allclose(load_axis, loads, rtol=1e-6, atol=0) and len(load_axis) == len(loads)):
+                failures.append(f"{where}: the record's axes are not those of the built Liberty")
+                break
+
+        expected = set()
+        arcs = kept_count = total = 0
+        rank, gap = 1, (math.inf, "")
+        for name in names:
+            cell = described[name]
+            for arc in cell.arcs():
+                for output_edge, pairs in candidates(cell, arc).items():
+                    arc_name = f"{name} {arc.pin} to {arc.output} {output_edge} at {corner.name}"
+                    found = {}
+                    for input_edge, state in pairs:
+                        key = (name, arc.pin, arc.output, catalogue.when(state), input_edge)
+                        expected.add(key)
+                        if key not in tables:
+                            failures.append(f"the record does not cover {arc_name}, input {input_edge}, "
+                                            f"side {catalogue.when(state) or 'none'}")
+                            continue
+                        if tables[key][0] != output_edge:
+                            failures.append(f"{where}: {' '.join(key)} gives an output {output_edge}, "
+                                            f"not {tables[key][0]}")
+                        found[(input_edge, state)] = tables[key][1]
+                    if len(found) != len(pairs):
+                        continue
+                    _, picks = slowest({pair: {"delay": delays, "slew": delays, "energy": delays}
+                                        for pair, delays in found.items()})
+                    picked = {pair for row in picks for pair in row}
+                    at_point = {pair: float(delays[point]) for pair, delays in found.items()}
+                    kept = set(screen(at_point, count))
+                    order = sorted(at_point, key=lambda pair: (-at_point[pair], pair))
+                    for input_edge, state in sorted(picked - kept):
+                        failures.append(f"the screen drops {arc_name}, input {input_edge}, side "
+                                        f"{catalogue.when(state) or 'none'}, which the full search picks; it ranks "
+                                        f"{order.index((input_edge, state)) + 1} at the screen point")
+                    rank = max(rank, *(order.index(pair) + 1 for pair in picked))
+                    dropped = [at_point[pair] for pair in order if pair not in kept]
+                    if dropped:
+                        share = 1 - dropped[0] / min(at_point[pair] for pair in picked)
+                        if share < gap[0]:
+                            gap = (share, arc_name)
+                    arcs += 1
+                    kept_count += len(kept)
+                    total += len(pairs)
+
+                    slowest_delays = np.max(np.stack(list(found.values())), axis=0)
+                    liberty_key = (name, arc.pin, arc.output, output_edge)
+                    if liberty_key not in built:
+                        failures.append(f"{where}: the built Liberty has no cell_{output_edge} for {arc_name}")
+                    elif not np.allclose(built[liberty_key], slowest_delays, rtol=LIBERTY_TOLERANCE, atol=0):
+                        error = np.max(np.abs(built[liberty_key] / slowest_delays - 1))
+                        failures.append(f"the built cell_{output_edge} of {arc_name} is {error:.2%} off the "
+                                        f"record's slowest candidate")
+        for key in sorted(set(tables) - expected):
+            failures.append(f"{where}: {' '.join(key)} is not a candidate of the cells")
+        closest = (f"the first candidate dropped lies {gap[0]:.2%} below the fastest pick ({gap[1]})"
+                   if gap[1] else "no candidate is dropped")
+        summary.append(f"{corner.name}: {arcs} arc edges, the screen keeps {kept_count} of {total} candidates; "
+                       f"every candidate that the full search picks ranks at most {rank} at the screen point, "
+                       f"and {closest}")
+    if failures:
+        raise CharacteriseError("; ".join(failures))
+    return summary
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("cells", nargs="+")
@@ -791,7 +1159,15 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(operating.LIMITS), help="locked limits with the corners")
     parser.add_argument("--corner", action="append", help="corner name (default: every locked corner)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once")
+    parser.add_argument("--full-search", action="store_true",
+                        help="every side state on the whole grid, without the screen (always so for the kit)")
+    parser.add_argument("--record", help="with --full-search, write every candidate's delay table to this file")
+    parser.add_argument("--check-record", metavar="RECORD",
+                        help="simulate nothing; hold the screen to the full search in RECORD, against the "
+                        "netlists and the Liberty in --out")
     arguments = parser.parse_args(argv)
+    if arguments.check_record:
+        return check_main(arguments)
     kit_library = arguments.library == "kit"
     out = Path(arguments.out or ("build/lib/kit" if kit_library else "build/lib"))
     work = Path(arguments.work or ("build/characterise/kit" if kit_library else "build/characterise"))
@@ -804,6 +1180,8 @@ def main(argv=None):
             corners = [operating.corner(name, arguments.limits) for name in arguments.corner]
         if arguments.jobs < 1:
             raise CharacteriseError("--jobs must be at least 1")
+        if arguments.record and (kit_library or not arguments.full_search):
+            raise CharacteriseError("--record needs a full search of our cells (--full-search)")
         if kit_library:
             _, netlist = kit_paths()
             kit_liberty = arguments.kit_liberty or Path(kit.model_root(CharacteriseError)) / catalogue.KIT_LIBERTY
@@ -816,9 +1194,18 @@ def main(argv=None):
             prefix, command = KIT_LIBRARY, f"{COMMAND} --library kit"
             notes = kit_register_notes if sequential else kit_grid_notes
         else:
-            libraries = characterise(arguments.cells, arguments.netlists, arguments.lef, corners,
-                                     work, arguments.jobs)
-            prefix, notes, command, extra = LIBRARY, grid_notes, COMMAND, None
+            screen_point = None if arguments.full_search else SCREEN_POINT
+            described = describe_ours(arguments.cells, arguments.netlists, arguments.lef)
+            grids, results = measure_cells(described, corners, work, arguments.jobs, measure_grid,
+                                           screen_point=screen_point)
+            libraries = build_libraries(described, corners, grids, results)
+            prefix, extra = LIBRARY, None
+            command = f"{COMMAND} --full-search" if arguments.full_search else COMMAND
+            notes = grid_notes if arguments.full_search else screen_notes
+            if arguments.record:
+                record_command = f"{COMMAND} {' '.join(arguments.cells)} --full-search --record {arguments.record}"
+                write_record(arguments.record, side_state_record(described, corners, grids, results,
+                                                                 record_command))
         paths = write_libraries(libraries, corners, prefix, out, command, notes, extra)
     except (CharacteriseError, catalogue.CellError, operating.OperatingError,
             liberty.LibertyError) as error:
@@ -834,7 +1221,29 @@ def main(argv=None):
     after = os.times()
     processes = (after.children_user - before.children_user
                  + after.children_system - before.children_system)
+    if arguments.record:
+        print(f"wrote {arguments.record}")
     print(f"wall {time.monotonic() - started:.1f} s, ngspice {processes / 60:.2f} core-minutes")
+    return 0
+
+
+def check_main(arguments):
+    try:
+        if arguments.library != LIBRARY or arguments.full_search or arguments.record:
+            raise CharacteriseError("--check-record takes our cells alone, without --library kit, --full-search "
+                                    "or --record")
+        corners = operating.corners(arguments.limits)
+        if arguments.corner:
+            corners = [operating.corner(name, arguments.limits) for name in arguments.corner]
+        summary = check_record(arguments.check_record, arguments.cells, arguments.netlists,
+                               arguments.out or "build/lib", corners)
+    except (CharacteriseError, catalogue.CellError, operating.OperatingError, liberty.LibertyError) as error:
+        print(f"characterise: FAIL: {error}", file=sys.stderr)
+        return 1
+    for line in summary:
+        print(line)
+    print(f"side states: PASS, the screen at slew {SCREEN_POINT[0]} and load {SCREEN_POINT[1]} keeps every "
+          f"candidate that the full search in {arguments.check_record} picks")
     return 0
 
 
