@@ -1236,7 +1236,7 @@ def check_main(arguments):
         if arguments.corner:
             corners = [operating.corner(name, arguments.limits) for name in arguments.corner]
         summary = check_record(arguments.check_record, arguments.cells, arguments.netlists,
-                               arguments.out or "build/lib", corners)
+                               arguments.out or "build/lib", corners, SCREEN_POINT, SCREEN_COUNT)
     except (CharacteriseError, catalogue.CellError, operating.OperatingError, liberty.LibertyError) as error:
         print(f"characterise: FAIL: {error}", file=sys.stderr)
         return 1

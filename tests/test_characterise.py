@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import os
 import re
 from pathlib import Path
@@ -206,6 +207,346 @@ def test_missing_state_table_fails():
         characterise.output_edges(cell, arc, {("X", "rise", (("B", 0),)): flat(1e-9),
                                               ("X", "rise", (("B", 1),)): flat(1e-9),
                                               ("X", "fall", (("B", 0),)): flat(1e-9)})
+
+
+# SIDE-STATE SCREEN
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_screen_keeps_the_two_slowest_in_both_orders(order):
+    delays = [("a", 3e-9), ("b", 5e-9), ("c", 4e-9), ("d", 1e-9)]
+    if order:
+        delays.reverse()
+    assert characterise.screen(dict(delays), 2) == ["b", "c"]
+
+
+def test_screen_keeps_a_tie_with_the_last_one_kept():
+    assert characterise.screen({"d": 1e-9, "c": 2e-9, "b": 2e-9, "a": 3e-9}, 2) == ["a", "b", "c"]
+    assert characterise.screen({"b": 2e-9, "a": 2e-9}, 1) == ["a", "b"]
+
+
+def test_screen_count_just_past_its_limit():
+    # The third candidate lies one part in 1e9 below the second.
+    delays = {"a": 3e-9, "b": 2e-9, "c": 2e-9 * (1 - 1e-9)}
+    assert characterise.screen(delays, 2) == ["a", "b"]
+    assert characterise.screen(delays, 3) == ["a", "b", "c"]
+    assert characterise.screen(delays, 4) == ["a", "b", "c"]
+
+
+@pytest.mark.parametrize("delays, count", [({}, 2), ({"a": 1e-9}, 0), ({"a": 1e-9, "b": float("nan")}, 2),
+                                           ({"a": 1e-9, "b": 0.0}, 2), ({"a": 1e-9, "b": -1e-9}, 2)])
+def test_screen_of_nothing_or_of_bad_delays_fails(delays, count):
+    with pytest.raises(CharacteriseError):
+        characterise.screen(delays, count)
+
+
+def sum_arc():
+    cell = kit_cell("test_fa")
+    return cell, next(arc for arc in cell.arcs() if arc.pin == "A" and arc.output == "SUM")
+
+
+def test_candidates_of_a_non_unate_arc_mix_input_edges():
+    cell, arc = sum_arc()
+    found = characterise.candidates(cell, arc)
+    # SUM rises on A rising with B equal to CIN, and on A falling with them unequal.
+    assert found["rise"] == [("rise", (("B", 0), ("CIN", 0))), ("rise", (("B", 1), ("CIN", 1))),
+                             ("fall", (("B", 0), ("CIN", 1))), ("fall", (("B", 1), ("CIN", 0)))]
+    assert len(found["fall"]) == 4
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_screen_of_a_non_unate_arc_keeps_two_of_each_output_edge(order):
+    cell, arc = sum_arc()
+    pairs = [pair for found in characterise.candidates(cell, arc).values() for pair in found]
+    delays = dict(zip(pairs, [4e-9, 1e-9, 3e-9, 2e-9, 5e-9, 6e-9, 7e-9, 8e-9]))
+    if order:
+        delays = dict(reversed(list(delays.items())))
+    kept = characterise.screened(cell, arc, delays, 2)
+    # rise: 4 ns from A rising and 3 ns from A falling; fall: the two slowest of 5 to 8 ns
+    assert kept == sorted([pairs[0], pairs[2], pairs[6], pairs[7]])
+
+
+def test_screen_without_a_candidate_delay_fails():
+    cell, arc = sum_arc()
+    pairs = [pair for found in characterise.candidates(cell, arc).values() for pair in found]
+    with pytest.raises(CharacteriseError, match="no screen delay for input fall"):
+        characterise.screened(cell, arc, {pair: 1e-9 for pair in pairs[:-1]}, 2)
+
+
+def sum_delay(pair, slew_index, load_index):
+    """Delays of the SUM arc's candidates, distinct at every grid point."""
+    edge, state = pair
+    index = 2 * sum(level << number for number, (_, level) in enumerate(state)) + (edge == "rise")
+    return (1 + index) * 1e-9 * (1 + 0.1 * slew_index + 0.01 * load_index)
+
+
+def test_screened_pin_runs_the_grid_only_for_what_it_keeps():
+    cell = kit_cell("test_fa")
+    arcs = [arc for arc in cell.arcs() if arc.pin == "A"]
+    calls = []
+
+    def point(arc, state, rising, slew_index, load_index):
+        calls.append((arc.output, rising, state, slew_index, load_index))
+        delay = sum_delay(("rise" if rising else "fall", state), slew_index, load_index)
+        return delay, delay / 2, 1e-15, 1e-15 if rising else -1e-15
+
+    result = characterise.measure_arcs(cell, arcs, GRID, point, screen_point=(1, 2))
+    every = sum(2 * len(arc.states) for arc in arcs)
+    kept = len(result.tables)
+    # COUT: 2 candidates of each edge; SUM: 2 of the 4 of each edge
+    assert kept == 4 + 4
+    assert len(calls) == every + kept * (len(GRID.slews) * len(GRID.loads) - 1)
+    assert len(result.screen) == every
+    for key, figures in result.tables.items():
+        assert figures["delay"][1, 2] == result.screen[key][0]
+    full = characterise.measure_arcs(cell, arcs, GRID, point)
+    assert set(full.tables) >= set(result.tables) and len(full.tables) == every
+    for arc in arcs:
+        kept_pairs = characterise.screened(cell, arc, {(edge, state): result.screen[(arc.output, edge, state)][0]
+                                                       for edge in ("rise", "fall") for state in arc.states})
+        screened_edges = characterise.output_edges(cell, arc, result.tables, kept_pairs)
+        full_edges = characterise.output_edges(cell, arc, full.tables)
+        for edge in ("rise", "fall"):
+            assert np.array_equal(screened_edges[edge]["delay"], full_edges[edge]["delay"])
+
+
+def test_screen_point_off_the_grid_fails():
+    cell = kit_cell("test_fa")
+    arcs = [arc for arc in cell.arcs() if arc.pin == "A"]
+    with pytest.raises(CharacteriseError, match="outside the 3 by 3 grid"):
+        characterise.measure_arcs(cell, arcs, GRID, lambda *point: (1e-9, 1e-9, 0.0, 0.0), screen_point=(3, 0))
+
+
+def fa_results(delay=sum_delay):
+    """Full-search results of test_fa at CORNER, with the SUM arcs' delays from delay and 1 ns to COUT."""
+    cell = kit_cell("test_fa")
+    shape = (len(GRID.slews), len(GRID.loads))
+    results = {}
+    for pin in cell.inputs:
+        result = characterise.PinResult()
+        result.leakage = {tuple(levels.items()): 1e-12 for levels in cell.vectors()}
+        for arc in (arc for arc in cell.arcs() if arc.pin == pin):
+            for state in arc.states:
+                for edge in ("rise", "fall"):
+                    delays = np.array([[delay((edge, state), row, column) if arc.output == "SUM" else 1e-9
+                                        for column in range(shape[1])] for row in range(shape[0])])
+                    result.tables[(arc.output, edge, state)] = {"delay": delays, "slew": np.full(shape, 1e-9),
+                                                                "energy": np.full(shape, 1e-15)}
+                    result.charge[(arc.output, edge, state)] = np.full(shape, 1e-15 if edge == "rise" else -1e-15)
+        results[pin] = result
+    return cell, results
+
+
+def screened_fa(point=(1, 1)):
+    """fa results as the screen leaves them: figures of every candidate at point, tables of the kept."""
+    cell, results = fa_results()
+    for pin, result in results.items():
+        result.screen_point = point
+        result.screen = {key: (float(figures["delay"][point]), float(figures["slew"][point]), 1e-15,
+                               float(result.charge[key][point])) for key, figures in result.tables.items()}
+        for arc in (arc for arc in cell.arcs() if arc.pin == pin):
+            kept = characterise.screened(cell, arc, {(edge, state): result.screen[(arc.output, edge, state)][0]
+                                                     for edge in ("rise", "fall") for state in arc.states})
+            for edge in ("rise", "fall"):
+                for state in arc.states:
+                    if (edge, state) not in kept:
+                        del result.tables[(arc.output, edge, state)]
+                        del result.charge[(arc.output, edge, state)]
+    return cell, results
+
+
+def test_screened_cell_takes_capacitance_from_the_kept_states():
+    cell, results = screened_fa()
+    # Every rising edge kept charges the pin with 1 fF, those dropped would have with 3 fF.
+    for result in results.values():
+        for key, figures in result.screen.items():
+            if key not in result.charge and key[1] == "rise":
+                result.screen[key] = figures[:3] + (3e-15,)
+    assert len(results["A"].charge) == 8 and len(results["A"].screen) == 12
+    group = characterise.build_cell(cell, results, GRID, CORNER, 20.0)
+    pins = {pin.args[0]: pin for pin in group.get_groups("pin")}
+    assert pins["A"]["rise_capacitance"] == pytest.approx(1e-15 / VDD * 1e12)
+    timing = [group_ for group_ in pins["SUM"].get_groups("timing") if group_["related_pin"] == "A"][0]
+    assert timing.get_groups("cell_rise")[0].get_array("values")[2, 2] == pytest.approx(
+        max(sum_delay(pair, 2, 2) for pair in characterise.candidates(*sum_arc())["rise"]) * 1e9)
+
+
+def test_screened_cell_without_a_kept_table_fails():
+    cell, results = screened_fa()
+    del results["A"].tables[next(key for key in results["A"].tables if key[0] == "SUM")]
+    with pytest.raises(CharacteriseError, match="no tables for input"):
+        characterise.build_cell(cell, results, GRID, CORNER, 20.0)
+
+
+def test_screened_cell_with_a_slow_edge_at_the_screen_point_fails():
+    cell, results = screened_fa()
+    key = next(key for key in results["A"].screen if key not in results["A"].tables)
+    results["A"].screen[key] = (1e-9, GRID.slews[-1] * 1.001, 0.0, 1e-15)
+    with pytest.raises(CharacteriseError, match="at the screen point .* past the slew axis end"):
+        characterise.build_cell(cell, results, GRID, CORNER, 20.0)
+
+
+# SIDE-STATE RECORD
+
+RECORD_COMMAND = "python3 -m lullcarry.characterise test_fa --full-search --record record.json"
+
+
+def fa_build(tmp_path, monkeypatch, delay=sum_delay, built_scale=1.0):
+    """A full search of test_fa at CORNER: the folders of its netlist and Liberty, and the record's path."""
+    monkeypatch.setattr(cells, "FUNCTIONS", dict(cells.FUNCTIONS, test_fa=kit_cell("test_fa").functions))
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    netlist = netlists / "test_fa.spice"
+    netlist.write_text(KIT_NETLIST.read_text())
+    cell, pins = fa_results(delay)
+    results = {(CORNER.name, "test_fa", pin): result for pin, result in pins.items()}
+    described = {"test_fa": (cell, netlist, 20.0)}
+    grids = {CORNER.name: GRID}
+    record = tmp_path / "record.json"
+    characterise.write_record(record, characterise.side_state_record(described, [CORNER], grids, results,
+                                                                     RECORD_COMMAND))
+    for result in results.values():
+        for figures in result.tables.values():
+            figures["delay"] = figures["delay"] * built_scale
+    libraries = characterise.build_libraries(described, [CORNER], grids, results)
+    characterise.write_libraries(libraries, [CORNER], characterise.LIBRARY, tmp_path / "lib", characterise.COMMAND,
+                                 characterise.grid_notes)
+    return netlists, tmp_path / "lib", record
+
+
+def check(netlists, lib, record, names=("test_fa",), corners=(CORNER,)):
+    return characterise.check_record(record, list(names), netlists, lib, list(corners), point=(1, 1), count=2)
+
+
+def test_record_of_the_build_passes(tmp_path, monkeypatch):
+    netlists, lib, record = fa_build(tmp_path, monkeypatch)
+    assert record.read_text().splitlines()[0] == '{"written_by": "' + RECORD_COMMAND + '",'
+    summary = check(netlists, lib, record)
+    # 3 arcs to COUT with 2 candidates an edge, all kept, and 3 to SUM, which keep 2 of 4 an edge
+    assert summary[0].startswith("tt_test: 12 arc edges, the screen keeps 24 of 36 candidates")
+    assert "ranks at most 1" in summary[0]
+
+
+def test_stale_record_fails(tmp_path, monkeypatch):
+    netlists, lib, record = fa_build(tmp_path, monkeypatch)
+    netlist = netlists / "test_fa.spice"
+    netlist.write_text(netlist.read_text() + "* redrawn\n")
+    with pytest.raises(CharacteriseError, match="the record is not of .*test_fa.spice"):
+        check(netlists, lib, record)
+
+
+def test_record_of_other_delays_than_the_liberty_fails(tmp_path, monkeypatch):
+    netlists, lib, record = fa_build(tmp_path, monkeypatch, built_scale=1.0001)
+    with pytest.raises(CharacteriseError, match=r"is 0.01% off the record's slowest candidate"):
+        check(netlists, lib, record)
+
+
+def test_incomplete_record_fails(tmp_path, monkeypatch):
+    netlists, lib, record = fa_build(tmp_path, monkeypatch)
+    lines = record.read_text().splitlines()
+    dropped = next(number for number, line in enumerate(lines) if '"pin": "CIN", "output": "SUM"' in line)
+    del lines[dropped]
+    record.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CharacteriseError, match="the record does not cover test_fa CIN to SUM"):
+        check(netlists, lib, record)
+
+
+def test_record_without_a_cell_or_corner_fails(tmp_path, monkeypatch):
+    netlists, lib, record = fa_build(tmp_path, monkeypatch)
+    (netlists / "test_xor2.spice").write_text(KIT_NETLIST.read_text())
+    monkeypatch.setattr(cells, "FUNCTIONS", dict(cells.FUNCTIONS, test_xor2=kit_cell("test_xor2").functions))
+    with pytest.raises(CharacteriseError, match="the record is not of .*test_xor2.spice"):
+        check(netlists, lib, record, names=("test_fa", "test_xor2"))
+    with pytest.raises(CharacteriseError, match="corners"):
+        check(netlists, lib, record, corners=(CORNER, dataclasses.replace(CORNER, name="ss_test")))
+
+
+def test_record_with_a_cell_not_built_fails(tmp_path, monkeypatch):
+    netlists, lib, record = fa_build(tmp_path, monkeypatch)
+    data = json.loads(record.read_text())
+    data["netlists"]["test_xor2"] = data["netlists"]["test_fa"]
+    record.write_text(json.dumps(data))
+    with pytest.raises(CharacteriseError, match="holds test_xor2, which is not among the cells"):
+        check(netlists, lib, record)
+
+
+def edited(text, change):
+    """The record with its first candidate changed."""
+    data = json.loads(text)
+    change(data["corners"]["tt_test"]["candidates"][0])
+    return json.dumps(data)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text[:len(text) // 2], "garbled"),
+    (lambda text: "", "garbled"),
+    (lambda text: text.replace('"delay": [[', '"delay": [["x", ', 1), "not a table of numbers"),
+    (lambda text: text.replace('"delay": [[', '"delay": [[1e-9, ', 1), "not a table of numbers"),
+    (lambda text: edited(text, lambda first: first["delay"].pop()), r"shape \(2, 3\), not \(3, 3\)"),
+    (lambda text: edited(text, lambda first: first["delay"][0].__setitem__(0, -1e-9)), "not a positive number"),
+    (lambda text: edited(text, lambda first: first["delay"][0].__setitem__(0, float("nan"))),
+     "not a positive number"),
+    (lambda text: text.replace('"output_edge": "rise"', '"output_edge": "fall"', 1), "gives an output rise"),
+    (lambda text: text.replace(" --full-search", "", 1), "not a full search"),
+    (lambda text: text.replace('"loads"', '"load"', 1), "garbled"),
+    (lambda text: text.replace('"side": ', '"state": ', 1), "candidate 0 is garbled"),
+])
+def test_garbled_record_fails(tmp_path, monkeypatch, edit, message):
+    netlists, lib, record = fa_build(tmp_path, monkeypatch)
+    record.write_text(edit(record.read_text()))
+    with pytest.raises(CharacteriseError, match=message):
+        check(netlists, lib, record)
+
+
+def test_record_with_a_candidate_twice_fails(tmp_path, monkeypatch):
+    netlists, lib, record = fa_build(tmp_path, monkeypatch)
+    data = json.loads(record.read_text())
+    candidates = data["corners"][CORNER.name]["candidates"]
+    candidates.append(candidates[0])
+    record.write_text(json.dumps(data))
+    with pytest.raises(CharacteriseError, match="appears twice"):
+        check(netlists, lib, record)
+
+
+def test_missing_record_fails(tmp_path, monkeypatch):
+    netlists, lib, record = fa_build(tmp_path, monkeypatch)
+    with pytest.raises(CharacteriseError, match="no side-state record"):
+        check(netlists, lib, tmp_path / "absent.json")
+
+
+def test_screen_that_drops_a_pick_fails(tmp_path, monkeypatch):
+    # Of the four candidates of a rising SUM from A (2, 3, 5 and 8 ns at the first point), the one of
+    # 3 ns ranks third at the screen point (1, 1) but is the slowest at slew 2, load 2.
+    cell, arc = sum_arc()
+    third = sorted(characterise.candidates(cell, arc)["rise"])[1]
+
+    def crossing(pair, slew_index, load_index):
+        if pair == third and (slew_index, load_index) == (2, 2):
+            return 100e-9
+        return sum_delay(pair, slew_index, load_index)
+
+    netlists, lib, record = fa_build(tmp_path, monkeypatch, delay=crossing)
+    with pytest.raises(CharacteriseError, match="the screen drops test_fa A to SUM rise at tt_test, input fall, "
+                                                "side B&!CIN, which the full search picks; it ranks 3"):
+        check(netlists, lib, record)
+
+
+def test_check_command_reads_the_record(tmp_path, monkeypatch, capsys):
+    netlists, lib, record = fa_build(tmp_path, monkeypatch)
+    monkeypatch.setattr(characterise, "SCREEN_POINT", (1, 1))
+    monkeypatch.setattr(operating, "corners", lambda limits=None: [CORNER])
+    arguments = ["test_fa", "--check-record", str(record), "--netlists", str(netlists), "--out", str(lib)]
+    assert characterise.main(arguments) == 0
+    assert "side states: PASS" in capsys.readouterr().out
+    record.write_text("{")
+    assert characterise.main(arguments) == 1
+    assert "garbled" in capsys.readouterr().err
+
+
+def test_record_needs_a_full_search(tmp_path, capsys):
+    code = characterise.main(["lull_sc__majinv_1", "--record", str(tmp_path / "record.json"),
+                              "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")])
+    assert code == 1
+    assert "--record needs a full search" in capsys.readouterr().err
 
 
 # CELL GROUPS
