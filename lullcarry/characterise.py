@@ -108,7 +108,6 @@ REGISTER_STEP = 0.25  # fanout-4 delays
 # holds the choice to what a full search picks (doc/characterisation.rst).
 SCREEN_POINT = (5, 0)  # slew index, load index: the slowest input into the lightest load
 SCREEN_COUNT = 2
-RECORD = Path("tests") / "cases" / "characterise" / "side_states.json"
 
 
 class CharacteriseError(Exception):
@@ -509,7 +508,7 @@ def measure_arcs(cell, arcs, grid, point, screen_point=None):
     if screen_point is None:
         run = every
     else:
-        if not all(0 <= index < size for index, size in zip(screen_point, shape)) or len(screen_point) != 2:
+        if len(screen_point) != 2 or not all(0 <= index < size for index, size in zip(screen_point, shape)):
             raise CharacteriseError(f"screen point {screen_point} lies outside the {shape[0]} by "
                                     f"{shape[1]} grid")
         for arc, state, rising in every:
@@ -809,13 +808,9 @@ def build_libraries(described, corners, grids, results):
 
 def characterise_cells(described, corners, work, jobs, grid_bench, edge_steps=None, screen_point=None):
     """Cell groups of every described cell at every corner, with the grid of each corner."""
-    grids, results = measure_cells(described, corners, work, jobs, grid_bench, edge_steps, screen_point)
+    grids, results = measure_cells(described, corners, work, jobs, grid_bench, edge_steps,
+                                   screen_point=screen_point)
     return build_libraries(described, corners, grids, results)
-
-
-def characterise(names, netlists, lefs, corners, work, jobs, screen_point=SCREEN_POINT):
-    return characterise_cells(describe_ours(names, netlists, lefs), corners, work, jobs, measure_grid,
-                              screen_point=screen_point)
 
 
 def grid_notes(grid):
@@ -946,8 +941,9 @@ def side_state_record(described, corners, grids, results, command):
                                             f"needs a full search")
                 for output_edge, pairs in candidates(cell, arc).items():
                     for input_edge, state in pairs:
-                        entries.append({"cell": name, "pin": arc.pin, "output": arc.output, "side": catalogue.when(state),
-                                        "input_edge": input_edge, "output_edge": output_edge,
+                        entries.append({"cell": name, "pin": arc.pin, "output": arc.output,
+                                        "side": catalogue.when(state), "input_edge": input_edge,
+                                        "output_edge": output_edge,
                                         "delay": result.tables[(arc.output, input_edge, state)]["delay"].tolist()})
         record["corners"][corner.name] = {"slews": list(grid.slews), "loads": list(grid.loads),
                                           "candidates": entries}
@@ -973,8 +969,8 @@ def write_record(path, record):
 
 
 RECORD_FIELDS = {"cell", "pin", "output", "side", "input_edge", "output_edge", "delay"}
-# The Liberty holds 7 digits; a record of other models or of another
-# characteriser moves the delays by far more.
+# The Liberty holds 7 digits, and a record of other models or of another
+# characteriser moves the delays by far more than this.
 LIBERTY_TOLERANCE = 1e-5
 
 
@@ -1042,8 +1038,10 @@ def check_record(path, names, netlists, liberty_dir, corners, point=SCREEN_POINT
     for name in names:
         netlist = Path(netlists) / f"{name}.spice"
         described[name] = catalogue.describe(name, netlist)
-        if record["netlists"].get(name) != digest(netlist):
-            failures.append(f"the record is not of {netlist}: sha256 {record['netlists'].get(name)} in the "
+        if name not in record["netlists"]:
+            failures.append(f"the record is not of {netlist}: it has no netlist of {name}")
+        elif record["netlists"][name] != digest(netlist):
+            failures.append(f"the record is not of {netlist}: sha256 {record['netlists'][name]} in the "
                             f"record, {digest(netlist)} built")
     for name in sorted(set(record["netlists"]) - set(names)):
         failures.append(f"the record holds {name}, which is not among the cells {' '.join(names)}")
@@ -1068,7 +1066,8 @@ def check_record(path, names, netlists, liberty_dir, corners, point=SCREEN_POINT
         if not isinstance(entry["candidates"], list):
             raise CharacteriseError(f"{where}: garbled candidates")
         for number, candidate in enumerate(entry["candidates"]):
-            if not isinstance(candidate, dict) or set(candidate) != RECORD_FIELDS:
+            if (not isinstance(candidate, dict) or set(candidate) != RECORD_FIELDS
+                    or not all(isinstance(candidate[name], str) for name in RECORD_FIELDS - {"delay"})):
                 raise CharacteriseError(f"{where}: candidate {number} is garbled")
             key = tuple(candidate[name] for name in ("cell", "pin", "output", "side", "input_edge"))
             if key in tables:
@@ -1078,8 +1077,8 @@ def check_record(path, names, netlists, liberty_dir, corners, point=SCREEN_POINT
 
         built, axes = _liberty_delays(Path(liberty_dir) / f"{LIBRARY}__{corner.name}.lib", names)
         for slew_axis, load_axis in axes:
-            if not (np.allclose(slew_axis, slews, rtol=1e-6, atol=0) and len(slew_axis) == len(slews)
-                    and np.allclose(load_axis, loads, rtol=1e-6, atol=0) and len(load_axis) == len(loads)):
+            if not (len(slew_axis) == len(slews) and np.allclose(slew_axis, slews, rtol=1e-6, atol=0)
+                    and len(load_axis) == len(loads) and np.allclose(load_axis, loads, rtol=1e-6, atol=0)):
                 failures.append(f"{where}: the record's axes are not those of the built Liberty")
                 break
 
@@ -1188,8 +1187,9 @@ def main(argv=None):
             described, sequential = describe_kit(arguments.cells, kit_liberty, netlist)
             if not described:
                 raise CharacteriseError("no combinational kit cell among the cells asked for")
+            # The kit keeps the full search, so that its committed Liberty stays that of make kit-lib.
             libraries = characterise_cells(described, corners, work, arguments.jobs, measure_kit_grid,
-                                           EDGE_STEPS)
+                                           EDGE_STEPS, screen_point=None)
             extra = registers(sequential, corners, libraries, work / "register", arguments.jobs)
             prefix, command = KIT_LIBRARY, f"{COMMAND} --library kit"
             notes = kit_register_notes if sequential else kit_grid_notes

@@ -472,7 +472,7 @@ def test_record_with_a_cell_not_built_fails(tmp_path, monkeypatch):
 def edited(text, change):
     """The record with its first candidate changed."""
     data = json.loads(text)
-    change(data["corners"]["tt_test"]["candidates"][0])
+    change(data["corners"][CORNER.name]["candidates"][0])
     return json.dumps(data)
 
 
@@ -489,6 +489,8 @@ def edited(text, change):
     (lambda text: text.replace(" --full-search", "", 1), "not a full search"),
     (lambda text: text.replace('"loads"', '"load"', 1), "garbled"),
     (lambda text: text.replace('"side": ', '"state": ', 1), "candidate 0 is garbled"),
+    (lambda text: edited(text, lambda first: first.__setitem__("pin", 1)), "candidate 0 is garbled"),
+    (lambda text: text.replace('"slews": [1e-09', '"slews": [1.1e-09', 1), "axes are not those of the built Liberty"),
 ])
 def test_garbled_record_fails(tmp_path, monkeypatch, edit, message):
     netlists, lib, record = fa_build(tmp_path, monkeypatch)
@@ -540,6 +542,24 @@ def test_check_command_reads_the_record(tmp_path, monkeypatch, capsys):
     record.write_text("{")
     assert characterise.main(arguments) == 1
     assert "garbled" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("options, point", [([], characterise.SCREEN_POINT), (["--full-search"], None),
+                                            (["--library", "kit"], None)])
+def test_screen_point_of_each_run(tmp_path, monkeypatch, options, point):
+    seen = {}
+
+    def stop(*arguments, screen_point="not given", **keywords):
+        seen["point"] = screen_point
+        raise CharacteriseError("stopped")
+
+    monkeypatch.setattr(characterise, "describe_ours", lambda names, netlists, lefs: {})
+    monkeypatch.setattr(characterise, "describe_kit", lambda names, kit_liberty, netlist: ({"test_xor2": None}, []))
+    monkeypatch.setattr(characterise, "measure_cells", stop)
+    code = characterise.main(["test_xor2", *options, "--kit-liberty", str(KIT_LIB),
+                              "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")])
+    assert code == 1
+    assert seen["point"] == point
 
 
 def test_record_needs_a_full_search(tmp_path, capsys):
