@@ -72,8 +72,8 @@ $(BUILT_SPICE) &: $(BUILT_MAG) $(BUILT_CDL)
 	signoff extract signoff/lull_sc.toml $(CELLS)
 
 # CHARACTERISATION
-# Side states are screened at one grid point; SEARCH=--full-search runs every
-# one on the whole grid instead.
+# Side states are screened at one grid point, and SEARCH=--full-search runs
+# every one on the whole grid instead.
 SEARCH ?=
 $(BUILT_LIB) &: $(BUILT_SPICE) $(BUILT_LEF) lullcarry/characterise.py lullcarry/liberty.py \
 		lullcarry/cells.py lullcarry/spice.py benches/characterise/arc.sp.in \

@@ -122,7 +122,98 @@ Counting the edge until every node has settled would add 15 % to 35 % to these e
 Side states
 -----------
 
-A cell's arc has no ``when``. At each grid point it takes the delay, slew and energy of the side state with the longest delay, which is what signoff's arcs check requires. rise_power belongs to the rising output and fall_power to the falling one. The pin's rise and fall capacitances are the mean charge over swing of its rising and falling edges, over every side state and grid point.
+A cell's arc has no ``when``. At each grid point it takes the delay, slew and energy of the side state with the longest delay, which is what signoff's arcs check requires. rise_power belongs to the rising output and fall_power to the falling one.
+
+The candidates of an output edge are the side states that sensitise the arc, each with the input edge that gives that edge. A unate arc has one input edge for each output edge, while a non-unate arc (the kit's xor2_1, xnor2_1 and the SUM outputs of fa_1 and ha_1) has candidates with both. Our cells screen the candidates. Every candidate runs at one screen point, the slowest input slew into the lightest load (index 5 of the slew axis and 0 of the load axis), and only the two slowest there, with any that ties with the second, run on the rest of the grid. Each output edge then takes the slowest of those at each grid point. ``--full-search`` runs every candidate on the whole grid instead, and the kit's cells are always characterised that way.
+
+The pin's rise and fall capacitances are the mean charge over swing of its rising and falling edges, over every grid point of every candidate that ran on the whole grid. In a full search that is every candidate. The screened run leaves out the dropped ones, which needs no further runs but leans the mean towards the slowest states (figures below).
+
+Choice of the screen
+~~~~~~~~~~~~~~~~~~~~
+
+The point and the rule were chosen from the full search of the four cells at both corners in the record below. A corner has 26 arc edges: 6 with one candidate, 12 with two and 8 with three to eleven. The full search picks both candidates, each on its own part of the grid, in 11 of the 24 arc edges with two. Their delays cross widely: for SUM_N of lull_sc__suminv_1 falling on CIN at tt, the state !A&!B&COUT_N takes 0.65 times the delay of A&B&!COUT_N at the shortest slew into the largest load, and 1.19 times at slew index 4 into the smallest. Where there are more than two, the pick is the slowest candidate at every grid point, but other states follow close behind it, because their side inputs only set the charge on inner nodes of branches that stay off. For COUT_N of lull_sc__gcarry2inv_1 falling on G1, all 11 states lie within 1.8 % of each other at the centre of the grid.
+
+We applied each rule to the record's delays at each of the 36 grid points, and compared what it keeps with what the full search picks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - points at which it keeps every pick at both corners
+     - candidates kept, of 160
+   * - the slowest
+     - none
+     - 52
+   * - every candidate within a fraction of the slowest
+     - all 36, with a fraction of 8.2 % (slew 5, load 5) to 41 % (slew 0, load 0) depending on the point
+     - 136 to 159, at the least fraction that works
+   * - the two slowest
+     - all 36
+     - 92 to 94
+   * - the three slowest
+     - all 36
+     - 108 to 111
+
+A count of two is the least that works. A fraction would also keep every state that only differs behind an off device, and their number doubles with each further side input, so it would cost most on the four-bit group carry. Since the count works at every point, the point was chosen by the margin to the first candidate dropped. Over the arc edges with more than two candidates, the third slowest lies at least 0.34 % below the pick at slew 5 and load 0, against 0.01 % to 0.27 % at the other 35 points. It is 0.64 % at tt and 0.34 % at ss, both on COUT_N of lull_sc__gcarry2inv_1 falling on G1.
+
+Record of the full search
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/cases/characterise/side_states.json holds, for each corner, the grid's axes and the delay table of every candidate of every arc, with the sha256 digest of each extracted netlist that the search ran on. Its first key names the command that wrote it::
+
+   python3 -m lullcarry.characterise lull_sc__majinv_1 lull_sc__suminv_1 lull_sc__gcarry2inv_1 lull_sc__schinv_1 --full-search --record tests/cases/characterise/side_states.json
+
+The search also writes a Liberty (to build/lib/full when ``--out build/lib/full`` is given), and it fails, as every run does, when an output slew of any candidate passes the last input slew. A screened run checks that on the kept candidates and on every candidate at the screen point.
+
+``make side-states`` runs after ``make models`` and simulates nothing. It fails when:
+
+- the netlist of a cell in the Makefile's CELLS is not the one in the record, or the record holds a cell that CELLS does not, or lacks a corner;
+- a candidate of an arc of those cells is missing, repeated or unreadable, or a table is not of the grid's size or holds a number that is not positive;
+- the record's axes are not those of build/lib, or the built cell_rise or cell_fall of an arc differs from the slowest candidate of the record by more than 1e-5 of its value anywhere;
+- the screen, applied to the record's delays at the screen point, would drop a candidate that the full search picks at some grid point, on any arc edge of any cell at either corner.
+
+A cell that is drawn again therefore needs a new record, from a full search of the library.
+
+Results
+~~~~~~~
+
+The record was written by the command above through ``make models JOBS=2 SEARCH="--full-search --record tests/cases/characterise/side_states.json"`` at commit 0d12f4a, and the committed Liberty by the screened ``make models JOBS=2`` at commit f07b4f9. The delay, slew and energy tables of the two are equal at both corners to every written digit, and the full search's Liberty is the one committed before the screen, but for its first line. ``make side-states`` printed::
+
+   tt_025C_0v55: 26 arc edges, the screen keeps 47 of 80 candidates; every candidate that the full search picks ranks at most 2 at the screen point, and the first candidate dropped lies 0.64% below the fastest pick (lull_sc__gcarry2inv_1 G1 to COUT_N fall at tt_025C_0v55)
+   ss_000C_0v55: 26 arc edges, the screen keeps 47 of 80 candidates; every candidate that the full search picks ranks at most 2 at the screen point, and the first candidate dropped lies 0.34% below the fastest pick (lull_sc__gcarry2inv_1 G1 to COUT_N fall at ss_000C_0v55)
+
+Only pins with more than two candidates to an output edge have any dropped, and their capacitances move by less than 0.1 % against the full search:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - rise, tt
+     - fall, tt
+     - rise, ss
+     - fall, ss
+   * - lull_sc__gcarry2inv_1 G1
+     - +0.079 %
+     - -0.086 %
+     - +0.071 %
+     - -0.079 %
+   * - lull_sc__gcarry2inv_1 G0
+     - +0.041 %
+     - -0.012 %
+     - +0.027 %
+     - -0.014 %
+   * - lull_sc__gcarry2inv_1 P1
+     - -0.008 %
+     - +0.001 %
+     - -0.007 %
+     - -0.002 %
+   * - lull_sc__suminv_1 COUT_N
+     - -0.016 %
+     - -0.011 %
+     - -0.010 %
+     - -0.005 %
+
+``signoff sim signoff/lull_sc.toml crosscheck_CELL --corner CORNER`` then gave the same capacitance errors to the second decimal as ``python3 -m lullcarry.crosscheck`` on the full search's Liberty, except lull_sc__gcarry2inv_1 at ss (2.80 % against 2.79 %). The largest is still lull_sc__schinv_1 at tt, 4.31 %, whose one side state the screen always keeps.
 
 Verilog
 -------
@@ -214,6 +305,62 @@ ngspice runs BSIM4 on two threads unless ``num_threads`` is set before the deck 
 
 The energy tail costs a second run of every point. ``python3 -m lullcarry.characterise lull_sc__majinv_1 lull_sc__suminv_1 lull_sc__gcarry2inv_1 --jobs 2`` printed 6.91 core-minutes (223 s of wall time) without the tail and 10.07 core-minutes (319 s) with it, for the three cells at both corners. Those three cells hold 12 input pins with 39 side states. Without the grid runs and the process starts (about 2.5 core-minutes), a side state at one corner now costs about 5.8 s, against 3.4 s without the tail. The eleven cells of the library have 27 input pins with 58 side states between them, so the whole library at both corners should take about 16 core-minutes, or about 8 minutes on 2 cores, within the 25 core-minutes that CI gives it. ``make models`` for the four central cells at both corners, with the Schmitt inverter's single side state added, printed 12.1 core-minutes (141 s of wall time on 8 cores, JOBS=8) at commit 4e6721b.
 
+With the screen, ``make models JOBS=2`` for the four cells at both corners printed 6.8 to 9.1 core-minutes (220 s to 290 s of wall time) in four runs, and 10.6 to 17.7 core-minutes (338 s to 569 s) in three runs with ``SEARCH=--full-search``, between commits 0d12f4a and 326e058, which simulate the same. The machine was shared with other jobs, which moved the figures by that much, and the two runs made back to back printed 8.6 and 10.6 core-minutes.
+
+The cost of each part comes from ``python3 -m lullcarry.characterise CELL --corner CORNER --jobs 1`` at commit 326e058, for lull_sc__gcarry2inv_1 screened and with ``--full-search`` and for lull_sc__schinv_1, three runs at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gcarry2inv_1, full search
+     - gcarry2inv_1, screened
+     - schinv_1
+     - a grid point
+     - a process start
+   * - tt_025C_0v55
+     - 2.74 core-minutes
+     - 1.72
+     - 0.45
+     - 0.070 s
+     - 9 s
+   * - ss_000C_0v55
+     - 2.62
+     - 1.60
+     - 0.41
+     - 0.070 s
+     - 8 s
+
+The full search runs 1,512 points in 5 processes and the screen 637 (42 at the screen point, then 17 kept candidates on the other 35 points, one of them kept for a tie), so a point costs the difference over 875, at both corners, taking the screen point to cost as much as any other. A side state kept on the whole grid therefore costs about 4.9 s at each corner, and one dropped by the screen 0.14 s. A process, which loads the kit's models and takes the operating point of every input vector, costs 8 s to 9 s, and each corner's grid bench about 12 s, as schinv_1 (one process, 72 points) gives.
+
+Each input pin and corner takes one process, so at these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - input pins
+     - side states
+     - screened
+     - full search
+   * - the four cells of today
+     - 13
+     - 40
+     - 8 core-minutes
+     - 11 core-minutes
+   * - the eleven cells of the plan
+     - 27
+     - 58
+     - 15 core-minutes
+     - 18 core-minutes
+   * - the eleven and the four-bit group carry
+     - 36
+     - 399
+     - 22 core-minutes, 11 minutes on 2 cores
+     - 78 core-minutes
+
+The seven core cells (two inverters, nand2_1, nor2_1, a21oi_1, o21ai_1 and schnand2_1) have 18 side states between them, counted with lullcarry.cells from the plan's functions, and the group carry 341 on 9 pins, of which G3 alone has 171. The screen keeps 111 of the library's 798 candidates a corner for the whole grid, and a few more where delays tie at the screen point. The process starts then cost 10 core-minutes, about half of the screened total. A new record of the twelve cells takes the full search, about 78 core-minutes, but only when a cell is drawn again.
+
 Kit cells at our supply
 -----------------------
 
@@ -235,7 +382,7 @@ The block keeps the kit's registers, clock tree and fill, and the kit-only block
 
 The cells keep their kit names and the library is named sky130_fd_sc_hd__CORNER. The transistors are those of the kit's SPICE netlist (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice), read in place, which is also the netlist that signoff simulates. Pin names, directions, output functions and areas are read with liberty-parser from the kit's own sky130_fd_sc_hd__tt_025C_1v80.lib, so nothing of the kit is typed again. A cell with a ``ff``, ``latch`` or ``statetable`` group is sequential; the characteriser leaves it out and prints its name. The units, thresholds, gmin and measurement are those of our own cells.
 
-Arcs whose output moves either way with the input, which are those of xor2_1, xnor2_1 and the SUM outputs of fa_1 and ha_1, are written with ``timing_sense : non_unate``. Every side state is run with both input edges, and each output edge takes, at each grid point, the figures of the side state and input edge that give that output edge with the longest delay. The tie cell conb_1 has no inputs and no arcs. Its HI and LO keep the functions "1" and "0", and it gets only its leakage, from one operating point.
+Arcs whose output moves either way with the input, which are those of xor2_1, xnor2_1 and the SUM outputs of fa_1 and ha_1, are written with ``timing_sense : non_unate``. Every side state is run with both input edges, and each output edge takes, at each grid point, the figures of the side state and input edge that give that output edge with the longest delay. The kit's cells are not screened: every candidate runs on the whole grid, so the committed files stay those of the full search without a new ``make kit-lib``. The tie cell conb_1 has no inputs and no arcs. Its HI and LO keep the functions "1" and "0", and it gets only its leakage, from one operating point.
 
 Kit grid
 ~~~~~~~~
