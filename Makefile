@@ -211,6 +211,7 @@ check:
 	@$(call timed,schematics and layouts,$(MAKE) --no-print-directory -j$(JOBS) library)
 	@$(call timed,implant placement check,$(MAKE) --no-print-directory implants)
 	@$(call timed,extraction and characterisation,$(MAKE) --no-print-directory models)
+	@$(call timed,side-state screen,$(MAKE) --no-print-directory side-states)
 	@$(call timed,carry chain against ngspice,$(MAKE) --no-print-directory chain-timing)
 	@$(call timed,three blocks through the flow,$(MAKE) --no-print-directory -j3 blocks)
 	@$(call timed,block function,$(MAKE) --no-print-directory block-function)

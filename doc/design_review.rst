@@ -41,7 +41,7 @@ Findings
      - At 0.50 V the kit's dfrtp_1 had 6 % to 8 % of supply headroom at ss and 0 C, and sf is its slowest corner.
      - high
      - Supply 0.55 V. The supply must also be 15 % above the register's floor at ss, sf and fs at 0 C.
-     - Spec row register_floor_headroom of signoff/kit_hd.toml on benches/register_floor (``python3 -m lullcarry.registerfloor``): floors of 0.4680, 0.4621 and 0.4328 V at ss, sf and fs, 0 C, cross-checked by a coarse sweep, and 17.5 % of headroom at 0.55 V against the 15 % required. Spec row register_floor_group_headroom of signoff/lull_sc.toml on the register with one carry group of our cells (``python3 -m lullcarry.groupfloor``): floors of 0.3859, 0.4250 and 0.3742 V, and 29.4 % of headroom. doc/supply.rst derives the supply from both bounds.
+     - Spec row register_floor_headroom of signoff/kit_hd.toml on benches/register_floor (``python3 -m lullcarry.registerfloor``): floors of 0.4680, 0.4621 and 0.4328 V at ss, sf and fs, 0 C, cross-checked by a coarse sweep, and 17.5 % of headroom at 0.55 V against the 15 % required. The register with one carry group of our cells (``python3 -m lullcarry.groupfloor``): the study's floors of 0.3859, 0.4250 and 0.3762 V, and 29.4 % of headroom, and in sign-off the spec row register_floor_group_bound, a run at the bound (DR-28). doc/supply.rst derives the supply from both bounds.
    * - DR-6
      - One ngspice process per point costs 4.5 to 7 s of model loading each, which puts characterisation far over the CI budget, most of all on 2 cores.
      - high
