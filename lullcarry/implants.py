@@ -146,6 +146,265 @@ def load_kit(path, names):
     return cells
 
 
+# STRIPS
+# A cell whose strips equal those of one reference cell of ours is placed with
+# the reference and the kit only; every other cell falls back to every own
+# cell (doc/layout.rst). Each strip is half as deep as the longest rule of the
+# front-end group that measures across a cell edge from its layer, named here
+# with its limit in dbu. li enters that group only through licon.4, a Boolean,
+# so it is compared outside the outline alone.
+STRIPS = {
+    "nwell": ("nwell.2a", 1270),
+    "hvtp": ("hvtp.2", 380),  # and hvtp.1, lvtn.9
+    "lvtn": ("lvtn.2", 380),  # and lvtn.1, lvtn.9
+    "nsdm": ("n/psdm.1", 380),  # and nsdm.1
+    "psdm": ("n/psdm.1", 380),  # and psdm.1
+    "diff": ("difftap.9", 340),
+    "gate": ("lvtn.3a", 180),  # and hvtp.3, hvtp.4, lvtn.4b
+    "poly": ("poly.2", 210),
+    "licon": ("licon.14", 190),
+    "npc": ("npc.2", 270),
+    "li": (None, 0),
+}
+BANDED = ("nwell", "hvtp", "lvtn", "nsdm", "psdm")
+CLEAR = ("diff", "gate", "poly", "licon", "npc")
+
+# A cell may draw outside its outline up to the kit's nwell overhang, which our
+# nwell, nsdm and psdm take. That margin is compared on every strip layer, and
+# the nwell strip takes it in as well.
+MARGIN = 190  # dbu
+OUTWARD = {"nwell": MARGIN}
+
+# Whole-polygon selections of the front-end group on the banded layers, which a
+# polygon reaching a strip must pass on its own (um2 for the areas)
+MIN_AREAS = {"hvtp": ("hvtp.5", 0.265), "lvtn": ("lvtn.13", 0.265),
+             "nsdm": ("n/psdm.10a", 0.265), "psdm": ("n/psdm.10b", 0.265)}
+
+LI = 67
+STRIP_SPECS = {name: kit.GDS_LAYERS[name] for name in
+               ("nwell", "hvtp", "lvtn", "nsdm", "psdm", "diff", "poly", "licon", "npc")}
+MCON = (67, 44)  # read by the back-end group only
+EDGES = ("left", "right", "bottom", "top")
+
+
+def depth(layer):
+    return STRIPS[layer][1] // 2
+
+
+def covered(spec):
+    """Whether the strip argument covers a layer that the front-end group may read."""
+    layer, datatype = spec
+    return spec in STRIP_SPECS.values() or spec == MCON or (layer == LI and datatype != 5)
+
+
+def strip_layers(cell):
+    """The strip layers of a cell, merged, with the outline's corner at the origin."""
+    layers = {name: cell.drawn.get(spec, db.Region()) for name, spec in STRIP_SPECS.items()}
+    layers["gate"] = layers["diff"] & layers["poly"]
+    li = db.Region()
+    for (layer, datatype), shapes in cell.drawn.items():
+        if layer == LI and datatype not in (5, MCON[1]):
+            li += shapes
+    layers["li"] = li.merged()
+    return layers
+
+
+def zone(edge, width, inward, outward=MARGIN):
+    """The strip along one edge, with the corners in the side strips."""
+    if edge == "left":
+        return db.Box(-outward, -MARGIN, inward, ROW + MARGIN)
+    if edge == "right":
+        return db.Box(width - inward, -MARGIN, width + outward, ROW + MARGIN)
+    if edge == "bottom":
+        return db.Box(0, -outward, width, inward)
+    return db.Box(0, ROW - inward, width, ROW + outward)
+
+
+def ring(width, inward, outward=MARGIN):
+    outer = db.Region(db.Box(-outward, -outward, width + outward, ROW + outward))
+    if 2 * inward < min(width, ROW):
+        outer -= db.Region(db.Box(inward, inward, width - inward, ROW - inward))
+    return outer
+
+
+def intervals_without(span, gaps):
+    """The parts of an interval left by a list of intervals."""
+    found = []
+    start, end = span
+    for low, high in sorted(gaps):
+        if low > start:
+            found.append((start, min(low, end)))
+        start = max(start, high)
+        if start >= end:
+            break
+    if start < end:
+        found.append((start, end))
+    return [(low, high) for low, high in found if low < high]
+
+
+def profile(region, box):
+    """The intervals in y over which the region fills the box from its left to
+    its right, and whether the region inside the box is exactly those bands."""
+    inside = region & db.Region(box)
+    gaps = db.Region(box) - inside
+    kept = intervals_without((box.bottom, box.top),
+                             [(gap.bbox().bottom, gap.bbox().top) for gap in gaps.each()])
+    expected = db.Region()
+    for low, high in kept:
+        expected.insert(db.Box(box.left, low, box.right, high))
+    return tuple(kept), (inside ^ expected).is_empty()
+
+
+def place(region):
+    """The centre of the first polygon of a region, in um, for a report."""
+    first = min(region.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    centre = first.bbox().center()
+    return f"({centre.x * DBU:.3f}, {centre.y * DBU:.3f}) um"
+
+
+class Strips:
+    def __init__(self, cell):
+        self.name = cell.name
+        self.width = cell.width
+        self.layers = strip_layers(cell)
+        self.uncovered = sorted(spec for spec in cell.drawn
+                                if (compared(spec) or spec in METAL_GATES) and not covered(spec))
+
+    def content(self, layer, edge):
+        return self.layers[layer] & db.Region(zone(edge, self.width, depth(layer)))
+
+    def expected(self, layer, edge, width):
+        """This cell's strip as a cell of another width would have to draw it."""
+        box = zone(edge, self.width, depth(layer))
+        if edge == "left":
+            return self.content(layer, edge)
+        if edge == "right":
+            return self.content(layer, edge).moved(width - self.width, 0)
+        kept, _ = profile(self.layers[layer], box)
+        expected = db.Region()
+        for low, high in kept:
+            expected.insert(db.Box(0, low, width, high))
+        return expected
+
+    def own_problems(self):
+        """What this cell must hold whatever the reference."""
+        problems = [f"draws {layer}/{datatype}, which the strip check does not cover"
+                    for layer, datatype in self.uncovered]
+        outline = db.Region(db.Box(-MARGIN, -MARGIN, self.width + MARGIN, ROW + MARGIN))
+        for layer, shapes in self.layers.items():
+            beyond = shapes - outline
+            if not beyond.is_empty():
+                problems.append(f"{layer} lies more than {MARGIN * DBU:g} um outside the outline at {place(beyond)}")
+
+        # whole-polygon selections
+        for layer in BANDED:
+            reaching = self.layers[layer].interacting(ring(self.width, depth(layer), OUTWARD.get(layer, MARGIN)))
+            for polygon in reaching.each():
+                if layer == "nwell":
+                    if db.Region(polygon).interacting(self.layers["gate"] & self.layers["nwell"]).is_empty():
+                        problems.append(f"nwell at {place(db.Region(polygon))} reaches a strip and holds "
+                                        "no gate (lvtn.4b)")
+                    continue
+                rule, least = MIN_AREAS[layer]
+                if polygon.area() < round(least / DBU / DBU):
+                    problems.append(f"{layer} at {place(db.Region(polygon))} reaches a strip with "
+                                    f"{polygon.area() * DBU * DBU:.4f} um2, under {rule} {least} um2")
+        return problems
+
+    def reference_problems(self):
+        """What the reference must hold for its strips to stand for the template's."""
+        problems = []
+        for layer in STRIPS:
+            for edge in ("bottom", "top"):
+                box = zone(edge, self.width, depth(layer))
+                _, uniform = profile(self.layers[layer], box)
+                if not uniform:
+                    inside = self.layers[layer] & db.Region(box)
+                    rows = db.Region()
+                    for polygon in inside.each():
+                        rows.insert(db.Box(box.left, polygon.bbox().bottom, box.right, polygon.bbox().top))
+                    missing = (rows - inside).merged()
+                    problems.append(f"{edge} edge, {layer} is not uniform along the edge at {place(missing)}")
+        for layer in BANDED:
+            outward = OUTWARD.get(layer, 0)
+            for edge in EDGES:
+                box = zone(edge, self.width, depth(layer), outward)
+                inside = self.layers[layer] & db.Region(box)
+                if edge in ("left", "right"):
+                    _, crossing = profile(self.layers[layer], box)
+                else:
+                    crossing = inside.is_empty() or (inside ^ db.Region(box)).is_empty()
+                if not crossing:
+                    problems.append(f"{edge} edge, {layer} does not cross the strip at {place(inside)}")
+        for layer in CLEAR:
+            inward = self.layers[layer] & ring(self.width, depth(layer))
+            if not inward.is_empty():
+                problems.append(f"{layer} lies in its strip ({depth(layer) * DBU:g} um in, "
+                                f"{MARGIN * DBU:g} um out) at {place(inward)}")
+        return problems
+
+    def differences(self, reference):
+        """Where this cell's strips differ from the reference's."""
+        problems = []
+        for layer in STRIPS:
+            for edge in EDGES:
+                differ = self.content(layer, edge) ^ reference.expected(layer, edge, self.width)
+                if not differ.is_empty():
+                    problems.append(f"{edge} edge, {layer} differs from {reference.name} at {place(differ)}")
+        if problems:
+            return problems
+        for layer in BANDED:
+            if self.partition(layer) != reference.partition(layer):
+                problems.append(f"{layer} strips are joined inside the cell otherwise than in {reference.name}")
+        return problems
+
+    def partition(self, layer):
+        """The pieces of the layer's strips grouped by the polygon of the cell that joins them."""
+        inward, outward = depth(layer), OUTWARD.get(layer, MARGIN)
+        pieces = (self.layers[layer] & ring(self.width, inward, outward)).merged()
+
+        def describe(piece):
+            parts = []
+            for edge in EDGES:
+                box = zone(edge, self.width, inward, outward)
+                part = db.Region(piece) & db.Region(box)
+                if part.is_empty():
+                    continue
+                if edge == "right":
+                    part = part.moved(-self.width, 0)
+                if edge in ("left", "right"):
+                    parts.append((edge, " ".join(sorted(str(polygon) for polygon in part.each()))))
+                else:
+                    parts.append((edge, profile(part, box)[0]))
+            return tuple(parts)
+
+        groups = []
+        for polygon in self.layers[layer].each():
+            joined = sorted(describe(piece) for piece in pieces.each()
+                            if not db.Region(piece).interacting(db.Region(polygon)).is_empty())
+            if joined:
+                groups.append(tuple(joined))
+        return sorted(groups)
+
+
+def hold(own, reference):
+    """The names of the cells that hold the reference's strips, and the problems of every other cell."""
+    strips = {cell.name: Strips(cell) for cell in own}
+    problems = {name: cell.own_problems() for name, cell in strips.items()}
+    base = strips[reference.name]
+    unusable = base.reference_problems() + problems[reference.name]
+    if unusable:
+        problems[reference.name] = unusable
+        for name in strips:
+            if name != reference.name:
+                problems[name] = [f"the reference {reference.name} does not hold its strips"] + problems[name]
+        return set(), problems
+    for name, cell in strips.items():
+        if name != reference.name:
+            problems[name] += cell.differences(base)
+    return {name for name, found in problems.items() if not found}, problems
+
+
 # PLACEMENTS
 # An instance is (cell, x, row, flip). Row 0 is drawn as N, rows 1 and -1 as
 # FS, so row 1 shares VPWR and row -1 shares VGND with row 0.
@@ -189,16 +448,26 @@ def filled(instances, fill):
     return result
 
 
-def placements(own, neighbours, fill):
-    """Named placements of each own cell with its neighbours, as [(name, instances)]."""
+def placements(own, neighbours, fill, reference=None, holding=()):
+    """Named placements of each own cell with its neighbours, as [(name, instances)].
+    A cell in holding meets the reference among our cells, at every site of a
+    stacked row; any other own cell meets every own cell, as the kit does."""
     flips = [(a, b) for a in (False, True) for b in (False, True)]
     names = {cell.name for cell in own}
-    others = own + [cell for cell in neighbours if cell.name not in names]
+    kit = [(cell, OFFSETS) for cell in neighbours if cell.name not in names]
+
+    def partners(cell):
+        if cell.name not in holding:
+            return [(other, OFFSETS) for other in own] + kit
+        found = [(other, OFFSETS) for other in own if other.name not in holding]
+        sites = range(1 - reference.width // SITE, cell.width // SITE)
+        return found + [(reference, sites)] + kit
+
     built = {}
 
     # side by side in one row
     for a in own:
-        for b in others:
+        for b, _ in partners(a):
             for a_flip, b_flip in flips:
                 for first, second in (((a, a_flip), (b, b_flip)), ((b, b_flip), (a, a_flip))):
                     name = f"beside {label(first[0], 0, first[1])} {label(second[0], 0, second[1])}"
@@ -207,7 +476,7 @@ def placements(own, neighbours, fill):
     # four cells meeting at one corner of a shared rail
     for rail, row in (("vgnd", -1), ("vpwr", 1)):
         for a in own:
-            for b in others:
+            for b, _ in partners(a):
                 for quadrant in neighbours:
                     for a_flip, b_flip in flips:
                         tag = f"{label(a, 0, a_flip)} {label(b, row, b_flip)} with {quadrant.name}"
@@ -223,8 +492,8 @@ def placements(own, neighbours, fill):
     # rows stacked directly, B shifted right of A's left edge by whole sites
     for rail, row in (("vgnd", -1), ("vpwr", 1)):
         for a in own:
-            for b in others:
-                for offset in OFFSETS:
+            for b, offsets in partners(a):
+                for offset in offsets:
                     for a_flip, b_flip in flips:
                         name = f"stacked_{rail}_{offset} {label(a, 0, a_flip)} {label(b, row, b_flip)}"
                         built[name] = filled([(a, 0, 0, a_flip), (b, offset * SITE, row, b_flip)], fill)
@@ -359,9 +628,9 @@ def check(merged):
     return found
 
 
-def run(own, neighbours, fill):
+def run(own, neighbours, fill, reference=None, holding=()):
     """The thinned placements, their own-rule violations and the count before thinning."""
-    every = placements(own, neighbours, fill)
+    every = placements(own, neighbours, fill, reference, holding)
     named = thin(every)
     return named, [(name, check(layers(instances))) for name, instances in named], len(every)
 
@@ -503,19 +772,47 @@ def figure_name(rule):
     return "implant_" + rule.replace(".", "_")
 
 
-def figures(results, deck_markers=None, unthinned=None):
-    """Counts of each own rule, of the deck's markers where the deck ran, and their sum."""
+def figures(results, deck_markers=None, unthinned=None, cells=None):
+    """Counts of our cells and of those that fall back, of each own rule, of the
+    deck's markers where the deck ran, and their sum."""
     totals = {rule: 0 for rule in RULES}
     for _, found in results:
         for rule, violations in found.items():
             totals[rule] += len(violations)
-    lines = [("implant_placements", len(results))]
+    lines = []
+    if cells is not None:
+        lines += [("implant_cells", cells[0]), ("implant_fallback_cells", cells[1])]
+    lines.append(("implant_placements", len(results)))
     if unthinned is not None:
         lines.append(("implant_placements_unthinned", unthinned))
     lines += [(figure_name(rule), count) for rule, count in totals.items()]
     if deck_markers is not None:
         lines.append(("implant_deck_markers", deck_markers))
     lines.append(("implant_violations", sum(totals.values()) + (deck_markers or 0)))
+    return lines
+
+
+def pick(own, name=None):
+    """The reference cell: the named one, or else the first."""
+    names = [cell.name for cell in own]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ImplantError(f"more than one cell is named {', '.join(repeated)}")
+    if name is None:
+        return own[0]
+    if name not in names:
+        raise ImplantError(f"reference {name} is not among the cells given ({', '.join(names)})")
+    return own[names.index(name)]
+
+
+def strip_report(own, reference, holding, problems):
+    lines = [f"strips of {reference.name} held by {len(holding)} of {len(own)} cells"]
+    for cell in own:
+        if cell.name in holding:
+            continue
+        found = problems[cell.name] or ["no reference"]
+        lines.append(f"{cell.name} falls back to every own cell: {found[0]}")
+        lines += [f"  {problem}" for problem in found[1:]]
     return lines
 
 
@@ -558,6 +855,8 @@ def main(argv=None):
     parser.add_argument("--fill", default=FILL, help="kit cell that fills the gaps in a row")
     parser.add_argument("--kit-own", action="append", default=[], metavar="CELL",
                         help="a kit cell placed where our cells go, to check the check on the kit")
+    parser.add_argument("--reference", metavar="CELL",
+                        help="our cell whose strips stand for the template's (default: the first given)")
     parser.add_argument("--strict", action="store_true", help="exit 1 on any violation")
     parser.add_argument("--every", action="store_true", help="list clean placements too")
     arguments = parser.parse_args(argv)
@@ -574,28 +873,35 @@ def main(argv=None):
         own += load_kit(arguments.kit, arguments.kit_own)
         neighbours = load_kit(arguments.kit, arguments.kit_cells)
         fill = load_kit(arguments.kit, [arguments.fill])[0]
-        named, results, unthinned = run(own, neighbours, fill)
+        reference = pick(own, arguments.reference)
+        holding, problems = hold(own, reference)
+        named, results, unthinned = run(own, neighbours, fill, reference, holding)
         deck_lines = None
         if arguments.deck:
             os.makedirs(arguments.workdir, exist_ok=True)
             gds = os.path.join(arguments.workdir, "placements.gds")
             offsets = write_gds(named, gds)
+            deck_started = time.monotonic()
             deck_lines = locate(read_report(run_deck(arguments.deck, gds, arguments.workdir)),
                                 named, offsets)
+            deck_seconds = time.monotonic() - deck_started
     except ImplantError as error:
         print(f"implants: error: {error}", file=sys.stderr)
         return 1
 
+    for line in strip_report(own, reference, holding, problems):
+        print(line)
     for line in report(results, arguments.every, unthinned):
         print(line)
     if deck_lines is None:
         print("kit deck: not run (--own-only)")
     else:
-        print(f"kit deck {arguments.deck} on {gds}: {len(deck_lines)} markers")
+        print(f"kit deck {arguments.deck} on {gds}: {len(deck_lines)} markers in {deck_seconds:.1f} s")
         for line in deck_lines:
             print(line)
     print(f"elapsed: {time.monotonic() - started:.1f} s")
-    lines = figures(results, None if deck_lines is None else len(deck_lines), unthinned)
+    lines = figures(results, None if deck_lines is None else len(deck_lines), unthinned,
+                    (len(own), len(own) - len(holding)))
     for name, value in lines:
         print(f"{name} = {value}")
     total = dict(lines)["implant_violations"]

@@ -648,8 +648,8 @@ def test_kit_deck_on_the_rules_cases(tmp_path, fill, feol_deck):
     assert wrong == []
 
 
-def test_compared_layers_cover_the_deck(feol_deck):
-    text = open(feol_deck).read().replace("&amp;", "&")
+def deck_layers(text):
+    """The deck's input layers by name, as (layer, datatype)."""
     wildcards = dict(re.findall(r'^(\w+_wildcard) = "(\d+)/', text, re.M))
     layers = {}
     for name, source in re.findall(r"^(\w+) = (?:input|polygons)\(([^)]*)\)", text, re.M):
@@ -657,7 +657,16 @@ def test_compared_layers_cover_the_deck(feol_deck):
             layers[name] = (int(wildcards[source]), 20)
         elif re.fullmatch(r"\d+, \d+", source):
             layers[name] = tuple(int(number) for number in source.split(", "))
-    front_end = "\n".join(re.findall(r"^if FEOL\n(.*?)^end #FEOL", text, re.M | re.S))
+    return layers
+
+
+def front_end_of(path):
+    text = open(path).read().replace("&amp;", "&")
+    return deck_layers(text), "\n".join(re.findall(r"^if FEOL\n(.*?)^end #FEOL", text, re.M | re.S))
+
+
+def test_compared_layers_cover_the_deck(feol_deck):
+    layers, front_end = front_end_of(feol_deck)
     assert "hvtp.width" in front_end and len(layers) > 40
 
     used = {name for name in layers if re.search(rf"\b{name}\b", front_end)}
@@ -763,3 +772,365 @@ def test_no_deck(tmp_path, kit_gds, capsys):
 
 def test_default_neighbours_are_in_the_kit(kit_gds):
     assert [cell.name for cell in implants.load_kit(kit_gds, NEIGHBOURS)] == NEIGHBOURS
+
+
+# STRIPS
+# A cell drawn like ours: bands of the implants and the nwell along the edges,
+# lvtn 0.19 um from VGND, diffusion, gates, contacts and npc well inside, and
+# the li1 rails (um).
+
+def template(width):
+    return {
+        "nwell": [(-0.19, 1.34, width + 0.19, 2.91)],
+        "nsdm": [(0, -0.19, width, 1.015)],
+        "psdm": [(0, 1.615, width, 2.91)],
+        "hvtp": [(0, 2.34, width, 2.72)],
+        "lvtn": [(0.48, 0.19, width - 0.48, 1.18)],
+        "diff": [(0.6, 0.37, width - 0.6, 1.0), (0.6, 1.6, width - 0.6, 2.16)],
+        "poly": [(1.5, 0.24, 1.65, 2.29)],
+        "licon": [(0.7, 0.5, 0.87, 0.67)],
+        "npc": [(1.2, 1.1, 2.0, 1.5)],
+        "li1": [(0, -0.085, width, 0.085), (0, 2.635, width, 2.805)],
+    }
+
+
+def template_cell(tmp_path, name="lull_ref", sites=7, extra=(), **changes):
+    """A template cell with whole layers replaced by changes and (layer, gds layer, box) shapes added."""
+    width = round(sites * 0.46, 3)
+    shapes = dict(template(width), **changes)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, width, 2.72))
+    for layer, boxes in shapes.items():
+        index = layout.layer(*kit.GDS_LAYERS[layer])
+        for box in boxes:
+            cell.shapes(index).insert(db.DBox(*box))
+    for spec, box in extra:
+        cell.shapes(layout.layer(*spec)).insert(db.DBox(*box))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return implants.load_own(str(path))
+
+
+def holds(reference, cell):
+    """Whether the cell holds the reference's strips, and its problems."""
+    holding, problems = implants.hold([reference, cell], reference)
+    assert reference.name in holding
+    return cell.name in holding, problems[cell.name]
+
+
+def test_template_cell_holds_its_strips(tmp_path):
+    reference = template_cell(tmp_path)
+    strips = implants.Strips(reference)
+    assert strips.reference_problems() == [] and strips.own_problems() == []
+    assert holds(reference, template_cell(tmp_path, name="other")) == (True, [])
+
+
+# (layer, shape near the bottom edge or, for nsdm, the top edge, as a function
+# of its distance from that edge) for the case at the strip depth and 5 nm inside
+NEAR_EDGE = {
+    "nwell": lambda d: {"extra": [((64, 20), (1.0, d, 2.0, 1.34))]},
+    "hvtp": lambda d: {"extra": [((78, 44), (1.0, d, 2.0, d + 0.5))]},
+    "lvtn": lambda d: {"lvtn": [(0.48, d, 2.74, 1.18)]},
+    "nsdm": lambda d: {"extra": [((93, 44), (1.0, 2.22 - d, 2.0, 2.72 - d))]},
+    "psdm": lambda d: {"extra": [((94, 20), (1.0, d, 2.0, d + 0.5))]},
+    "diff": lambda d: {"diff": [(0.6, d, 2.62, 1.0), (0.6, 1.6, 2.62, 2.16)]},
+    "poly": lambda d: {"poly": [(1.5, d, 1.65, 2.29)]},
+    "licon": lambda d: {"licon": [(0.7, d, 0.87, d + 0.17)]},
+    "npc": lambda d: {"npc": [(1.2, d, 2.0, d + 0.3)]},
+}
+
+
+@pytest.mark.parametrize("layer", sorted(NEAR_EDGE))
+@pytest.mark.parametrize("inside, held", [(0.005, False), (0, True)])
+def test_strip_depth(tmp_path, layer, inside, held):
+    reference = template_cell(tmp_path)
+    depth = implants.depth(layer) * 0.001 - inside
+    cell = template_cell(tmp_path, name="near", **NEAR_EDGE[layer](round(depth, 3)))
+    result, problems = holds(reference, cell)
+    assert result == held, problems
+    if not held:
+        edge = "top" if layer == "nsdm" else "bottom"
+        assert problems[0].startswith(f"{edge} edge, {layer} differs from lull_ref at ")
+
+
+@pytest.mark.parametrize("inside, held", [(0.005, False), (0, True)])
+def test_gate_strip_depth(tmp_path, inside, held):
+    # a gate in its strip needs diffusion in the diffusion's strip, so the gate
+    # layer is set directly
+    reference = implants.Strips(template_cell(tmp_path))
+    cell = implants.Strips(template_cell(tmp_path, name="near"))
+    depth = implants.depth("gate") - round(inside / 0.001)
+    cell.layers["gate"] = cell.layers["gate"] + db.Region(db.Box(1500, depth, 1650, 370))
+    problems = cell.differences(reference)
+    assert (problems == []) == held, problems
+    if not held:
+        assert problems == ["bottom edge, gate differs from lull_ref at (1.575, 0.087) um"]
+
+
+@pytest.mark.parametrize("outside, held", [(0.005, False), (0, True)])
+def test_li_is_compared_outside_the_outline(tmp_path, outside, held):
+    reference = template_cell(tmp_path)
+    cell = template_cell(tmp_path, name="pad", extra=[((67, 20), (-outside, 1.0, 0.3, 1.2))])
+    result, problems = holds(reference, cell)
+    assert result == held, problems
+    if not held:
+        assert problems == ["left edge, li differs from lull_ref at (-0.003, 1.100) um"]
+
+
+@pytest.mark.parametrize("overhang, problem", [
+    (0.195, "nwell lies more than 0.19 um outside the outline at (3.412, 2.125) um"),
+    (0.185, "right edge, nwell differs from lull_ref at (3.407, 2.125) um"),
+])
+def test_margin(tmp_path, overhang, problem):
+    reference = template_cell(tmp_path)
+    cell = template_cell(tmp_path, name="wide", nwell=[(-0.19, 1.34, 3.22 + overhang, 2.91)])
+    assert holds(reference, cell) == (False, [problem])
+
+
+def test_band_that_stops_inside_the_strip(tmp_path):
+    # nsdm starts 5 nm right of the left edge: as the reference, every cell falls
+    # back; against a good reference, the cell alone
+    short = {"nsdm": [(0.005, -0.19, 3.22, 1.015)]}
+    good = template_cell(tmp_path)
+    bad = template_cell(tmp_path, name="short", **short)
+    holding, problems = implants.hold([bad, good], bad)
+    assert holding == set()
+    assert problems["short"] == ["bottom edge, nsdm is not uniform along the edge at (0.002, 0.000) um",
+                                 "left edge, nsdm does not cross the strip at (0.097, 0.412) um",
+                                 "bottom edge, nsdm does not cross the strip at (1.612, 0.095) um"]
+    assert problems["lull_ref"] == ["the reference short does not hold its strips"]
+    assert holds(good, bad) == (False, ["left edge, nsdm differs from lull_ref at (0.002, 0.412) um",
+                                        "bottom edge, nsdm differs from lull_ref at (0.002, 0.000) um"])
+
+
+def test_rail_strip_must_be_uniform_in_the_reference(tmp_path):
+    bad = template_cell(tmp_path, name="notched", psdm=[(0, 1.615, 1.0, 2.91), (1.5, 1.615, 3.22, 2.91),
+                                                       (0, 1.615, 3.22, 2.5)])
+    problems = implants.Strips(bad).reference_problems()
+    assert problems == ["top edge, psdm is not uniform along the edge at (1.250, 2.720) um",
+                        "top edge, psdm does not cross the strip at (0.500, 2.625) um"]
+
+
+def test_cell_of_another_width(tmp_path, fill):
+    reference = template_cell(tmp_path)
+    wide = template_cell(tmp_path, name="wide", sites=9)
+    assert holds(reference, wide) == (True, [])
+    assert holds(wide, reference) == (True, [])
+
+    # stacked on the reference at every site where the two overlap
+    named = dict(implants.placements([reference, wide], [fill], fill, reference, {"lull_ref", "wide"}))
+    offsets = {int(name.split()[0].split("_")[2]) for name in named
+               if name.startswith("stacked_vgnd_") and " wide:N lull_ref:FS" in name}
+    assert offsets == set(range(-6, 9))
+    assert not [name for name in named if name.count("wide:") == 2]
+
+
+def test_strips_joined_otherwise(tmp_path):
+    # lvtn from edge to edge, or in two parts 0.4 um apart, the same in every strip
+    whole = template_cell(tmp_path, name="whole", lvtn=[(0, 0.3, 3.22, 0.8)])
+    split = template_cell(tmp_path, name="split", lvtn=[(0, 0.3, 1.4, 0.8), (1.8, 0.3, 3.22, 0.8)])
+    assert holds(whole, split) == (False, ["lvtn strips are joined inside the cell otherwise than in whole"])
+    assert holds(split, whole) == (False, ["lvtn strips are joined inside the cell otherwise than in split"])
+
+
+@pytest.mark.parametrize("width, held", [(0.52, False), (0.53, True)])
+def test_band_polygon_under_the_minimum_area(tmp_path, width, held):
+    # lvtn.13 selects areas under 0.265 um2; 0.53 x 0.5 um is exactly that
+    split = [(0, 0.3, 1.4, 0.8), (1.8, 0.3, 3.22, 0.8)]
+    reference = template_cell(tmp_path, name="split", lvtn=split)
+    small = template_cell(tmp_path, name="small", lvtn=[(0, 0.3, width, 0.8), (3.22 - width, 0.3, 3.22, 0.8)])
+    result, problems = holds(reference, small)
+    assert result == held, problems
+    if not held:
+        assert problems == ["lvtn at (0.260, 0.550) um reaches a strip with 0.2600 um2, under lvtn.13 0.265 um2",
+                            "lvtn at (2.960, 0.550) um reaches a strip with 0.2600 um2, under lvtn.13 0.265 um2"]
+
+
+def test_band_nwell_without_a_gate(tmp_path):
+    reference = template_cell(tmp_path)
+    bare = template_cell(tmp_path, name="bare", diff=[(0.6, 0.37, 2.62, 1.0)])
+    result, problems = holds(reference, bare)
+    assert (result, problems[0]) == (False, "nwell at (1.610, 2.125) um reaches a strip and holds no gate (lvtn.4b)")
+
+
+def test_layer_the_strips_do_not_cover(tmp_path):
+    reference = template_cell(tmp_path)
+    tapped = template_cell(tmp_path, name="tapped", extra=[((65, 44), (1.0, 1.7, 1.2, 2.0))])
+    assert holds(reference, tapped) == (False, ["draws 65/44, which the strip check does not cover"])
+
+
+# THE STRIPS AGAINST THE DECK
+# Every rule of the front-end group, by the way doc/layout.rst covers it for
+# cells that hold their strips. A distance (um) is covered when every strip it
+# names is at least half as deep; a gate reached through its diffusion is
+# named as diffusion.
+DISTANCES = {
+    "nwell.1": (0.84, ("nwell",)), "nwell.2a": (1.27, ("nwell",)),
+    "hvtp.1": (0.38, ("hvtp",)), "hvtp.2": (0.38, ("hvtp",)),
+    "hvtp.3": (0.18, ("hvtp", "gate")), "hvtp.4": (0.18, ("hvtp", "gate")),
+    "lvtn.1": (0.38, ("lvtn",)), "lvtn.2": (0.38, ("lvtn",)),
+    "lvtn.3a": (0.18, ("lvtn", "gate")), "lvtn.3b": (0.235, ("lvtn", "diff")),
+    "lvtn.4b": (0.18, ("lvtn", "gate", "nwell")), "lvtn.9": (0.38, ("lvtn", "hvtp")),
+    "difftap.1": (0.15, ("diff",)), "difftap.3": (0.27, ("diff",)),
+    "difftap.8": (0.18, ("nwell", "diff")), "difftap.9": (0.34, ("diff", "nwell")),
+    "poly.1a": (0.15, ("poly",)), "poly.2": (0.21, ("poly",)), "poly.4": (0.075, ("poly", "diff")),
+    "poly.7": (0.25, ("diff",)), "poly.8": (0.13, ("poly", "gate")),
+    "npc.1": (0.27, ("npc",)), "npc.2": (0.27, ("npc",)), "npc.4": (0.09, ("npc", "gate")),
+    "nsdm.1": (0.38, ("nsdm",)), "psdm.1": (0.38, ("psdm",)), "n/psdm.1": (0.38, ("nsdm", "psdm")),
+    "n/psdm.5a": (0.125, ("nsdm", "psdm", "diff")), "n/psdm.7": (0.13, ("diff",)),
+    "licon.2": (0.17, ("licon",)), "licon.5": (0.04, ("diff", "licon")), "licon.8": (0.05, ("poly", "licon")),
+    "licon.11": (0.055, ("licon", "gate")), "licon.13": (0.09, ("licon", "npc")),
+    "licon.14": (0.19, ("licon", "diff")), "licon.15": (0.1, ("npc", "licon")),
+}
+# edges that face each other across their own gate, each a gate width (at
+# least difftap.1) deeper than the diffusion's strip
+ACROSS_GATES = {"poly.1b": 0.35}
+AREAS = {"hvtp.5": "hvtp", "lvtn.13": "lvtn", "n/psdm.10a": "nsdm", "n/psdm.10b": "psdm"}
+GATE_IN_NWELL = {"lvtn.4b"}
+CLEAR_POLYGONS = {"licon.7": "licon", "licon.8a": "licon", "licon.12": "diff", "licon.18": "npc"}
+IN_PLACE = {"difftap.2", "poly.10", "poly.11", "n/psdm.8", "licon.1", "licon.4"}
+# names built from layers that a holding cell cannot draw, or from cells named in the deck
+UNDRAWN = {"varac": "tap", "photodiode": "dnwell", "in_cell4_licon": "cells named s8fs_"}
+
+
+def front_end_rules(front_end):
+    """The front-end group's outputs as {rule: [text before the output]}."""
+    rules = {}
+    for line in front_end.splitlines():
+        found = re.search(r'^(.*)\.output\("([^"]+)"', line)
+        if found and not line.lstrip().startswith("#"):
+            rules.setdefault(found.group(2), []).append(found.group(1))
+    return rules
+
+
+def test_strip_depths_come_from_the_deck(feol_deck):
+    _, front_end = front_end_of(feol_deck)
+    rules = front_end_rules(front_end)
+    for rule, (limit, _) in DISTANCES.items():
+        assert any(re.search(rf"[(,]\s*{limit}\s*,", line) for line in rules[rule]), rule
+    for limit, rule in (ACROSS_GATES["poly.1b"], "poly.1b"), (0.265, "hvtp.5"), (0.265, "lvtn.13"), \
+            (0.265, "n/psdm.10a"), (0.265, "n/psdm.10b"):
+        assert any(f"{limit}" in line for line in rules[rule]), rule
+
+    # each strip is half the longest distance that names it, from the rule named for it
+    for layer, (rule, limit) in implants.STRIPS.items():
+        if rule is None:
+            assert not [name for name, (_, strips) in DISTANCES.items() if layer in strips]
+            continue
+        assert round(DISTANCES[rule][0] * 1000) == limit and layer in DISTANCES[rule][1], layer
+        longest = max(round(value * 1000) for value, strips in DISTANCES.values() if layer in strips)
+        assert implants.depth(layer) == longest // 2, layer
+    assert 2 * implants.depth("diff") + 2 * 150 >= round(ACROSS_GATES["poly.1b"] * 1000)
+    for rule, layer in AREAS.items():
+        assert implants.MIN_AREAS[layer] == (rule, 0.265)
+    assert set(implants.STRIPS) == {layer for _, strips in DISTANCES.values() for layer in strips} | {"li"}
+    assert set(CLEAR_POLYGONS.values()) <= set(implants.CLEAR)
+
+
+def test_every_front_end_rule_is_covered(feol_deck):
+    layers, front_end = front_end_of(feol_deck)
+    rules = front_end_rules(front_end)
+    known = set(DISTANCES) | set(ACROSS_GATES) | set(AREAS) | GATE_IN_NWELL | set(CLEAR_POLYGONS) | IN_PLACE
+    # metal 1 and above are read only with capm or vpp (test_compared_layers_cover_the_deck)
+    undrawn = {name for name, spec in layers.items()
+               if not implants.covered(spec) and spec[0] not in range(68, 73)} | set(UNDRAWN)
+    assert "tap" in undrawn and "areaid_sc" in undrawn and "diff" not in undrawn and "li" not in undrawn
+
+    # every other rule reads a layer that a holding cell cannot draw, other than to subtract it
+    for rule in sorted(set(rules) - known):
+        for line in rules[rule]:
+            kept = re.sub(r"\.not\((\w+)\)", "", line)
+            assert undrawn & set(re.findall(r"\b\w+\b", kept)), f"{rule}: {line}"
+    assert len(rules) > 150
+
+
+# REFERENCE AND FALLBACK
+
+def test_fallback_meets_every_own_cell(tmp_path, fill):
+    reference = template_cell(tmp_path)
+    held = template_cell(tmp_path, name="held", sites=8)
+    low = template_cell(tmp_path, name="low", lvtn=[(0.48, 0.185, 2.74, 1.18)])
+    own = [reference, held, low]
+    holding, problems = implants.hold(own, reference)
+    assert holding == {"lull_ref", "held"}
+    assert problems["low"] == ["bottom edge, lvtn differs from lull_ref at (1.610, 0.187) um"]
+
+    named = dict(implants.placements(own, [fill], fill, reference, holding))
+    assert "beside held:N lull_ref:N" in named and "beside held:N low:N" in named
+    assert "beside low:N low:N" in named and "beside held:N held:N" not in named
+    assert f"corner_vgnd_left held:N lull_ref:FS with {FILL}" in named
+    assert f"corner_vgnd_left low:N held:FS with {FILL}" in named
+    assert f"corner_vgnd_left held:N held:FS with {FILL}" not in named
+
+    def offsets(a, b):
+        return {int(name.split()[0].split("_")[2]) for name in named
+                if name.startswith("stacked_vgnd_") and name.endswith(f" {a}:N {b}:FS")}
+    assert offsets("held", "lull_ref") == set(range(-6, 8))
+    assert offsets("low", "held") == offsets("held", "low") == offsets("low", "low") == set(implants.OFFSETS)
+    assert offsets("held", "held") == set()
+
+
+def test_low_lvtn_shows_only_with_own_cells(tmp_path, fill):
+    # lvtn 0.185 um from VGND and the reference's 0.19 um across VGND in the
+    # flipped row are 0.375 um apart, which the deck's lvtn.2 reports; fill
+    # draws no lvtn
+    reference = template_cell(tmp_path)
+    low = template_cell(tmp_path, name="low", lvtn=[(0.48, 0.185, 2.74, 1.18)])
+    holding, _ = implants.hold([reference, low], reference)
+    named = implants.placements([reference, low], [fill], fill, reference, holding)
+    spaced = {name for name, instances in named
+              if not implants.layers(instances)["lvtn"].isolated_check(380).is_empty()}
+    assert spaced and all(name.startswith("stacked_vgnd_") and "low:" in name for name in spaced)
+    assert any(name.endswith(" low:N low:FS") for name in spaced)
+    assert not [name for name in spaced if "lull_ref" not in name and name.count("low:") == 1]
+
+
+def fallback_report(tmp_path, kit_gds, capsys, order, *options):
+    cells = {"lull_ref": template_cell(tmp_path), "low": template_cell(tmp_path, name="low",
+                                                                       lvtn=[(0.48, 0.185, 2.74, 1.18)])}
+    paths = [str(tmp_path / f"{name}.gds") for name in order]
+    status = implants.main(paths + ["--kit", kit_gds, "--kit-cells", FILL, "--own-only", *options])
+    return status, capsys.readouterr().out
+
+
+def test_fallback_is_reported(tmp_path, kit_gds, capsys):
+    status, text = fallback_report(tmp_path, kit_gds, capsys, ["lull_ref", "low"])
+    assert status == 0
+    lines = text.splitlines()
+    assert "strips of lull_ref held by 1 of 2 cells" in lines
+    assert "low falls back to every own cell: bottom edge, lvtn differs from lull_ref at (1.610, 0.187) um" in lines
+    figures = figures_of(text)
+    assert (figures["implant_cells"], figures["implant_fallback_cells"]) == (2, 1)
+
+
+def test_reference_in_both_orders(tmp_path, kit_gds, capsys):
+    # the first cell given is the reference unless one is named
+    _, first = fallback_report(tmp_path, kit_gds, capsys, ["low", "lull_ref"])
+    assert "strips of low held by 0 of 2 cells" in first.splitlines()
+    assert figures_of(first)["implant_fallback_cells"] == 2
+    _, named = fallback_report(tmp_path, kit_gds, capsys, ["low", "lull_ref"], "--reference", "lull_ref")
+    assert "strips of lull_ref held by 1 of 2 cells" in named.splitlines()
+    assert figures_of(named)["implant_fallback_cells"] == 1
+
+
+def test_reference_not_given(tmp_path, kit_gds, capsys):
+    path = write_cell(tmp_path / "cell.gds", "cell", BASE)
+    expect_error([path, "--kit", kit_gds, "--own-only", "--reference", "nocell"], capsys,
+                 "reference nocell is not among the cells given (cell)")
+
+
+def test_two_cells_of_one_name(tmp_path, kit_gds, capsys):
+    first = write_cell(tmp_path / "first.gds", "cell", BASE)
+    second = write_cell(tmp_path / "second.gds", "cell", BASE)
+    expect_error([first, second, "--kit", kit_gds, "--own-only"], capsys, "more than one cell is named cell")
+
+
+def test_place_is_the_same_in_both_orders():
+    boxes = [db.Box(500, 0, 600, 100), db.Box(0, 200, 100, 300)]
+    for order in (boxes, boxes[::-1]):
+        region = db.Region()
+        for box in order:
+            region.insert(box)
+        assert implants.place(region) == "(0.050, 0.250) um"
