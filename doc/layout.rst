@@ -181,7 +181,7 @@ Planted faults
 The sign-off's fault entries apply each patch to a copy, run ``make library`` and require ``make implants`` to print 'implant rule violations'.
 
 - no_hvtp_band removes the hvtp band from every cell. The reference loses it too, so every cell still holds the strips, and the corners of each cell with the reference across VPWR show the fault. With the patch applied, ``make implants`` reports 284 hvtp.1 markers from the deck and 142 hvtp.2 notches from ``python3 -m lullcarry.implants``, all in corners of two of our cells across VPWR.
-- lvtn_near_vgnd moves the n devices CIN2 and COUT_N of lull_sc__suminv_1 10 nm toward VGND, so that their lvtn comes 0.18 um from the edge, 0.37 um from the lvtn of a cell of ours in the flipped row below (lvtn.2). The kit cells draw no lvtn. One device cannot move alone, because a diffusion step beside a contact breaks poly.7, so the step lies in the 0.55 um node between B2 and CIN2. With the patch applied, lull_sc__suminv_1 falls back (bottom edge, lvtn differs from lull_sc__majinv_1 at (3.490, 0.185) um), the check keeps 2990 of 4848 placements after thinning, and the deck reports 59 lvtn.2 markers, all in placements of lull_sc__suminv_1 stacked across VGND on a cell of ours. No placement with a kit cell reports one. The cell's stacked placements on the reference would show it as well, so the fault shows that the strip check looks at the rails, and not that only the fallback can find such a deviation.
+- lvtn_near_vgnd moves the n devices CIN2 and COUT_N of lull_sc__suminv_1 10 nm toward VGND, so that their lvtn comes 0.18 um from the edge, 0.37 um from the lvtn of a cell of ours in the flipped row below (lvtn.2). The kit cells draw no lvtn. One device cannot move alone, because a diffusion step beside a contact breaks poly.7, so the step lies in the 0.55 um node between B2 and CIN2. With the patch applied, lull_sc__suminv_1 falls back (bottom edge, lvtn differs from lull_sc__majinv_1 at (3.490, 0.185) um), the check keeps 2990 of 4848 placements after thinning, and the deck reports 59 lvtn.2 markers, all in placements of lull_sc__suminv_1 stacked across VGND on a cell of ours. No placement with a kit cell reports one, and the markers are exactly those of the full set of before, which a scratch run with every cell falling back gave. A scratch run with lull_sc__suminv_1 counted as holding still reports 14 lvtn.2 markers, on the reference stacked across VGND, so the fault shows that the strip check looks at the rails, and not that only the fallback can find such a deviation.
 
 Deep mode
 ~~~~~~~~~
