@@ -147,3 +147,28 @@ Findings
      - high
      - SUM_N takes a li1 spur to a metal1 pad with room for a via to metal2. The CIN strap of lull_sc__suminv_1 is 0.07 um lower, so a via stack on the metal1 track at 1.53 um fits on A and B. The G1 and CIN pads of lull_sc__gcarry2inv_1 stand upright like the others.
      - ``make blocks``: the accumulator routes with no violation (OR_SEED fixed); signoff routed.
+   * - DR-27
+     - A check that holds only the side strips of a cell to the template's misses a deviation inside the cell. One n device of a wide cell drawn 10 nm low puts its lvtn 0.18 um from VGND, which breaks lvtn.2 against every cell of ours in the flipped row below, while the side strips still equal the template's and no kit neighbour draws lvtn. The deck's whole-polygon rules (minimum areas, lvtn.4b, licon.18) have no strip width at all.
+     - high
+     - Strips run along all four edges, rails included, each as deep as half the longest rule of the deck's front-end group across a junction on its layer, and must equal those of a reference cell of ours. An implant polygon that reaches a strip keeps the minimum area inside its cell, an nwell polygon that does so holds a pfet gate, and the strips join inside the cell as in the reference. A cell that holds this meets the kit and the reference only among our cells. Any other cell meets every cell of ours, as before. doc/layout.rst gives the argument.
+     - The fault lvtn_near_vgnd (tests/faults/lvtn_near_vgnd.patch) moves two n devices of lull_sc__suminv_1 10 nm toward VGND, because one cannot move alone without breaking poly.7. The cell falls back and the deck reports lvtn.2 on it stacked across VGND on cells of ours. The same deviation is also found against the reference, so the fault shows that the rail strips are compared, not that only the fallback can find it. The fault no_hvtp_band is still caught. Unit tests in tests/test_implants.py take each strip just past its depth, a band that stops inside its strip, a polygon under the minimum area, nwell without a gate and strips joined otherwise, and test_every_front_end_rule_is_covered sorts every rule of the deck copy into the argument's classes.
+   * - DR-28
+     - "15 % headroom" was written in two ways, as a floor of at most 0.55 / 1.15 = 0.478 V and as a floor at least 15 % below 0.55 V (0.4675 V). The register alone at ss (0.4680 V) passes the first and fails the second. A run at the bound that calibrated its own period there would also pass where the study fails, because the floor with one carry group is set by timing.
+     - high
+     - One definition: the floor is at most the supply divided by 1.15. In sign-off the bench register_floor_group calibrates its period at the locked supply, as the study does, and then judges one run at the locked supply and one at the bound at each of ss, sf and fs, with the study's deck, time step, gmin and judge. The floor search is the study in doc/supply.rst. Its table carries a record of the netlists, models, kit library, deck and settings that it ran on, and the bound run fails when they no longer match.
+     - Spec row register_floor_group_bound of signoff/lull_sc.toml (no process may fail at 0.4783 V). Unit tests in tests/test_groupfloor.py with a canned floor just above and just below the bound, a failure at the locked supply, processes in both orders, each recorded input changed, and a garbled or missing record. The register alone keeps its floor search in sign-off (row register_floor_headroom) until the next CI change.
+   * - DR-29
+     - The strongest kit-only block came before the core cells in the order of work, although the requirements ask only for the same block built from kit cells. It would spend the CI room before the core cells land, and change the kit cells under our routed block.
+     - medium
+     - The prefix kit block and the larger kit drives move to the work beyond the requirements. The register's clock-pin energy and the block report's whole carry chain and common port reference stay as a repair.
+     - The order of work. Not built yet.
+   * - DR-30
+     - The projection to twelve cells left out the four-bit group carry. Its nine inputs give 341 side states that sensitise an input, against 40 for the four central cells together, so at about 5 s a side state and corner that cell alone would take about 50 minutes of characterisation.
+     - high
+     - The characteriser runs every candidate of an output edge (a side state with its input edge) at one grid point, the slowest input slew into the lightest load, and the whole grid only for the two slowest there, with any tie. The full search stays as an option and is used for the kit.
+     - ``make side-states`` after ``make models`` in ``make check``: the committed full search of the four cells at both corners (tests/cases/characterise/side_states.json) must be of the netlists just extracted, and every candidate that it picks at any grid point must rank at most 2 at the screen point, on every arc edge of every cell. The screened tables equal the full search's. Unit tests of the screen and the record in tests/test_characterise.py. The projection to twelve cells with side states is not written yet (next CI change).
+   * - DR-31
+     - A Sklansky or Han-Carlson ``$lcu`` map changes nothing in the stock flow, which maps ``$lcu`` with its own Kogge-Stone map, finds full adders first and lets ABC restructure the result. A prefix baseline with drives 1 to 4 against our drive-1 ripple would also mix the library's effect with the architecture's.
+     - medium
+     - The prefix baseline, when built, clears ADDER_MAP_FILE, keeps its mapped cells through ABC and reports its logic depth, beside a kit-only copy of our two-bit-group ripple.
+     - Not built yet; it is work beyond the requirements.

@@ -178,7 +178,7 @@ Placements are compared whole, and never only within a radius of their junctions
 Planted faults
 ~~~~~~~~~~~~~~
 
-The sign-off's fault entries apply each patch to a copy, run ``make library`` and require ``make implants`` to print 'implant rule violations'.
+The sign-off's fault entries apply each patch to a copy, run ``make library`` and require ``make implants CELLS='lull_sc__majinv_1 lull_sc__suminv_1'`` to print 'implant rule violations'. That is the reference and the cell that lvtn_near_vgnd changes, so the faults' runs do not grow with the library. The figures below are from ``make implants`` on every cell. On the two cells at commit 2b9f57c, with the three runs at the same time, no_hvtp_band gave 124 deck markers and 186 violations in all, lvtn_near_vgnd 33 lvtn.2 markers with lull_sc__suminv_1 falling back, and the copy without a patch none. Each run took 62 s to 64 s, of which the deck 54 s to 55 s.
 
 - no_hvtp_band removes the hvtp band from every cell. The reference loses it too, so every cell still holds the strips, and the corners of each cell with the reference across VPWR show the fault. With the patch applied, ``make implants`` reports 284 hvtp.1 markers from the deck and 142 hvtp.2 notches from ``python3 -m lullcarry.implants``, all in corners of two of our cells across VPWR.
 - lvtn_near_vgnd moves the n devices CIN2 and COUT_N of lull_sc__suminv_1 10 nm toward VGND, so that their lvtn comes 0.18 um from the edge, 0.37 um from the lvtn of a cell of ours in the flipped row below (lvtn.2). The kit cells draw no lvtn. One device cannot move alone, because a diffusion step beside a contact breaks poly.7, so the step lies in the 0.55 um node between B2 and CIN2. With the patch applied, lull_sc__suminv_1 falls back (bottom edge, lvtn differs from lull_sc__majinv_1 at (3.490, 0.185) um), the check keeps 2990 of 4848 placements after thinning, and the deck reports 59 lvtn.2 markers, all in placements of lull_sc__suminv_1 stacked across VGND on a cell of ours. No placement with a kit cell reports one, and the markers are exactly those of the full set of before, which a scratch run with every cell falling back gave. A scratch run with lull_sc__suminv_1 counted as holding still reports 14 lvtn.2 markers, on the reference stacked across VGND, so the fault shows that the strip check looks at the rails, and not that only the fallback can find such a deviation.
@@ -251,7 +251,7 @@ The counts and times below come from ``python3 -m lullcarry.implants --strict --
      - 392 s
      - 448 s
 
-Each further cell adds about 1050 placements and 710 after thinning, most of them corners with kit cells, and about 35 to 45 s of deck time. ``make implants`` on a clean build took 121 s at commit 63907bb, its library build included. The sign-off runs the check twice more in its faults no_hvtp_band and lvtn_near_vgnd, so at 12 cells the three runs take about 22 to 23 minutes on this machine.
+Each further cell adds about 1050 placements and 710 after thinning, most of them corners with kit cells, and about 35 to 45 s of deck time. ``make implants`` on a clean build took 121 s at commit 63907bb, its library build included. The sign-off runs the check twice more, in its faults no_hvtp_band and lvtn_near_vgnd, on two cells each (about 1 minute each), so at 12 cells the three runs should take about 9 to 10 minutes on this machine.
 
 ``make check`` runs ``make implants``, which stands in for the sign-off on these rules (signoff/pending).
 

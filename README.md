@@ -23,12 +23,12 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the k
 
     make            # builds the library: CDL from the schematics, .mag, GDS and LEF from the layout scripts
     make models     # extracts the cells with `signoff extract`, characterises them and writes Liberty and Verilog
-    make check      # runs the unit tests, the implant placement check and the models, then `signoff run` on
-                    # what was just built and on the kit cells' Liberty (signoff/kit_hd.toml)
+    make check      # runs the unit tests, the implant placement check, the models and the side-state check,
+                    # then `signoff run` on what was just built and on the kit cells' Liberty (signoff/kit_hd.toml)
 
 `make views` copies the rebuilt views over the committed ones in views/. The sign-off compares the two on every run, so a changed cell must be committed with its views.
 
-The Liberty files are views/lib/lull_sc__CORNER.lib, one for each corner of signoff/lull_sc.limits.toml, in ns, pF, pJ and nW. The kit cells that the blocks contain, listed in block/kit_cells.txt, have their own Liberty at the same corners in views/lib/kit/sky130_fd_sc_hd__CORNER.lib, characterised from the kit's SPICE netlists under their kit names. `make kit-lib` remakes them (about 80 core-minutes, so not in CI), and signoff/kit_hd.toml simulates the committed files again on every landing. The Verilog models in views/verilog take their specify delays from the typical corner's Liberty. doc/characterisation.rst describes the conditions, grids and definitions, and the second simulation that checks them.
+The Liberty files are views/lib/lull_sc__CORNER.lib, one for each corner of signoff/lull_sc.limits.toml, in ns, pF, pJ and nW. The kit cells that the blocks contain, listed in block/kit_cells.txt, have their own Liberty at the same corners in views/lib/kit/sky130_fd_sc_hd__CORNER.lib, characterised from the kit's SPICE netlists under their kit names. `make kit-lib` remakes them (about 80 core-minutes, so not in CI), and signoff/kit_hd.toml simulates the committed files again on every landing. The Verilog models in views/verilog take their specify delays from the typical corner's Liberty. doc/characterisation.rst describes the conditions, grids and definitions, and the second simulation that checks them. Our cells run every side state of an arc at one grid point and the whole grid only for the two slowest. `make side-states` holds that screen to the committed full search in tests/cases/characterise/side_states.json, which must be remade with `make models SEARCH="--full-search --record tests/cases/characterise/side_states.json"` whenever a cell is drawn again.
 
 ## The accumulator
 
@@ -40,13 +40,14 @@ block/ holds the 16-bit event accumulator that proves the cells in a routed desi
 
 `signoff run signoff/lull_sc.toml` judges the routed ``accumulator`` in its routed check: it must place every row cell, and pass DRC and LVS.
 
-The studies are rerun when their inputs change, and their notes are committed. The threshold, hysteresis and minimum-supply benches and the two register floors also run in sign-off on every landing, as the benches vth_CELL, hysteresis_schinv_1, minvdd_CELL, register_floor (signoff/kit_hd.toml) and register_floor_group.
+The studies are rerun when their inputs change, and their notes are committed. The threshold, hysteresis and minimum-supply benches and the register floor also run in sign-off on every landing, as the benches vth_CELL, hysteresis_schinv_1, minvdd_CELL and register_floor (signoff/kit_hd.toml). The floor with one carry group is a study. In sign-off its bench register_floor_group judges only the locked supply and the supply divided by 1.15, and fails when the study's table no longer records the netlists, models, deck and settings that it runs on.
 
     python3 -m lullcarry.template                                         # doc/template.rst and layout/template_numbers.tcl, from the kit's GDS (seconds)
     python3 -m lullcarry.devicestudy --doc doc/device_choice.rst --jobs 2   # doc/device_choice.rst (about 4 minutes on 2 cores)
     python3 -m lullcarry.vth                                              # thresholds of the reference devices and of every size in views/cdl (10 s)
     python3 -m lullcarry.registerfloor --table doc/register_floors.inc     # floors of the kit's dfrtp_1 at ss, sf and fs, and the supply's headroom (doc/supply.rst, about 50 s on 2 cores)
-    python3 -m lullcarry.groupfloor --table doc/register_floors_group.inc  # the same with one carry group of our cells between three dfrtp_1 (doc/supply.rst, about 8 minutes on 2 cores)
+    python3 -m lullcarry.groupfloor --table doc/register_floors_group.inc  # the same with one carry group of our cells between three dfrtp_1, with the record of its inputs (doc/supply.rst, about 10 minutes on 2 cores)
+    python3 -m lullcarry.groupfloor --bound                               # the same at the locked supply and at the supply divided by 1.15 only, against the table's record (sign-off's bench, about 2 minutes on 2 cores)
     python3 -m lullcarry.minvdd --table doc/minvdd.inc --jobs 4 CELL...   # minimum functional supply of each cell at ss, sf and fs, 0 and 85 C (doc/supply.rst, about 1 minute for four cells on 4 cores)
     python3 -m lullcarry.blocktiming --table doc/block_timing.inc         # OpenSTA on the three routed blocks at ss, every lookup inside its table (doc/block_timing.rst; make block-timing)
     python3 -m lullcarry.blocktiming crosscheck --table doc/block_timing_chain.inc   # two group-carry stages in OpenSTA against ngspice on the extracted cells (under 30 s on 1 core; make check runs it)
