@@ -158,7 +158,7 @@ Whole-polygon selections. The front-end group selects whole polygons in these ru
 - licon.12 selects diffusion that holds a gate, licon.7 and licon.8a select contacts by their own edges and their poly, and licon.18 selects npc without a poly contact. Diffusion, licon and npc stay out of their strips and margins, and no neighbour reaches them, so these polygons and what they are tested against are the cell's own.
 - Every other selection reads a layer that a holding cell cannot draw (tap, dnwell, pwbm, pwde, hvi, uhvi, rpm, poly_rs, areaid, capm, vpp and others) or the cells named in the deck (s8cell, s8fpls, s8fs), none of which are ours.
 
-A unit test sorts every rule of the copy of the deck into these classes, checks each limit that the table uses, and fails on a rule it does not know, so a new kit deck is reviewed before it is trusted.
+A unit test sorts every rule of the copy of the deck into these classes, checks each limit that the table uses, and fails on a rule it does not know, so a rule added by a new kit deck stops the test until it is sorted. The sorting reads the layers named in each rule's text and passes over a single ``.not()`` term, so it shows where a rule belongs and does not prove the argument for it.
 
 Rails and other widths. The rail strips are uniform along the rail in X, Y and R alike, and their ends lie in the side strips. A point of Y's rail strip is shown by R at any offset at which R covers its site, and a point near Y's end by R with its end at Y's end. R is placed at every site offset at which it overlaps the other cell, so every such position is in the reduced set, whatever the widths of X, Y and R. The fill cells beside R in a stacked row stand where they stand beside Y in the full set when R's end is placed at Y's end.
 
