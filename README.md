@@ -91,21 +91,22 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 
 `.ci/run` installs the Python package with its test extras in build/venv, checks that the tools are on PATH, prints signoff/pending and runs `make check`. It needs no files from HOME. Each step prints its time, and the times are listed at the end.
 
-Step times of `.ci/run` on clean clones with an empty HOME at commit 6a95fb9, with the four central cells and the three blocks. The two runs went at the same time on this 8-core machine, one held to 2 cores by `taskset -c 0,1` and the other to the remaining 6 by `taskset -c 2-7`.
+Step times of `.ci/run` on clean clones with an empty HOME, with the four central cells and the three blocks. The first column is a run at commit d2a1223 held alone to 2 cores by `taskset -c 0,1`, which took 55.2 core-minutes of processor time (`/usr/bin/time -v`). The other two are runs at commit 39b6c3d that went at the same time on this 8-core machine, one held to 2 cores and the other to the remaining 6 by `taskset -c 2-7`. The two commits differ in one sentence of doc/layout.rst.
 
-| step | 6 cores | 2 cores |
-|---|---|---|
-| install | 27 s | 27 s |
-| unit tests | 272 s | 265 s |
-| schematics and layouts | 2 s | 3 s |
-| implant placement check | 154 s | 151 s |
-| extraction and characterisation | 188 s | 414 s |
-| carry chain against ngspice | 20 s | 22 s |
-| three blocks through the flow | 220 s | 292 s |
-| block function | 28 s | 23 s |
-| block timing | 5 s | 4 s |
-| signoff run lull_sc | 904 s | 1468 s |
-| signoff run kit_hd | 167 s | 280 s |
-| whole run | 1988 s | 2950 s |
+| step | 2 cores alone | 2 cores, beside the other run | 6 cores |
+|---|---|---|---|
+| install | 25 s | 23 s | 23 s |
+| unit tests | 269 s | 289 s | 287 s |
+| schematics and layouts | 2 s | 2 s | 2 s |
+| implant placement check | 127 s | 138 s | 133 s |
+| extraction and characterisation | 250 s | 327 s | 139 s |
+| side-state screen | 3 s | 3 s | 4 s |
+| carry chain against ngspice | 15 s | 18 s | 25 s |
+| three blocks through the flow | 241 s | 305 s | 232 s |
+| block function | 27 s | 27 s | 30 s |
+| block timing | 5 s | 5 s | 5 s |
+| signoff run lull_sc | 793 s | 729 s | 404 s |
+| signoff run kit_hd | 227 s | 281 s | 127 s |
+| whole run | 1984 s | 2148 s | 1412 s |
 
-On 2 cores the run leaves 11 minutes of the limit. Within signoff run lull_sc, the spec rows took 1056 s on 2 cores, about half of it the bench register_floor_group, and the faults 410 s. CI must finish within 60 minutes of wall time on either machine. Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log), and the sign-off's fault no_hvtp_band runs the check once more. The fault swapped_edge_energy characterises lull_sc__majinv_1 again in its copy.
+Alone on 2 cores the run leaves 27 minutes of the limit, against 19 minutes at 6227891 (41 minutes and 69 core-minutes). Within signoff run lull_sc, the spec rows took 509 s, of which the bench register_floor_group 163 s, the faults 283 s, arcs 222 s and logic 101 s. CI must finish within 60 minutes of wall time on either machine. Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log). The sign-off's faults no_hvtp_band and lvtn_near_vgnd run the check again on two cells each, and swapped_edge_energy characterises lull_sc__majinv_1 again in its copy.
