@@ -130,6 +130,7 @@ class PinResult:
     charge: dict = field(default_factory=dict)  # (output, input edge, state) -> array of C
     screen: dict = field(default_factory=dict)  # (output, input edge, state) -> figures at the screen point
     screen_point: tuple = None  # (slew index, load index), or None for a full search
+    kept: dict = field(default_factory=dict)  # output -> (input edge, state) pairs that the screen kept
 
 
 # DECKS
@@ -513,12 +514,12 @@ def measure_arcs(cell, arcs, grid, point, screen_point=None):
                                     f"{shape[1]} grid")
         for arc, state, rising in every:
             measured[(arc, state, rising, *screen_point)] = point(arc, state, rising, *screen_point)
-        kept = set()
         for arc in arcs:
             delays = {(edge, state): measured[(arc, state, edge == "rise", *screen_point)][0]
                       for edge in ("rise", "fall") for state in arc.states}
-            kept |= {(arc, state, edge == "rise") for edge, state in screened(cell, arc, delays)}
-        run = [entry for entry in every if entry in kept]
+            result.kept[arc.output] = screened(cell, arc, delays)
+        run = [(arc, state, rising) for arc, state, rising in every
+               if ("rise" if rising else "fall", state) in result.kept[arc.output]]
 
     for arc, state, rising in run:
         figures = {name: np.zeros(shape) for name in ("delay", "slew", "energy")}
@@ -628,10 +629,10 @@ def build_cell(cell, results, grid, corner, area):
         result = results[arc.pin]
         kept = None
         if result.screen_point is not None:
-            delays = {(edge, state): result.screen[(arc.output, edge, state)][0]
-                      for edge in ("rise", "fall") for state in arc.states
-                      if (arc.output, edge, state) in result.screen}
-            kept = screened(cell, arc, delays)
+            if arc.output not in result.kept:
+                raise CharacteriseError(f"{cell.name} {arc.pin} to {arc.output}: screened, but nothing "
+                                        f"says what the screen kept")
+            kept = result.kept[arc.output]
         arcs.append((arc, output_edges(cell, arc, result.tables, kept)))
     return liberty.cell_group(cell, area, leakage, pins, arcs, grid)
 

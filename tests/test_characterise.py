@@ -303,6 +303,7 @@ def test_screened_pin_runs_the_grid_only_for_what_it_keeps():
     for arc in arcs:
         kept_pairs = characterise.screened(cell, arc, {(edge, state): result.screen[(arc.output, edge, state)][0]
                                                        for edge in ("rise", "fall") for state in arc.states})
+        assert result.kept[arc.output] == kept_pairs
         screened_edges = characterise.output_edges(cell, arc, result.tables, kept_pairs)
         full_edges = characterise.output_edges(cell, arc, full.tables)
         for edge in ("rise", "fall"):
@@ -346,6 +347,7 @@ def screened_fa(point=(1, 1)):
         for arc in (arc for arc in cell.arcs() if arc.pin == pin):
             kept = characterise.screened(cell, arc, {(edge, state): result.screen[(arc.output, edge, state)][0]
                                                      for edge in ("rise", "fall") for state in arc.states})
+            result.kept[arc.output] = kept
             for edge in ("rise", "fall"):
                 for state in arc.states:
                     if (edge, state) not in kept:
@@ -374,6 +376,13 @@ def test_screened_cell_without_a_kept_table_fails():
     cell, results = screened_fa()
     del results["A"].tables[next(key for key in results["A"].tables if key[0] == "SUM")]
     with pytest.raises(CharacteriseError, match="no tables for input"):
+        characterise.build_cell(cell, results, GRID, CORNER, 20.0)
+
+
+def test_screened_cell_without_its_kept_pairs_fails():
+    cell, results = screened_fa()
+    del results["A"].kept["SUM"]
+    with pytest.raises(CharacteriseError, match="nothing says what the screen kept"):
         characterise.build_cell(cell, results, GRID, CORNER, 20.0)
 
 
