@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lullcarry import kit, operating, spice
+from lullcarry import kit, operating, rst, spice
 from lullcarry.spice import SpiceError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -662,16 +662,7 @@ def millivolts(value):
 
 
 def table(title, headers, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
-    rule = "   " + "  ".join("=" * width for width in widths)
-    lines = [f".. table:: {title}", ""]
-    lines.append(rule)
-    lines.append("   " + "  ".join(str(cell).ljust(width) for cell, width in zip(headers, widths)).rstrip())
-    lines.append(rule)
-    for row in rows:
-        lines.append("   " + "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
-    lines.append(rule)
-    return "\n".join(lines) + "\n"
+    return "\n".join(rst.simple_table(headers, rows, title)) + "\n"
 
 
 def point_rows(figures):
