@@ -1,14 +1,24 @@
 CELLS := lull_sc__majinv_1 lull_sc__suminv_1 lull_sc__gcarry2inv_1 lull_sc__schinv_1
 
+# PYTHON ENVIRONMENT
+# build/venv holds the package and its test tools. Every recipe, and every bench
+# that signoff starts, finds python3 there first.
+VENV := build/venv
+VENV_READY := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 # nproc counts OMP_NUM_THREADS as a limit, so it is asked without it.
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-# Runs a step and prints its time, passing its exit status on, so growth is
-# seen before the CI limit is reached.
-timed = start=$$(date +%s); $(2); status=$$?; echo "$(1) took $$(( $$(date +%s) - start )) s"; exit $$status
+# Runs a step and prints its wall time and processor time, passing its exit
+# status on, so growth is seen before the CI limit is reached. The times are
+# also appended to build/step_times.txt, which .ci/run prints at the end;
+# steps inside another step are printed only.
+STEP_TIMES := build/step_times.txt
+timed = $(PYTHON) -m lullcarry.steptime "$(1)" --log $(STEP_TIMES) -- '$(2)'
+timed_inside = $(PYTHON) -m lullcarry.steptime "$(1)" -- '$(2)'
 
 BUILT_CDL := $(CELLS:%=build/cdl/%.cdl)
 BUILT_MAG := $(CELLS:%=build/mag/%.mag)
@@ -38,12 +48,20 @@ ifeq ($(KIT_CELLS),)
 $(error no kit cells read from block/kit_cells.txt)
 endif
 
-.PHONY: all library models side-states views kit-lib blocks block-function block-timing block-timing-check chain-timing template check test \
+.PHONY: all venv library models side-states views kit-lib blocks block-function block-timing block-timing-check chain-timing template check test \
 	implants signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: library
+all: $(VENV_READY) library
+
+# The venv is made once; a changed pyproject.toml installs the package again.
+venv: $(VENV_READY)
+
+$(VENV_READY): pyproject.toml
+	test -x $(VENV)/bin/python || python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
 
 library: $(BUILT_CDL) $(BUILT_MAG)
 
@@ -110,7 +128,7 @@ views: library models
 # Remade when the kit cell list changes, not on every landing; signoff/kit_hd.toml
 # simulates the committed files again. Sequential cells are left to their own
 # characteriser, which says so.
-kit-lib:
+kit-lib: $(VENV_READY)
 	$(PYTHON) -m lullcarry.characterise --library kit $(KIT_CELLS) --jobs $(JOBS) --out build/lib/kit
 	mkdir -p views/lib/kit
 	cp $(KIT_LIB) views/lib/kit/
@@ -137,7 +155,7 @@ $(FLOW_RESULTS)/%/base/6_final.gds: block/%/config.mk $(BLOCK_SOURCES) $(BUILT_L
 		build/lib/lull_sc__$(SLOW).lib views/lib/kit/sky130_fd_sc_hd__$(SLOW).lib
 	rm -rf $(FLOW_WORK)/*/sky130hd/$*
 	mkdir -p $(FLOW_WORK)
-	@$(call timed,flow $*,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C $(FLOW_HOME) \
+	@$(call timed_inside,flow $*,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C $(FLOW_HOME) \
 		DESIGN_CONFIG=$(CURDIR)/block/$*/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
 		LULL_ROOT=$(CURDIR) LULL_CORNER=$(SLOW) NUM_CORES=1 finish > $(FLOW_WORK)/$*.log 2>&1 \
 		|| (tail -40 $(FLOW_WORK)/$*.log; exit 1))
@@ -160,12 +178,12 @@ block-function: $(BUILT_BLOCKS)
 	$(BLOCK_FUNCTION) prove
 
 # TEMPLATE FROM THE KIT
-template:
+template: $(VENV_READY)
 	$(PYTHON) -m lullcarry.template
 
 # CHECKS
-test:
-	$(PYTHON) -m pytest -q
+test: $(VENV_READY)
+	$(PYTHON) -m pytest -q -n $(JOBS) -p no:cacheprovider
 
 pending:
 	@echo "signoff/pending, $$(grep -c . signoff/pending) rows:"; cat signoff/pending
@@ -206,7 +224,8 @@ signoff: library models
 	signoff run signoff/kit_hd.toml
 
 # The tests first, then sign-off on what was just built
-check:
+check: $(VENV_READY)
+	rm -f $(STEP_TIMES)
 	@$(call timed,unit tests,$(MAKE) --no-print-directory test)
 	@$(call timed,schematics and layouts,$(MAKE) --no-print-directory -j$(JOBS) library)
 	@$(call timed,implant placement check,$(MAKE) --no-print-directory implants)

@@ -21,10 +21,13 @@ The cells, views and checks that are not built yet are listed in signoff/pending
 
 On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the kits:
 
-    make            # builds the library: CDL from the schematics, .mag, GDS and LEF from the layout scripts
+    make            # sets up build/venv (the package, liberty-parser, pytest and pytest-xdist), then builds the
+                    # library: CDL from the schematics, .mag, GDS and LEF from the layout scripts
     make models     # extracts the cells with `signoff extract`, characterises them and writes Liberty and Verilog
-    make check      # runs the unit tests, the implant placement check, the models and the side-state check,
-                    # then `signoff run` on what was just built and on the kit cells' Liberty (signoff/kit_hd.toml)
+    make check      # runs the unit tests on every core, the implant placement check, the models and the side-state
+                    # check, then `signoff run` on what was just built and on the kit cells' Liberty (signoff/kit_hd.toml)
+
+Every recipe of the Makefile finds python3 in build/venv first, and so does every bench that `signoff run` starts from it. Run `make venv` again after a change to pyproject.toml. Each step of `make check` prints its wall time and the processor time of all that it ran, and appends both to build/step_times.txt.
 
 `make views` copies the rebuilt views over the committed ones in views/. The sign-off compares the two on every run, so a changed cell must be committed with its views.
 
@@ -89,7 +92,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 
 ## CI
 
-`.ci/run` installs the Python package with its test extras in build/venv, checks that the tools are on PATH, prints signoff/pending and runs `make check`. It needs no files from HOME. Each step prints its time, and the times are listed at the end.
+`.ci/run` checks that the tools are on PATH, prints signoff/pending, and runs the README's two commands unchanged, `make` and `make check`. It needs no files from HOME. Each step prints its time, and the times are listed at the end.
 
 Step times of `.ci/run` on clean clones with an empty HOME, with the four central cells and the three blocks. The first column is a run at commit d2a1223 held alone to 2 cores by `taskset -c 0,1`, which took 55.2 core-minutes of processor time (`/usr/bin/time -v`). The other two are runs at commit 39b6c3d that went at the same time on this 8-core machine, one held to 2 cores and the other to the remaining 6 by `taskset -c 2-7`. The two commits differ in one sentence of doc/layout.rst.
 
