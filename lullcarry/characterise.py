@@ -4,9 +4,6 @@ import hashlib
 import json
 import math
 import os
-import re
-import shutil
-import string
 import sys
 import time
 from dataclasses import dataclass, field
@@ -15,25 +12,21 @@ from pathlib import Path
 import numpy as np
 
 from lullcarry import cells as catalogue
-from lullcarry import kit, liberty, operating, spice
+from lullcarry import kit, liberty, operating, sequential, spice
+# Other modules read these as characterise.NAME, so every name of lullcarry.measure is imported.
+from lullcarry.measure import (BENCH, DELAY_LEVEL, GRID_STEP, GRID_STEP_LIMIT, KIT_CELLS, LOAD_HIGH, LOAD_LOW,
+                               MODEL_CHECKS, RAIL_FRACTION, RAMP_END, REGISTER_LOAD, REGISTER_PHASE,
+                               REGISTER_STEP, REPOSITORY, RESOLUTION, SETTLE_FRACTION, SIGNIFICANT,
+                               SLEW_HIGH_LEVEL, SLEW_LOW_FO4, SLEW_LOW_LEVEL, SLEW_TOP_MARGIN, SPICE_OPTIONS,
+                               STEP_LIMIT, TABLE_SIZE, TAIL_DELAYS, TAIL_RESOLUTION, TAIL_STEP_LIMIT,
+                               CharacteriseError, Grid, _measure, _settled_run, fresh, geometric, kit_paths,
+                               make_grid, read_area, render, significant, tail_charge)
 from lullcarry.spice import SpiceError
 
-REPOSITORY = Path(__file__).resolve().parents[1]
-BENCH = REPOSITORY / "benches" / "characterise"
 COMMAND = "python3 -m lullcarry.characterise"
-KIT_CELLS = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 LIBRARY = "lull_sc"
 KIT_LIBRARY = "sky130_fd_sc_hd"
 KIT_INVERTER = "sky130_fd_sc_hd__inv_1"
-
-# GRID
-TABLE_SIZE = 6
-SLEW_LOW_FO4 = 0.25  # shortest input slew, in fanout-4 delays
-SLEW_TOP_MARGIN = 1.1  # longest input slew over the kit register's output slew
-LOAD_LOW = 0.5  # lightest load, in inverter input capacitances
-LOAD_HIGH = 32  # heaviest load, in inverter input capacitances
-REGISTER_LOAD = 20e-15  # F
-SIGNIFICANT = 3  # digits of a grid value
 
 # KIT GRID
 # The kit's tables are finer than ours because signoff tests kit tables between
@@ -57,38 +50,7 @@ KIT_SLEW_TOP_FO4 = 30  # longest input slew, in fanout-4 delays of the kit inver
 KIT_SLEW_FLOOR_FO4 = 0.002
 KIT_REGISTER_FLOOR_FO4 = 0.05  # the register's first slew (register_grid)
 
-# The kit's default gmin of 1e-12 S carries more current than the cells leak
-# at this supply, so it is lowered here and in signoff's [spice] options.
-SPICE_OPTIONS = "gmin=1e-15"
-
-# The ss section of the kit's models trips a BSIM4 parameter check of
-# nfet_01v8 on load, in the kit register of the grid bench.
-MODEL_CHECKS = (spice.ETA0_NEGATIVE,)
-
-# THRESHOLDS
-DELAY_LEVEL = 0.5
-SLEW_LOW_LEVEL = 0.2
-SLEW_HIGH_LEVEL = 0.8
-SETTLE_FRACTION = 0.01  # of the supply, from the output's final level
-RAIL_FRACTION = 0.1  # a static output lies this close to its rail
-RAMP_END = 1e-3  # of the supply, from the input's last level
-
-# TRANSIENT LENGTH
-# A transient takes a time step of 1/RESOLUTION of the event that the grid
-# predicts and fails if the output has not settled after STEP_LIMIT steps.
-RESOLUTION = 200
-STEP_LIMIT = 20000
-# The energy of an edge is counted for TAIL_DELAYS of the arc's own delays
-# after the output has settled, because inner nodes that an n device pulls up
-# (or a p device pulls down) go on creeping towards their final level for
-# thousands of delays at this supply. The tail comes from a second run of the
-# edge with a time step of 1/TAIL_RESOLUTION of the delay, which keeps its cost
-# to a few hundred steps where the first run's step would take thousands.
-TAIL_DELAYS = 20
-TAIL_RESOLUTION = 10
-TAIL_STEP_LIMIT = STEP_LIMIT + TAIL_DELAYS * TAIL_RESOLUTION
-GRID_STEP = 0.2e-9  # s, for the fanout-4 runs before any time scale is known
-GRID_STEP_LIMIT = 1_000_000
+# KIT RUNS
 # The kit grid's input charge is taken on a ramp of this many grid steps,
 # because the charge of a 1 ps step was integrated 25 % short at ss.
 CHARGE_RAMP_STEPS = 100
@@ -97,8 +59,6 @@ CHARGE_RAMP_STEPS = 100
 # falling edges are 20 times faster than the rising ones that set the grid, and
 # their slews were 6 % long at the first step.
 EDGE_STEPS = 20
-REGISTER_PHASE = 1000  # fanout-4 delays from a clock edge to the next data change
-REGISTER_STEP = 0.25  # fanout-4 delays
 
 
 # SIDE-STATE SCREEN
@@ -108,19 +68,6 @@ REGISTER_STEP = 0.25  # fanout-4 delays
 # holds the choice to what a full search picks (doc/characterisation.rst).
 SCREEN_POINT = (5, 0)  # slew index, load index: the slowest input into the lightest load
 SCREEN_COUNT = 2
-
-
-class CharacteriseError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Grid:
-    fo4: float  # s
-    input_capacitance: float  # F, of the library inverter
-    register_slew: float  # s, None for the kit's grid
-    slews: tuple  # s, 20 % to 80 %
-    loads: tuple  # F
 
 
 @dataclass
@@ -133,60 +80,7 @@ class PinResult:
     kept: dict = field(default_factory=dict)  # output -> (input edge, state) pairs that the screen kept
 
 
-# DECKS
-
-def render(template, folder, name, **values):
-    text = string.Template((BENCH / template).read_text())
-    try:
-        deck = text.substitute(**values)
-    except KeyError as error:
-        raise CharacteriseError(f"deck {template} has no value for {error}") from None
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text(deck)
-    return name
-
-
-def kit_paths():
-    root = kit.model_root(CharacteriseError)
-    cells = Path(root) / KIT_CELLS
-    if not cells.is_file():
-        raise CharacteriseError(f"no kit cell netlist at {cells}")
-    return Path(root) / kit.MODEL_LIBRARY, cells
-
-
-def fresh(folder):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
-
-
-def significant(value, digits=SIGNIFICANT):
-    if not value > 0 or not math.isfinite(value):
-        raise CharacteriseError(f"grid value {value} is not a positive number")
-    return float(f"{value:.{digits - 1}e}")
-
-
-def geometric(low, high, count=TABLE_SIZE):
-    if count < 2:
-        raise CharacteriseError(f"a table needs at least 2 points, not {count}")
-    if not 0 < low < high:
-        raise CharacteriseError(f"grid from {low:.4g} to {high:.4g} is empty")
-    values = [significant(low * (high / low) ** (index / (count - 1))) for index in range(count)]
-    if any(b <= a for a, b in zip(values, values[1:])):
-        raise CharacteriseError(f"grid {values} does not rise at {SIGNIFICANT} digits")
-    return tuple(values)
-
-
-def make_grid(fo4, input_capacitance, register_slew, count=TABLE_SIZE):
-    top = max(SLEW_TOP_MARGIN * register_slew, fo4)
-    slews = geometric(SLEW_LOW_FO4 * fo4, top, count)
-    loads = geometric(LOAD_LOW * input_capacitance, LOAD_HIGH * input_capacitance, count)
-    if slews[-1] < register_slew:
-        raise CharacteriseError(f"slew axis ends at {slews[-1]:.4g} s, under the register's "
-                                f"{register_slew:.4g} s")
-    return Grid(fo4, input_capacitance, register_slew, slews, loads)
-
+# KIT GRID AXES
 
 def split_last(axis, splits, what):
     """The axis with a point at the geometric middle of each of its last intervals."""
@@ -212,24 +106,6 @@ def make_kit_grid(fo4, input_capacitance, count=KIT_TABLE_SIZE, splits=KIT_SLOW_
 
 
 # GRID FROM THE LIBRARY INVERTER AND THE KIT REGISTER
-
-def _settled_run(pipe, stop, step, limit, what, missed="the output had not settled"):
-    """One transient that ends on its stop condition; fails if it reaches its step limit."""
-    stop_time = step * limit
-    output = pipe.run(["delete all", stop, f"tran {step:.6g} {stop_time:.6g} 0 {step:.6g}",
-                       "let tend = time[length(time)-1]", "print tend"])
-    spice.check_output(output, what, allow_stop=True, passed=MODEL_CHECKS)
-    end = spice.read_values(output, ["tend"])["tend"]
-    if end >= stop_time * (1 - 1e-6):
-        raise CharacteriseError(f"{what}: {missed} after {limit} time steps")
-    return end
-
-
-def _measure(pipe, lines, names, what):
-    output = pipe.run(lines)
-    spice.check_output(output, what, passed=MODEL_CHECKS)
-    return spice.read_values(output, names)
-
 
 def fanout4(pipe, vdd, where, charge_source=None):
     """Fanout-4 delay and input capacitance of the inverter chain of a grid deck.
@@ -440,25 +316,6 @@ def _edge(pipe, arc, rising, output_rises, final, vdd, step, what):
         f"meas tran qin integ i(vin_{pin}) from=0 to={end:.9g}",
         "destroy all"], ["tin", "tout", "tfirst", "tsecond", "qpwr", "qpb", "qin"], what)
     return end, values
-
-
-def tail_charge(pipe, settled, delay, step, what):
-    """Supply charge from the output's settling to TAIL_DELAYS delays later, from a second run of the edge.
-
-    The second run takes the longer of the first run's time step and the
-    tail's, so it never needs more steps than the first run and the tail.
-    """
-    if not delay > 0:
-        raise CharacteriseError(f"{what}: delay {delay:.4g} s is not positive, so the energy "
-                                f"window after the output settles has no length")
-    finish = settled + TAIL_DELAYS * delay
-    _settled_run(pipe, f"stop when time > {finish:.9g}", max(step, delay / TAIL_RESOLUTION), TAIL_STEP_LIMIT,
-                 f"{what}, energy tail", missed=f"the run had not reached {finish:.4g} s")
-    values = _measure(pipe, [
-        f"meas tran qtpwr integ i(vvpwr) from={settled:.9g} to={finish:.9g}",
-        f"meas tran qtpb integ i(vvpb) from={settled:.9g} to={finish:.9g}",
-        "destroy all"], ["qtpwr", "qtpb"], f"{what}, energy tail")
-    return values["qtpwr"] + values["qtpb"]
 
 
 def characterise_pin(cell, pin, netlist, corner, grid, folder, edge_steps=None, screen_point=None):
@@ -715,21 +572,6 @@ def screened(cell, arc, delays, count=SCREEN_COUNT):
     return sorted(kept)
 
 
-def read_area(lef, name):
-    path = Path(lef)
-    if not path.is_file():
-        raise CharacteriseError(f"no LEF {path}")
-    text = path.read_text()
-    macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$",
-                      text, re.MULTILINE | re.DOTALL)
-    if not macro:
-        raise CharacteriseError(f"{path} has no MACRO {name}")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.MULTILINE)
-    if not size:
-        raise CharacteriseError(f"{path}: MACRO {name} has no SIZE")
-    return round(float(size.group(1)) * float(size.group(2)), 6)
-
-
 def run_tasks(tasks, jobs):
     results, failures = spice.run_tasks(
         tasks, jobs, (CharacteriseError, catalogue.CellError, operating.OperatingError))
@@ -758,18 +600,18 @@ def describe_kit(names, kit_liberty, netlist):
     if len(set(names)) != len(names):
         raise CharacteriseError(f"kit cells repeat in {names}")
     found = catalogue.read_kit(kit_liberty, names)
-    described, sequential = {}, []
+    described, sequential_names = {}, []
     for name in names:
         entry = found[name]
         if entry.sequential:
-            sequential.append(name)
+            sequential_names.append(name)
             continue
         cell = catalogue.describe(name, netlist, entry.functions)
         if set(cell.inputs) != set(entry.inputs):
             raise CharacteriseError(f"{name}: the netlist has inputs {list(cell.inputs)}, "
                                     f"the kit's Liberty {list(entry.inputs)}")
         described[name] = (cell, Path(netlist), entry.area)
-    return described, sequential
+    return described, sequential_names
 
 
 def measure_cells(described, corners, work, jobs, grid_bench, edge_steps=None, screen_point=None):
@@ -852,8 +694,6 @@ def registers(names, corners, libraries, work, jobs):
     """Cell groups, with their templates, of the kit's registers on each corner's kit grid."""
     if not names:
         return None
-    # lullcarry.sequential builds on this module, so it is imported here.
-    from lullcarry import sequential
     if names != [sequential.CELL]:
         raise CharacteriseError(f"of the sequential cells only {sequential.CELL} is characterised, not {names}")
     work = Path(work)
@@ -893,7 +733,6 @@ def register_grid(grid, register_slew):
 
 
 def kit_register_notes(grid):
-    from lullcarry import sequential
     return (*kit_grid_notes(grid),
             f"{sequential.CELL} is characterised by lullcarry.sequential on the same grid, but with its first "
             f"slew at {KIT_REGISTER_FLOOR_FO4:g} fanout-4 delays, because only kit cells drive it. Its constraints "
@@ -1185,15 +1024,15 @@ def main(argv=None):
         if kit_library:
             _, netlist = kit_paths()
             kit_liberty = arguments.kit_liberty or Path(kit.model_root(CharacteriseError)) / catalogue.KIT_LIBERTY
-            described, sequential = describe_kit(arguments.cells, kit_liberty, netlist)
+            described, sequential_names = describe_kit(arguments.cells, kit_liberty, netlist)
             if not described:
                 raise CharacteriseError("no combinational kit cell among the cells asked for")
             # The kit keeps the full search, so that its committed Liberty stays that of make kit-lib.
             libraries = characterise_cells(described, corners, work, arguments.jobs, measure_kit_grid,
                                            EDGE_STEPS, screen_point=None)
-            extra = registers(sequential, corners, libraries, work / "register", arguments.jobs)
+            extra = registers(sequential_names, corners, libraries, work / "register", arguments.jobs)
             prefix, command = KIT_LIBRARY, f"{COMMAND} --library kit"
-            notes = kit_register_notes if sequential else kit_grid_notes
+            notes = kit_register_notes if sequential_names else kit_grid_notes
         else:
             screen_point = None if arguments.full_search else SCREEN_POINT
             described = describe_ours(arguments.cells, arguments.netlists, arguments.lef)

@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from lullcarry import characterise, liberty, operating, spice
-from lullcarry.characterise import (DELAY_LEVEL, MODEL_CHECKS, RAIL_FRACTION, RAMP_END, REGISTER_LOAD,
-                                    SETTLE_FRACTION, SLEW_HIGH_LEVEL, SLEW_LOW_LEVEL, SPICE_OPTIONS,
-                                    CharacteriseError, _measure, _settled_run)
+from lullcarry import liberty, measure, operating, spice
+from lullcarry.measure import (DELAY_LEVEL, MODEL_CHECKS, RAIL_FRACTION, RAMP_END, REGISTER_LOAD, SETTLE_FRACTION,
+                               SLEW_HIGH_LEVEL, SLEW_LOW_LEVEL, SPICE_OPTIONS, CharacteriseError, _measure,
+                               _settled_run)
 from lullcarry.spice import SpiceError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -294,13 +294,13 @@ def search(pipe, make, load, scale, low, high, what):
 # RUN FOLDERS
 
 def open_pipe(corner, folder, load, netlist=None):
-    models, kit_cells = characterise.kit_paths()
+    models, kit_cells = measure.kit_paths()
     kit_cells = Path(netlist).resolve() if netlist else kit_cells
-    folder = characterise.fresh(Path(folder))
-    deck = characterise.render(BENCH / "register.sp.in", folder, "register.sp", CELL=CELL,
-                               CORNER=corner.name, MODELS=models, PROCESS=corner.process,
-                               KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}", VDD=f"{corner.vdd:g}",
-                               OPTIONS=SPICE_OPTIONS, LOAD=f"{load:g}")
+    folder = measure.fresh(Path(folder))
+    deck = measure.render(BENCH / "register.sp.in", folder, "register.sp", CELL=CELL,
+                          CORNER=corner.name, MODELS=models, PROCESS=corner.process,
+                          KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}", VDD=f"{corner.vdd:g}",
+                          OPTIONS=SPICE_OPTIONS, LOAD=f"{load:g}")
     return spice.Pipe(deck, folder, passed=MODEL_CHECKS)
 
 
@@ -480,11 +480,11 @@ def run_edge(pipe, arc, slew, load, grid, corner, leakage, what):
     transition = values["tsecond"] - values["tfirst"]
     if not delay > 0 or not transition > 0:
         raise CharacteriseError(f"{what}: delay {delay:.4g} s or slew {transition:.4g} s is not positive")
-    tail = characterise.tail_charge(pipe, end, delay, step, what)
+    tail = measure.tail_charge(pipe, end, delay, step, what)
     supplied = -vdd * (values["qpwr"] + values["qpb"] + tail)
     first, last = EDGE_STATES[arc]
     leaked = (leakage[first] * (values["tin"] - start)
-              + leakage[last] * (end + characterise.TAIL_DELAYS * delay - values["tin"]))
+              + leakage[last] * (end + measure.TAIL_DELAYS * delay - values["tin"]))
     energy = supplied - leaked - (load * vdd ** 2 if rises else 0)
     return delay, transition, energy, -values["qin"]
 
@@ -613,12 +613,12 @@ def capacitance_scenario(dwell, sharp):
 # sky130_fd_sc_hd__inv_1 in benches/sequential/grid.sp.in.
 
 def measure_kit_grid(corner, folder, count=TABLE_SIZE):
-    models, kit_cells = characterise.kit_paths()
-    folder = characterise.fresh(Path(folder))
-    deck = characterise.render(BENCH / "grid.sp.in", folder, "grid.sp", CORNER=corner.name, MODELS=models,
-                               PROCESS=corner.process, KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}",
-                               VDD=f"{corner.vdd:g}", REGISTER_LOAD=f"{REGISTER_LOAD:g}",
-                               OPTIONS=SPICE_OPTIONS)
+    models, kit_cells = measure.kit_paths()
+    folder = measure.fresh(Path(folder))
+    deck = measure.render(BENCH / "grid.sp.in", folder, "grid.sp", CORNER=corner.name, MODELS=models,
+                          PROCESS=corner.process, KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}",
+                          VDD=f"{corner.vdd:g}", REGISTER_LOAD=f"{REGISTER_LOAD:g}",
+                          OPTIONS=SPICE_OPTIONS)
     vdd = corner.vdd
     low, middle, high = SETTLE_FRACTION * vdd, DELAY_LEVEL * vdd, (1 - SETTLE_FRACTION) * vdd
     where = f"kit grid at {corner.name}"
@@ -630,8 +630,8 @@ def measure_kit_grid(corner, folder, count=TABLE_SIZE):
                 pipe.run([f"alter @vin[pwl] = [ 0 {first} 1n {first} 1.001n {last} ]"])
                 b_stop = f"v(b) > {high:.6g}" if rising else f"v(b) < {low:.6g}"
                 qc_stop = f"v(qc) < {low:.6g}" if rising else f"v(qc) > {high:.6g}"
-                end = _settled_run(pipe, f"stop when {b_stop} when {qc_stop}", characterise.GRID_STEP,
-                                   characterise.GRID_STEP_LIMIT,
+                end = _settled_run(pipe, f"stop when {b_stop} when {qc_stop}", measure.GRID_STEP,
+                                   measure.GRID_STEP_LIMIT,
                                    f"{where}, fanout-4 {'rise' if rising else 'fall'}")
                 a_edge, b_edge = ("fall", "rise") if rising else ("rise", "fall")
                 values = _measure(pipe, [
@@ -649,7 +649,7 @@ def measure_kit_grid(corner, folder, count=TABLE_SIZE):
                 raise CharacteriseError(f"{where}: input charges {charges} have the wrong sense")
 
             unit = fo4
-            phase = characterise.REGISTER_PHASE
+            phase = measure.REGISTER_PHASE
             clock_one = 10 * unit
             data_fall = clock_one + phase * unit
             clock_two = clock_one + 2 * phase * unit
@@ -660,7 +660,7 @@ def measure_kit_grid(corner, folder, count=TABLE_SIZE):
                 f"alter @vclk[pwl] = [ 0 0 {clock_one:.6g} 0 {clock_one + edge:.6g} {vdd} "
                 f"{data_fall:.6g} {vdd} {data_fall + edge:.6g} 0 {clock_two:.6g} 0 "
                 f"{clock_two + edge:.6g} {vdd} ]"])
-            step = characterise.REGISTER_STEP * unit
+            step = measure.REGISTER_STEP * unit
             limit = int(round((clock_two + phase * unit) / step))
             _settled_run(pipe, f"stop when time > {clock_two:.6g} when v(qreg) < {low:.6g}",
                          step, limit, f"{where}, kit register")
@@ -680,7 +680,7 @@ def measure_kit_grid(corner, folder, count=TABLE_SIZE):
         raise CharacteriseError(f"{where}: the kit register's Q fell before the second clock edge")
     register_slew = max(register["rise_high"] - register["rise_low"],
                         register["fall_low"] - register["fall_high"])
-    return characterise.make_grid(fo4, input_capacitance, register_slew, count)
+    return measure.make_grid(fo4, input_capacitance, register_slew, count)
 
 
 # WHOLE CELL
@@ -871,8 +871,8 @@ def cell_group(result, area):
 
 
 def kit_area():
-    root = characterise.kit_paths()[0].parents[3]
-    return characterise.read_area(root / KIT_LEF, CELL)
+    root = measure.kit_paths()[0].parents[3]
+    return measure.read_area(root / KIT_LEF, CELL)
 
 
 # CLOCK TO Q AT THE SKEWED CORNERS
@@ -986,7 +986,7 @@ def main(argv=None):
 def notes(grid):
     return (f"The grids are scaled from the fanout-4 delay ({grid.fo4 * liberty.TIME:.4g} ns) and the input "
             f"capacitance ({grid.input_capacitance * 1e15:.3g} fF) of sky130_fd_sc_hd__inv_1.",
-            f"The input slews reach {characterise.SLEW_TOP_MARGIN:g} times the output slew of {CELL} "
+            f"The input slews reach {measure.SLEW_TOP_MARGIN:g} times the output slew of {CELL} "
             f"driving {REGISTER_LOAD * 1e15:g} fF ({grid.register_slew * liberty.TIME:.4g} ns).",
             f"Constraints are bisected in {BISECTION_STEPS} steps; a constraint holds where Q reaches "
             f"its new level at most {DEGRADE:.0%} later than with the constrained edge far away.")

@@ -1047,3 +1047,19 @@ def test_register_templates_repeat_no_name_of_the_library():
     smaller = dataclasses.replace(register, slews=register.slews[:-1])
     names = [group.args[0] for group in characterise.register_templates(grid, smaller)]
     assert names == ["delay_template_9x9", "energy_template_9x9"]
+
+
+def test_registers_other_than_dfrtp_1_fail(tmp_path):
+    assert characterise.registers([], [CORNER], {}, tmp_path, 1) is None
+    with pytest.raises(CharacteriseError, match="only sky130_fd_sc_hd__dfrtp_1 is characterised"):
+        characterise.registers(["sky130_fd_sc_hd__dfxtp_1"], [CORNER], {}, tmp_path, 1)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("corner", operating.corners(), ids=lambda corner: corner.name)
+def test_register_note_is_that_of_the_committed_kit_library(corner):
+    grid = characterise.make_kit_grid(1e-6, 2e-15)
+    notes = characterise.kit_register_notes(grid)
+    assert notes[:-1] == characterise.kit_grid_notes(grid)
+    assert notes[-1].startswith("sky130_fd_sc_hd__dfrtp_1 is characterised by lullcarry.sequential")
+    assert notes[-1] in (ROOT / "views" / "lib" / "kit" / f"sky130_fd_sc_hd__{corner.name}.lib").read_text()

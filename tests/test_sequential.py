@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lullcarry import characterise, liberty, operating, sequential
-from lullcarry.characterise import CharacteriseError, Grid
+from lullcarry import liberty, measure, operating, sequential, spice
+from lullcarry.measure import CharacteriseError, Grid
 
 CASES = Path(__file__).parent / "cases" / "sequential"
 VDD = 0.55
@@ -224,7 +224,7 @@ TYPICAL = operating.Corner("tt_025C_0v55", "tt", VDD, 25)
 
 
 def second_run(tmp_path, setup, clock_slew, data_slew, load, heavy):
-    models, kit_cells = characterise.kit_paths()
+    models, kit_cells = measure.kit_paths()
     clock, clock_ramp, data_ramp = 10e-6, sequential.ramp(clock_slew), sequential.ramp(data_slew)
     at, short = clock - setup, clock - 0.7 * setup
     deck = (CASES / "setup.sp.in").read_text()
@@ -278,7 +278,7 @@ def test_setup_and_clock_to_q_against_a_second_simulation(tmp_path):
 
 
 def test_garbled_netlist_fails(tmp_path):
-    with pytest.raises(characterise.SpiceError):
+    with pytest.raises(spice.SpiceError):
         with sequential.open_pipe(TYPICAL, tmp_path, 1e-15, netlist=CASES / "garbled.spice"):
             pass
 
@@ -286,7 +286,7 @@ def test_garbled_netlist_fails(tmp_path):
 def test_leakage_against_an_operating_point(tmp_path):
     # In reset with CLK low both latches are forced, so the operating point is unique.
     leakage, _ = sequential.run_static(TYPICAL, KIT_GRID, tmp_path / "run")
-    models, kit_cells = characterise.kit_paths()
+    models, kit_cells = measure.kit_paths()
     deck = (CASES / "leakage.sp.in").read_text().replace("${MODELS}", str(models))
     (tmp_path / "leakage.sp").write_text(deck.replace("${KIT_CELLS}", str(kit_cells)))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
