@@ -21,7 +21,7 @@ The cells, views and checks that are not built yet are listed in signoff/pending
 
 On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the kits:
 
-    make            # sets up build/venv (the package, liberty-parser, pytest and pytest-xdist), then builds the
+    make            # sets up build/venv (the package and its test extras), then builds the
                     # library: CDL from the schematics, .mag, GDS and LEF from the layout scripts
     make models     # extracts the cells with `signoff extract`, characterises them and writes Liberty and Verilog
     make check      # runs the unit tests on every core, the implant placement check, the models and the side-state
@@ -71,6 +71,7 @@ The device study, the threshold bench and the register floors read the supply fr
 | OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys, OpenROAD | the three accumulator blocks, the adder proof, and OpenSTA for the block timing |
 | Python 3.11, pytest | the package `lullcarry` and its tests |
 | liberty-parser | reading and writing Liberty |
+| pytest-xdist, networkx | the unit tests on every core, and the test that no module of the package takes part in an import cycle |
 
 The kit is sky130A in `$PDK_ROOT`. Device models come from `libs.tech/combined/sky130.lib.spice`.
 
