@@ -27,7 +27,7 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the k
     make check      # runs the unit tests on every core, the implant placement check, the models and the side-state
                     # check, then `signoff run` on what was just built and on the kit cells' Liberty (signoff/kit_hd.toml)
 
-Every recipe of the Makefile finds python3 in build/venv first, and so does every bench that `signoff run` starts from it. Run `make venv` again after a change to pyproject.toml. Each step of `make check` prints its wall time and the processor time of all that it ran, and appends both to build/step_times.txt.
+Every recipe of the Makefile finds python3 in build/venv first, and so does every bench that `signoff run` starts from it. `make`, `make check` and `make test` install the package again after a change to pyproject.toml. Each step of `make check` prints its wall time and the processor time of all that it ran, and appends both to build/step_times.txt.
 
 `make views` copies the rebuilt views over the committed ones in views/. The sign-off compares the two on every run, so a changed cell must be committed with its views.
 
