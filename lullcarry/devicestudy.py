@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lullcarry import kit, operating, rst, spice
+from lullcarry import characterise, kit, operating, rst, spice
 from lullcarry.spice import SpiceError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -322,7 +322,8 @@ def inverter_deck(corner, device, vdd, n_width=N_WIDTH, pairs=SIZING_PAIRS, temp
     instances = "\n".join(f"xratio{index} vtcin ratio{index} vpwr 0 inv wp={wp} wn={wn}"
                           for index, (wp, wn) in enumerate(pairs))
     values = {
-        "PDK_ROOT": model_library(), "CORNER": corner, "PMODEL": device.model,
+        "PDK_ROOT": model_library(), "OPTIONS": characterise.SPICE_OPTIONS, "CORNER": corner,
+        "PMODEL": device.model,
         "WP": device.width, "LP": device.length, "WN": n_width, "LN": N_LENGTH,
         "VDD": vdd, "VSTEP": DC_STEP, "TEMPS": " ".join(str(t) for t in temperatures),
         "FAR_LOADS": far_loads, "RATIO_INSTANCES": instances,
@@ -458,7 +459,8 @@ def length_deck(vdd, corner=LENGTH_CORNER, temperature=LENGTH_TEMPERATURE):
                       f"xq{tag} vpwr gate{tag} vpwr vpwr {device.model} {geometry}"]
     tags = [length_tag(device, length) for device, length in length_points()]
     values = {
-        "PDK_ROOT": model_library(), "CORNER": corner, "TEMP": temperature, "VDD": vdd,
+        "PDK_ROOT": model_library(), "OPTIONS": characterise.SPICE_OPTIONS, "CORNER": corner,
+        "TEMP": temperature, "VDD": vdd,
         "RAMP_START": CHARGE_RAMP_START, "RAMP_END": CHARGE_RAMP_END,
         "TSTOP": CHARGE_STOP, "TSTEP": CHARGE_STEP, "DEVICES": "\n".join(lines),
         "ON_VECTORS": " ".join(f"i(von{tag})" for tag in tags),

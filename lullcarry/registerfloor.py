@@ -10,13 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from lullcarry import floorsearch, kit, operating, rst, spice
+from lullcarry import characterise, floorsearch, kit, operating, rst, spice
 from lullcarry.floorsearch import SearchError
 from lullcarry.spice import SpiceError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 BENCH = REPOSITORY / "benches" / "register_floor"
 COMMAND = "python3 -m lullcarry.registerfloor"
+STUDY_TABLE = Path("doc") / "register_floors.inc"
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 CELL_LIBRARY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -263,17 +264,82 @@ def d_points():
     return " ".join(points)
 
 
-def write_deck(path, process, temp, supply, netlist=None):
-    """The bench deck of one corner, with the register from netlist or else from the kit's library."""
+def register_source(netlist=None):
     root = kit.model_root(FloorError)
-    library = Path(netlist).resolve() if netlist else Path(root) / CELL_LIBRARY
+    return Path(netlist).resolve() if netlist else Path(root) / CELL_LIBRARY
+
+
+def deck_text(process, temp, supply, netlist=None, portable=False):
+    """The bench deck of one corner, with the register from netlist or else from the kit's library.
+
+    A portable deck names $PDK_ROOT and $NETLIST in place of this machine's
+    paths, so that another checkout, or sign-off's copy of the register, gives
+    the same text. It is not run.
+    """
+    root = kit.model_root(FloorError)
+    library = register_source(netlist)
     ports = cell_ports(library)
-    deck = string.Template((BENCH / "register.spice").read_text()).substitute(
-        COMMAND=COMMAND, CELL=CELL, PROCESS=process, TEMP=f"{temp:g}",
-        PDK_ROOT=root, CELL_LIBRARY=library, SUPPLY=f"{supply:.6f}",
+    paths = {"PDK_ROOT": "$PDK_ROOT", "CELL_LIBRARY": "$NETLIST"} if portable else \
+        {"PDK_ROOT": root, "CELL_LIBRARY": library}
+    return string.Template((BENCH / "register.spice").read_text()).substitute(
+        paths, COMMAND=COMMAND, CELL=CELL, PROCESS=process, TEMP=f"{temp:g}",
+        OPTIONS=characterise.SPICE_OPTIONS, SUPPLY=f"{supply:.6f}",
         PERIOD=f"{CALIBRATION_START:.6e}", RAMP=f"{CALIBRATION_START * CALIBRATION_RAMP:.6e}",
         D_POINTS=d_points(), PORTS=" ".join(NETS[port] for port in ports))
-    Path(path).write_text(deck)
+
+
+def write_deck(path, process, temp, supply, netlist=None):
+    Path(path).write_text(deck_text(process, temp, supply, netlist))
+
+
+# STUDY RECORD
+# The floor table carries digests of what the search read, and the bound run
+# compares them with what it reads itself, so that a stale table fails CI. The
+# record is that of the study with one carry group, whose helpers are imported
+# when needed because that module imports this one.
+
+def settings_record(period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTOR, steps=TRANSIENT_STEPS):
+    values = {
+        "period_factor": period_factor, "ramp_factor": ramp_factor, "steps": steps,
+        "calibration_start": CALIBRATION_START, "calibration_growth": CALIBRATION_GROWTH,
+        "calibration_tries": CALIBRATION_TRIES, "calibration_ramp": CALIBRATION_RAMP,
+        "rail_band": RAIL_BAND, "bracket_low": BRACKET_LOW, "bisection_steps": BISECTION_STEPS,
+        "coarse_step": COARSE_STEP,
+    }
+    return {f"setting {name}": f"{float(value):.12g}" for name, value in values.items()}
+
+
+def study_record(supply, temp, netlist=None, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTOR,
+                 steps=TRANSIENT_STEPS):
+    """What a run of the bench reads, by name: digests of the register, models and decks, the simulator and the settings."""
+    from lullcarry import groupfloor
+
+    root = kit.model_root(FloorError)
+    source = register_source(netlist)
+    text = groupfloor.single_definitions([source], (CELL,))[CELL][3]
+    record = {f"cell {CELL}": groupfloor.sha256(text.encode())}
+    for process in PROCESSES:
+        record[f"models {process}"] = groupfloor.models_digest(root, process)
+    decks = "".join(deck_text(process, temp, supply, netlist, portable=True) for process in PROCESSES)
+    record["deck"] = groupfloor.sha256(decks.encode())
+    record["simulator"] = groupfloor.simulator()
+    return record | settings_record(period_factor, ramp_factor, steps)
+
+
+def record_lines(record):
+    from lullcarry import groupfloor
+
+    return [f"{groupfloor.RECORD_MARKER} of the run, which {COMMAND} --bound checks; digests are sha256",
+            *[f"   {name} = {value}" for name, value in record.items()]]
+
+
+def check_record(path, record):
+    from lullcarry import groupfloor
+
+    changed = groupfloor.changed_inputs(groupfloor.read_record(path), record, path)
+    if changed:
+        raise FloorError(f"the study in {path} was run on other inputs: {'; '.join(changed)}. "
+                         f"Run the study again: {COMMAND} --table {STUDY_TABLE.as_posix()}")
 
 
 # NGSPICE
@@ -309,8 +375,10 @@ class Spice:
         self.count += 1
         name = f"point-{self.count:02d}.data"
         step = stop_time(period) / self.steps
+        # The supply goes in full, because the bound is the locked supply divided
+        # by 1.15, and a rounded bound can lie above it.
         output = self.send([
-            f"alterparam supply = {supply:.6f}",
+            f"alterparam supply = {supply!r}",
             f"alterparam period = {period:.6e}",
             f"alterparam ramp = {ramp:.6e}",
             "reset",
@@ -363,8 +431,36 @@ def search(evaluate, supply, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTO
             found.sweep_fail, found.sweep_pass)
 
 
-def run_corner(process, temp, supply, run_dir, period_factor=PERIOD_FACTOR,
-               ramp_factor=RAMP_FACTOR, steps=TRANSIENT_STEPS, netlist=None):
+def bound_points(evaluate, supply, bound_supply, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTOR,
+                 what="the register"):
+    """Bench period, then one point at the locked supply and one at the bound, both at that period.
+
+    The period comes from the calibration at the locked supply, as in the
+    search. A period calibrated at the bound would be longer, and just above
+    its floor the register loses a held value slowly, so a longer period could
+    pass where the search fails.
+    """
+    period, ramp = bench_timing(evaluate, supply, period_factor, ramp_factor, what)
+    top = evaluate(supply, period, ramp)
+    if not top.passed:
+        raise FloorError(f"{what} fails at the locked supply {supply:.4f} V with the bench period "
+                         f"{period:.4g} s: {top.reason}")
+    return period, top, evaluate(bound_supply, period, ramp)
+
+
+@dataclass
+class BoundCorner:
+    process: str
+    temp: float
+    period: float
+    top: Point  # at the locked supply
+    bound: Point  # at the bound
+    seconds: float
+    runs: int  # transient runs of the ngspice process
+
+
+def corner_runs(process, temp, supply, run_dir, steps, netlist, measure):
+    """measure(evaluate) on one ngspice process that holds the deck of the corner."""
     started = time.monotonic()
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -372,28 +468,53 @@ def run_corner(process, temp, supply, run_dir, period_factor=PERIOD_FACTOR,
     write_deck(deck, process, temp, supply, netlist)
     runner = Spice(deck, run_dir, steps)
     try:
-        found = search(runner.point, supply, period_factor, ramp_factor)
+        found = measure(runner.point)
     except BaseException:
         runner.close(check=False)
         raise
     runner.close()
+    return found, time.monotonic() - started, runner.count
+
+
+def run_corner(process, temp, supply, run_dir, period_factor=PERIOD_FACTOR,
+               ramp_factor=RAMP_FACTOR, steps=TRANSIENT_STEPS, netlist=None):
+    found, seconds, _ = corner_runs(process, temp, supply, run_dir, steps, netlist,
+                                    lambda evaluate: search(evaluate, supply, period_factor, ramp_factor))
     period, top, floor, below, coarse, coarse_fail, coarse_pass = found
-    return Corner(process, temp, period, top, floor, below, coarse, coarse_fail, coarse_pass,
-                  time.monotonic() - started)
+    return Corner(process, temp, period, top, floor, below, coarse, coarse_fail, coarse_pass, seconds)
 
 
-def run_corners(supply, temp, workdir, jobs=MAX_WORKERS, period_factor=PERIOD_FACTOR,
-                ramp_factor=RAMP_FACTOR, steps=TRANSIENT_STEPS, netlist=None):
+def run_bound_corner(process, temp, supply, bound_supply, run_dir, period_factor=PERIOD_FACTOR,
+                     ramp_factor=RAMP_FACTOR, steps=TRANSIENT_STEPS, netlist=None):
+    found, seconds, runs = corner_runs(
+        process, temp, supply, run_dir, steps, netlist,
+        lambda evaluate: bound_points(evaluate, supply, bound_supply, period_factor, ramp_factor))
+    period, top, bottom = found
+    return BoundCorner(process, temp, period, top, bottom, seconds, runs)
+
+
+def run_processes(function, arguments, workdir, jobs):
+    """function(process, *arguments(run folder)) at each process, on at most `jobs` ngspice at a time."""
     if not 1 <= jobs <= MAX_WORKERS:
         raise FloorError(f"jobs must be between 1 and {MAX_WORKERS}")
     kit.model_root(FloorError)
-    tasks = {process: (run_corner, (process, temp, supply, Path(workdir) / process, period_factor,
-                                     ramp_factor, steps, netlist))
-             for process in PROCESSES}
+    tasks = {process: (function, (process, *arguments(Path(workdir) / process))) for process in PROCESSES}
     results, failures = spice.run_tasks(tasks, jobs, SearchError)
     if failures:
         raise FloorError("; ".join(f"{process}: {message}" for process, message in failures))
     return [results[process] for process in PROCESSES]
+
+
+def run_corners(supply, temp, workdir, jobs=MAX_WORKERS, period_factor=PERIOD_FACTOR,
+                ramp_factor=RAMP_FACTOR, steps=TRANSIENT_STEPS, netlist=None):
+    return run_processes(run_corner, lambda folder: (temp, supply, folder, period_factor, ramp_factor,
+                                                     steps, netlist), workdir, jobs)
+
+
+def run_bound_corners(supply, bound_supply, temp, workdir, jobs=MAX_WORKERS, period_factor=PERIOD_FACTOR,
+                      ramp_factor=RAMP_FACTOR, steps=TRANSIENT_STEPS, netlist=None):
+    return run_processes(run_bound_corner, lambda folder: (temp, supply, bound_supply, folder, period_factor,
+                                                           ramp_factor, steps, netlist), workdir, jobs)
 
 
 # REPORT
@@ -433,8 +554,40 @@ def figures(corners, supply):
     return lines, worst
 
 
-def table(corners, supply, command):
-    """The floor table for the supply note, in reStructuredText."""
+def bound_figures(corners, supply, bound_supply):
+    """Figures of the bound run as (name, value, format) in print order; a verdict is 1 for a pass."""
+    lines = [("supply", supply, "g"), ("bound_v", bound_supply, ".6f")]
+    for corner in corners:
+        name = corner.process
+        lines += [
+            (f"period_{name}_us", corner.period * 1e6, ".1f"),
+            (f"tcq_supply_{name}_us", corner.top.delay * 1e6, ".2f"),
+            (f"pass_supply_{name}", int(corner.top.passed), "d"),
+            (f"pass_bound_{name}", int(corner.bound.passed), "d"),
+        ]
+    lines.append(("bound_failures", sum(not corner.bound.passed for corner in corners), "d"))
+    return lines
+
+
+def print_bound(corners, lines, started):
+    for corner in corners:
+        top, bottom = corner.top, corner.bound
+        if bottom.passed:
+            verdict = f"passes (clock-to-Q {bottom.delay * 1e6:.2f} us)"
+        else:
+            verdict = f"fails: {bottom.reason}"
+        print(f"{corner.process}: period {corner.period * 1e6:.1f} us; at {top.supply:.4f} V passes "
+              f"(clock-to-Q {top.delay * 1e6:.2f} us); at the bound {bottom.supply:.6f} V {verdict}; "
+              f"{corner.runs} runs, {corner.seconds:.1f} s")
+    print(f"elapsed: {time.monotonic() - started:.1f} s, ngspice "
+          f"{sum(corner.seconds for corner in corners):.1f} s in "
+          f"{sum(corner.runs for corner in corners)} runs")
+    for name, value, form in lines:
+        print(f"{name} = {value:{form}}")
+
+
+def table(corners, supply, command, record):
+    """The floor table for the supply note, in reStructuredText, with the study record."""
     headers = ["process", "T (C)", "period (us)", "clock-to-Q at supply (us)", "floor (V)",
                "last failure (V)", "coarse sweep (V)", "clock-to-Q at floor (us)", "headroom (%)"]
     rows = [[corner.process, f"{corner.temp:g}", f"{corner.period * 1e6:.0f}",
@@ -442,7 +595,7 @@ def table(corners, supply, command):
              f"fails {corner.coarse_fail:.2f}, passes {corner.coarse_pass:.2f}",
              f"{corner.floor.delay * 1e6:.0f}", f"{headroom(supply, corner.floor.supply):.1f}"]
             for corner in corners]
-    out = [f".. generated by {command}", "",
+    out = [f".. generated by {command}", "", *record_lines(record), "",
            *rst.simple_table(headers, rows, f"Floor of {CELL} at {supply:g} V, made by ``{command}``")]
     return "\n".join(out) + "\n"
 
@@ -451,7 +604,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog=COMMAND,
         description=f"Lowest supply at which the kit's {CELL} captures and holds data at "
-                    f"{', '.join(PROCESSES)} and the slow corner's temperature.")
+                    f"{', '.join(PROCESSES)} and the slow corner's temperature. With --bound, one run "
+                    f"at the locked supply and one at the bound (the locked supply divided by "
+                    f"{1 + HEADROOM:g}) at each process instead.")
     parser.add_argument("--workdir", default=str(REPOSITORY / "build" / "register_floor"),
                         help="parent folder of the run folder")
     parser.add_argument("--netlist", help="SPICE netlist holding the register, "
@@ -465,6 +620,10 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, default=TRANSIENT_STEPS,
                         help="time steps of every transient run")
     parser.add_argument("--table", help="write the floor table for the supply note to this file")
+    parser.add_argument("--bound", action="store_true",
+                        help="judge at the locked supply and at the bound only, after checking the study record")
+    parser.add_argument("--study", default=str(REPOSITORY / STUDY_TABLE),
+                        help="floor table whose study record the bound run checks")
     arguments = parser.parse_args(argv)
     command = " ".join([COMMAND, *(sys.argv[1:] if argv is None else argv)])
 
@@ -472,25 +631,46 @@ def main(argv=None):
     try:
         if not arguments.period_factor > 0 or not arguments.steps > 0:
             raise FloorError("the period factor and the step count must be positive")
+        if arguments.bound and arguments.table:
+            raise FloorError("--table writes the floors, which the bound run does not find")
         supply, temp = operating_point(arguments.limits)
+        record = None
+        if arguments.bound or arguments.table:
+            record = study_record(supply, temp, arguments.netlist, arguments.period_factor,
+                                  arguments.ramp_factor, arguments.steps)
+        if arguments.bound:
+            check_record(arguments.study, record)
         workdir = Path(arguments.workdir)
         workdir.mkdir(parents=True, exist_ok=True)
         run_dir = Path(tempfile.mkdtemp(prefix="run-", dir=workdir))
-        corners = run_corners(supply, temp, run_dir, arguments.jobs, arguments.period_factor,
-                              arguments.ramp_factor, arguments.steps, arguments.netlist)
-        lines, worst = figures(corners, supply)
+        settings = (arguments.jobs, arguments.period_factor, arguments.ramp_factor, arguments.steps,
+                    arguments.netlist)
+        if arguments.bound:
+            bound_supply = bound(supply)
+            corners = run_bound_corners(supply, bound_supply, temp, run_dir, *settings)
+            lines = bound_figures(corners, supply, bound_supply)
+        else:
+            corners = run_corners(supply, temp, run_dir, *settings)
+            lines, worst = figures(corners, supply)
     except SearchError as error:
         print(f"register floor: FAIL: {error}", file=sys.stderr)
         return 1
 
     print(f"run folder: {run_dir}")
-    print(f"{CELL}: captures {', '.join(str(value) for value in CAPTURED)} and holds each, "
-          f"{temp:g} C, bisection {BRACKET_LOW:g}..{supply:g} V in {BISECTION_STEPS} steps, "
+    captures = f"{CELL}: captures {', '.join(str(value) for value in CAPTURED)} and holds each, {temp:g} C"
+    if arguments.bound:
+        print(f"{captures}, at the locked supply {supply:g} V and at the bound {supply:g} / "
+              f"{1 + HEADROOM:g} = {bound_supply:.6f} V")
+        print(f"study record of {arguments.study} matches these inputs")
+        print_bound(corners, lines, started)
+        return 0
+
+    print(f"{captures}, bisection {BRACKET_LOW:g}..{supply:g} V in {BISECTION_STEPS} steps, "
           f"coarse sweep in {COARSE_STEP * 1000:g} mV steps")
     print_floors(corners, worst, lines, started)
 
     if arguments.table:
-        Path(arguments.table).write_text(table(corners, supply, command))
+        Path(arguments.table).write_text(table(corners, supply, command, record))
     return 0
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from lullcarry import devicestudy as study
-from lullcarry import operating
+from lullcarry import characterise, operating
 from lullcarry.devicestudy import StudyError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -347,6 +347,9 @@ def second_simulation(typical_run, tmp_path_factory):
         "VIH_START": f"{figures['vih'] - 0.5e-3:.6f}", "VIH_STOP": f"{figures['vih'] + 0.5e-3:.6f}",
     }
     deck = study.render((CASES / "devicestudy" / "second_check.sp.in").read_text(), values)
+    # The second deck takes the study's gmin too, or its leakage would be the kit's default shunt.
+    title, models, *rest = deck.splitlines()
+    deck = "\n".join([title, models, f".option {characterise.SPICE_OPTIONS}", *rest]) + "\n"
     log = study.run_ngspice(deck, tmp_path_factory.mktemp("check") / "run", "second simulation")
     results = {}
     capacitance = []

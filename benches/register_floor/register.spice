@@ -2,6 +2,7 @@
 .lib ${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice ${PROCESS}
 .include ${CELL_LIBRARY}
 .temp ${TEMP}
+.option ${OPTIONS}
 
 * The driver sets all three with alterparam and reset before every run.
 .param supply=${SUPPLY} period=${PERIOD} ramp=${RAMP}
