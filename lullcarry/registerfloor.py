@@ -309,15 +309,28 @@ def settings_record(period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTOR, steps=
     return {f"setting {name}": f"{float(value):.12g}" for name, value in values.items()}
 
 
+def register_text(netlist=None):
+    """The register's text from .subckt to .ends, with trailing blanks and the cell's name after .ends dropped.
+
+    Sign-off copies the kit's netlist of the cell with its name on the .ends
+    line, which ngspice ignores, so that word is not part of the record.
+    """
+    from lullcarry import groupfloor
+
+    text = groupfloor.single_definitions([register_source(netlist)], (CELL,))[CELL][3]
+    lines = text.splitlines()
+    if [word.lower() for word in lines[-1].split()] in ([".ends"], [".ends", CELL.lower()]):
+        lines[-1] = ".ends"
+    return "".join(f"{line}\n" for line in lines)
+
+
 def study_record(supply, temp, netlist=None, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTOR,
                  steps=TRANSIENT_STEPS):
     """What a run of the bench reads, by name: digests of the register, models and decks, the simulator and the settings."""
     from lullcarry import groupfloor
 
     root = kit.model_root(FloorError)
-    source = register_source(netlist)
-    text = groupfloor.single_definitions([source], (CELL,))[CELL][3]
-    record = {f"cell {CELL}": groupfloor.sha256(text.encode())}
+    record = {f"cell {CELL}": groupfloor.sha256(register_text(netlist).encode())}
     for process in PROCESSES:
         record[f"models {process}"] = groupfloor.models_digest(root, process)
     decks = "".join(deck_text(process, temp, supply, netlist, portable=True) for process in PROCESSES)

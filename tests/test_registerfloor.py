@@ -630,15 +630,30 @@ def test_matching_record_passes(study, record):
     rf.check_record(study, rf.study_record(SUPPLY, 0))
 
 
-def test_record_of_signoffs_netlist_is_the_same(tmp_path, record):
-    # Sign-off passes the register alone, in a file under its own run folder.
+@pytest.mark.parametrize("ends", [".ends", f".ends {rf.CELL}", f".ENDS {rf.CELL}  "])
+def test_record_of_signoffs_netlist_is_the_same(tmp_path, record, ends):
+    # Sign-off passes the register alone, in a file under its own run folder,
+    # and names the cell on its .ends line.
     library = Path(rf.register_source())
     text = library.read_text(errors="replace")
     start = text.index(f".subckt {rf.CELL} ")
     single = tmp_path / "elsewhere" / "cells.spice"
     single.parent.mkdir()
-    single.write_text("* The cell of a bench\n" + text[start:text.index(".ends", start) + 5] + "\n")
+    single.write_text("* The cells of bench register_floor\n" + text[start:text.index(".ends", start)] + ends + "\n")
     assert rf.study_record(SUPPLY, 0, single) == record
+
+
+@pytest.mark.parametrize("body, ends", [
+    ("", ".ends sky130_fd_sc_hd__dfrtp_2"),
+    ("* a comment inside the cell\n", ".ends"),
+])
+def test_other_text_of_the_register_changes_the_record(tmp_path, record, body, ends):
+    library = Path(rf.register_source())
+    text = library.read_text(errors="replace")
+    start = text.index(f".subckt {rf.CELL} ")
+    single = tmp_path / "cells.spice"
+    single.write_text(text[start:text.index(".ends", start)] + body + ends + "\n")
+    assert rf.study_record(SUPPLY, 0, single)[f"cell {rf.CELL}"] != record[f"cell {rf.CELL}"]
 
 
 def test_changed_register_is_named(tmp_path, study):
