@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -73,6 +74,9 @@ CHARGE_STEP = 1.0e-9
 MARGIN_FRACTION = 0.1  # least worst-case static margin of a usable width pair, over the supply
 MARGIN_LEAD = 0.010  # a worst-case margin lead smaller than this is a tie
 
+# ngspice's own gmin, which the decks replace by the characteriser's
+DEFAULT_GMIN = 1e-12  # S
+
 ERROR_PATTERN = re.compile(
     r"error|fail|warning|no such|not available|too small|singular|abort|unknown",
     re.IGNORECASE)
@@ -113,6 +117,21 @@ def operating_point(limits=operating.LIMITS):
 
 def margin_floor(vdd):
     return MARGIN_FRACTION * vdd
+
+
+def deck_gmin(options=None):
+    """gmin of the decks in siemens, from the characteriser's options."""
+    options = characterise.SPICE_OPTIONS if options is None else options
+    values = [word.split("=", 1)[1] for word in options.split() if word.lower().startswith("gmin=")]
+    if len(values) != 1:
+        raise StudyError(f"the options {options!r} set gmin {len(values)} times, expected once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise StudyError(f"the options {options!r} give gmin an unreadable value") from None
+    if not value > 0:
+        raise StudyError(f"the options {options!r} give gmin a value that is not positive")
+    return value
 
 
 # DECK HANDLING
@@ -606,6 +625,7 @@ def run_tasks(tasks, jobs):
 def run_study(work, limits=operating.LIMITS, jobs=MAX_WORKERS):
     vdd, sign_off = operating_point(limits)
     floor = margin_floor(vdd)
+    gmin = deck_gmin()
     model_library()
     work.mkdir(parents=True, exist_ok=True)
 
@@ -642,7 +662,7 @@ def run_study(work, limits=operating.LIMITS, jobs=MAX_WORKERS):
                              f"disagrees with the ratio sweep")
     best = pick_sizing(candidates)
 
-    return {"vdd": vdd, "floor": floor, "sign_off": sign_off,
+    return {"vdd": vdd, "floor": floor, "gmin": gmin, "sign_off": sign_off,
             "choice": choice, "reason": reason, "summaries": summaries, "sizing": sizing,
             "best": best, "lengths": lengths, "figures": figures}
 
@@ -650,13 +670,15 @@ def run_study(work, limits=operating.LIMITS, jobs=MAX_WORKERS):
 # NOTE
 
 def figure(value, scale):
-    """Three significant figures at most, without exponent."""
+    """Three significant figures, or the whole number above 1000, without exponent."""
     value = value * scale
     if abs(value) >= 100:
         return f"{value:.0f}"
     if abs(value) >= 10:
         return f"{value:.1f}"
-    return f"{value:.2f}"
+    if abs(value) >= 1 or value == 0:
+        return f"{value:.2f}"
+    return f"{value:.{2 - math.floor(math.log10(abs(value)))}f}"
 
 
 def millivolts(value):
@@ -704,6 +726,22 @@ def compare(word_less, word_more, ours, theirs):
 def point_label(label):
     corner, temperature, _ = label.split()
     return corner, int(temperature)
+
+
+def leakage_note(record):
+    """What gmin adds to the leakage figures at the study widths, and what the default would add."""
+    vdd, gmin = record["vdd"], record["gmin"]
+    leaks = [(f"{name} {label}, input {state}", values[f"leak_{state}"])
+             for name, figures in record["figures"].items()
+             for label, values in flatten(figures).items() for state in ("low", "high")]
+    least_label, least = min(leaks, key=lambda item: item[1])
+    below = sum(value < DEFAULT_GMIN * vdd for _, value in leaks)
+    return (f"- Every deck sets gmin to {gmin:g} S, as characterisation does. ngspice places gmin across "
+            f"each pn junction, and in a static inverter the drain junction of the off device holds the "
+            f"whole supply, so gmin adds {figure(gmin * vdd, 1e15)} fA to every leakage figure. That is "
+            f"{gmin * vdd / least * 100:.0f} % of the least one ({figure(least, 1e12)} pA, {least_label}). "
+            f"ngspice's default of {DEFAULT_GMIN:g} S would add {figure(DEFAULT_GMIN * vdd, 1e12)} pA, "
+            f"more than {below} of the {len(leaks)} leakage figures at the study widths.")
 
 
 def write_note(record):
@@ -783,6 +821,7 @@ def write_note(record):
         f"{RAIL_FRACTION * 100:.0f} % of the supply from a rail, or whose curve has no unity-gain "
         f"point on one side of VM, is reported as failing at that point.",
         "- Leakage is the supply current of the same inverter at the two ends of the sweep.",
+        leakage_note(record),
         "- FO4 delay is measured on a chain. A ramp drives an identical inverter with a fanout of 4, "
         "whose output drives the inverter under test. That inverter drives four copies of itself, "
         "each loaded by four more. Delays run from 50 % of the input to 50 % of the output, and "

@@ -204,6 +204,58 @@ def test_sizing_pick_in_both_orders(first, second, expected):
     assert study.pick_sizing(rows) is rows[expected]
 
 
+# NOTE FIGURES
+
+@pytest.mark.parametrize("value, text", [
+    (1234.5, "1234"), (123.4, "123"), (12.34, "12.3"), (1.234, "1.23"), (0.1234, "0.123"),
+    (0.002386, "0.00239"), (0.0, "0.00"), (-0.0123, "-0.0123"),
+])
+def test_figure_keeps_three_significant_figures(value, text):
+    assert study.figure(value, 1) == text
+    assert study.figure(value * 1e-12, 1e12) == text
+
+
+@pytest.mark.parametrize("options, gmin", [
+    ("gmin=1e-15", 1e-15), ("reltol=1e-4 GMIN=2e-15", 2e-15), (None, 1e-15)])
+def test_deck_gmin_from_the_options(options, gmin):
+    assert study.deck_gmin(options) == gmin
+
+
+@pytest.mark.parametrize("options, message", [
+    ("reltol=1e-4", "set gmin 0 times"), ("gmin=1e-15 gmin=1e-12", "set gmin 2 times"),
+    ("gmin=small", "unreadable value"), ("gmin=0", "not positive"), ("gmin=", "unreadable value"),
+])
+def test_bad_gmin_option_fails(options, message):
+    with pytest.raises(StudyError, match=message):
+        study.deck_gmin(options)
+
+
+def leak_record(first, second):
+    """Two devices at two points with made-up leakages in A, 0.55 V and gmin 1e-15 S."""
+    def points(low, high):
+        return {"ss": {0: {"leak_low": low, "leak_high": high}}, "fs": {0: {"leak_low": 2 * low, "leak_high": high}}}
+    return {"vdd": 0.55, "gmin": 1e-15, "figures": {"pfet_01v8": points(*first), "pfet_01v8_lvt": points(*second)}}
+
+
+@pytest.mark.parametrize("first, second, least, below", [
+    ((2.2e-15, 1e-12), (4e-15, 1e-9), "pfet_01v8 ss 0 C, input low", 4),
+    ((4e-15, 1e-9), (2.2e-15, 1e-12), "pfet_01v8_lvt ss 0 C, input low", 4),
+    ((4e-15, 2.2e-15), (4e-15, 1e-12), "pfet_01v8 ss 0 C, input high", 6),
+])
+def test_leakage_note_names_the_least_figure(first, second, least, below):
+    note = study.leakage_note(leak_record(first, second))
+    # 1e-15 S x 0.55 V = 0.55 fA, a quarter of 2.2 fA.
+    assert "gmin adds 0.550 fA to every leakage figure" in note
+    assert f"That is 25 % of the least one (0.00220 pA, {least})." in note
+    assert f"would add 0.550 pA, more than {below} of the 8 leakage figures" in note
+
+
+@pytest.mark.parametrize("leak, below", [(0.5499e-12, 6), (0.5501e-12, 4)])
+def test_leakage_just_either_side_of_the_default_shunt(leak, below):
+    note = study.leakage_note(leak_record((2.2e-15, leak), (4e-15, 1e-9)))
+    assert f"more than {below} of the 8 leakage figures" in note
+
+
 # INPUTS THAT MUST FAIL
 
 def test_template_value_missing_fails():
