@@ -8,7 +8,7 @@ lull_sc runs at VPWR = 0.55 V. The supply is the highest 50 mV step that meets t
 
 Wherever this note and sign-off speak of 15 %, they mean this bound. It is the same as a headroom, supply / floor - 1, of at least 15 %, and at 0.55 V it puts the floor at or below 0.55 / 1.15 = 0.4783 V.
 
-Our benches, described below, put the first bound at 0.5613 V and the second at 1.15 x 0.4680 = 0.5382 V, which the register alone sets (with the carry group the supply could fall to 0.4888 V). The only 50 mV step between them is 0.55 V, which is the supply in the locked limits file, so no limit needs to be revised.
+Our benches, described below, put the first bound at 0.5613 V and the second at 1.15 x 0.4250 = 0.4888 V, which the register with one carry group sets (the register alone would allow 1.15 x 0.4074 = 0.4685 V). The highest 50 mV step between them is 0.55 V, which is the supply in the locked limits file, so no limit needs to be revised.
 
 Threshold bound
 ---------------
@@ -32,7 +32,7 @@ The lowest threshold in use is that of nfet_01v8_lvt. Our cells draw it at L = 0
 Register bound
 --------------
 
-``python3 -m lullcarry.registerfloor`` finds the floor of the kit's sky130_fd_sc_hd__dfrtp_1 at ss, sf and fs, at the temperature of the slow corner (0 C) in the locked limits file. The register is read from the kit's hd SPICE library under $PDK_ROOT and the models from libs.tech/combined. The supply and temperature come from signoff/lull_sc.limits.toml.
+``python3 -m lullcarry.registerfloor`` finds the floor of the kit's sky130_fd_sc_hd__dfrtp_1 at ss, sf and fs, at the temperature of the slow corner (0 C) in the locked limits file. The register is read from the kit's hd SPICE library under $PDK_ROOT and the models from libs.tech/combined, and gmin is 1e-15 S as in characterisation and in sign-off's own simulations. The supply and temperature come from signoff/lull_sc.limits.toml.
 
 We say the register captures and holds at a supply when, in one transient run at that supply, all of the following hold.
 
@@ -46,34 +46,51 @@ The floor is found by 7 steps of bisection between 0.30 V, which must fail, and 
 
 .. include:: register_floors.inc
 
-The worst floor is 0.4680 V, at ss. It must be at most the supply divided by 1.15, so the supply must be at least 1.15 x 0.4680 = 0.5382 V, and the lowest 50 mV step that meets this is 0.55 V. There the headroom is 0.55 / 0.4680 - 1 = 17.5 % (figure headroom_pct of the bench). At 0.50 V it would be 6.8 %.
+The worst floor is 0.4074 V, at sf. It must be at most the supply divided by 1.15, so the supply must be at least 1.15 x 0.4074 = 0.4685 V, and the lowest 50 mV step that meets this is 0.50 V. At 0.55 V the headroom is 0.55 / 0.4074 - 1 = 35.0 % (figure headroom_pct of the study), and at 0.50 V it would be 22.7 %. Note that sf has both the slowest clock-to-Q at the locked supply and the highest floor. The table was made by the command in its title at commit 9b3def6 and took 57 s on 2 cores, 84 s of ngspice in all.
 
-These floors agree to within 4 mV with the figures that the review of the plan measured (Design review of the lull_sc plan, DR-5: 0.467, 0.463 and 0.436 V at ss, sf and fs). Note that sf, not ss, has the slowest clock-to-Q at the locked supply, while ss has the highest floor.
+The bench used to keep ngspice's default gmin of 1e-12 S. With that default the table made at commit 96c2140 gave 0.4680, 0.4621 and 0.4328 V at ss, sf and fs, close to the floors that the review of the plan measured (Design review of the lull_sc plan, DR-5: 0.467, 0.463 and 0.436 V). At 1e-15 S the floors are 84, 55 and 70 mV lower. The default shunts about 0.5 pA from every node at this supply (Characterisation).
+
+Each process fails at its floor for a reason of its own, as the failing runs of the study show.
+
+- At ss the register runs out of time. At 0.3820 V, the last failure of the bisection, Q is still falling, at 0.110 V, when the clock falls after the second edge, and it reaches VGND a quarter period later. Clock-to-Q at the floor is 4.8 ms against a half period of 6.1 ms, so this floor moves with the period.
+- At sf the register does not take the 0 at the second edge. At 0.4055 V Q stays at the supply from the first edge to the end of the run. Above the floor the falling clock-to-Q grows as the supply falls, from 1.2 ms at 0.4250 V to 2.3 ms at 0.4094 V and 3.8 ms at the floor, while the rising clock-to-Q stays between 0.7 and 1.1 ms.
+- At fs the register runs out of time on its rising output. At 0.3605 V Q is at 0.291 V when the clock falls after the first edge, short of its band at 0.324 V, and it reaches the supply a quarter period later. Clock-to-Q at the floor is 2.2 ms against a half period of 2.6 ms.
+
+These levels are from the waveforms of the run that made the table.
 
 Time scale
 ----------
 
-Just above the floor the register does not fail at its clock edges. It captures, and then the slave latch loses the value slowly after the clock falls, over hundreds of its own delays at sf. A run with a short period therefore reports a floor that is too low, and the verdict can even move back and forth with the supply. We ran the bench with other settings to choose the period, the edges and the step count.
+The floors at ss and fs are set by clock-to-Q against the half period, and the one at sf by the capture of a 0, so every floor can move with the time scale. We ran the bench with other settings at commit 4d37b8a to choose the period, the edges and the step count.
 
 .. table:: Floors with other time scales
 
    ==========================================================================  ======  ======  ======
    command                                                                     ss (V)  sf (V)  fs (V)
    ==========================================================================  ======  ======  ======
-   ``python3 -m lullcarry.registerfloor``                                      0.4680  0.4621  0.4328
-   ``python3 -m lullcarry.registerfloor --steps 16000``                        0.4660  0.4621  0.4328
-   ``python3 -m lullcarry.registerfloor --period-factor 1600 --steps 16000``   0.4680  0.4621  0.4348
-   ``python3 -m lullcarry.registerfloor --ramp-factor 2``                      0.4680  0.4621  0.4328
+   ``python3 -m lullcarry.registerfloor``                                      0.3840  0.4074  0.3625
+   ``python3 -m lullcarry.registerfloor --steps 16000``                        0.3840  0.4074  0.3625
+   ``python3 -m lullcarry.registerfloor --ramp-factor 2``                      0.3840  0.4074  0.3625
+   ``python3 -m lullcarry.registerfloor --period-factor 1600 --steps 16000``   0.3371  0.4309  0.3254
+   ``python3 -m lullcarry.registerfloor --period-factor 100 --steps 1000``     0.4348  0.4465  0.4133
    ==========================================================================  ======  ======  ======
 
-Four times the steps, four times the period at the same step per delay, and four times slower edges move no floor by more than one bisection step (2 mV), and the worst floor stays at ss. ``python3 -m lullcarry.registerfloor --period-factor 100 --steps 1000`` fails at sf, where the bisection ends at 0.4504 V while the coarse sweep already passes at 0.45 V. That is the slow loss of state above, and the coarse sweep is there to catch it.
+Four times the steps and four times slower edges move no floor. The period moves every floor. Four times the period, at the same step per delay, lowers the floors at ss and fs by 47 and 37 mV, because they are set by timing, and raises the one at sf to 0.4309 V. At 0.4289 V, the last failure of that run at sf, the register loses its held 1 while the clock is still low. Q follows D to VGND about 16 ms after D falls and before the second edge. A quarter of the period raises every floor, by 51, 39 and 51 mV, and sf stays the worst. Every floor in the table lies below the bound of 0.4783 V, the highest at 0.4465 V. The runs took 123 s on 2 cores with four times the steps, 45 s with the slower edges, 103 s with four times the period and 29 s with a quarter of it.
+
+The period stays at 400 times clock-to-Q at the locked supply, and the bound run in sign-off takes its period the same way, so the row judges the register on the study's time scale. At sf a longer low phase of the clock after D changes gives the register more time to lose its value, so a slower clock than the bench's raises that floor.
 
 Sign-off
 --------
 
-The bench is the [[bench]] register_floor of signoff/kit_hd.toml, and the spec row register_floor_headroom requires a headroom of at least 15 %. The row is in the kit's configuration because sign-off binds a row only to a cell of its own configuration, and the register is the kit's. Under sign-off the bench takes the register from the netlist that sign-off passes, which is the kit's SPICE netlist of the cell, and it runs once, at the slow corner. ``make check`` runs that configuration on every landing. In CI it took 44 s on 2 cores and 54 s on 8 (README, CI).
+Sign-off does not search for this floor. It runs the [[bench]] register_floor of signoff/kit_hd.toml, which is ``python3 -m lullcarry.registerfloor --bound`` on the netlist that sign-off passes, the kit's SPICE netlist of the cell. The row is in the kit's configuration because sign-off binds a row only to a cell of its own configuration, and the register is the kit's. The bench runs once, under the slow corner, and sets ss, sf and fs itself. At each process it calibrates the period at the locked supply exactly as the study does, and then judges one run at the locked supply and one at the bound, 0.55 / 1.15 = 0.478261 V, which goes to ngspice unrounded. Both runs use the study's deck, period, time step, gmin and judge. The period is not calibrated at the bound, because clock-to-Q there is six to seven times that at the locked supply, and the longer period found there would move every floor (Time scale).
 
-The bench fails when ngspice reports an error or a warning other than the BSIM4 parameter check that the ss models print on loading (Eta0 negative), when a waveform is missing, garbled or coarser than its step limit, when the bracket or the coarse sweep does not hold, and when the register fails at the locked supply.
+The bench prints the bound (bound_v), each process's verdict at the locked supply and at the bound (pass_supply_ss, pass_bound_ss and so on, 1 for a pass), the count of processes that fail at the bound (bound_failures), and the period and clock-to-Q at the locked supply. The spec row register_floor_bound holds bound_failures at 0. This is a run at the bound and not a floor, with the limits that the section on the carry group's sign-off gives below, and the floors in the table come from the study alone.
+
+Before any run the bench makes a record of what it runs on and compares it with the one in doc/register_floors.inc, which the study writes below its command. The record holds the sha256 of the register's text from .subckt to .ends, of the process sections of the combined models at ss, sf and fs and of every file that they read, and of the decks at the three processes with $PDK_ROOT and $NETLIST in place of the paths of the machine, with ngspice's version and the settings of the period, edges, steps, calibration, rail band, bracket, bisection and sweep. Sign-off's copy of the register names the cell after .ends, and that word is left out of the digest, so the copy and the kit's library give the same record. The bench fails, naming every entry that differs, when the records do not match, and when the table or its record is missing or unreadable, so CI fails when the study is stale.
+
+``signoff sim signoff/kit_hd.toml register_floor --corner ss_000C_0v55`` at commit 4d37b8a met the row with every process passing at the bound, with the same periods and clock-to-Q at the locked supply as the study. It took 30 s on 2 cores, 42 s of ngspice in all, in 15 transient runs. Each process takes two to four calibration runs and two at the bench period, where the study takes 15 to 17 runs.
+
+The bench fails when ngspice reports an error or a warning other than the BSIM4 parameter check that the ss models print on loading (Eta0 negative), when a waveform is missing, garbled or coarser than its step limit, when the register fails at the locked supply, and on a stale or unreadable study record. The study also fails when the bracket or the coarse sweep does not hold. The tests give the bound run a synthetic register whose floor lies just above and just below the bound, one that fails at the locked supply, processes that differ in both orders, and changed, missing and garbled inputs and records.
 
 Register with one carry group
 -----------------------------
@@ -104,7 +121,7 @@ The time scale is the register bench's. The period is 400 times, and the clock a
 
 .. include:: register_floors_group.inc
 
-The worst floor is 0.4250 V, at sf, and it lies below 0.55 / 1.15 = 0.4783 V. The supply could fall to 1.15 x 0.4250 = 0.4888 V, and at 0.55 V the headroom is 0.55 / 0.4250 - 1 = 29.4 % (figure headroom_pct of the study). The register alone still sets the lowest supply, at 0.5382 V. The table was made by the command in its title at commit 012df82, on the netlists that ``signoff extract`` wrote at that commit, and took 578 s on 2 cores, 842 s of ngspice in all.
+The worst floor is 0.4250 V, at sf, and it lies below 0.55 / 1.15 = 0.4783 V. The supply could fall to 1.15 x 0.4250 = 0.4888 V, and at 0.55 V the headroom is 0.55 / 0.4250 - 1 = 29.4 % (figure headroom_pct of the study). The register alone would allow 0.4685 V, so the carry group sets the lowest supply. The table was made by the command in its title at commit 012df82, on the netlists that ``signoff extract`` wrote at that commit, and took 578 s on 2 cores, 842 s of ngspice in all.
 
 Against the table made at commit dc26211, ss and sf keep their floors, and fs moves up by one bisection step, from 0.3742 to 0.3762 V. The bisection's point at fs is 0.37421875 V, and the edge lies within a microvolt of it. We ran the bench's deck at fs at commit 012df82 on the current netlists at fixed supplies, and the accumulator failed at 0.3742 and 0.37421 V and passed at 0.37422 V and at every point up to 0.3760 V. At 0.37421875 V it fails, because q1 is still rising when the clock falls after the second edge and lies 1.7 mV short of its band. The bench used to pass the supply to ngspice with six decimals, and at 0.374219 V, 0.25 uV higher, q1 lies 1.6 mV inside the band at that moment and the run passes. The layouts of lull_sc__suminv_1 and lull_sc__gcarry2inv_1 were also redrawn after dc26211, and with the netlists extracted at dc26211 the point passes unrounded too. The floor at fs is therefore known to one bisection step, as the search promises, and no better.
 
@@ -114,7 +131,7 @@ Each corner fails at its floor for a reason of its own, as the failing runs of t
 - At sf a register loses a held low after the clock falls, while its master takes the opposite value. At 0.4230 V q0 leaves the band 0.02 periods after the falling edge that follows the second active edge, and rises to the supply.
 - At fs lull_sc__majinv_1 can no longer pull COUT_N low with A and B high and CIN low. At 0.3723 V carry0_n sits at 0.1955 V through the period after the first edge, the group inverter brings carry0 only to 0.26 V by the second edge, d1 stays low, and bit 1 misses the carry out of bit 0. At 0.3742 V, the floor of that study, carry0_n still sits at 0.1713 V, and d1 reaches the supply late in the period. These levels are from a run of the bench's deck at fs and the bench period, at commit dc26211, with the group's inner nets written out.
 
-These floors lie 37 to 82 mV below those of the register bench, and most of the difference is gmin. The register bench keeps the kit's default of 1e-12 S, while this bench uses 1e-15 S. With ``.option gmin=1e-15`` added to a copy of its deck, at commit 70e9eea, the register bench gave 0.3840, 0.4074 and 0.3625 V at ss, sf and fs, within 18 mV of the floors above. The signed-off row register_floor_headroom keeps the default, so its bound of 0.5382 V is the more cautious one.
+Both benches run at gmin = 1e-15 S. The accumulator's floors lie 2 to 18 mV above those of the register alone (0.3840, 0.4074 and 0.3625 V at ss, sf and fs), and sf is the worst process of both.
 
 At fs and 0 C the DC floors of our cells, in the section below, are 0.3928 to 0.4177 V, above the group's floor there. That of lull_sc__majinv_1 is set by the vector that fails here, and the accumulator still counts below it because the kit inverter that follows turns a level of 46 % of the supply the right way. The word 01 with the carry in low applies only some of the other cells' vectors, and those of lull_sc__suminv_1 and lull_sc__gcarry2inv_1 are set by vectors that this bench never applies (A, B and CIN high with COUT_N low for the sum stage). An accumulator that adds other words can therefore fail at fs above 0.3762 V. At 0.4177 V the supply would still keep 31.7 % of headroom.
 
