@@ -33,11 +33,12 @@ RAIL_BAND = 0.1  # of the supply, about each rail
 
 # TIME SCALE
 # Period and input edges are multiples of the register's own clock-to-Q at the
-# locked supply. Just above its floor the register can lose a held value
-# slowly, over hundreds of its own delays after the clock falls, so the period
-# is long. Steps near the register's own delay can flip the verdict either
-# way, so the delay is measured at the shortest calibration period that works,
-# growing from a start far below it, and every run has the same count of steps.
+# locked supply. At the floors clock-to-Q is 70 to 180 times longer, and every
+# floor moves with the period, so the bound run takes its period in the same
+# way as the search. Steps near the register's own delay can flip the verdict
+# either way, so the delay is measured at the shortest calibration period that
+# works, growing from a start far below it, and every run has the same count
+# of steps.
 CALIBRATION_START = 10e-6  # s
 CALIBRATION_GROWTH = 4
 CALIBRATION_TRIES = 8
@@ -449,9 +450,9 @@ def bound_points(evaluate, supply, bound_supply, period_factor=PERIOD_FACTOR, ra
     """Bench period, then one point at the locked supply and one at the bound, both at that period.
 
     The period comes from the calibration at the locked supply, as in the
-    search. A period calibrated at the bound would be longer, and just above
-    its floor the register loses a held value slowly, so a longer period could
-    pass where the search fails.
+    search. A period calibrated at the bound would be longer, and a longer
+    period lowers the floors at ss and fs and raises the one at sf, so the run
+    could disagree with the search either way.
     """
     period, ramp = bench_timing(evaluate, supply, period_factor, ramp_factor, what)
     top = evaluate(supply, period, ramp)
