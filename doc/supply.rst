@@ -88,7 +88,7 @@ The bench prints the bound (bound_v), each process's verdict at the locked suppl
 
 Before any run the bench makes a record of what it runs on and compares it with the one in doc/register_floors.inc, which the study writes below its command. The record holds the sha256 of the register's text from .subckt to .ends, of the process sections of the combined models at ss, sf and fs and of every file that they read, and of the decks at the three processes with $PDK_ROOT and $NETLIST in place of the paths of the machine, with ngspice's version and the settings of the period, edges, steps, calibration, rail band, bracket, bisection and sweep. Sign-off's copy of the register names the cell after .ends, and that word is left out of the digest, so the copy and the kit's library give the same record. The bench fails, naming every entry that differs, when the records do not match, and when the table or its record is missing or unreadable, so CI fails when the study is stale.
 
-``signoff sim signoff/kit_hd.toml register_floor --corner ss_000C_0v55`` at commit 4d37b8a met the row with every process passing at the bound, with the same periods and clock-to-Q at the locked supply as the study. It took 30 s on 2 cores, 42 s of ngspice in all, in 15 transient runs. Each process takes two to four calibration runs and two at the bench period, where the study takes 15 to 17 runs.
+``signoff sim signoff/kit_hd.toml register_floor --corner ss_000C_0v55`` at commit 4d37b8a met the row with every process passing at the bound, with the same periods and clock-to-Q at the locked supply as the study. It took 30 s on 2 cores, 42 s of ngspice in all, in 15 transient runs. Each process takes two to four calibration runs and two at the bench period, where the study takes 15 to 17 runs. Within ``signoff run signoff/kit_hd.toml --only spec`` at commit 9d8c59a, which met all ten rows of the configuration in 161 s on 2 cores, the bench took 25 s.
 
 The bench fails when ngspice reports an error or a warning other than the BSIM4 parameter check that the ss models print on loading (Eta0 negative), when a waveform is missing, garbled or coarser than its step limit, when the register fails at the locked supply, and on a stale or unreadable study record. The study also fails when the bracket or the coarse sweep does not hold. The tests give the bound run a synthetic register whose floor lies just above and just below the bound, one that fails at the locked supply, processes that differ in both orders, and changed, missing and garbled inputs and records.
 
