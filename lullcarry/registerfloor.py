@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from lullcarry import characterise, floorsearch, kit, operating, rst, spice
+from lullcarry import floorrecord
+from lullcarry.floorrecord import FloorError
 from lullcarry.floorsearch import SearchError
 from lullcarry.spice import SpiceError
 
@@ -59,10 +61,6 @@ HEADROOM = 0.15
 SUPPLY_STEP = 0.05  # V
 
 SIGNALS = ("v(clk)", "v(d)", "v(reset_b)", "v(q)")
-
-
-class FloorError(SearchError):
-    pass
 
 
 @dataclass
@@ -295,9 +293,7 @@ def write_deck(path, process, temp, supply, netlist=None):
 
 # STUDY RECORD
 # The floor table carries digests of what the search read, and the bound run
-# compares them with what it reads itself, so that a stale table fails CI. The
-# record is that of the study with one carry group, whose helpers are imported
-# when needed because that module imports this one.
+# compares them with what it reads itself, so that a stale table fails CI.
 
 def settings_record(period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTOR, steps=TRANSIENT_STEPS):
     values = {
@@ -316,9 +312,7 @@ def register_text(netlist=None):
     Sign-off copies the kit's netlist of the cell with its name on the .ends
     line, which ngspice ignores, so that word is not part of the record.
     """
-    from lullcarry import groupfloor
-
-    text = groupfloor.single_definitions([register_source(netlist)], (CELL,))[CELL][3]
+    text = floorrecord.single_definitions([register_source(netlist)], (CELL,))[CELL][3]
     lines = text.splitlines()
     if [word.lower() for word in lines[-1].split()] in ([".ends"], [".ends", CELL.lower()]):
         lines[-1] = ".ends"
@@ -328,29 +322,23 @@ def register_text(netlist=None):
 def study_record(supply, temp, netlist=None, period_factor=PERIOD_FACTOR, ramp_factor=RAMP_FACTOR,
                  steps=TRANSIENT_STEPS):
     """What a run of the bench reads, by name: digests of the register, models and decks, the simulator and the settings."""
-    from lullcarry import groupfloor
-
     root = kit.model_root(FloorError)
-    record = {f"cell {CELL}": groupfloor.sha256(register_text(netlist).encode())}
+    record = {f"cell {CELL}": floorrecord.sha256(register_text(netlist).encode())}
     for process in PROCESSES:
-        record[f"models {process}"] = groupfloor.models_digest(root, process)
+        record[f"models {process}"] = floorrecord.models_digest(root, process)
     decks = "".join(deck_text(process, temp, supply, netlist, portable=True) for process in PROCESSES)
-    record["deck"] = groupfloor.sha256(decks.encode())
-    record["simulator"] = groupfloor.simulator()
+    record["deck"] = floorrecord.sha256(decks.encode())
+    record["simulator"] = floorrecord.simulator()
     return record | settings_record(period_factor, ramp_factor, steps)
 
 
 def record_lines(record):
-    from lullcarry import groupfloor
-
-    return [f"{groupfloor.RECORD_MARKER} of the run, which {COMMAND} --bound checks; digests are sha256",
+    return [f"{floorrecord.RECORD_MARKER} of the run, which {COMMAND} --bound checks; digests are sha256",
             *[f"   {name} = {value}" for name, value in record.items()]]
 
 
 def check_record(path, record):
-    from lullcarry import groupfloor
-
-    changed = groupfloor.changed_inputs(groupfloor.read_record(path), record, path)
+    changed = floorrecord.changed_inputs(floorrecord.read_record(path), record, path)
     if changed:
         raise FloorError(f"the study in {path} was run on other inputs: {'; '.join(changed)}. "
                          f"Run the study again: {COMMAND} --table {STUDY_TABLE.as_posix()}")

@@ -16,8 +16,10 @@ HEADER = Path(__file__).parent / "cases" / "minvdd" / "header.spice"
 SUPPLY = operating.supply()
 
 # Modules that start ngspice and the decks that each writes. spice.py is the
-# driver that the others call, and writes no deck of its own.
-DRIVERS = {"lullcarry/spice.py"}
+# driver that the others call, and floorrecord.py asks ngspice only for its
+# version; neither writes a deck. groupfloor.py runs its deck through
+# registerfloor's runner, so the search below does not find it.
+DRIVERS = {"lullcarry/spice.py", "lullcarry/floorrecord.py"}
 MODULES = {
     "lullcarry/devicestudy.py", "lullcarry/registerfloor.py", "lullcarry/groupfloor.py", "lullcarry/minvdd.py",
     "lullcarry/vth.py", "lullcarry/hysteresis.py", "lullcarry/crosscheck.py", "lullcarry/characterise.py",
@@ -143,7 +145,8 @@ def simulating_files(root=ROOT):
 
 
 def test_every_module_that_starts_ngspice_is_checked():
-    assert simulating_files() == MODULES | DRIVERS
+    assert simulating_files() <= MODULES | DRIVERS
+    assert all((ROOT / name).is_file() for name in MODULES | DRIVERS)
 
 
 def test_new_bench_is_caught(tmp_path):
