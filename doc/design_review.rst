@@ -41,7 +41,7 @@ Findings
      - At 0.50 V the kit's dfrtp_1 had 6 % to 8 % of supply headroom at ss and 0 C, and sf is its slowest corner.
      - high
      - Supply 0.55 V. The supply must also be 15 % above the register's floor at ss, sf and fs at 0 C.
-     - Spec row register_floor_headroom of signoff/kit_hd.toml on benches/register_floor (``python3 -m lullcarry.registerfloor``): floors of 0.4680, 0.4621 and 0.4328 V at ss, sf and fs, 0 C, cross-checked by a coarse sweep, and 17.5 % of headroom at 0.55 V against the 15 % required. The register with one carry group of our cells (``python3 -m lullcarry.groupfloor``): the study's floors of 0.3859, 0.4250 and 0.3762 V, and 29.4 % of headroom, and in sign-off the spec row register_floor_group_bound, a run at the bound (DR-28). doc/supply.rst derives the supply from both bounds.
+     - The study ``python3 -m lullcarry.registerfloor`` on benches/register_floor at gmin 1e-15 S: floors of 0.3840, 0.4074 and 0.3625 V at ss, sf and fs, 0 C, cross-checked by a coarse sweep, and 35.0 % of headroom at 0.55 V against the 15 % required (at ngspice's default gmin the same bench gave 0.4680, 0.4621 and 0.4328 V). In sign-off the spec row register_floor_bound of signoff/kit_hd.toml, a run at the bound against the study's record. The register with one carry group of our cells (``python3 -m lullcarry.groupfloor``): the study's floors of 0.3859, 0.4250 and 0.3762 V, and 29.4 % of headroom, and in sign-off the spec row register_floor_group_bound, a run at the bound (DR-28). doc/supply.rst derives the supply from both bounds.
    * - DR-6
      - One ngspice process per point costs 4.5 to 7 s of model loading each, which puts characterisation far over the CI budget, most of all on 2 cores.
      - high
@@ -156,7 +156,7 @@ Findings
      - "15 % headroom" was written in two ways, as a floor of at most 0.55 / 1.15 = 0.478 V and as a floor at least 15 % below 0.55 V (0.4675 V). The register alone at ss (0.4680 V) passes the first and fails the second. A run at the bound that calibrated its own period there would also pass where the study fails, because the floor with one carry group is set by timing.
      - high
      - One definition: the floor is at most the supply divided by 1.15. In sign-off the bench register_floor_group calibrates its period at the locked supply, as the study does, and then judges one run at the locked supply and one at the bound at each of ss, sf and fs, with the study's deck, time step, gmin and judge. The floor search is the study in doc/supply.rst. Its table carries a record of the netlists, models, kit library, deck and settings that it ran on, and the bound run fails when they no longer match.
-     - Spec row register_floor_group_bound of signoff/lull_sc.toml (no process may fail at 0.4783 V). Unit tests in tests/test_groupfloor.py with a canned floor just above and just below the bound, a failure at the locked supply, processes in both orders, each recorded input changed, and a garbled or missing record. The register alone keeps its floor search in sign-off (row register_floor_headroom) until the next CI change.
+     - Spec row register_floor_group_bound of signoff/lull_sc.toml (no process may fail at 0.4783 V). Unit tests in tests/test_groupfloor.py with a canned floor just above and just below the bound, a failure at the locked supply, processes in both orders, each recorded input changed, and a garbled or missing record. The register alone has the same bound run since, in the row register_floor_bound of signoff/kit_hd.toml.
    * - DR-29
      - The strongest kit-only block came before the core cells in the order of work, although the requirements ask only for the same block built from kit cells. It would spend the CI room before the core cells land, and change the kit cells under our routed block.
      - medium

@@ -43,12 +43,13 @@ block/ holds the 16-bit event accumulator that proves the cells in a routed desi
 
 `signoff run signoff/lull_sc.toml` judges the routed ``accumulator`` in its routed check: it must place every row cell, and pass DRC and LVS.
 
-The studies are rerun when their inputs change, and their notes are committed. The threshold, hysteresis and minimum-supply benches and the register floor also run in sign-off on every landing, as the benches vth_CELL, hysteresis_schinv_1, minvdd_CELL and register_floor (signoff/kit_hd.toml). The floor with one carry group is a study. In sign-off its bench register_floor_group judges only the locked supply and the supply divided by 1.15, and fails when the study's table no longer records the netlists, models, deck and settings that it runs on.
+The studies are rerun when their inputs change, and their notes are committed. The threshold, hysteresis and minimum-supply benches also run in sign-off on every landing, as the benches vth_CELL, hysteresis_schinv_1 and minvdd_CELL. The two register floors, alone and with one carry group, are studies. In sign-off their benches register_floor (signoff/kit_hd.toml) and register_floor_group judge only the locked supply and the supply divided by 1.15, and fail when the study's table no longer records the netlists, models, deck and settings that they run on.
 
     python3 -m lullcarry.template                                         # doc/template.rst and layout/template_numbers.tcl, from the kit's GDS (seconds)
     python3 -m lullcarry.devicestudy --doc doc/device_choice.rst --jobs 2   # doc/device_choice.rst (about 4 minutes on 2 cores)
     python3 -m lullcarry.vth                                              # thresholds of the reference devices and of every size in views/cdl (10 s)
-    python3 -m lullcarry.registerfloor --table doc/register_floors.inc     # floors of the kit's dfrtp_1 at ss, sf and fs, and the supply's headroom (doc/supply.rst, about 50 s on 2 cores)
+    python3 -m lullcarry.registerfloor --table doc/register_floors.inc     # floors of the kit's dfrtp_1 at ss, sf and fs, and the supply's headroom, with the record of its inputs (doc/supply.rst, about 1 minute on 2 cores)
+    python3 -m lullcarry.registerfloor --bound                            # the same at the locked supply and at the supply divided by 1.15 only, against the table's record (sign-off's bench, about 30 s on 2 cores)
     python3 -m lullcarry.groupfloor --table doc/register_floors_group.inc  # the same with one carry group of our cells between three dfrtp_1, with the record of its inputs (doc/supply.rst, about 10 minutes on 2 cores)
     python3 -m lullcarry.groupfloor --bound                               # the same at the locked supply and at the supply divided by 1.15 only, against the table's record (sign-off's bench, about 2 minutes on 2 cores)
     python3 -m lullcarry.minvdd --table doc/minvdd.inc --jobs 4 CELL...   # minimum functional supply of each cell at ss, sf and fs, 0 and 85 C (doc/supply.rst, about 1 minute for four cells on 4 cores)
