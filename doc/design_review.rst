@@ -166,9 +166,19 @@ Findings
      - The projection to twelve cells left out the four-bit group carry. Its nine inputs give 341 side states that sensitise an input, against 40 for the four central cells together, so at about 5 s a side state and corner that cell alone would take about 50 minutes of characterisation.
      - high
      - The characteriser runs every candidate of an output edge (a side state with its input edge) at one grid point, the slowest input slew into the lightest load, and the whole grid only for the two slowest there, with any tie. The full search stays as an option and is used for the kit.
-     - ``make side-states`` after ``make models`` in ``make check``: the committed full search of the four cells at both corners (tests/cases/characterise/side_states.json) must be of the netlists just extracted, and every candidate that it picks at any grid point must rank at most 2 at the screen point, on every arc edge of every cell. The screened tables equal the full search's. Unit tests of the screen and the record in tests/test_characterise.py. The projection to twelve cells with side states is not written yet (next CI change).
+     - ``make side-states`` after ``make models`` in ``make check``: the committed full search of the four cells at both corners (tests/cases/characterise/side_states.json) must be of the netlists just extracted, and every candidate that it picks at any grid point must rank at most 2 at the screen point, on every arc edge of every cell. The screened tables equal the full search's. Unit tests of the screen and the record in tests/test_characterise.py. The README's projection to twelve cells counts side states with the four-bit group carry.
    * - DR-31
      - A Sklansky or Han-Carlson ``$lcu`` map changes nothing in the stock flow, which maps ``$lcu`` with its own Kogge-Stone map, finds full adders first and lets ABC restructure the result. A prefix baseline with drives 1 to 4 against our drive-1 ripple would also mix the library's effect with the architecture's.
      - medium
      - The prefix baseline, when built, clears ADDER_MAP_FILE, keeps its mapped cells through ABC and reports its logic depth, beside a kit-only copy of our two-bit-group ripple.
      - Not built yet; it is work beyond the requirements.
+   * - DR-32
+     - Two figures came from the simulator's shunt, not from the devices. The device study gave leakage at 0 C of 0.55 and 0.64 pA, which are ngspice's default gmin of 1e-12 S times the supply, and the register-only floor bench at that default gave 0.4680, 0.4621 and 0.4328 V at ss, sf and fs, where 1e-15 S gives 0.3840, 0.4074 and 0.3625 V.
+     - high
+     - Every bench and study runs at the characteriser's gmin of 1e-15 S. The device note and the register floor table were made again, and doc/supply.rst takes its register bound from the new table.
+     - tests/test_gmin.py renders the decks of every module that writes one, as that module does, and requires the characteriser's option in each. A planted deck without it (tests/cases/gmin/register_without_gmin.spice) fails, and a module under lullcarry/ or benches/ that starts ngspice without being in the test's list fails. A module that runs its deck through another module's runner is not found by that search (groupfloor through registerfloor), so it is listed by name.
+   * - DR-33
+     - A new user who follows the README on a fresh clone gets the library from ``make`` and then ``ModuleNotFoundError: No module named 'liberty'`` from ``make models``, because only .ci/run installed the Python package.
+     - medium
+     - ``make`` sets up build/venv with the package and its test extras before it builds the library, and every recipe finds python3 there first. .ci/run runs ``make`` and ``make check`` as the README gives them.
+     - .ci/run on a clean clone with an empty HOME. A fresh clone at 196cf49, with no venv on PATH, ran ``make`` in 29 s and ``make models`` in 268 s on 2 cores.
