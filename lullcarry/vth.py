@@ -1,6 +1,7 @@
 import argparse
 import glob
 import math
+import os
 import re
 import string
 import subprocess
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lullcarry import kit, operating, spice
+from lullcarry import characterise, kit, operating, spice
 from lullcarry.spice import SpiceError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -24,6 +25,7 @@ POLARITY = {"nfet_01v8_lvt": "n", "pfet_01v8": "p", "pfet_01v8_lvt": "p"}
 
 # The threshold is defined at tt and 25 C, which the decks set, whatever the
 # signed-off corners are. Only the supply comes from the limits file.
+PROCESS = "tt"
 DRAIN_VOLTAGE = 0.05  # |VDS| in V
 CURRENT_PER_SQUARE = 100e-9  # A per W/L
 SWEEP_STEP_LIMIT = 0.002
@@ -342,11 +344,52 @@ def read_netlists(patterns):
     return sizes
 
 
+# MODELS
+# For a .lib line ngspice reads the files of every section of the library, 19
+# of them in the kit's combined models and about 10 s of loading, and keeps
+# one. The decks therefore take the lines of the one section instead, with
+# its paths made absolute, which gives ngspice the same models.
+
+LIBRARY_READS = (".include", ".inc", ".lib")
+
+
+def library_lines(library, section, error=VthError):
+    """Lines of one section of a model library, comments left out and every path read made absolute."""
+    path = Path(library)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"cannot read the model library {path}: {problem}") from None
+    starts = [index for index, line in enumerate(lines)
+              if [word.lower() for word in line.split()] == [".lib", section.lower()]]
+    if len(starts) != 1:
+        raise error(f"{path}: {len(starts)} sections named {section}")
+
+    body = []
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".endl":
+            if not body:
+                raise error(f"{path}: section {section} is empty")
+            return body
+        if keyword in LIBRARY_READS:
+            if len(words) != (3 if keyword == ".lib" else 2):
+                raise error(f"{path}: unreadable line in section {section}: {line.strip()}")
+            target = Path(os.path.normpath(path.parent / words[1].strip("\"'")))
+            body.append(" ".join([words[0], str(target), *words[2:]]))
+        else:
+            body.append(line)
+    raise error(f"{path}: section {section} has no .endl")
+
+
+def kit_models(process, error=VthError):
+    return library_lines(Path(kit.model_root(error)) / kit.MODEL_LIBRARY, process, error)
+
+
 # DECKS
-
-def _model_root():
-    return kit.model_root(VthError)
-
 
 def _device_lines(sizes, own_gate):
     lines = []
@@ -374,7 +417,8 @@ def write_deck(template, path, sizes, own_gate, **extra):
     text = (BENCH / template).read_text()
     deck = string.Template(text).substitute(
         COMMAND=COMMAND,
-        PDK_ROOT=_model_root(),
+        MODELS="\n".join(kit_models(PROCESS)),
+        OPTIONS=characterise.SPICE_OPTIONS,
         DEVICES=_device_lines(sizes, own_gate),
         **extra,
     )
@@ -484,10 +528,10 @@ def measure(sizes, run_dir):
 
 # REPORT
 
-def figures(results, drawn, supply):
+def figures(results, drawn, supply, references=REFERENCES):
     """Reported figures as (name, value, format) in print order."""
     lines = []
-    for size in REFERENCES:
+    for size in references:
         result = results[size]
         lines.append((f"vth_{size.device}_ref", result.sweep, ".4f"))
         lines.append((f"vth_{size.device}_ref_bisect", result.bisection, ".4f"))
@@ -510,18 +554,18 @@ def figures(results, drawn, supply):
     return lines, least
 
 
-def _table(results, drawn, supply):
+def _table(results, drawn, supply, references):
     rows = [f"{'device':<15}{'W um':>7}{'L um':>7}{'nf':>4}{'sweep V':>10}{'bisect V':>10}"
             f"{'diff mV':>9}{'max-gm V':>10}{'margin mV':>11}  use"]
     for size in sorted(results):
         result = results[size]
         use = []
-        if size in REFERENCES:
+        if size in references:
             use.append("reference")
         if size in drawn:
             use.append(f"drawn x{len(drawn[size])}")
         margin = f"{(result.sweep - supply) * 1000:.1f}" if size in drawn else "-"
-        max_gm = f"{result.max_gm:.4f}" if size in REFERENCES else "-"
+        max_gm = f"{result.max_gm:.4f}" if size in references else "-"
         rows.append(
             f"{size.device:<15}{_decimal(size.width):>7}{_decimal(size.length):>7}"
             f"{size.fingers:>4}{result.sweep:>10.4f}{result.bisection:>10.4f}"
@@ -541,19 +585,22 @@ def main(argv=None):
                         help="limits file whose corners give the supply")
     parser.add_argument("--workdir", default=str(REPOSITORY / "build" / "vth"),
                         help="parent folder of the run folder")
+    parser.add_argument("--drawn-only", action="store_true",
+                        help="measure the drawn sizes alone, without the reference devices")
     arguments = parser.parse_args(argv)
 
     started = time.monotonic()
+    references = () if arguments.drawn_only else REFERENCES
     try:
         supply = operating.supply(arguments.limits)
         drawn = read_netlists(arguments.netlists)
-        sizes = sorted(set(REFERENCES) | set(drawn))
+        sizes = sorted(set(references) | set(drawn))
         workdir = Path(arguments.workdir)
         workdir.mkdir(parents=True, exist_ok=True)
         run_dir = Path(tempfile.mkdtemp(prefix="run-", dir=workdir))
         results = measure(sizes, run_dir)
         check_agreement(results)
-        lines, least = figures(results, drawn, supply)
+        lines, least = figures(results, drawn, supply, references)
     except (VthError, operating.OperatingError) as error:
         print(f"vth: FAIL: {error}", file=sys.stderr)
         return 1
@@ -561,7 +608,7 @@ def main(argv=None):
     print(f"run folder: {run_dir}")
     print("threshold where |ID| reaches 100 nA x W/L at |VDS| 50 mV, tt, 25 C "
           "(max-gm is the linear-extrapolation threshold, a different point)")
-    for row in _table(results, drawn, supply):
+    for row in _table(results, drawn, supply, references):
         print(row)
     print(f"least margin: {(results[least].sweep - supply) * 1000:.1f} mV "
           f"at {least.describe()} ({', '.join(drawn[least])})")

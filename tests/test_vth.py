@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lullcarry import operating, vth
+from lullcarry import characterise, operating, spice, vth
 from lullcarry.vth import Result, Size, VthError
 
 CASES = Path(__file__).parent / "cases"
+LIBRARY = CASES / "vth_library" / "models.lib"
 
 NFET_REF = Size("nfet_01v8_lvt", 1.0, 0.15)
 PFET_REF = Size("pfet_01v8", 1.0, 0.15)
@@ -218,6 +219,29 @@ def test_missing_or_garbled_limits_fail_the_command(limits, message, monkeypatch
     assert "vth: FAIL" in error and message in error
 
 
+def test_drawn_only_measures_and_prints_no_reference(monkeypatch, tmp_path, capsys):
+    measured = []
+
+    def recording_measure(sizes, run_dir):
+        measured.append(list(sizes))
+        return synthetic_measure(sizes, run_dir)
+
+    monkeypatch.setattr(vth, "measure", recording_measure)
+    arguments = ["--netlists", str(CASES / "vth_cells.cdl"), "--workdir", str(tmp_path)]
+    assert vth.main(arguments) == 0
+    every = capsys.readouterr().out
+    assert vth.main([*arguments, "--drawn-only"]) == 0
+    drawn = capsys.readouterr().out
+
+    # pfet_01v8_lvt 1/0.35 is drawn in lulltest_nand2, so it stays as a drawn size.
+    assert set(measured[0]) == set(vth.REFERENCES) | {SMALL_NFET, LONG_NFET, Size("pfet_01v8", 0.55, 0.15)}
+    assert set(measured[1]) == {SMALL_NFET, LONG_NFET, Size("pfet_01v8", 0.55, 0.15), PFET_LVT_REF}
+    assert "vth_nfet_01v8_lvt_ref = " in every and "_ref" not in drawn
+    assert "vth_maxgm_" not in drawn
+    margins = [re.search(r"^margin_min_mv = (\S+)$", text, re.MULTILINE).group(1) for text in (every, drawn)]
+    assert margins == ["-183.0", "-183.0"]
+
+
 def test_agreement_just_inside_limit_passes():
     vth.check_agreement({NFET_REF: Result(0.6110, 0.6159, 0.0)})
 
@@ -291,6 +315,69 @@ def test_spice_errors_fail():
         vth.check_spice_output(" Reference value :  0.00000e+00Error: no such vector i(vd_7)\n", "test")
 
 
+# MODELS
+
+def test_section_lines_with_absolute_paths():
+    lines = vth.library_lines(LIBRARY, "slow")
+    part = (LIBRARY.parent / "parts" / "load.spice").resolve()
+    assert lines == [".param corner_r=2k", f".include {part}"]
+    assert vth.library_lines(LIBRARY, "FAST")[0] == ".param corner_r=1k"
+
+
+@pytest.mark.parametrize("change, section, message", [
+    (None, "typical", "0 sections named typical"),
+    ((".lib slow", ".lib fast"), "fast", "2 sections named fast"),
+    ((".endl slow", ""), "slow", "section slow has no .endl"),
+    (('.include "parts/load.spice"', ".include"), "slow", "unreadable line in section slow: .include"),
+    ((".param corner_r=2k\n.include \"parts/load.spice\"\n", ""), "slow", "section slow is empty"),
+])
+def test_garbled_library_fails(tmp_path, change, section, message):
+    text = LIBRARY.read_text()
+    if change:
+        assert change[0] in text
+        text = text.replace(change[0], change[1])
+    path = tmp_path / "models.lib"
+    path.write_text(text)
+    with pytest.raises(VthError, match=message):
+        vth.library_lines(path, section)
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(VthError, match="cannot read the model library"):
+        vth.library_lines(tmp_path / "absent.lib", "tt")
+
+
+def load_current(tmp_path, models):
+    deck = tmp_path / "load.sp"
+    deck.write_text("* load current\n" + "\n".join(models) + "\nv1 a 0 1\nx1 a 0 lulltest_load\n.end\n")
+    with spice.Pipe(deck.name, tmp_path, "load.log") as pipe:
+        output = pipe.run(["op", "print i(v1)"])
+        spice.check_output(output, "load")
+    return spice.read_values(output, ["i(v1)"])["i(v1)"]
+
+
+@pytest.mark.parametrize("section, current", [("fast", -1e-3), ("slow", -0.5e-3)])
+def test_section_lines_give_ngspice_the_models_of_its_lib_line(tmp_path, section, current):
+    by_lib = load_current(tmp_path, [f".lib {LIBRARY.resolve()} {section}"])
+    by_lines = load_current(tmp_path, vth.library_lines(LIBRARY, section))
+    assert by_lib == by_lines == pytest.approx(current)
+
+
+def test_decks_take_the_kit_section_and_the_characteriser_options(tmp_path):
+    sizes = [NFET_REF, PFET_REF]
+    for template, own_gate, extra in (("sweep.spice", False, {"OUTPUT": "s.dat", "VECTORS": "i(vd_0)"}),
+                                      ("bisect.spice", True, {})):
+        path = tmp_path / template
+        vth.write_deck(template, path, sizes, own_gate, **extra)
+        lines = path.read_text().splitlines()
+        assert not [line for line in lines if line.lower().startswith(".lib")]
+        models = vth.kit_models("tt")
+        start = lines.index(models[0])
+        assert lines[start:start + len(models)] == models
+        assert f".option {characterise.SPICE_OPTIONS}" in lines
+        assert ".temp 25" in lines
+
+
 # NETLISTS
 
 def test_netlist_sizes():
@@ -335,6 +422,17 @@ def test_command_fails_on_bad_netlists(name, tmp_path, capsys):
 
 
 # NGSPICE
+
+def test_real_run_of_the_drawn_sizes_prints_the_same_margins(tmp_path, capsys):
+    arguments = ["--netlists", str(CASES / "vth_cells.cdl"), "--workdir", str(tmp_path)]
+    printed = []
+    for extra in ([], ["--drawn-only"]):
+        assert vth.main([*arguments, *extra]) == 0
+        output = capsys.readouterr().out
+        printed.append(dict(re.findall(r"^(margin_\w+|vth_min_drawn) = (\S+)$", output, re.MULTILINE)))
+    assert len(printed[0]) == 6
+    assert printed[0] == printed[1]
+
 
 def test_real_run(tmp_path, capsys):
     code = vth.main(["--netlists", str(CASES / "vth_cells.cdl"), "--workdir", str(tmp_path)])

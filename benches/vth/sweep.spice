@@ -1,6 +1,9 @@
 * ${COMMAND}: drain current against one shared gate source, every instance in one sweep
-.lib ${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+* MODELS
+* The tt section of the kit's combined library, line by line
+${MODELS}
 .temp 25
+.option ${OPTIONS}
 
 * GATE DRIVE
 * pfet gates take the inverted sweep, so the scale is |VGS| for both polarities
