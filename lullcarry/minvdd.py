@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lullcarry import cells as catalogue
-from lullcarry import characterise, floorsearch, kit, operating, rst, spice
+from lullcarry import characterise, floorsearch, kit, operating, rst, spice, vth
 from lullcarry.floorsearch import SearchError
 from lullcarry.spice import SpiceError
 
@@ -79,6 +79,7 @@ class Floor:
     sweep: dict  # supply -> passed
     sweep_fail: float
     sweep_pass: float
+    points: int  # operating points run
     seconds: float
 
 
@@ -143,8 +144,8 @@ def model_lines(condition):
             raise MinvddError(f"no header {path}")
         lines = [f".include {path.resolve()}"]
     else:
-        root = kit.model_root(MinvddError)
-        lines = [f".lib {Path(root) / kit.MODEL_LIBRARY} {condition.process}", f".temp {condition.temp:g}"]
+        library = Path(kit.model_root(MinvddError)) / kit.MODEL_LIBRARY
+        lines = [*vth.library_lines(library, condition.process, MinvddError), f".temp {condition.temp:g}"]
     return lines + [f".option {characterise.SPICE_OPTIONS}"]
 
 
@@ -222,7 +223,7 @@ def run_condition(cell, netlist, condition, supply, folder):
         raise
     bench.close()
     return Floor(condition, found.floor, found.below, found.sweep, found.sweep_fail, found.sweep_pass,
-                 time.monotonic() - started)
+                 len(found.points), time.monotonic() - started)
 
 
 def run_cells(cells, conditions, supply, workdir, jobs=JOBS):
@@ -250,13 +251,16 @@ def slow_corner(limits):
     return slow[0]
 
 
-def conditions(limits, corner=None, header=None):
-    """The signed-off corner first and, when it is the slow corner, the printed corners after it."""
+def conditions(limits, corner=None, header=None, every=False):
+    """The signed-off corner and, with every, the printed corners after the slow corner."""
     slow = slow_corner(limits)
     signed = operating.corner(corner, limits) if corner else slow
     first = Condition(signed.process, signed.temp, signed.name, header)
-    if signed.name != slow.name:
+    if not every:
         return [first]
+    if signed.name != slow.name:
+        raise MinvddError(f"the other corners are printed beside the slow corner {slow.name} only, "
+                          f"not beside {signed.name}")
     if not slow.temp < HOT:
         raise MinvddError(f"the slow corner's temperature {slow.temp:g} C is not below {HOT} C")
     others = [Condition(process, slow.temp) for process in PROCESSES if process != slow.process]
@@ -318,7 +322,11 @@ def main(argv=None):
                         help="parent folder of the run folder")
     parser.add_argument("--limits", default=str(operating.LIMITS), help="the locked limits file")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice processes at a time")
-    parser.add_argument("--table", help="write the floor table for the supply note to this file")
+    parser.add_argument("--every-corner", action="store_true",
+                        help=f"also the floors at sf and fs at the slow corner's temperature and at ss, sf "
+                             f"and fs at {HOT} C, from the kit's library")
+    parser.add_argument("--table", help="write the floor table for the supply note to this file "
+                        "(implies --every-corner)")
     arguments = parser.parse_args(argv)
     command = " ".join([COMMAND, *(sys.argv[1:] if argv is None else argv)])
 
@@ -328,9 +336,8 @@ def main(argv=None):
         if arguments.netlist and len(arguments.cells) != 1:
             raise MinvddError("--netlist takes one cell")
         supply = operating.supply(arguments.limits)
-        runs = conditions(arguments.limits, arguments.corner, arguments.header)
-        if arguments.table and len(runs) == 1:
-            raise MinvddError("the table needs the slow corner, which prints every corner")
+        runs = conditions(arguments.limits, arguments.corner, arguments.header,
+                          arguments.every_corner or bool(arguments.table))
         cells = []
         for name in arguments.cells:
             netlist = Path(arguments.netlist or REPOSITORY / "build" / "extracted" / f"{name}.spice")
@@ -355,7 +362,7 @@ def main(argv=None):
             where = floor.condition.corner or floor.condition.label
             print(f"{name} {where}: floor {floor.floor.supply:.4f} V; at {floor.below.supply:.4f} V "
                   f"{floor.below.describe()}; sweep fails at {floor.sweep_fail:.3f} V and passes from "
-                  f"{floor.sweep_pass:.3f} V; {floor.seconds:.1f} s")
+                  f"{floor.sweep_pass:.3f} V; {floor.points} operating points, {floor.seconds:.1f} s")
         if len(floors) > 1:
             worst = worst_corner(floors)
             print(f"{name} worst corner: {worst.condition.label}, {worst.floor.supply:.4f} V")

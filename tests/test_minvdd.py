@@ -132,7 +132,7 @@ def point(supply, passed):
 def floor_at(label, supply):
     process, temp = label
     return Floor(Condition(process, temp), point(supply, True), point(supply - STEP, False),
-                 {}, 0.3, 0.325, 1.0)
+                 {}, 0.3, 0.325, 29, 1.0)
 
 
 @pytest.mark.parametrize("first, second, worst", [(0.39, 0.46, "fs 85 C"), (0.46, 0.39, "sf 0 C")])
@@ -150,8 +150,15 @@ def test_worst_corner_tie_goes_to_the_first():
 
 # CORNERS
 
+def test_slow_corner_runs_alone_unless_every_corner_is_asked():
+    slow = [corner for corner in operating.corners() if corner.process == "ss"][0]
+    assert mv.conditions(operating.LIMITS) == [Condition("ss", slow.temp, slow.name, None)]
+    assert mv.conditions(operating.LIMITS, slow.name, "header.spice") == [
+        Condition("ss", slow.temp, slow.name, "header.spice")]
+
+
 def test_corners_from_the_locked_limits():
-    runs = mv.conditions(operating.LIMITS)
+    runs = mv.conditions(operating.LIMITS, every=True)
     slow = [corner for corner in operating.corners() if corner.process == "ss"][0]
     assert runs[0] == Condition("ss", slow.temp, slow.name, None)
     assert [run.label for run in runs[1:]] == [
@@ -163,6 +170,15 @@ def test_corners_from_the_locked_limits():
 def test_typical_corner_runs_alone():
     runs = mv.conditions(operating.LIMITS, "tt_025C_0v55", "header.spice")
     assert runs == [Condition("tt", 25, "tt_025C_0v55", "header.spice")]
+    with pytest.raises(MinvddError, match="beside the slow corner ss_000C_0v55 only, not beside tt_025C_0v55"):
+        mv.conditions(operating.LIMITS, "tt_025C_0v55", "header.spice", every=True)
+
+
+def test_printed_corner_takes_the_section_of_the_kit_library():
+    lines = mv.model_lines(Condition("fs", 85))
+    assert not [line for line in lines if line.lower().startswith(".lib")]
+    assert lines[-2:] == [".temp 85", ".option gmin=1e-15"]
+    assert [line for line in lines if line.endswith("parameters_fet_fs.spice")]
 
 
 def test_limits_without_a_slow_corner_fail():
@@ -276,6 +292,17 @@ def test_command_prints_figures(tmp_path, capsys):
     assert float(values["minvdd_v"]) == pytest.approx(0.31, abs=STEP)
 
 
+def test_slow_corner_prints_its_own_floor_alone(tmp_path, capsys):
+    assert mv.main(["lull_sc__schinv_1", "--netlist", str(INVERTER), "--corner", "ss_000C_0v55",
+                    "--header", str(HEADER), "--workdir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert set(values) == {"minvdd_v", "minvdd_below_v", "minvdd_sweep_fail_v", "minvdd_sweep_pass_v"}
+    assert "lull_sc__schinv_1 ss_000C_0v55: floor 0.3" in out
+    assert "; 29 operating points, " in out
+    assert len(list(tmp_path.glob("run-*/lull_sc__schinv_1/*/cell.spice"))) == 1
+
+
 def test_missing_netlist_fails(tmp_path, capsys):
     assert command(tmp_path, tmp_path / "absent.spice") == 1
     assert "no netlist" in capsys.readouterr().err
@@ -315,16 +342,19 @@ def test_search_error_fails_the_command(monkeypatch, tmp_path, capsys, drop, set
     assert capsys.readouterr().err == f"minvdd: FAIL: lull_sc__schinv_1 at tt_025C_0v55: {message}\n"
 
 
-def test_table_needs_every_corner(tmp_path, capsys):
-    assert command(tmp_path, INVERTER, "--table", str(tmp_path / "table.inc")) == 1
-    assert "needs the slow corner" in capsys.readouterr().err
+@pytest.mark.parametrize("option", [["--table"], []])
+def test_every_corner_needs_the_slow_corner(tmp_path, capsys, option):
+    arguments = [*option, str(tmp_path / "table.inc")] if option else ["--every-corner"]
+    assert command(tmp_path, INVERTER, *arguments) == 1
+    assert "beside the slow corner ss_000C_0v55 only" in capsys.readouterr().err
+    assert not (tmp_path / "table.inc").exists()
 
 
 # TABLE
 
 def test_table_names_its_command_and_the_worst_corner():
     signed = Floor(Condition("ss", 0, "ss_000C_0v55"), point(0.1413, True), point(0.1408, False),
-                   {}, 0.125, 0.15, 11.0)
+                   {}, 0.125, 0.15, 29, 11.0)
     floors = [signed, floor_at(("sf", 0), 0.27), floor_at(("fs", 0), 0.39), floor_at(("fs", 85), 0.46)]
     text = mv.table({"lull_sc__majinv_1": floors}, "python3 -m lullcarry.minvdd --table x.inc")
     lines = text.splitlines()
