@@ -16,6 +16,7 @@ POINT = (1, 1)  # index_1 (input slew) and index_2 (load) of the energy check
 RAMP_DELAYS = 1000  # length of the slow input ramp, in the table's delay at the point
 RAMP_STEPS = 4000  # time steps of the slow rising and falling swing
 WINDOW_DELAYS = 20  # an edge's window, in the table's delay at the point, after the ramp
+CHARGE_LOAD = 1e-18  # F on each output while the input charge is measured
 
 
 class CrosscheckError(Exception):
@@ -128,6 +129,18 @@ def cell_deck(cell, corner, netlist, header, purpose, source, load):
 
 
 # SIMULATIONS
+
+def set_loads(pipe, cell, load):
+    """Every output's load capacitor to the given value, read back from ngspice."""
+    names = [f"@cload_{output.lower()}[capacitance]" for output in cell.outputs]
+    commands = [f"alter cload_{output.lower()} = {load:g}" for output in cell.outputs]
+    output = pipe.run(commands + ["print " + " ".join(names)])
+    spice.check_output(output, "load change")
+    values = spice.read_values(output, names)
+    wrong = [f"{name} = {value!r}" for name, value in values.items() if value != float(f"{load:g}")]
+    if wrong:
+        raise CrosscheckError(f"output loads not at {load:g} F after the change: {', '.join(wrong)}")
+
 
 def simulate_leakage(cell, corner, netlist, header, folder):
     text, vectors = leakage_deck(cell, corner, netlist, header)
@@ -263,10 +276,12 @@ def run(name, netlist, library_path, corner, header, folder, functions=None):
         bits = "".join(str(level) for level in vector.values())
         figures.append((f"leakage_{bits}_pw", simulated[catalogue.when(tuple(vector.items()))] * 1e12))
 
-    (folder / "sweep.sp").write_text(cell_deck(cell, corner, netlist, header, "quasi-static input charge",
-                                               "pwl(0 0 1 0)", 1e-18))
-    capacitance_errors = {}
-    with spice.Pipe("sweep.sp", folder, "sweep.log") as pipe:
+    # The input charge and the edges run in one process on one deck, whose
+    # loads are changed in between.
+    (folder / "cell.sp").write_text(cell_deck(cell, corner, netlist, header, "input charge and edge energy",
+                                              "pwl(0 0 1 0)", CHARGE_LOAD))
+    capacitance_errors, energy_errors = {}, {}
+    with spice.Pipe("cell.sp", folder, "cell.log") as pipe:
         for pin in cell.inputs:
             arcs = [arc for arc in cell.arcs() if arc.pin == pin]
             delay = max(table["delay"][(pin, arc.output, edge)] for arc in arcs for edge in ("rise", "fall"))
@@ -278,10 +293,7 @@ def run(name, netlist, library_path, corner, header, folder, functions=None):
                 figures.append((f"capacitance_{pin}_{edge}_ff", quasi * 1e15))
                 capacitance_errors[f"{pin}_{edge}"] = percent(table["capacitance"][pin][edge] - quasi, quasi)
 
-    (folder / "edges.sp").write_text(cell_deck(cell, corner, netlist, header, "energy of each edge",
-                                               "pwl(0 0 1 0)", table["load"]))
-    energy_errors = {}
-    with spice.Pipe("edges.sp", folder, "edges.log") as pipe:
+        set_loads(pipe, cell, table["load"])
         for arc in cell.arcs():
             delays = [table["delay"][(arc.pin, arc.output, edge)] for edge in ("rise", "fall")]
             window = WINDOW_DELAYS * max(delays) + table["slew"]

@@ -121,8 +121,28 @@ def test_quasi_static_charge_of_a_capacitor_in_ngspice(tmp_path):
     (tmp_path / "deck.sp").write_text(deck + "\n")
     with crosscheck.spice.Pipe("deck.sp", tmp_path, "deck.log") as pipe:
         rise, fall = crosscheck.quasi_static_charge(pipe, cell, "A", (), CORNER.vdd, 1e-9)
+        # load change and read-back in ngspice itself
+        crosscheck.set_loads(pipe, cell, 2e-15)
     assert rise == pytest.approx(5e-15 * CORNER.vdd, rel=0.01)
     assert fall == pytest.approx(5e-15 * CORNER.vdd, rel=0.01)
+
+
+@pytest.mark.parametrize("answer, message", [
+    ("@cload_cout_n[capacitance] = 1.1500000000e-15\n", None),
+    ("@cload_cout_n[capacitance] = 1.1500000001e-15\n", "not at 1.15e-15 F after the change: "
+                                                       "@cload_cout_n\\[capacitance\\] = 1.1500000001e-15"),
+    ("@cload_cout_n[capacitance] = 1.0000000000e-18\n", "not at 1.15e-15 F"),
+    ("", "missing from ngspice output"),
+    ("Error: no such device cload_cout_n\n@cload_cout_n[capacitance] = 1.15e-15\n", "no such device"),
+])
+def test_load_change_is_read_back(answer, message):
+    pipe = FakePipe(answer)
+    if message is None:
+        crosscheck.set_loads(pipe, carry(), 1.15e-15)
+        assert pipe.batches[0] == ["alter cload_cout_n = 1.15e-15", "print @cload_cout_n[capacitance]"]
+    else:
+        with pytest.raises((CrosscheckError, crosscheck.SpiceError), match=message):
+            crosscheck.set_loads(pipe, carry(), 1.15e-15)
 
 
 def test_edge_energies_against_hand_values():
