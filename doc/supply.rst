@@ -180,12 +180,12 @@ A cell is functional at a supply when, for every input vector with each input at
 
 ``python3 -m lullcarry.minvdd`` places one instance of the extracted cell for each input vector in one deck, and each supply is one operating point of all of them. The floor is found by 10 steps of bisection between 0.05 V, which must fail, and the locked supply, which must pass, so it is at most 0.5 mV above the edge. The reported floor is the lowest supply that passed, and the bench names the output and vector farthest from their rail at the last supply that failed. A sweep in 25 mV steps over the same range must pass at every point from its lowest pass up. Its lowest pass and the point below it must bracket the bisection, which means that the point below lies under the floor and the lowest pass lies above the bisection's last failure. The second bound is taken from the last failure because a point of the sweep can fall between the last two points of the bisection.
 
-The run fails on any ngspice error or warning, on a level that is missing or unreadable, when the supply node is not at the value set, when either end of the bracket gives the wrong verdict, when the sweep is not monotonic and when it does not bracket the bisection. Each corner runs in its own ngspice process, with the kit's combined models and gmin = 1e-15 S as in characterisation, and two processes run at a time unless ``--jobs`` says otherwise.
+The run fails on any ngspice error or warning, on a level that is missing or unreadable, when the supply node is not at the value set, when either end of the bracket gives the wrong verdict, when the sweep is not monotonic and when it does not bracket the bisection. Each corner runs in its own ngspice process, with the kit's combined models and gmin = 1e-15 S as in characterisation, and two processes run at a time unless ``--jobs`` says otherwise. The deck takes the lines of the corner's section of sky130.lib.spice with their paths made absolute rather than a .lib line, because for a .lib line ngspice reads the files of all 19 sections of the library, about 10 s a process, and keeps one.
 
-The judged figure is the floor at ss and 0 C, the slow corner of the locked limits file. Beside it the bench prints the floors at sf and fs at 0 C, and at ss, sf and fs at 85 C, the top of the temperature range. It sets those five corners itself from the sections of sky130.lib.spice.
+The judged figure is the floor at ss and 0 C, the slow corner of the locked limits file. With ``--every-corner``, and always with ``--table``, the bench also finds the floors at sf and fs at 0 C, and at ss, sf and fs at 85 C, the top of the temperature range. It sets those five corners itself from the sections of sky130.lib.spice. The table below was written again by ``python3 -m lullcarry.minvdd --table`` at commit a0c963b, with the sections loaded line by line, and came out the same. It took 39 s on 2 cores.
 
 .. include:: minvdd.inc
 
 The worst corner is fs at 85 C for every cell. The kit's fs parameters raise the nfet_01v8_lvt threshold by 27 mV and lower the magnitude of the pfet_01v8 threshold by 37 mV, so the floor at fs is set by a low output that a stack of n devices pulls down against an off p network. The three-deep stacks need the most: lull_sc__suminv_1 needs 0.4934 V with A, B and CIN high, and lull_sc__gcarry2inv_1 0.4895 V through P1, P0 and CIN. At fs and 85 C the supply is therefore only 11.5 % above the highest floor, against 19.5 % for lull_sc__majinv_1. At the slow corner every floor lies between 0.0666 and 0.1633 V, well within the row's 0.40 V and the stretch row's 0.25 V. No row judges fs, because the specification names the slow corner for this figure.
 
-Under sign-off the bench is the [[bench]] minvdd_CELL of signoff/lull_sc.toml for each cell, run on the netlist and the model header that sign-off passes. It finds and prints each cell's floor, and these rows are not runs at a bound. The rows minvdd_CELL (at most 0.40 V) and minvdd_stretch_CELL (at most 0.25 V, printed only) judge minvdd_v at ss_000C_0v55 alone, so sign-off runs the bench at that corner only. ``signoff run signoff/lull_sc.toml --only spec`` gave the same 0.1413 V through sign-off's header as the table above. Each corner at ss, sf or fs took 9 s to 11 s of one core, nearly all of it in loading the models, for 29 operating points, so each cell costs about one core-minute of sign-off (31 s on 2 cores). Run at another corner with ``--corner``, the bench prints that corner's floor alone, and ``signoff sim signoff/lull_sc.toml minvdd_majinv_1 --corner tt_025C_0v55`` gave 0.1892 V at tt and 25 C in about 1 s.
+Under sign-off the bench is the [[bench]] minvdd_CELL of signoff/lull_sc.toml for each cell, run on the netlist and the model header that sign-off passes. It finds and prints each cell's floor, and these rows are not runs at a bound. The rows minvdd_CELL (at most 0.40 V) and minvdd_stretch_CELL (at most 0.25 V, printed only) judge minvdd_v at ss_000C_0v55 alone, so sign-off runs the bench at that corner only, and there the bench finds that corner's floor alone. This takes one ngspice process of 29 operating points a cell. The bisection needs 12 of them, the two ends of its 0.5 V bracket and 10 steps down to 0.5 V / 2^10 = 0.49 mV, and the sweep adds the 17 of its 21 points that the bisection does not visit. ``signoff run signoff/lull_sc.toml --only spec`` at commit dfd0173, held to 2 cores, gave the same floors as at commit 9da2fbe, 0.1413 V for lull_sc__majinv_1 as in the table above, and took 1.8 s to 9.7 s a cell. At 9da2fbe the bench also ran the five other corners, each loading the kit's library through a .lib line, and took 59 s to 104 s a cell. Run at another corner with ``--corner``, the bench prints that corner's floor alone, and ``signoff sim signoff/lull_sc.toml minvdd_majinv_1 --corner tt_025C_0v55`` gave 0.1892 V at tt and 25 C in about 1 s.
