@@ -20,7 +20,7 @@ from lullcarry.measure import (BENCH, DELAY_LEVEL, GRID_STEP, GRID_STEP_LIMIT, K
                                SLEW_HIGH_LEVEL, SLEW_LOW_FO4, SLEW_LOW_LEVEL, SLEW_TOP_MARGIN, SPICE_OPTIONS,
                                STEP_LIMIT, TABLE_SIZE, TAIL_DELAYS, TAIL_RESOLUTION, TAIL_STEP_LIMIT,
                                CharacteriseError, Grid, _measure, _settled_run, fresh, geometric, kit_paths,
-                               make_grid, read_area, render, significant, tail_charge)
+                               make_grid, model_text, read_area, render, significant, tail_charge)
 from lullcarry.spice import SpiceError
 
 COMMAND = "python3 -m lullcarry.characterise"
@@ -147,8 +147,8 @@ def fanout4(pipe, vdd, where, charge_source=None):
 def measure_kit_grid(corner, folder):
     models, kit_cells = kit_paths()
     folder = fresh(folder)
-    deck = render("kit_grid.sp.in", folder, "grid.sp", CORNER=corner.name, MODELS=models,
-                  PROCESS=corner.process, KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}",
+    deck = render("kit_grid.sp.in", folder, "grid.sp", CORNER=corner.name,
+                  MODELS=model_text(models, corner.process), KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}",
                   VDD=f"{corner.vdd:g}", OPTIONS=SPICE_OPTIONS)
     where = f"kit grid at {corner.name}"
     try:
@@ -162,8 +162,8 @@ def measure_kit_grid(corner, folder):
 def measure_grid(corner, folder):
     models, kit_cells = kit_paths()
     folder = fresh(folder)
-    deck = render("grid.sp.in", folder, "grid.sp", CORNER=corner.name, MODELS=models,
-                  PROCESS=corner.process, KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}",
+    deck = render("grid.sp.in", folder, "grid.sp", CORNER=corner.name,
+                  MODELS=model_text(models, corner.process), KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}",
                   VDD=f"{corner.vdd:g}", REGISTER_LOAD=f"{REGISTER_LOAD:g}", OPTIONS=SPICE_OPTIONS)
     vdd = corner.vdd
     low, high = SETTLE_FRACTION * vdd, (1 - SETTLE_FRACTION) * vdd
@@ -330,7 +330,7 @@ def characterise_pin(cell, pin, netlist, corner, grid, folder, edge_steps=None, 
     loads = "\n".join(f"cload_{_node(name)} {_node(name)} 0 {grid.loads[0]:g}" for name in cell.outputs)
     ports = " ".join(_node(port) for port in cell.ports)
     deck = render("arc.sp.in", folder, "arc.sp", CELL=cell.name, PIN=pin, CORNER=corner.name,
-                  MODELS=models, PROCESS=corner.process, NETLIST=Path(netlist).resolve(),
+                  MODELS=model_text(models, corner.process), NETLIST=Path(netlist).resolve(),
                   TEMP=f"{corner.temp:g}", VDD=f"{corner.vdd:g}", SOURCES=sources,
                   PORTS=ports, LOADS=loads, OPTIONS=SPICE_OPTIONS)
     what = f"{cell.name} {pin} at {corner.name}"
@@ -406,7 +406,7 @@ def characterise_static(cell, netlist, corner, folder):
     loads = "\n".join(f"cload_{_node(name)} {_node(name)} 0 1f" for name in cell.outputs)
     ports = " ".join(_node(port) for port in cell.ports)
     deck = render("arc.sp.in", folder, "arc.sp", CELL=cell.name, PIN="none", CORNER=corner.name,
-                  MODELS=models, PROCESS=corner.process, NETLIST=Path(netlist).resolve(),
+                  MODELS=model_text(models, corner.process), NETLIST=Path(netlist).resolve(),
                   TEMP=f"{corner.temp:g}", VDD=f"{corner.vdd:g}", SOURCES="",
                   PORTS=ports, LOADS=loads, OPTIONS=SPICE_OPTIONS)
     result = PinResult()

@@ -82,6 +82,11 @@ def render(template, folder, name, **values):
     return name
 
 
+def model_text(library, process):
+    """The section of a model library for a process, as the MODELS lines of a deck."""
+    return "\n".join(kit.section_lines(library, process, CharacteriseError))
+
+
 def kit_paths():
     root = kit.model_root(CharacteriseError)
     cells = Path(root) / KIT_CELLS

@@ -56,9 +56,9 @@ def tail(cell, netlist, arc, rising, corner, grid, slew_index, load_index, folde
     sources = "\n".join(f"vin_{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in cell.inputs)
     loads = "\n".join(f"cload_{name.lower()} {name.lower()} 0 {grid.loads[0]:g}" for name in cell.outputs)
     deck = characterise.render(
-        "arc.sp.in", folder, "arc.sp", CELL=cell.name, PIN=pin, CORNER=corner.name, MODELS=models,
-        PROCESS=corner.process, NETLIST=Path(netlist).resolve(), TEMP=f"{corner.temp:g}",
-        VDD=f"{corner.vdd:g}", SOURCES=sources, PORTS=" ".join(port.lower() for port in cell.ports),
+        "arc.sp.in", folder, "arc.sp", CELL=cell.name, PIN=pin, CORNER=corner.name,
+        MODELS=characterise.model_text(models, corner.process), NETLIST=Path(netlist).resolve(),
+        TEMP=f"{corner.temp:g}", VDD=f"{corner.vdd:g}", SOURCES=sources, PORTS=" ".join(port.lower() for port in cell.ports),
         LOADS=loads, OPTIONS=characterise.SPICE_OPTIONS)
     vdd = corner.vdd
     slew, load = grid.slews[slew_index], grid.loads[load_index]
