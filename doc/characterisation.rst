@@ -241,7 +241,7 @@ signoff simulates delays and slews again at grid points and bends, and compares 
      - one transient of a rising and a falling input edge for every side state, each integrated over a fixed window of 20 table delays
      - within 10 % of the cycle's energy, outside the side states' range
 
-The energy row compares each edge by itself, so it catches the two edges' energies swapped, which the sum that signoff compares cannot see. The fault swapped_edge_energy plants that swap in the Liberty writer, and the row catches it at 88 % to 90 %.
+The energy row compares each edge by itself, so it catches the two edges' energies swapped, which the sum that signoff compares cannot see. The fault swapped_edge_energy plants that swap in the Liberty writer, and on a patched copy at dfd0173 the row read 85.3 % to 85.8 %.
 
 Each run of the bench takes two ngspice processes, one for the leakage deck and one for the input charge and the edges. The outputs' loads are changed with alter between the charge and the edges and read back. ``signoff run signoff/lull_sc.toml --only spec`` at commit dfd0173, held to 2 cores, gave the same figures as at commit 9da2fbe, where the charge and the edges had a process each. A run took 2.8 s for lull_sc__schinv_1 to 56 s for lull_sc__gcarry2inv_1. In a run of lull_sc__gcarry2inv_1 at tt on one core, with the bench of commit 9da2fbe, the 21 transients of the edges took 33 s of 44 s.
 
