@@ -85,7 +85,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 | cells/CELL/ | schematic, symbol and Magic layout script of one cell |
 | layout/ | the Magic template procedures, the numbers read from the kit, and the view writer |
 | views/ | committed views: cdl, mag, lef, lib and verilog |
-| lullcarry/ | Python: template reader, schematic netlister, threshold bench, register floor benches (alone and with one carry group) and minimum-supply benches with their shared floor search, hysteresis bench, device study, implant placement check, characteriser of our cells and the kit's, register characterisation, Liberty and Verilog writers, second simulation, block function and block timing |
+| lullcarry/ | Python: template reader, schematic netlister, threshold bench, register floor benches (alone and with one carry group, with their shared study record) and minimum-supply benches with their shared floor search, hysteresis bench, device study, implant placement check, characteriser of our cells and the kit's, register characterisation on the same measurement helpers, Liberty and Verilog writers, second simulation, block function, block timing, the table writer of the notes and the step timer of make check |
 | benches/ | ngspice decks of the benches |
 | block/ | accumulator RTL, adder maps, constraints and flow settings of the three blocks |
 | signoff/ | configurations, the locked limits and the pending list |
