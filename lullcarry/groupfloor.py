@@ -161,7 +161,7 @@ def deck_text(process, temp, supply, netlists, fine_steps=FINE_STEPS, portable=F
         paths = {"PDK_ROOT": root, "KIT_LIBRARY": library,
                  "NETLISTS": "\n".join(f".include {netlist}" for netlist in netlists)}
     return string.Template((BENCH / "group.spice").read_text()).substitute(
-        paths, COMMAND=COMMAND, WORD=f"{WORD:02b}", PROCESS=process, TEMP=f"{temp:g}",
+        paths, MODELS=registerfloor.model_text(process, portable), COMMAND=COMMAND, WORD=f"{WORD:02b}", PROCESS=process, TEMP=f"{temp:g}",
         OPTIONS=characterise.SPICE_OPTIONS, SUPPLY=f"{supply:.6f}",
         PERIOD=f"{registerfloor.CALIBRATION_START:.6e}",
         RAMP=f"{registerfloor.CALIBRATION_START * registerfloor.CALIBRATION_RAMP:.6e}",

@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import re
 import string
 import sys
@@ -268,6 +269,13 @@ def register_source(netlist=None):
     return Path(netlist).resolve() if netlist else Path(root) / CELL_LIBRARY
 
 
+def model_text(process, portable=False):
+    """The lines of the kit's model section for a process, under $PDK_ROOT in a portable deck."""
+    root = Path(os.path.normpath(kit.model_root(FloorError)))
+    text = "\n".join(kit.model_lines(process, FloorError))
+    return text.replace(f"{root}/", "$PDK_ROOT/") if portable else text
+
+
 def deck_text(process, temp, supply, netlist=None, portable=False):
     """The bench deck of one corner, with the register from netlist or else from the kit's library.
 
@@ -281,7 +289,7 @@ def deck_text(process, temp, supply, netlist=None, portable=False):
     paths = {"PDK_ROOT": "$PDK_ROOT", "CELL_LIBRARY": "$NETLIST"} if portable else \
         {"PDK_ROOT": root, "CELL_LIBRARY": library}
     return string.Template((BENCH / "register.spice").read_text()).substitute(
-        paths, COMMAND=COMMAND, CELL=CELL, PROCESS=process, TEMP=f"{temp:g}",
+        paths, MODELS=model_text(process, portable), COMMAND=COMMAND, CELL=CELL, PROCESS=process, TEMP=f"{temp:g}",
         OPTIONS=characterise.SPICE_OPTIONS, SUPPLY=f"{supply:.6f}",
         PERIOD=f"{CALIBRATION_START:.6e}", RAMP=f"{CALIBRATION_START * CALIBRATION_RAMP:.6e}",
         D_POINTS=d_points(), PORTS=" ".join(NETS[port] for port in ports))

@@ -1,5 +1,5 @@
 * ${COMMAND}: two-bit accumulator adding ${WORD} at process ${PROCESS} and ${TEMP} C
-.lib ${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice ${PROCESS}
+${MODELS}
 .include ${KIT_LIBRARY}
 ${NETLISTS}
 .temp ${TEMP}

@@ -1,5 +1,5 @@
 * ${COMMAND}: ${CELL} capturing 1, 0, 1 at process ${PROCESS} and ${TEMP} C
-.lib ${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice ${PROCESS}
+${MODELS}
 .include ${CELL_LIBRARY}
 .temp ${TEMP}
 .option ${OPTIONS}
