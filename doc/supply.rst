@@ -46,7 +46,7 @@ The floor is found by 7 steps of bisection between 0.30 V, which must fail, and 
 
 .. include:: register_floors.inc
 
-The worst floor is 0.4074 V, at sf. It must be at most the supply divided by 1.15, so the supply must be at least 1.15 x 0.4074 = 0.4685 V, and the lowest 50 mV step that meets this is 0.50 V. At 0.55 V the headroom is 0.55 / 0.4074 - 1 = 35.0 % (figure headroom_pct of the study), and at 0.50 V it would be 22.7 %. Note that sf has both the slowest clock-to-Q at the locked supply and the highest floor. The table was made by the command in its title at commit 9b3def6 and took 57 s on 2 cores, 84 s of ngspice in all.
+The worst floor is 0.4074 V, at sf. It must be at most the supply divided by 1.15, so the supply must be at least 1.15 x 0.4074 = 0.4685 V, and the lowest 50 mV step that meets this is 0.50 V. At 0.55 V the headroom is 0.55 / 0.4074 - 1 = 35.0 % (figure headroom_pct of the study), and at 0.50 V it would be 22.7 %. Note that sf has both the slowest clock-to-Q at the locked supply and the highest floor. The table was made by the command in its title at commit 3a51123 and took 36 s on 2 cores, 56 s of ngspice in all. The first table at the characteriser's gmin, made at commit 9b3def6 with a .lib line in place of the section's lines, gave the same figures in 57 s, because ngspice reads every section of the kit's model library for a .lib line.
 
 The bench used to keep ngspice's default gmin of 1e-12 S. With that default the table made at commit 96c2140 gave 0.4680, 0.4621 and 0.4328 V at ss, sf and fs, close to the floors that the review of the plan measured (Design review of the lull_sc plan, DR-5: 0.467, 0.463 and 0.436 V). At 1e-15 S the floors are 84, 55 and 70 mV lower. The default shunts about 0.5 pA from every node at this supply (Characterisation).
 
