@@ -121,7 +121,7 @@ The time scale is the register bench's. The period is 400 times, and the clock a
 
 .. include:: register_floors_group.inc
 
-The worst floor is 0.4250 V, at sf, and it lies below 0.55 / 1.15 = 0.4783 V. The supply could fall to 1.15 x 0.4250 = 0.4888 V, and at 0.55 V the headroom is 0.55 / 0.4250 - 1 = 29.4 % (figure headroom_pct of the study). The register alone would allow 0.4685 V, so the carry group sets the lowest supply. The table was made by the command in its title at commit 012df82, on the netlists that ``signoff extract`` wrote at that commit, and took 578 s on 2 cores, 842 s of ngspice in all.
+The worst floor is 0.4250 V, at sf, and it lies below 0.55 / 1.15 = 0.4783 V. The supply could fall to 1.15 x 0.4250 = 0.4888 V, and at 0.55 V the headroom is 0.55 / 0.4250 - 1 = 29.4 % (figure headroom_pct of the study). The register alone would allow 0.4685 V, so the carry group sets the lowest supply. The table was made by the command in its title at commit 3a51123, on the netlists that ``signoff extract`` wrote for ``make models`` at commit 07332e6, and took 217 s on 3 cores, 613 s of ngspice in all. At commit 012df82, with a .lib line in place of the model section's lines, the same floors took 578 s on 2 cores and 842 s of ngspice.
 
 Against the table made at commit dc26211, ss and sf keep their floors, and fs moves up by one bisection step, from 0.3742 to 0.3762 V. The bisection's point at fs is 0.37421875 V, and the edge lies within a microvolt of it. We ran the bench's deck at fs at commit 012df82 on the current netlists at fixed supplies, and the accumulator failed at 0.3742 and 0.37421 V and passed at 0.37422 V and at every point up to 0.3760 V. At 0.37421875 V it fails, because q1 is still rising when the clock falls after the second edge and lies 1.7 mV short of its band. The bench used to pass the supply to ngspice with six decimals, and at 0.374219 V, 0.25 uV higher, q1 lies 1.6 mV inside the band at that moment and the run passes. The layouts of lull_sc__suminv_1 and lull_sc__gcarry2inv_1 were also redrawn after dc26211, and with the netlists extracted at dc26211 the point passes unrounded too. The floor at fs is therefore known to one bisection step, as the search promises, and no better.
 
