@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from liberty.types import parse_boolean_function
 
-from lullcarry import cells, registerfloor, spice
+from lullcarry import cells, kit, registerfloor, spice
 from lullcarry import groupfloor as gf
 from lullcarry.registerfloor import Corner, FloorError
 
@@ -354,7 +354,8 @@ def test_deck_wires_the_group_for_the_word(tmp_path):
     text = deck.read_text()
     assert "$" not in text
     assert text.splitlines()[0] == "* python3 -m lullcarry.groupfloor: two-bit accumulator adding 01 at process fs and 0 C"
-    assert "sky130.lib.spice fs\n" in text
+    assert "\n".join(kit.model_lines("fs", registerfloor.FloorError)) + "\n" in text
+    assert ".lib " not in text
     assert ".option gmin=1e-15\n" in text
     assert f"vfine fine 0 pwl({gf.fine_points()})\n" in text
     # G1 low, P1 = Q1, G0 = Q0, P0 high and CIN low, in the cell's port order.

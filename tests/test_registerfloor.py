@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lullcarry import groupfloor, operating
+from lullcarry import groupfloor, kit, operating
 from lullcarry import registerfloor as rf
 from lullcarry.registerfloor import FloorError, Point
 
@@ -410,7 +410,8 @@ def test_deck_names_the_corner_and_the_register(tmp_path):
     text = deck.read_text()
     assert "$" not in text
     assert text.splitlines()[0].startswith("* python3 -m lullcarry.registerfloor:")
-    assert "sky130.lib.spice sf\n" in text
+    assert "\n".join(kit.model_lines("sf", FloorError)) + "\n" in text
+    assert ".lib " not in text
     assert ".temp 0\n" in text
     assert "xdut clk d reset_b 0 0 vpwr vpwr q sky130_fd_sc_hd__dfrtp_1\n" in text
     assert ".option gmin=1e-15\n" in text

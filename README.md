@@ -50,7 +50,7 @@ The studies are rerun when their inputs change, and their notes are committed. T
     python3 -m lullcarry.vth                                              # thresholds of the reference devices and of every size in views/cdl (about 1 s)
     python3 -m lullcarry.registerfloor --table doc/register_floors.inc     # floors of the kit's dfrtp_1 at ss, sf and fs, and the supply's headroom, with the record of its inputs (doc/supply.rst, about 1 minute on 2 cores)
     python3 -m lullcarry.registerfloor --bound                            # the same at the locked supply and at the supply divided by 1.15 only, against the table's record (sign-off's bench, about 30 s on 2 cores)
-    python3 -m lullcarry.groupfloor --table doc/register_floors_group.inc  # the same with one carry group of our cells between three dfrtp_1, with the record of its inputs (doc/supply.rst, about 10 minutes on 2 cores)
+    python3 -m lullcarry.groupfloor --table doc/register_floors_group.inc  # the same with one carry group of our cells between three dfrtp_1, with the record of its inputs (doc/supply.rst, about 4 minutes on 3 cores with --jobs 3)
     python3 -m lullcarry.groupfloor --bound                               # the same at the locked supply and at the supply divided by 1.15 only, against the table's record (sign-off's bench, about 2 minutes on 2 cores)
     python3 -m lullcarry.minvdd --table doc/minvdd.inc --jobs 2 CELL...   # minimum functional supply of each cell at ss, sf and fs, 0 and 85 C (doc/supply.rst, 39 s for four cells on 2 cores)
     python3 -m lullcarry.blocktiming --table doc/block_timing.inc         # OpenSTA on the three routed blocks at ss, every lookup inside its table (doc/block_timing.rst; make block-timing)
