@@ -183,7 +183,7 @@ template: $(VENV_READY)
 
 # CHECKS
 test: $(VENV_READY)
-	$(PYTHON) -m pytest -q -n $(JOBS) -p no:cacheprovider
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist worksteal -p no:cacheprovider
 
 pending:
 	@echo "signoff/pending, $$(grep -c . signoff/pending) rows:"; cat signoff/pending

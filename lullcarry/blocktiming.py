@@ -1043,12 +1043,11 @@ def chain_deck(instances, netlists, kit_netlist, corner, slew, lumped_loads):
 
     lumped_loads maps the input edge to the capacitor of its lumped stage.
     """
-    root = kit.model_root(TimingError)
     vdd = corner.vdd
     ramp = slew / (characterise.SLEW_HIGH_LEVEL - characterise.SLEW_LOW_LEVEL)
     fall_at = CHAIN_LEAD + ramp + CHAIN_SETTLE
     lines = [f"* {COMMAND} crosscheck: group-carry chain at {corner.name}",
-             f".lib {Path(root) / kit.MODEL_LIBRARY} {corner.process}", f".temp {corner.temp:g}",
+             *kit.model_lines(corner.process, TimingError), f".temp {corner.temp:g}",
              f".option {characterise.SPICE_OPTIONS}"]
     lines += [f".include {Path(path).resolve()}" for path in [*netlists.values(), kit_netlist]]
     lines += [f"vpwr vpwr 0 {vdd:g}", f"vhigh high 0 {vdd:g}", "vlow low 0 0",

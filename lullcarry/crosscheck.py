@@ -89,8 +89,7 @@ def header_lines(corner, header):
         if not path.is_file():
             raise CrosscheckError(f"no header {path}")
         return [f".include {path.resolve()}", f".option {characterise.SPICE_OPTIONS}"]
-    root = kit.model_root(CrosscheckError)
-    return [f".lib {Path(root) / kit.MODEL_LIBRARY} {corner.process}", f".temp {corner.temp:g}",
+    return [*kit.model_lines(corner.process, CrosscheckError), f".temp {corner.temp:g}",
             f".option {characterise.SPICE_OPTIONS}"]
 
 

@@ -179,8 +179,7 @@ def header_lines(corner, header):
         if not path.is_file():
             raise HysteresisError(f"no header {path}")
         return [f".include {path.resolve()}", f".option {characterise.SPICE_OPTIONS}"]
-    root = kit.model_root(HysteresisError)
-    return [f".lib {Path(root) / kit.MODEL_LIBRARY} {corner.process}", f".temp {corner.temp:g}",
+    return [*kit.model_lines(corner.process, HysteresisError), f".temp {corner.temp:g}",
             f".option {characterise.SPICE_OPTIONS}"]
 
 

@@ -298,7 +298,7 @@ def open_pipe(corner, folder, load, netlist=None):
     kit_cells = Path(netlist).resolve() if netlist else kit_cells
     folder = measure.fresh(Path(folder))
     deck = measure.render(BENCH / "register.sp.in", folder, "register.sp", CELL=CELL,
-                          CORNER=corner.name, MODELS=models, PROCESS=corner.process,
+                          CORNER=corner.name, MODELS=measure.model_text(models, corner.process),
                           KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}", VDD=f"{corner.vdd:g}",
                           OPTIONS=SPICE_OPTIONS, LOAD=f"{load:g}")
     return spice.Pipe(deck, folder, passed=MODEL_CHECKS)
@@ -615,8 +615,8 @@ def capacitance_scenario(dwell, sharp):
 def measure_kit_grid(corner, folder, count=TABLE_SIZE):
     models, kit_cells = measure.kit_paths()
     folder = measure.fresh(Path(folder))
-    deck = measure.render(BENCH / "grid.sp.in", folder, "grid.sp", CORNER=corner.name, MODELS=models,
-                          PROCESS=corner.process, KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}",
+    deck = measure.render(BENCH / "grid.sp.in", folder, "grid.sp", CORNER=corner.name,
+                          MODELS=measure.model_text(models, corner.process), KIT_CELLS=kit_cells, TEMP=f"{corner.temp:g}",
                           VDD=f"{corner.vdd:g}", REGISTER_LOAD=f"{REGISTER_LOAD:g}",
                           OPTIONS=SPICE_OPTIONS)
     vdd = corner.vdd
