@@ -96,22 +96,54 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. Whi
 
 `.ci/run` checks that the tools are on PATH, prints signoff/pending, and runs the README's two commands unchanged, `make` and `make check`. It needs no files from HOME. Each step prints its time, and the times are listed at the end.
 
-Step times of `.ci/run` on clean clones with an empty HOME, with the four central cells and the three blocks. The first column is a run at commit d2a1223 held alone to 2 cores by `taskset -c 0,1`, which took 55.2 core-minutes of processor time (`/usr/bin/time -v`). The other two are runs at commit 39b6c3d that went at the same time on this 8-core machine, one held to 2 cores and the other to the remaining 6 by `taskset -c 2-7`. The two commits differ in one sentence of doc/layout.rst.
+Step times of `.ci/run` on a clean clone at commit c230ed3 with an empty HOME and nothing else in the environment but PATH, PDK_ROOT and FLOW_HOME, held alone to 2 cores by `taskset -c 0,1`. Wall and processor times are those that the run printed (`python3 -m lullcarry.steptime`), and the whole run's are from `/usr/bin/time -v`. The four central cells and the three blocks are built.
 
-| step | 2 cores alone | 2 cores, beside the other run | 6 cores |
-|---|---|---|---|
-| install | 25 s | 23 s | 23 s |
-| unit tests | 269 s | 289 s | 287 s |
-| schematics and layouts | 2 s | 2 s | 2 s |
-| implant placement check | 127 s | 138 s | 133 s |
-| extraction and characterisation | 250 s | 327 s | 139 s |
-| side-state screen | 3 s | 3 s | 4 s |
-| carry chain against ngspice | 15 s | 18 s | 25 s |
-| three blocks through the flow | 241 s | 305 s | 232 s |
-| block function | 27 s | 27 s | 30 s |
-| block timing | 5 s | 5 s | 5 s |
-| signoff run lull_sc | 793 s | 729 s | 404 s |
-| signoff run kit_hd | 227 s | 281 s | 127 s |
-| whole run | 1984 s | 2148 s | 1412 s |
+| step | wall time | core-minutes |
+|---|---|---|
+| make: build/venv and the library | 32 s | 0.5 |
+| unit tests, on 2 workers | 155 s | 5.0 |
+| schematics and layouts (already built by make) | 1 s | 0.0 |
+| implant placement check | 144 s | 2.4 |
+| extraction and characterisation | 202 s | 6.3 |
+| side-state screen | 4 s | 0.1 |
+| carry chain against ngspice | 14 s | 0.2 |
+| three blocks through the flow | 371 s | 11.2 |
+| block function | 35 s | 0.6 |
+| block timing | 5 s | 0.1 |
+| signoff run lull_sc | 611 s | 17.4 |
+| signoff run kit_hd | 222 s | 7.3 |
+| whole run | 1799 s | 51.1 |
 
-Alone on 2 cores the run leaves 27 minutes of the limit, against 19 minutes at 6227891 (41 minutes and 69 core-minutes). Within signoff run lull_sc, the spec rows took 509 s, of which the bench register_floor_group 163 s, the faults 283 s, arcs 222 s and logic 101 s. CI must finish within 60 minutes of wall time on either machine. Most of the implant placement check's time is spent in the kit's front-end deck (KLayout's own total is in build/implants/deck.log). The sign-off's faults no_hvtp_band and lvtn_near_vgnd run the check again on two cells each, and swapped_edge_energy characterises lull_sc__majinv_1 again in its copy.
+The run met the 30 minutes of the plan by 1 s, and a run at commit 1dbe561 the same way took 1756 s and 49.3 core-minutes. Three flows on two cores took 358 s and 371 s in these runs against 241 s at commit d2a1223, with the same flow settings, so the margin depends on the flow's share of the machine. Within signoff run lull_sc the checks overlap: spec took 349 s by the check's own clock (the bench register_floor_group 132 s, the second simulation 303 s of bench time over 8 runs, the thresholds 89 s over 8 runs), faults 260 s, arcs 204 s, logic 45 s and the drawn checks 90 s. Signoff runs each threshold bench at both corners although it notes that no corner bears on it.
+
+The run at commit d2a1223 took 1984 s and 55.2 core-minutes. Most of the difference is the model loading: for a `.lib` line ngspice reads the files of all 19 sections of the kit's model library, about 10 s for each process, and every deck now takes the lines of its own section (kit.section_lines). The characteriser starts 28 processes, and the threshold and minimum-supply benches 20 within sign-off. The minimum-supply bench also runs its own corner only, and the unit tests run on every core.
+
+CI must finish within 60 minutes of wall time on either machine. The sign-off's faults no_hvtp_band and lvtn_near_vgnd run the implant check again on two cells each, and swapped_edge_energy characterises lull_sc__majinv_1 again in its copy.
+
+### Projection to the full library
+
+The projection starts from the core-minutes of the run above and scales each part by what it grows with: the cells, their side states (40 today, 58 for the eleven cells of the requirements and 399 with the four-bit group carry, counted with lullcarry.cells in doc/characterisation.rst) or their input states (58, 90 and 602). Signoff's core-minutes are shared among its checks by the seconds that each check took, and the spec rows among the benches by their run time.
+
+| part | today, 4 cells | grows with | 11 cells | 12 cells |
+|---|---|---|---|---|
+| make | 0.5 | nothing | 0.5 | 0.5 |
+| unit tests | 5.0 | tests, taken as 20 % more | 6.0 | 6.0 |
+| implant placement check | 2.4 | cells: 401 s at 11 and 448 s at 12 against 127 s at 4 (stand-ins, 63907bb and d2a1223) | 7.6 | 8.5 |
+| extraction and characterisation | 6.3 | points simulated, 4.3, 7.35 and 11.8 core-minutes (doc/characterisation.rst less its process starts) | 10.8 | 17.3 |
+| blocks, chain, screen and block checks | 12.2 | nothing | 12.2 | 12.2 |
+| signoff: drawn checks | 1.6 | cells | 4.3 | 4.7 |
+| signoff: routed block | 0.6 | nothing | 0.6 | 0.6 |
+| signoff: logic, liberty, arcs | 4.4 | side states | 6.4 | 44.2 |
+| spec: second simulation | 3.4 | side states | 4.9 | 33.5 |
+| spec: thresholds | 1.0 | cells | 2.7 | 3.0 |
+| spec: minimum supply | 0.3 | input states | 0.4 | 3.0 |
+| spec: hysteresis | 0.1 | Schmitt inputs, 1 and 3 | 0.2 | 0.2 |
+| spec: register floor with one carry group | 1.5 | nothing | 1.5 | 1.5 |
+| signoff: faults | 4.6 | faults, taken as 20 % more | 5.5 | 5.5 |
+| Monte Carlo rows | 0 | 30 samples of the hysteresis sweep for 3 Schmitt inputs, at about 2 s each | 3.0 | 3.0 |
+| datasheets | 0 | input pins (27 and 36), at an estimated 18 s each for our cell and the kit's | 8.1 | 10.8 |
+| signoff run kit_hd | 7.3 | nothing | 7.3 | 7.3 |
+| total | 51.1 | | 82.0 | 161.7 |
+| wall time on 2 cores, at today's 1.7 busy cores | 30 minutes | | 48 minutes | 95 minutes |
+
+The eleven cells of the requirements fit the 60-minute limit, at about 2.6 core-minutes for each of the seven core cells before its datasheet (82.0 less today's 51.1, the Monte Carlo rows, the datasheets and the extra tests and faults, over 7) and about 3.3 with its page, against the plan's 3 core-minutes. The four-bit group carry does not: its 341 side states would add about 38 core-minutes to signoff's arcs and logic checks and 29 to our second simulation, which runs every side state's edges. The second simulation must screen side states as the characteriser does before that cell is drawn, and signoff's own time on a nine-input cell is a projection, not a measurement (signoff/pending).
