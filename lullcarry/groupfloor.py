@@ -475,19 +475,11 @@ def figures(corners, supply):
 
 def bound_figures(corners, supply, bound_supply):
     """Figures of the bound run as (name, value, format) in print order; a verdict is 1 for a pass."""
-    lines = [("supply", supply, "g"), ("bound_v", bound_supply, ".6f")]
-    for corner in corners:
-        name = corner.process
-        lines += [
-            (f"period_{name}_us", corner.period * 1e6, ".1f"),
-            (f"tcq_supply_{name}_us", corner.top.delay * 1e6, ".2f"),
-            (f"path_supply_{name}_us", corner.top.path * 1e6, ".2f"),
-            (f"race_supply_{name}_us", corner.top.race * 1e6, ".2f"),
-            (f"pass_supply_{name}", int(corner.top.passed), "d"),
-            (f"pass_bound_{name}", int(corner.bound.passed), "d"),
-        ]
-    lines.append(("bound_failures", sum(not corner.bound.passed for corner in corners), "d"))
-    return lines
+    def timing(corner):
+        return [(f"path_supply_{corner.process}_us", corner.top.path * 1e6, ".2f"),
+                (f"race_supply_{corner.process}_us", corner.top.race * 1e6, ".2f")]
+
+    return registerfloor.bound_figures(corners, supply, bound_supply, timing)
 
 
 def print_bound(corners, lines, started):

@@ -564,14 +564,18 @@ def figures(corners, supply):
     return lines, worst
 
 
-def bound_figures(corners, supply, bound_supply):
-    """Figures of the bound run as (name, value, format) in print order; a verdict is 1 for a pass."""
+def bound_figures(corners, supply, bound_supply, timing=lambda corner: []):
+    """Figures of the bound run as (name, value, format) in print order; a verdict is 1 for a pass.
+
+    timing gives the further timing figures of a corner at the locked supply.
+    """
     lines = [("supply", supply, "g"), ("bound_v", bound_supply, ".6f")]
     for corner in corners:
         name = corner.process
         lines += [
             (f"period_{name}_us", corner.period * 1e6, ".1f"),
             (f"tcq_supply_{name}_us", corner.top.delay * 1e6, ".2f"),
+            *timing(corner),
             (f"pass_supply_{name}", int(corner.top.passed), "d"),
             (f"pass_bound_{name}", int(corner.bound.passed), "d"),
         ]
