@@ -93,7 +93,7 @@ $(BUILT_SPICE) &: $(BUILT_MAG) $(BUILT_CDL)
 # Side states are screened at one grid point, and SEARCH=--full-search runs
 # every one on the whole grid instead.
 SEARCH ?=
-$(BUILT_LIB) &: $(BUILT_SPICE) $(BUILT_LEF) lullcarry/characterise.py lullcarry/measure.py lullcarry/liberty.py \
+$(BUILT_LIB) &: $(BUILT_SPICE) $(BUILT_LEF) lullcarry/characterise.py lullcarry/measure.py lullcarry/kit.py lullcarry/liberty.py \
 		lullcarry/cells.py lullcarry/spice.py benches/characterise/arc.sp.in \
 		benches/characterise/grid.sp.in signoff/lull_sc.limits.toml
 	$(PYTHON) -m lullcarry.characterise $(CELLS) --jobs $(JOBS) --out build/lib $(SEARCH)
