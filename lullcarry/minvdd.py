@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lullcarry import cells as catalogue
-from lullcarry import characterise, floorsearch, kit, operating, rst, spice, vth
+from lullcarry import characterise, floorsearch, kit, operating, rst, spice
 from lullcarry.floorsearch import SearchError
 from lullcarry.spice import SpiceError
 
@@ -144,8 +144,7 @@ def model_lines(condition):
             raise MinvddError(f"no header {path}")
         lines = [f".include {path.resolve()}"]
     else:
-        library = Path(kit.model_root(MinvddError)) / kit.MODEL_LIBRARY
-        lines = [*vth.library_lines(library, condition.process, MinvddError), f".temp {condition.temp:g}"]
+        lines = [*kit.model_lines(condition.process, MinvddError), f".temp {condition.temp:g}"]
     return lines + [f".option {characterise.SPICE_OPTIONS}"]
 
 

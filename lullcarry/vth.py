@@ -1,7 +1,6 @@
 import argparse
 import glob
 import math
-import os
 import re
 import string
 import subprocess
@@ -344,16 +343,6 @@ def read_netlists(patterns):
     return sizes
 
 
-# MODELS
-
-def library_lines(library, section, error=VthError):
-    return kit.section_lines(library, section, error)
-
-
-def kit_models(process, error=VthError):
-    return library_lines(Path(kit.model_root(error)) / kit.MODEL_LIBRARY, process, error)
-
-
 # DECKS
 
 def _device_lines(sizes, own_gate):
@@ -382,7 +371,7 @@ def write_deck(template, path, sizes, own_gate, **extra):
     text = (BENCH / template).read_text()
     deck = string.Template(text).substitute(
         COMMAND=COMMAND,
-        MODELS="\n".join(kit_models(PROCESS)),
+        MODELS="\n".join(kit.model_lines(PROCESS, VthError)),
         OPTIONS=characterise.SPICE_OPTIONS,
         DEVICES=_device_lines(sizes, own_gate),
         **extra,

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lullcarry import characterise, operating, spice, vth
+from lullcarry import characterise, kit, operating, spice, vth
 from lullcarry.vth import Result, Size, VthError
 
 CASES = Path(__file__).parent / "cases"
@@ -317,52 +317,6 @@ def test_spice_errors_fail():
 
 # MODELS
 
-def test_section_lines_with_absolute_paths():
-    lines = vth.library_lines(LIBRARY, "slow")
-    part = (LIBRARY.parent / "parts" / "load.spice").resolve()
-    assert lines == [".param corner_r=2k", f".include {part}"]
-    assert vth.library_lines(LIBRARY, "FAST")[0] == ".param corner_r=1k"
-
-
-@pytest.mark.parametrize("change, section, message", [
-    (None, "typical", "0 sections named typical"),
-    ((".lib slow", ".lib fast"), "fast", "2 sections named fast"),
-    ((".endl slow", ""), "slow", "section slow has no .endl"),
-    (('.include "parts/load.spice"', ".include"), "slow", "unreadable line in section slow: .include"),
-    ((".param corner_r=2k\n.include \"parts/load.spice\"\n", ""), "slow", "section slow is empty"),
-])
-def test_garbled_library_fails(tmp_path, change, section, message):
-    text = LIBRARY.read_text()
-    if change:
-        assert change[0] in text
-        text = text.replace(change[0], change[1])
-    path = tmp_path / "models.lib"
-    path.write_text(text)
-    with pytest.raises(VthError, match=message):
-        vth.library_lines(path, section)
-
-
-def test_missing_library_fails(tmp_path):
-    with pytest.raises(VthError, match="cannot read the model library"):
-        vth.library_lines(tmp_path / "absent.lib", "tt")
-
-
-def load_current(tmp_path, models):
-    deck = tmp_path / "load.sp"
-    deck.write_text("* load current\n" + "\n".join(models) + "\nv1 a 0 1\nx1 a 0 lulltest_load\n.end\n")
-    with spice.Pipe(deck.name, tmp_path, "load.log") as pipe:
-        output = pipe.run(["op", "print i(v1)"])
-        spice.check_output(output, "load")
-    return spice.read_values(output, ["i(v1)"])["i(v1)"]
-
-
-@pytest.mark.parametrize("section, current", [("fast", -1e-3), ("slow", -0.5e-3)])
-def test_section_lines_give_ngspice_the_models_of_its_lib_line(tmp_path, section, current):
-    by_lib = load_current(tmp_path, [f".lib {LIBRARY.resolve()} {section}"])
-    by_lines = load_current(tmp_path, vth.library_lines(LIBRARY, section))
-    assert by_lib == by_lines == pytest.approx(current)
-
-
 def test_decks_take_the_kit_section_and_the_characteriser_options(tmp_path):
     sizes = [NFET_REF, PFET_REF]
     for template, own_gate, extra in (("sweep.spice", False, {"OUTPUT": "s.dat", "VECTORS": "i(vd_0)"}),
@@ -371,7 +325,7 @@ def test_decks_take_the_kit_section_and_the_characteriser_options(tmp_path):
         vth.write_deck(template, path, sizes, own_gate, **extra)
         lines = path.read_text().splitlines()
         assert not [line for line in lines if line.lower().startswith(".lib")]
-        models = vth.kit_models("tt")
+        models = kit.model_lines("tt", VthError)
         start = lines.index(models[0])
         assert lines[start:start + len(models)] == models
         assert f".option {characterise.SPICE_OPTIONS}" in lines
