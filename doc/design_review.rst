@@ -182,3 +182,8 @@ Findings
      - medium
      - ``make`` sets up build/venv with the package and its test extras before it builds the library, and every recipe finds python3 there first. .ci/run runs ``make`` and ``make check`` as the README gives them.
      - .ci/run on a clean clone with an empty HOME. A fresh clone at 196cf49, with no venv on PATH, ran ``make`` in 29 s and ``make models`` in 268 s on 2 cores.
+   * - DR-34
+     - No document gave the supply's tolerance or the bottom of the temperature range. A user assuming either sees the accumulator miss its period.
+     - medium
+     - The README and doc/supply.rst state both.
+     - Documents only.

@@ -1,7 +1,9 @@
 Supply
 ======
 
-lull_sc runs at VPWR = 0.55 V. The supply is the highest 50 mV step that meets two bounds (Architecture of the lull_sc library, Operating point):
+lull_sc runs at VPWR = 0.55 V, with no supply tolerance, from 0 C to 85 C. Every Liberty table and block timing figure holds at 0.55 V only. A lower supply slows every cell, and the block's slack at the slow corner covers no supply tolerance. The block is timed from 0 C up only, and at -40 C it misses its 200 us period.
+
+The supply is the highest 50 mV step that meets two bounds (Architecture of the lull_sc library, Operating point):
 
 - it is at least 50 mV below the lowest threshold of the devices that our cells use, so that every device of our cells is in weak inversion at the typical corner;
 - the floor, the lowest supply at which the kit's sky130_fd_sc_hd__dfrtp_1 still captures and holds data at ss, sf and fs at 0 C, alone and with one carry group of our cells between such registers, is at most the supply divided by 1.15, because the block keeps the kit's registers.

@@ -1,6 +1,6 @@
 # lull_sc
 
-lull_sc is a subthreshold standard-cell library for SKY130. Its cells run at VPWR = 0.55 V, sit on the 2.72 um rows of sky130_fd_sc_hd and abut its cells, so that a block can take its carry path from lull_sc and everything else (registers, taps, fill, clock tree) from the kit. The first user is the 16-bit event accumulator of a low-supply sensor front end, whose carry chain misses timing with the kit's cells at that supply.
+lull_sc is a subthreshold standard-cell library for SKY130. Its cells run at VPWR = 0.55 V, with no supply tolerance, from 0 C to 85 C. They sit on the 2.72 um rows of sky130_fd_sc_hd and abut the kit's cells, so that a block can take its carry path from lull_sc and everything else (registers, taps, fill, clock tree) from the kit. The first user is the 16-bit event accumulator of a low-supply sensor front end, whose carry chain misses timing with the kit's cells at that supply.
 
 Every cell has an xschem schematic, which is the source for LVS, and a layout drawn by a Magic Tcl script on a template read from the kit's own hd layouts. Everything else is Python, in the package `lullcarry`.
 
