@@ -186,4 +186,4 @@ Findings
      - No document gave the supply's tolerance or the bottom of the temperature range. A user assuming either sees the accumulator miss its period.
      - medium
      - The README and doc/supply.rst state both.
-     - Documents only.
+     - No check; a change to documents only.
